@@ -1,0 +1,63 @@
+# Monodel: build, test and sign-off of the DCO
+
+PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+BUILD := build
+RING ?= conv
+TOP ?= dco_conv
+DESIGN ?= designs/$(TOP).toml
+SIGNOFF_RUN := signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP)
+
+export PDK ?= ihp-sg13g2
+export OMP_NUM_THREADS := 1
+
+.PHONY: dco test venv render layout build views pytest signoff clean
+
+# Main job: the default target from its design file
+dco: build
+	@echo "dco: $(TOP) built under $(BUILD)/"
+	@grep -h "area_um2" $(BUILD)/layout.txt
+	@echo "dco: rows not met or not built yet (signoff/pending):"
+	@sed 's/^/    /' signoff/pending
+
+# Environment
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	@echo "venv: creating $(VENV)"
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet $$($(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('pyproject.toml', 'rb'))['project']['dependencies']))")
+	touch $@
+
+# Views under build/
+render: venv
+	$(PY) -m monodel render $(DESIGN) --build $(BUILD)
+
+layout: venv
+	@mkdir -p $(BUILD)
+	$(PY) -m monodel layout $(DESIGN) --build $(BUILD) | tee $(BUILD)/layout.txt
+
+build: render layout
+
+# Copy freshly built views over the committed ones
+views: build
+	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
+	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
+
+# Tests
+pytest: venv
+	$(PY) -m pytest
+
+signoff: build
+	@mkdir -p $(BUILD)
+	$(SIGNOFF_RUN) | tee $(BUILD)/signoff.txt
+	@tail -n 1 $(BUILD)/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff: $$(tail -n 1 $(BUILD)/signoff.txt)"; exit 1; }
+
+test: venv
+	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,192 @@
+Design review table
+===================
+
+This table follows every finding of the review of the plan ("Design review of the Monodel plan") and of
+the second review of the plan. Each row gives the failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. A finding whose part is not built yet names its row in
+``signoff/pending`` and the step of the plan that will cover it.
+
+Severity is *high* where the case lets a failing block pass or breaks CI, *medium* where it breaks a
+budget or a figure by a margin that a later step can still correct, and *low* where it costs time only.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The budget lines summed to at least 130 CPU-minutes against 120, and 75 minutes of CI on 2 cores.
+     - medium
+     - One period a code, complements from the decoder (the block has no inverters for them), at most two
+       fingers a weight, a device budget near 80.
+     - Partly. ``tests/test_design.py`` holds the schematic to 76 transistors and two fingers a weight.
+       The extracted netlist of ``signoff run`` holds 80 (76 and 4 dummies). The measured budget is open
+       (``budget:measured``, sweep step of the plan).
+   * - R2
+     - ``views`` needed signoff's output to write the LEF that signoff needs, and ``render`` wrote into the
+       committed folders, so the rebuilt check compared files with themselves.
+     - high
+     - ``monodel render`` and ``monodel layout`` write under ``build/`` only, and the LEF is written from
+       the GDS. ``make views`` copies them to ``cells/`` and ``views/lef/``, and signoff's rebuilt check
+       compares the committed copies with ``build/``.
+     - ``tests/test_render.py`` (render writes under the build folder it is given);
+       ``tests/test_lef.py`` (the LEF comes from a GDS alone); the rebuilt items of ``signoff run`` in
+       ``make test``.
+   * - R3
+     - The prediction row is judged after extraction, but the model saw no layout; wiring lengthens the
+       period by 12 to 18 %.
+     - high
+     - The model carries a wiring term from ``signoff extract`` of the laid-out design.
+     - Open: ``dco:spec:prediction``, ``monodel:fit`` (model step).
+   * - R4
+     - idd against C times V times f could not agree within a factor of 2.
+     - medium
+     - Compare with a schematic run of the same code with the extracted wiring as lumped capacitors, within
+       25 %.
+     - Open: ``methods:idd`` (run500 step).
+   * - R5
+     - Phase noise at 1 MHz could not come from a 300-period record.
+     - medium
+     - Impulse sensitivity method at tt, compared once with a long Welch run and the white-FM value.
+     - Open: ``stretch:phase_noise`` (noise step).
+   * - L1
+     - The code settled about 2 ns after the clocking edge, inside the kept period, so carries leaked into
+       the next fine step.
+     - high
+     - Bridge delays of 20 ps or less, the register clocked by the fine cell's output (s3, labelled in the
+       layout), every code pin recorded, a reader that fails on an unsettled, missing or out-of-order code.
+     - Partly. ``tests/test_layout.py`` checks that s3 and the other probed nets are labelled in the top
+       cell. The reader is open: ``rtl:dco_ctrl``, ``dco:spec:monotonic`` (sweep step).
+   * - L2
+     - In a ring whose bits share one cell the fine step falls to 0.35 to 0.7 ps at ff, near the sweep's
+       resolution of about 0.2 ps.
+     - high
+     - The conventional ring is laid out first; the sizer keeps steps above four times the measured
+       resolution, which a 2 ps rerun measures.
+     - Partly. The conventional ring is the one laid out and signed off here (``signoff run``). Open:
+       ``methods:sweep_resolution``, ``monodel:size``.
+   * - L3
+     - The fault patches targeted one ring's generated files, so a re-size broke them and the other ring
+       was untouched.
+     - high
+     - Both layout faults patch shared generator code (``monodel/layout/cells.py`` and
+       ``monodel/layout/block.py``) and have a ``build`` line that draws the layout again.
+     - ``tests/test_faults.py`` dry-runs every patch and checks its first lines; the faults items of
+       ``signoff run`` (out_to_gate fails lvs, poly_space fails drc).
+   * - L4
+     - The views step needed signoff output that a clean clone lacks.
+     - high
+     - As R2.
+     - As R2; ``.ci/run`` on a clean clone.
+   * - L5
+     - Unmet stretch rows on the pending list would make signoff fail.
+     - high
+     - Pending holds binding rows not met and everything not built. Stretch rows are listed under the
+       project's own keys (``stretch:*``) until their benches run, and faults or checks that do not exist
+       yet under ``faults:*`` and ``checks:*``.
+     - ``tests/test_pending.py`` (every row has a key and a reason, no stretch row under a signoff key);
+       ``signoff run`` refuses a signoff row under which nothing fails.
+   * - B1
+     - The sweep alone came to about 142 CPU-minutes for about 186 transistors.
+     - medium
+     - One period a code and about 80 transistors.
+     - Partly: 80 extracted transistors in ``signoff run``. Open: ``budget:measured``.
+   * - B2
+     - CI's wall time broke 60 minutes on 2 cores.
+     - high
+     - The plan's budget table of 110 CPU-minutes, with the sweep's fault counted.
+     - Open: ``budget:measured``. This step's CI time is given in its closing note.
+   * - B3
+     - The 30-sample carries bench was in no budget.
+     - medium
+     - The code set is fixed in the locked row, one period a code.
+     - Open: ``dco:spec:monotonic_mismatch`` (carries step).
+   * - B4
+     - The jitter bench runs at a small time step because ngspice breaks at each trnoise sample.
+     - medium
+     - At least 150 periods, the sample time checked once against 5 ps at tt.
+     - Open: ``dco:spec:jitter`` (noise step).
+   * - B5
+     - Release 2's lock co-simulation and crystal start-up were unbudgeted.
+     - low
+     - Successive approximation with M set by the fine step, tt only, and a Release 2 review first.
+     - Open: ``release2:fll``, ``release2:xo_pierce``.
+   * - S1
+     - The slow corner ran only at 1.2 V, and a gap could open between corners near -10 C at ff.
+     - high
+     - The specification holds ss at 1.14 V and ff at 1.26 V; the sweep runs once at ss and ff at 0 and
+       60 C.
+     - The corners of ``signoff/dco.limits.toml`` (the spec item "corners" of ``signoff run``). Open:
+       ``reports:crossings``.
+   * - S2
+     - The budget did not hold at 1024 codes.
+     - medium
+     - Ranges in the table, pytest beside signoff, faults counted in series.
+     - ``make test`` runs pytest and ``signoff run`` side by side (``make -j2``). Open:
+       ``budget:measured``.
+   * - S3
+     - The first work item held three items, and a pending row for a fault that did not exist turned OPEN
+       into FAIL; the layout faults had no build line.
+     - high
+     - Own layout checks and the KLayout LVS deck move to a second item; rows for things not built use the
+       project's own keys; every fault has a build line.
+     - ``signoff/pending`` (``faults:msb_quarter``, ``checks:*``); ``tests/test_faults.py``; the faults
+       items of ``signoff run``.
+   * - S4
+     - The sweep item was oversized, and its clock net might be unreachable under a layout fault.
+     - high
+     - Every inner net a bench probes is labelled on metal in the top cell.
+     - ``tests/test_layout.py`` (s0 to s3 labelled on Metal2 in the top cell).
+   * - S5
+     - The model item asked for a ring with no design and stages it never characterised.
+     - medium
+     - Units characterised over lengths, stack orders and widths and fitted per unit width.
+     - Open: ``monodel:characterise``, ``monodel:fit``, ``reports:reference_table2``.
+
+Second review
+-------------
+
+These cases came from reading the plan and the specification; nothing was simulated for them. Each part
+they name is not built yet, so each case is a rule in the description of that part and a row of
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The reader keeps a period that starts after the code pins settle but may end at the next code, so
+       with the register loading on one edge of s3 and OUT timed on the other, a 4 ps reversal in the
+       carries bench reads as a decrease.
+     - high
+     - Time each period on the clocking stage's output, from the edge that loads the code to the next edge
+       of the same sense, and fail when a settled code pin moves before that second edge.
+     - Open: ``reader:period_spans_codes`` (sweep step). OUT is buffered from s0 and in phase with s3
+       when EN is high, and s3 is labelled for the reader.
+   * - N2
+     - A step smaller than the sweep's resolution counts as monotonic, so a true 0.1 ps reversal can read
+       as a decrease at a 0.3 ps resolution.
+     - high
+     - Rerun steps within the measured resolution at a finer time step, and count any step still not
+       resolved as a decrease as a reversal, in sweep and carries.
+     - Open: ``reader:unresolved_steps`` (sweep step).
+   * - N3
+     - After a re-size the committed period tables and datasheet keep the earlier design's frequencies,
+       because neither ``make dco`` nor ``make test`` runs ``handover`` and the Icarus test reads a fixed
+       table.
+     - high
+     - After signoff in ``make test``, compare the committed tables and datasheet figures with that run's
+       report and per-code tables, and fail on any difference.
+     - Open: ``handover:stale_tables`` (hand-over step).

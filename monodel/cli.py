@@ -1,0 +1,69 @@
+"""The monodel command."""
+
+import argparse
+import sys
+
+from monodel import design as design_mod
+
+PENDING = {
+    "characterise": "characterisation of units and gates",
+    "fit": "the per-branch delay model",
+    "size": "the sizer",
+    "verify": "the code sweep against the model",
+    "handover": "the hand-over views",
+    "report": "the power comparison and Table 2 reports",
+}
+
+
+def cmd_render(args):
+    from monodel import render
+
+    d = design_mod.load(args.design)
+    out = render.write(d, args.build)
+    print(f"render: wrote {out}")
+    return 0
+
+
+def cmd_layout(args):
+    from monodel.layout import run
+
+    d = design_mod.load(args.design)
+    gds, lef = run.layout(d, args.build)
+    print(f"layout: wrote {gds} and {lef}")
+    return 0
+
+
+def cmd_pending(args):
+    print(f"monodel {args.verb}: {PENDING[args.verb]} is not built yet (see signoff/pending)", file=sys.stderr)
+    return 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="monodel", description="Sizing of digitally controlled ring oscillators")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+
+    p = verbs.add_parser("render", help="write the netlists of a design under build/")
+    p.add_argument("design")
+    p.add_argument("--build", default="build")
+    p.set_defaults(func=cmd_render)
+
+    p = verbs.add_parser("layout", help="draw the GDS and LEF of a design under build/")
+    p.add_argument("design")
+    p.add_argument("--build", default="build")
+    p.set_defaults(func=cmd_layout)
+
+    for verb, what in PENDING.items():
+        p = verbs.add_parser(verb, help=f"{what} (not built yet)")
+        p.add_argument("rest", nargs="*")
+        p.set_defaults(func=cmd_pending)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args)
+    except design_mod.DesignError as err:
+        print(f"monodel {args.verb}: {err}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

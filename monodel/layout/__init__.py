@@ -1,0 +1,1 @@
+"""Layout of Monodel designs with klayout.db and the kit's PCells."""

@@ -1,0 +1,108 @@
+"""Layout functions, one for each cell of the ring."""
+
+from monodel import design as design_mod
+from monodel.layout.block import Block, Chain, Dev
+
+
+def organ_pipe(bits):
+    """Order branch bits so the largest weight sits in the middle and weights fall off to both sides."""
+    left, right = [], []
+    for bit in range(bits):
+        (left if bit % 2 == 0 else right).append(bit)
+    return left + right[::-1]
+
+
+def _net(local, nets, prefix):
+    return nets.get(local, f"{prefix}_{local}")
+
+
+def _column(p, n):
+    return (p, n)
+
+
+def delay_cell(block, cell, nets, prefix):
+    """Add a delay cell: the fixed inverter, then its branches, largest in the middle."""
+    fixed = cell.fixed
+    inp, out = nets["in"], nets["out"]
+    vdd, vss = nets["vdd"], nets["vss"]
+    block.add_chain(Chain(f"{prefix}_fixed", [_column(
+        Dev(f"{prefix}_xp0", "p", fixed["wp"], fixed["l"], vdd, inp, out),
+        Dev(f"{prefix}_xn0", "n", fixed["wn"], fixed["l"], vss, inp, out),
+    )]))
+
+    by_bit = {b.bit: b for b in cell.branches}
+    for bit in organ_pipe(cell.bits):
+        devs = design_mod.branch_devices(by_bit[bit], cell.order)
+        columns = []
+        for finger in range(by_bit[bit].fingers):
+            p_rail, p_out, n_rail, n_out = devs[4 * finger: 4 * finger + 4]
+            pm = _net(p_rail.d if p_rail.d != "vdd" else p_rail.s, nets, prefix)
+            nm = _net(n_rail.d if n_rail.d != "vss" else n_rail.s, nets, prefix)
+            rail_col = _column(
+                Dev(f"{prefix}_{p_rail.name}", "p", p_rail.w, p_rail.l, vdd, _net(p_rail.g, nets, prefix), pm),
+                Dev(f"{prefix}_{n_rail.name}", "n", n_rail.w, n_rail.l, vss, _net(n_rail.g, nets, prefix), nm),
+            )
+            out_col = _column(
+                Dev(f"{prefix}_{p_out.name}", "p", p_out.w, p_out.l, pm, _net(p_out.g, nets, prefix), out),
+                Dev(f"{prefix}_{n_out.name}", "n", n_out.w, n_out.l, nm, _net(n_out.g, nets, prefix), out),
+            )
+            if finger == 0:
+                columns += [rail_col, out_col]
+            else:
+                columns += [_mirror(out_col), _mirror(rail_col)]
+        block.add_chain(Chain(f"{prefix}_b{bit}", columns))
+
+
+def _mirror(column):
+    return tuple(Dev(d.name, d.kind, d.w, d.l, d.right, d.gate, d.left) for d in column)
+
+
+def and_gate(block, gate, a, b, y, vdd, vss, prefix):
+    """Add the enable gate: a NAND2 chain and an inverter."""
+    nb, na = f"{prefix}_nb", f"{prefix}_na"
+    block.add_chain(Chain(f"{prefix}_nand", [
+        _column(Dev(f"{prefix}_xpa", "p", gate.wp, gate.l, vdd, a, nb),
+                Dev(f"{prefix}_xna", "n", gate.wn, gate.l, nb, a, na)),
+        _column(Dev(f"{prefix}_xpb", "p", gate.wp, gate.l, nb, b, vdd),
+                Dev(f"{prefix}_xnb", "n", gate.wn, gate.l, na, b, vss)),
+    ]))
+    inverter(block, gate, nb, y, vdd, vss, f"{prefix}_inv")
+
+
+def inverter(block, gate, a, y, vdd, vss, prefix):
+    """Add an inverter."""
+    block.add_chain(Chain(prefix, [_column(
+        Dev(f"{prefix}_xp", "p", gate.wp, gate.l, vdd, a, y),
+        Dev(f"{prefix}_xn", "n", gate.wn, gate.l, vss, a, y),
+    )]))
+
+
+def ring_conv(layout, top, design):
+    """Draw the conventional ring: two coarse cells, the fine cell, the enable gate and the buffer."""
+    block = Block(layout, top, design.kit)
+    rails = {"vdd": "VDD", "vss": "VSS"}
+    coarse = {f"c{i}": f"C{i}" for i in range(design.nc)} | {f"cb{i}": f"CB{i}" for i in range(design.nc)}
+    fine = {f"f{i}": f"F{i}" for i in range(design.nf)} | {f"fb{i}": f"FB{i}" for i in range(design.nf)}
+
+    # Ring
+    delay_cell(block, design.coarse, {"in": "s0", "out": "s1", **coarse, **rails}, "x1")
+    delay_cell(block, design.coarse, {"in": "s1", "out": "s2", **coarse, **rails}, "x2")
+    delay_cell(block, design.fine, {"in": "s2", "out": "s3", **fine, **rails}, "x3")
+    and_gate(block, design.and2, "s3", "EN", "s0", "VDD", "VSS", "x4")
+
+    # Output buffer
+    inverter(block, design.buffer[0], "s0", "b1", "VDD", "VSS", "x5")
+    inverter(block, design.buffer[1], "b1", "OUT", "VDD", "VSS", "x6")
+
+    # Ports and probed nets
+    for net in design.ports:
+        if net in ("VDD", "VSS"):
+            continue
+        block.add_port(net, "top" if net.startswith(("CB", "FB")) else "bottom")
+    for net in design.probed_nets:
+        block.add_label(net)
+    block.build()
+    return block
+
+
+RINGS = {"conv": ring_conv}

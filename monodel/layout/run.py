@@ -1,0 +1,43 @@
+"""Run the layout script in KLayout and write the LEF."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from monodel.layout import lef as lef_mod
+
+DRAW = Path(__file__).resolve().parent / "draw.py"
+
+
+def directions(design):
+    """Return LEF direction and use of each port."""
+    out = {}
+    for port in design.ports:
+        if port == "VDD":
+            out[port] = ("INOUT", "POWER")
+        elif port == "VSS":
+            out[port] = ("INOUT", "GROUND")
+        elif port == "OUT":
+            out[port] = ("OUTPUT", "CLOCK")
+        else:
+            out[port] = ("INPUT", "SIGNAL")
+    return out
+
+
+def layout(design, build):
+    """Draw build/gds/NAME.gds with KLayout, then build/lef/NAME.lef from it."""
+    klayout = shutil.which("klayout")
+    if klayout is None:
+        raise RuntimeError("klayout is not on PATH")
+    gds = Path(build) / "gds" / f"{design.name}.gds"
+    lef = Path(build) / "lef" / f"{design.name}.lef"
+    env = dict(os.environ, KLAYOUT_PATH=str(design.kit.klayout_path()))
+    cmd = [klayout, "-zz", "-r", str(DRAW), "-rd", f"design={design.source}", "-rd", f"out={gds}"]
+    print("layout: " + " ".join(cmd))
+    result = subprocess.run(cmd, env=env, capture_output=True, text=True)
+    print(result.stdout, end="")
+    if result.returncode != 0 or not gds.exists():
+        raise RuntimeError(f"klayout failed ({result.returncode}):\n{result.stderr}")
+    lef_mod.write(gds, lef, design.kit, design.ports, directions(design))
+    return gds, lef

@@ -1,0 +1,23 @@
+"""The monodel command."""
+
+import pytest
+
+from monodel import cli
+from tests.conftest import CASES
+
+
+@pytest.mark.parametrize("verb", ["characterise", "fit", "size", "verify", "handover", "report"])
+def test_verbs_not_built_yet_fail(verb, capsys):
+    assert cli.main([verb]) == 1
+    assert "not built yet" in capsys.readouterr().err
+
+
+def test_render_of_a_garbled_design_fails(tmp_path, capsys):
+    assert cli.main(["render", str(CASES / "design_garbled.toml"), "--build", str(tmp_path)]) == 2
+    assert "design_garbled.toml" in capsys.readouterr().err
+    assert not (tmp_path / "cells").exists()
+
+
+def test_render_writes_the_netlist(tmp_path, capsys):
+    assert cli.main(["render", "designs/dco_conv.toml", "--build", str(tmp_path)]) == 0
+    assert (tmp_path / "cells" / "dco_conv.spice").exists()

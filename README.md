@@ -1,0 +1,58 @@
+# Monodel
+
+Monodel sizes digitally controlled ring oscillators (DCOs) on IHP SG13G2 and proves each design as a
+signed-off block. The first block is `dco_conv`, a 500 MHz conventional DCO built from sg13_lv_nmos and
+sg13_lv_pmos on a 1.2 V supply. Its specification is `signoff/dco.limits.toml`, a locked copy of the
+clock platform group's limits.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, prints its area and the rows that are still open. |
+| `make test` | Runs pytest, builds every netlist and layout from source and runs `signoff run` on what it has just built. It fails when signoff says FAIL or ERROR. |
+
+`make views` copies the freshly built netlist and LEF over the committed ones in `cells/` and `views/lef/`.
+Run it after you change a design or a template, because signoff's rebuilt check compares the two.
+
+## Tools you need
+
+| Tool | Used for |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. |
+| KLayout with the SG13_dev PCells | Layout (`klayout -zz -r`, with `KLAYOUT_PATH` at the kit's klayout folder) |
+| ngspice, Magic, Netgen | Simulation, extraction and LVS inside signoff |
+| Python 3.11 | The `monodel` package; `make venv` installs its packages into `.venv` |
+
+Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for ngspice.
+
+## The block
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V and ground |
+| EN | input | high runs the ring, low stops it (OUT low) |
+| C3 to C0, CB3 to CB0 | input | coarse code and its complement, on delay cells 1 and 2 |
+| F5 to F0, FB5 to FB0 | input | fine code and its complement, on delay cell 3 |
+| OUT | output | buffered ring output, specified into 10 fF |
+
+The ring is three delay cells and an AND gate with EN. Each delay cell is a fixed inverter in parallel with
+binary-weighted branches, as in "Low Power CMOS Digitally Controlled Oscillator", Section II, Fig. 2 and
+Fig. 3. A branch is a PMOS and an NMOS stack of an input device and a switch. OUT is buffered by two
+inverters from the AND output. The inner nets s0 (AND output), s1, s2 and s3 (the fine cell's output) are
+labelled in the layout for the benches.
+
+## Layout
+
+`monodel layout` runs `monodel/layout/draw.py` in KLayout. Devices are the kit's PCells, one finger each,
+placed in chains that share diffusion. PMOS sit in one NWell row above the NMOS row. Gates are contacted in
+the channel between the rows and stripes are strapped outward, so Metal2 tracks run in three channels and
+Metal3 columns join them and carry the code pins to the top (CB, FB) and bottom (C, F, EN, OUT) edges.
+Branches of a delay cell are placed with the largest weight in the middle and weights falling off to both
+sides. Each row ends in a dummy tied to its rail, a closed ring of substrate taps encloses the block and a
+tap strip sits in the NWell. The LEF is written from the GDS.
+
+## Status
+
+The open rows, checks, views and reports are listed with their reasons in `signoff/pending`, which CI
+prints. The review table of the plan's faults is `doc/design_review.rst`.
