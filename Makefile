@@ -48,7 +48,7 @@ views: build
 
 # Tests
 pytest: venv
-	$(PY) -m pytest
+	$(PY) -m pytest -v
 
 signoff: build
 	@mkdir -p $(BUILD)

@@ -38,7 +38,10 @@ def netlist(design):
     for gate in design.buffer:
         parts.append(env.get_template("cells/inverter.spice.j2").render(gate=gate, kit=kit).strip())
     parts.append(env.get_template(f"cells/ring_{design.ring}.spice.j2").render(d=design).strip())
-    text = env.get_template("cells/cell.spice.j2").render(d=design, title=TITLES[design.ring], parts=parts)
+    source = Path(design.source).resolve()
+    if source.is_relative_to(ROOT):
+        source = source.relative_to(ROOT)
+    text = env.get_template("cells/cell.spice.j2").render(d=design, source=source, title=TITLES[design.ring], parts=parts)
     return text.rstrip() + "\n"
 
 
