@@ -173,8 +173,8 @@ they name is not built yet, so each case is a rule in the description of that pa
      - high
      - Time each period on the clocking stage's output, from the edge that loads the code to the next edge
        of the same sense, and fail when a settled code pin moves before that second edge.
-     - Open: ``reader:period_spans_codes`` (sweep step). OUT is buffered from s0 and in phase with s3
-       when EN is high, and s3 is labelled for the reader.
+     - Open: ``reader:period_spans_codes`` (sweep step). OUT is buffered from s3 by two inverters, so
+       it is in phase with the clocking stage, and s3 is labelled for the reader.
    * - N2
      - A step smaller than the sweep's resolution counts as monotonic, so a true 0.1 ps reversal can read
        as a decrease at a 0.3 ps resolution.

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import pya
 
 # Dimensions in database units (1 nm)
-TRACK_PITCH = 600
+TRACK_PITCH = 900
 TRACK_WIDTH = 260
 TRACK_END = 300
 TRACK_GAP = 500

@@ -84,14 +84,14 @@ def ring_conv(layout, top, design):
     coarse = {f"c{i}": f"C{i}" for i in range(design.nc)} | {f"cb{i}": f"CB{i}" for i in range(design.nc)}
     fine = {f"f{i}": f"F{i}" for i in range(design.nf)} | {f"fb{i}": f"FB{i}" for i in range(design.nf)}
 
-    # Ring
-    delay_cell(block, design.coarse, {"in": "s0", "out": "s1", **coarse, **rails}, "x1")
+    # Fold the ring (cell 2, cell 1, enable gate, cell 3), so no ring net runs across the block
     delay_cell(block, design.coarse, {"in": "s1", "out": "s2", **coarse, **rails}, "x2")
-    delay_cell(block, design.fine, {"in": "s2", "out": "s3", **fine, **rails}, "x3")
+    delay_cell(block, design.coarse, {"in": "s0", "out": "s1", **coarse, **rails}, "x1")
     and_gate(block, design.and2, "s3", "EN", "s0", "VDD", "VSS", "x4")
+    delay_cell(block, design.fine, {"in": "s2", "out": "s3", **fine, **rails}, "x3")
 
-    # Output buffer
-    inverter(block, design.buffer[0], "s0", "b1", "VDD", "VSS", "x5")
+    # Output buffer from the fine cell's output
+    inverter(block, design.buffer[0], "s3", "b1", "VDD", "VSS", "x5")
     inverter(block, design.buffer[1], "b1", "OUT", "VDD", "VSS", "x6")
 
     # Ports and probed nets

@@ -39,8 +39,8 @@ Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp
 The ring is three delay cells and an AND gate with EN. Each delay cell is a fixed inverter in parallel with
 binary-weighted branches, as in "Low Power CMOS Digitally Controlled Oscillator", Section II, Fig. 2 and
 Fig. 3. A branch is a PMOS and an NMOS stack of an input device and a switch. OUT is buffered by two
-inverters from the AND output. The inner nets s0 (AND output), s1, s2 and s3 (the fine cell's output) are
-labelled in the layout for the benches.
+inverters from s3, the fine cell's output, which also clocks the code register in the sweep. The inner
+nets s0 (AND output), s1, s2 and s3 are labelled in the layout for the benches.
 
 ## Layout
 
@@ -48,8 +48,9 @@ labelled in the layout for the benches.
 placed in chains that share diffusion. PMOS sit in one NWell row above the NMOS row. Gates are contacted in
 the channel between the rows and stripes are strapped outward, so Metal2 tracks run in three channels and
 Metal3 columns join them and carry the code pins to the top (CB, FB) and bottom (C, F, EN, OUT) edges.
-Branches of a delay cell are placed with the largest weight in the middle and weights falling off to both
-sides. Each row ends in a dummy tied to its rail, a closed ring of substrate taps encloses the block and a
+The cells are placed in the order cell 2, cell 1, AND gate, cell 3, buffer, which folds the ring so that
+no ring net runs across the whole block. Branches of a delay cell are placed with the largest weight in
+the middle and weights falling off to both sides. Each row ends in a dummy tied to its rail, a closed ring of substrate taps encloses the block and a
 tap strip sits in the NWell. The LEF is written from the GDS.
 
 ## Status
