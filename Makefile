@@ -17,7 +17,7 @@ export OMP_NUM_THREADS := 1
 # Main job: the default target from its design file
 dco: build
 	@echo "dco: $(TOP) built under $(BUILD)/"
-	@grep -h "area_um2" $(BUILD)/layout.txt
+	@grep -h "^layout: area_um2" $(BUILD)/layout.txt
 	@echo "dco: rows not met or not built yet (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
 

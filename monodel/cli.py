@@ -27,9 +27,14 @@ def cmd_render(args):
 def cmd_layout(args):
     from monodel.layout import run
 
+    from monodel import limits
+
     d = design_mod.load(args.design)
-    gds, lef = run.layout(d, args.build)
+    gds, lef, area = run.layout(d, args.build)
     print(f"layout: wrote {gds} and {lef}")
+    row = limits.load()["area"]
+    met, share = limits.margin(row, area)
+    print(f"layout: area_um2 = {area:.1f}, limit {row['max']}, margin {100 * share:.0f} %{'' if met else ', NOT MET'}")
     return 0
 
 

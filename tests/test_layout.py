@@ -19,7 +19,8 @@ def drawn(tmp_path_factory):
     d = design_mod.load(DESIGN)
     out = tmp_path_factory.mktemp("layout")
     print(f"drawing {d.name} into {out}")
-    gds, lef = run.layout(d, out)
+    gds, lef, area = run.layout(d, out)
+    print(f"area_um2 = {area:.1f}")
     layout = db.Layout()
     layout.read(str(gds))
     return d, layout, layout.top_cell(), lef

@@ -40,4 +40,7 @@ def layout(design, build):
     if result.returncode != 0 or not gds.exists():
         raise RuntimeError(f"klayout failed ({result.returncode}):\n{result.stderr}")
     lef_mod.write(gds, lef, design.kit, design.ports, directions(design))
-    return gds, lef
+    area = [line for line in result.stdout.splitlines() if "area_um2 = " in line]
+    if len(area) != 1:
+        raise RuntimeError("the layout script printed no area")
+    return gds, lef, float(area[0].split("area_um2 = ")[1].split()[0])

@@ -15,6 +15,13 @@ clock platform group's limits.
 `make views` copies the freshly built netlist and LEF over the committed ones in `cells/` and `views/lef/`.
 Run it after you change a design or a template, because signoff's rebuilt check compares the two.
 
+While you size, the probe bench (`benches/probe.sp`) prints `f_mhz` and `idd_ua` at one code. No row
+reads it, so `signoff run` leaves it out. Run it on the extracted netlist, or on the schematic, with
+`signoff sim`:
+
+    signoff sim signoff/dco.toml probe --corner tt,ss,ff --at c=0,15 --at f=0,63
+    signoff sim signoff/dco.toml probe --schematic --corner tt --at c=8 --at f=32
+
 ## Tools you need
 
 | Tool | Used for |
