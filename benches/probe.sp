@@ -36,10 +36,10 @@ xdut VDD VSS EN C3 C2 C1 C0 CB3 CB2 CB1 CB0 F5 F4 F3 F2 F1 F0 FB5 FB4 FB3 FB2 FB
 cload OUT 0 10f
 
 .control
-tran 5p 60n
-meas tran t_first when v(OUT)={vdd}/2 rise=5
-meas tran t_last when v(OUT)={vdd}/2 rise=25
-let f_mhz = 20 / (t_last - t_first) / 1e6
+tran 5p 70n
+meas tran t_first when v(OUT)={vdd}/2 rise=4
+meas tran t_last when v(OUT)={vdd}/2 rise=14
+let f_mhz = 10 / (t_last - t_first) / 1e6
 meas tran i_avg avg i(vdd) from=t_first to=t_last
 let idd_ua = -i_avg * 1e6
 echo "f_mhz = $&f_mhz"

@@ -95,6 +95,7 @@ class Design:
     buffer: list
     notes: str
     source: str
+    max_finger: float
 
     @property
     def ports(self):
@@ -218,4 +219,4 @@ def load(path):
         raise DesignError(f"{path}: the buffer has {len(data['buffer'])} inverters, not 2")
     buffer = [_gate(kit, f"{name}_buf{i}", t, f"{path} [[buffer]] {i}") for i, t in enumerate(data["buffer"])]
     notes = data.get("notes", {}).get("text", "")
-    return Design(name, ring, kit, nc, nf, coarse, fine, and2, buffer, notes, str(path))
+    return Design(name, ring, kit, nc, nf, coarse, fine, and2, buffer, notes, str(path), max_finger)

@@ -30,7 +30,7 @@ def test_every_weight_has_at_most_two_fingers(design):
     for cell in (design.coarse, design.fine):
         for b in cell.branches:
             assert b.fingers in (1, 2)
-            assert max(b.wp, b.wn) / b.fingers <= 2.5 + 1e-9
+            assert max(b.wp, b.wn) / b.fingers <= design.max_finger + 1e-9
 
 
 def test_branch_weights_are_binary(design):

@@ -62,7 +62,8 @@ def test_devices_are_kit_pcells_and_match_the_schematic_count(drawn):
         base = inst.cell.name.split("$")[0]
         names[base] = names.get(base, 0) + 1
     print("instances:", names)
-    assert names.get("nmos", 0) == names.get("pmos", 0) == 38 + 2
+    devices = 2 * len(d.coarse.devices()) + len(d.fine.devices()) + 6 + 2 * len(d.buffer)
+    assert names.get("nmos", 0) == names.get("pmos", 0) == devices // 2 + 2
     assert names.get("ptap1") == 4 and names.get("ntap1") == 1
 
 
@@ -90,3 +91,18 @@ def test_largest_weight_sits_in_the_middle(bits, middle):
     assert sorted(order) == list(range(bits))
     assert order[len(order) // 2] == middle or order[(len(order) - 1) // 2] == middle
     assert order[0] == 0
+
+
+def test_two_finger_weights_draw_every_finger(tmp_path):
+    from monodel import design as design_mod
+    from tests.conftest import CASES
+
+    d = design_mod.load(CASES / "design_finger_at.toml")
+    fingers = sum(b.fingers for cell in (d.coarse, d.fine) for b in cell.branches)
+    print(f"drawing {d.source}: {fingers} branch fingers")
+    gds, _, _ = run.layout(d, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    count = sum(1 for inst in layout.top_cell().each_inst() if inst.cell.name.split("$")[0] == "nmos")
+    devices = 2 * len(d.coarse.devices()) + len(d.fine.devices()) + 6 + 2 * len(d.buffer)
+    assert count == devices // 2 + 2

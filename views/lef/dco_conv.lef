@@ -5,14 +5,14 @@ MACRO dco_conv
   CLASS BLOCK ;
   FOREIGN dco_conv 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 103.570 BY 26.960 ;
+  SIZE 122.080 BY 29.960 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 2.680 23.680 100.890 24.280 ;
+        RECT 2.680 26.680 119.400 27.280 ;
     END
   END VDD
   PIN VSS
@@ -20,7 +20,7 @@ MACRO dco_conv
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.780 0.200 102.790 0.580 ;
+        RECT 0.780 0.200 121.300 0.580 ;
     END
   END VSS
   PIN EN
@@ -28,7 +28,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 49.740 0.000 50.040 12.930 ;
+        RECT 71.140 0.000 71.440 14.430 ;
     END
   END EN
   PIN C3
@@ -36,7 +36,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 29.260 0.000 29.560 9.330 ;
+        RECT 40.260 0.000 40.560 10.830 ;
     END
   END C3
   PIN C2
@@ -44,7 +44,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 25.080 0.000 25.380 8.430 ;
+        RECT 35.180 0.000 35.480 9.930 ;
     END
   END C2
   PIN C1
@@ -52,7 +52,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.840 0.000 34.140 10.230 ;
+        RECT 47.350 0.000 47.650 11.730 ;
     END
   END C1
   PIN C0
@@ -60,7 +60,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 20.620 0.000 20.920 7.530 ;
+        RECT 28.090 0.000 28.390 9.030 ;
     END
   END C0
   PIN CB3
@@ -68,7 +68,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 28.660 16.030 28.960 26.960 ;
+        RECT 39.660 17.530 39.960 29.960 ;
     END
   END CB3
   PIN CB2
@@ -76,7 +76,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 25.680 15.130 25.980 26.960 ;
+        RECT 35.780 16.630 36.080 29.960 ;
     END
   END CB2
   PIN CB1
@@ -84,7 +84,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 33.240 16.930 33.540 26.960 ;
+        RECT 46.750 18.430 47.050 29.960 ;
     END
   END CB1
   PIN CB0
@@ -92,7 +92,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 20.020 14.230 20.320 26.960 ;
+        RECT 28.690 15.730 28.990 29.960 ;
     END
   END CB0
   PIN F5
@@ -100,7 +100,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 74.250 0.000 74.550 7.530 ;
+        RECT 95.650 0.000 95.950 9.030 ;
     END
   END F5
   PIN F4
@@ -108,7 +108,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 68.660 0.000 68.960 7.530 ;
+        RECT 90.060 0.000 90.360 9.030 ;
     END
   END F4
   PIN F3
@@ -116,7 +116,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 82.730 0.000 83.030 7.530 ;
+        RECT 101.240 0.000 101.540 9.030 ;
     END
   END F3
   PIN F2
@@ -124,7 +124,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 63.070 0.000 63.370 7.530 ;
+        RECT 84.470 0.000 84.770 9.030 ;
     END
   END F2
   PIN F1
@@ -132,7 +132,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 88.320 0.000 88.620 7.530 ;
+        RECT 106.830 0.000 107.130 9.030 ;
     END
   END F1
   PIN F0
@@ -140,7 +140,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 57.360 0.000 57.660 7.530 ;
+        RECT 78.760 0.000 79.060 9.030 ;
     END
   END F0
   PIN FB5
@@ -148,7 +148,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 81.530 14.230 81.830 26.960 ;
+        RECT 100.040 15.730 100.340 29.960 ;
     END
   END FB5
   PIN FB4
@@ -156,7 +156,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 73.050 14.230 73.350 26.960 ;
+        RECT 94.450 15.730 94.750 29.960 ;
     END
   END FB4
   PIN FB3
@@ -164,7 +164,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 87.120 14.230 87.420 26.960 ;
+        RECT 105.630 15.730 105.930 29.960 ;
     END
   END FB3
   PIN FB2
@@ -172,7 +172,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 67.460 14.230 67.760 26.960 ;
+        RECT 88.860 15.730 89.160 29.960 ;
     END
   END FB2
   PIN FB1
@@ -180,7 +180,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 92.710 14.230 93.010 26.960 ;
+        RECT 111.220 15.730 111.520 29.960 ;
     END
   END FB1
   PIN FB0
@@ -188,7 +188,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 61.870 14.230 62.170 26.960 ;
+        RECT 83.270 15.730 83.570 29.960 ;
     END
   END FB0
   PIN OUT
@@ -196,296 +196,289 @@ MACRO dco_conv
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 97.120 0.000 97.420 21.230 ;
+        RECT 115.630 0.000 115.930 25.130 ;
     END
   END OUT
   OBS
     LAYER Metal1 ;
-      RECT 0.140 0.940 0.640 26.020 ;
-      RECT 0.195 0.090 103.375 0.200 ;
-      RECT 0.195 0.200 0.780 0.580 ;
-      RECT 0.195 0.580 103.375 0.690 ;
-      RECT 0.195 26.270 103.375 26.870 ;
-      RECT 2.575 23.510 100.995 23.680 ;
-      RECT 2.575 23.680 2.680 24.280 ;
-      RECT 2.575 24.280 100.995 24.450 ;
-      RECT 3.150 0.690 3.820 6.190 ;
-      RECT 3.150 6.190 3.310 6.680 ;
-      RECT 3.150 17.780 3.310 18.270 ;
-      RECT 3.150 18.270 3.820 23.510 ;
-      RECT 3.660 6.190 3.820 6.680 ;
-      RECT 3.660 17.780 3.820 18.270 ;
-      RECT 4.960 0.690 5.120 6.680 ;
-      RECT 4.960 17.780 5.120 23.510 ;
-      RECT 5.330 10.720 5.630 11.040 ;
-      RECT 5.770 1.520 6.070 1.840 ;
-      RECT 5.770 20.820 6.070 21.140 ;
-      RECT 5.840 1.840 6.000 6.680 ;
-      RECT 5.840 17.780 6.000 20.820 ;
-      RECT 8.540 0.690 8.700 6.660 ;
-      RECT 8.540 17.780 8.700 23.510 ;
-      RECT 8.910 10.720 9.210 11.040 ;
-      RECT 9.420 17.780 9.580 18.405 ;
-      RECT 9.480 6.035 9.640 6.660 ;
-      RECT 9.790 14.320 10.090 14.640 ;
-      RECT 9.880 7.120 10.180 7.440 ;
-      RECT 10.230 20.820 10.530 21.140 ;
-      RECT 10.300 17.780 10.460 20.820 ;
-      RECT 10.350 1.520 10.650 1.840 ;
-      RECT 10.420 1.840 10.580 6.660 ;
-      RECT 13.120 0.690 13.280 6.680 ;
-      RECT 13.120 17.780 13.280 23.510 ;
-      RECT 13.490 10.720 13.790 11.040 ;
-      RECT 14.000 6.055 14.160 6.680 ;
-      RECT 14.000 17.780 14.160 18.980 ;
-      RECT 14.370 8.020 14.670 8.340 ;
-      RECT 14.370 15.220 14.670 15.540 ;
-      RECT 14.810 1.520 15.110 1.840 ;
-      RECT 14.810 20.820 15.110 21.140 ;
-      RECT 14.880 1.840 15.040 6.680 ;
-      RECT 14.880 17.780 15.040 20.820 ;
-      RECT 17.580 0.690 17.740 6.680 ;
-      RECT 17.580 17.780 17.740 23.510 ;
-      RECT 17.950 10.720 18.250 11.040 ;
-      RECT 18.460 5.480 18.620 6.680 ;
-      RECT 18.460 17.780 18.620 20.180 ;
-      RECT 18.830 8.920 19.130 9.240 ;
-      RECT 18.830 16.120 19.130 16.440 ;
-      RECT 19.270 1.520 19.570 1.840 ;
-      RECT 19.270 20.820 19.570 21.140 ;
-      RECT 19.340 1.840 19.500 6.680 ;
-      RECT 19.340 17.780 19.500 20.820 ;
-      RECT 22.040 0.690 22.200 6.680 ;
-      RECT 22.040 17.780 22.200 23.510 ;
-      RECT 22.410 10.720 22.710 11.040 ;
-      RECT 22.920 6.055 23.080 6.680 ;
-      RECT 22.920 17.780 23.080 18.405 ;
-      RECT 23.290 9.820 23.590 10.140 ;
-      RECT 23.290 17.020 23.590 17.340 ;
-      RECT 23.730 1.520 24.030 1.840 ;
-      RECT 23.730 20.820 24.030 21.140 ;
-      RECT 23.800 1.840 23.960 6.680 ;
-      RECT 23.800 17.780 23.960 20.820 ;
-      RECT 26.500 0.690 26.660 6.680 ;
-      RECT 26.500 17.780 26.660 23.510 ;
-      RECT 26.870 11.620 27.170 11.940 ;
-      RECT 27.310 2.420 27.610 2.740 ;
-      RECT 27.310 21.720 27.610 22.040 ;
-      RECT 27.380 2.740 27.540 6.680 ;
-      RECT 27.380 17.780 27.540 21.720 ;
-      RECT 30.080 0.690 30.240 6.660 ;
-      RECT 30.080 17.780 30.240 23.510 ;
-      RECT 30.450 11.620 30.750 11.940 ;
-      RECT 30.960 17.780 31.120 18.405 ;
-      RECT 31.020 6.035 31.180 6.660 ;
-      RECT 31.330 14.320 31.630 14.640 ;
-      RECT 31.420 7.120 31.720 7.440 ;
-      RECT 31.770 21.720 32.070 22.040 ;
-      RECT 31.840 17.780 32.000 21.720 ;
-      RECT 31.890 2.420 32.190 2.740 ;
-      RECT 31.960 2.740 32.120 6.660 ;
-      RECT 34.660 0.690 34.820 6.680 ;
-      RECT 34.660 17.780 34.820 23.510 ;
-      RECT 35.030 11.620 35.330 11.940 ;
-      RECT 35.540 6.055 35.700 6.680 ;
-      RECT 35.540 17.780 35.700 18.980 ;
-      RECT 35.910 8.020 36.210 8.340 ;
-      RECT 35.910 15.220 36.210 15.540 ;
-      RECT 36.350 2.420 36.650 2.740 ;
-      RECT 36.350 21.720 36.650 22.040 ;
-      RECT 36.420 2.740 36.580 6.680 ;
-      RECT 36.420 17.780 36.580 21.720 ;
-      RECT 39.120 0.690 39.280 6.680 ;
-      RECT 39.120 17.780 39.280 23.510 ;
-      RECT 39.490 11.620 39.790 11.940 ;
-      RECT 40.000 5.480 40.160 6.680 ;
-      RECT 40.000 17.780 40.160 20.180 ;
-      RECT 40.370 8.920 40.670 9.240 ;
-      RECT 40.370 16.120 40.670 16.440 ;
-      RECT 40.810 2.420 41.110 2.740 ;
-      RECT 40.810 21.720 41.110 22.040 ;
-      RECT 40.880 2.740 41.040 6.680 ;
-      RECT 40.880 17.780 41.040 21.720 ;
-      RECT 43.580 0.690 43.740 6.680 ;
-      RECT 43.580 17.780 43.740 23.510 ;
-      RECT 43.950 11.620 44.250 11.940 ;
-      RECT 44.460 6.055 44.620 6.680 ;
-      RECT 44.460 17.780 44.620 18.405 ;
-      RECT 44.830 9.820 45.130 10.140 ;
-      RECT 44.830 17.020 45.130 17.340 ;
-      RECT 45.270 2.420 45.570 2.740 ;
-      RECT 45.270 21.720 45.570 22.040 ;
-      RECT 45.340 2.740 45.500 6.680 ;
-      RECT 45.340 17.780 45.500 21.720 ;
-      RECT 47.970 1.520 48.270 1.840 ;
-      RECT 48.040 1.840 48.200 6.680 ;
-      RECT 48.040 17.780 48.200 23.510 ;
-      RECT 48.225 11.620 48.525 11.940 ;
-      RECT 48.480 20.820 48.780 21.140 ;
-      RECT 48.550 5.880 48.710 6.680 ;
-      RECT 48.550 17.780 48.710 20.820 ;
-      RECT 48.735 12.520 49.035 12.840 ;
-      RECT 49.060 0.690 49.220 6.680 ;
-      RECT 49.060 17.780 49.220 23.510 ;
-      RECT 51.760 0.690 51.920 6.680 ;
-      RECT 51.760 17.780 51.920 23.510 ;
-      RECT 51.945 13.420 52.245 13.740 ;
-      RECT 52.200 3.320 52.500 3.640 ;
-      RECT 52.200 22.620 52.500 22.940 ;
-      RECT 52.270 3.640 52.430 6.680 ;
-      RECT 52.270 17.780 52.430 22.620 ;
-      RECT 54.970 0.690 55.130 6.680 ;
-      RECT 54.970 17.780 55.130 23.510 ;
-      RECT 55.155 10.720 55.455 11.040 ;
-      RECT 55.410 1.520 55.710 1.840 ;
-      RECT 55.410 20.820 55.710 21.140 ;
-      RECT 55.480 1.840 55.640 6.680 ;
-      RECT 55.480 17.780 55.640 20.820 ;
-      RECT 58.180 0.690 58.340 6.660 ;
-      RECT 58.180 17.800 58.340 23.510 ;
-      RECT 59.330 7.120 59.630 7.440 ;
-      RECT 59.330 14.320 59.630 14.640 ;
-      RECT 60.620 6.035 60.780 6.660 ;
-      RECT 60.620 17.800 60.780 18.425 ;
-      RECT 60.835 10.720 61.135 11.040 ;
-      RECT 61.120 1.520 61.420 1.840 ;
-      RECT 61.120 20.820 61.420 21.140 ;
-      RECT 61.190 1.840 61.350 6.660 ;
-      RECT 61.190 17.800 61.350 20.820 ;
-      RECT 63.890 0.690 64.050 6.680 ;
-      RECT 63.890 17.780 64.050 23.510 ;
-      RECT 65.010 7.120 65.310 7.440 ;
-      RECT 65.010 14.320 65.310 14.640 ;
-      RECT 66.270 6.055 66.430 6.680 ;
-      RECT 66.270 17.780 66.430 18.405 ;
-      RECT 66.455 10.720 66.755 11.040 ;
-      RECT 66.710 1.520 67.010 1.840 ;
-      RECT 66.710 20.820 67.010 21.140 ;
-      RECT 66.780 1.840 66.940 6.680 ;
-      RECT 66.780 17.780 66.940 20.820 ;
-      RECT 69.480 0.690 69.640 6.680 ;
-      RECT 69.480 17.780 69.640 23.510 ;
-      RECT 70.600 7.120 70.900 7.440 ;
-      RECT 70.600 14.320 70.900 14.640 ;
-      RECT 71.860 4.280 72.020 6.680 ;
-      RECT 71.860 17.780 72.020 20.180 ;
-      RECT 72.045 10.720 72.345 11.040 ;
-      RECT 72.300 1.520 72.600 1.840 ;
-      RECT 72.300 20.820 72.600 21.140 ;
-      RECT 72.370 1.840 72.530 6.680 ;
-      RECT 72.370 17.780 72.530 20.820 ;
-      RECT 75.070 0.690 75.230 6.680 ;
-      RECT 75.070 17.780 75.230 23.510 ;
-      RECT 76.190 7.120 76.490 7.440 ;
-      RECT 76.190 14.320 76.490 14.640 ;
-      RECT 77.450 4.280 77.610 6.680 ;
-      RECT 77.450 17.780 77.610 20.180 ;
-      RECT 77.635 10.720 77.935 11.040 ;
-      RECT 77.890 1.520 78.190 1.840 ;
-      RECT 77.890 20.820 78.190 21.140 ;
-      RECT 77.960 1.840 78.120 6.680 ;
-      RECT 77.960 17.780 78.120 20.820 ;
-      RECT 78.145 10.720 78.445 11.040 ;
-      RECT 78.470 4.280 78.630 6.680 ;
-      RECT 78.470 17.780 78.630 20.180 ;
-      RECT 79.590 7.120 79.890 7.440 ;
-      RECT 79.590 14.320 79.890 14.640 ;
-      RECT 80.850 0.690 81.010 6.680 ;
-      RECT 80.850 17.780 81.010 23.510 ;
-      RECT 83.550 0.690 83.710 6.680 ;
-      RECT 83.550 17.780 83.710 23.510 ;
-      RECT 84.670 7.120 84.970 7.440 ;
-      RECT 84.670 14.320 84.970 14.640 ;
-      RECT 85.930 5.480 86.090 6.680 ;
-      RECT 85.930 17.780 86.090 18.980 ;
-      RECT 86.115 10.720 86.415 11.040 ;
-      RECT 86.370 1.520 86.670 1.840 ;
-      RECT 86.370 20.820 86.670 21.140 ;
-      RECT 86.440 1.840 86.600 6.680 ;
-      RECT 86.440 17.780 86.600 20.820 ;
-      RECT 89.140 0.690 89.300 6.680 ;
-      RECT 89.140 17.780 89.300 23.510 ;
-      RECT 90.260 7.120 90.560 7.440 ;
-      RECT 90.260 14.320 90.560 14.640 ;
-      RECT 91.520 6.055 91.680 6.680 ;
-      RECT 91.520 17.780 91.680 18.405 ;
-      RECT 91.705 10.720 92.005 11.040 ;
-      RECT 91.960 1.520 92.260 1.840 ;
-      RECT 91.960 20.820 92.260 21.140 ;
-      RECT 92.030 1.840 92.190 6.680 ;
-      RECT 92.030 17.780 92.190 20.820 ;
-      RECT 94.730 0.690 94.890 6.680 ;
-      RECT 94.730 17.780 94.890 23.510 ;
-      RECT 94.915 11.620 95.215 11.940 ;
-      RECT 95.170 1.520 95.470 1.840 ;
-      RECT 95.170 20.820 95.470 21.140 ;
-      RECT 95.240 1.840 95.400 6.680 ;
-      RECT 95.240 17.780 95.400 20.820 ;
-      RECT 97.940 0.690 98.100 6.680 ;
-      RECT 97.940 17.780 98.100 23.510 ;
-      RECT 98.125 10.720 98.425 11.040 ;
-      RECT 98.380 1.520 98.680 1.840 ;
-      RECT 98.380 20.820 98.680 21.140 ;
-      RECT 98.450 1.840 98.610 6.680 ;
-      RECT 98.450 17.780 98.610 20.820 ;
-      RECT 99.750 0.690 100.420 6.190 ;
-      RECT 99.750 6.190 99.910 6.680 ;
-      RECT 99.750 17.780 99.910 18.270 ;
-      RECT 99.750 18.270 100.420 23.510 ;
-      RECT 100.260 6.190 100.420 6.680 ;
-      RECT 100.260 17.780 100.420 18.270 ;
-      RECT 100.890 23.680 100.995 24.280 ;
-      RECT 102.790 0.200 103.375 0.580 ;
-      RECT 102.930 0.940 103.430 26.020 ;
+      RECT 0.100 0.090 121.980 0.200 ;
+      RECT 0.100 0.200 0.780 0.580 ;
+      RECT 0.100 0.580 121.980 0.690 ;
+      RECT 0.100 29.270 121.980 29.870 ;
+      RECT 0.140 0.910 0.640 29.050 ;
+      RECT 2.650 26.510 119.430 26.680 ;
+      RECT 2.650 26.680 2.680 27.280 ;
+      RECT 2.650 27.280 119.430 27.450 ;
+      RECT 3.150 0.690 3.820 7.690 ;
+      RECT 3.150 7.690 3.310 8.180 ;
+      RECT 3.150 19.280 3.310 19.770 ;
+      RECT 3.150 19.770 3.820 26.510 ;
+      RECT 3.660 7.690 3.820 8.180 ;
+      RECT 3.660 19.280 3.820 19.770 ;
+      RECT 4.960 0.690 5.120 8.180 ;
+      RECT 4.960 19.280 5.120 26.510 ;
+      RECT 5.480 12.220 5.780 12.540 ;
+      RECT 6.070 1.520 6.370 1.840 ;
+      RECT 6.070 24.720 6.370 25.040 ;
+      RECT 6.140 1.840 6.300 8.180 ;
+      RECT 6.140 19.280 6.300 24.720 ;
+      RECT 8.840 0.690 9.000 8.180 ;
+      RECT 8.840 19.280 9.000 26.510 ;
+      RECT 10.710 8.620 11.010 8.940 ;
+      RECT 10.710 15.820 11.010 16.140 ;
+      RECT 12.720 7.555 12.880 8.180 ;
+      RECT 12.720 19.280 12.880 19.905 ;
+      RECT 12.905 12.220 13.205 12.540 ;
+      RECT 13.160 1.520 13.460 1.840 ;
+      RECT 13.160 24.720 13.460 25.040 ;
+      RECT 13.230 1.840 13.390 8.180 ;
+      RECT 13.230 19.280 13.390 24.720 ;
+      RECT 15.930 0.690 16.090 8.180 ;
+      RECT 15.930 19.280 16.090 26.510 ;
+      RECT 17.800 9.520 18.100 9.840 ;
+      RECT 17.800 16.720 18.100 17.040 ;
+      RECT 19.810 6.980 19.970 8.180 ;
+      RECT 19.810 19.280 19.970 21.680 ;
+      RECT 19.995 12.220 20.295 12.540 ;
+      RECT 20.250 1.520 20.550 1.840 ;
+      RECT 20.250 24.720 20.550 25.040 ;
+      RECT 20.320 1.840 20.480 8.180 ;
+      RECT 20.320 19.280 20.480 24.720 ;
+      RECT 23.020 0.690 23.180 8.180 ;
+      RECT 23.020 19.280 23.180 26.510 ;
+      RECT 24.890 10.420 25.190 10.740 ;
+      RECT 24.890 17.620 25.190 17.940 ;
+      RECT 26.900 5.780 27.060 8.180 ;
+      RECT 26.900 19.280 27.060 24.080 ;
+      RECT 27.085 12.220 27.385 12.540 ;
+      RECT 27.340 1.520 27.640 1.840 ;
+      RECT 27.340 24.720 27.640 25.040 ;
+      RECT 27.410 1.840 27.570 8.180 ;
+      RECT 27.410 19.280 27.570 24.720 ;
+      RECT 30.110 0.690 30.270 8.180 ;
+      RECT 30.110 19.280 30.270 26.510 ;
+      RECT 31.980 11.320 32.280 11.640 ;
+      RECT 31.980 18.520 32.280 18.840 ;
+      RECT 33.990 7.555 34.150 8.180 ;
+      RECT 33.990 19.280 34.150 20.480 ;
+      RECT 34.175 12.220 34.475 12.540 ;
+      RECT 34.430 1.520 34.730 1.840 ;
+      RECT 34.430 24.720 34.730 25.040 ;
+      RECT 34.500 1.840 34.660 8.180 ;
+      RECT 34.500 19.280 34.660 24.720 ;
+      RECT 37.200 0.690 37.360 8.180 ;
+      RECT 37.200 19.280 37.360 26.510 ;
+      RECT 37.720 13.120 38.020 13.440 ;
+      RECT 38.310 2.420 38.610 2.740 ;
+      RECT 38.310 25.620 38.610 25.940 ;
+      RECT 38.380 2.740 38.540 8.180 ;
+      RECT 38.380 19.280 38.540 25.620 ;
+      RECT 41.080 0.690 41.240 8.180 ;
+      RECT 41.080 19.280 41.240 26.510 ;
+      RECT 42.950 8.620 43.250 8.940 ;
+      RECT 42.950 15.820 43.250 16.140 ;
+      RECT 44.960 7.555 45.120 8.180 ;
+      RECT 44.960 19.280 45.120 19.905 ;
+      RECT 45.145 13.120 45.445 13.440 ;
+      RECT 45.400 2.420 45.700 2.740 ;
+      RECT 45.400 25.620 45.700 25.940 ;
+      RECT 45.470 2.740 45.630 8.180 ;
+      RECT 45.470 19.280 45.630 25.620 ;
+      RECT 48.170 0.690 48.330 8.180 ;
+      RECT 48.170 19.280 48.330 26.510 ;
+      RECT 50.040 9.520 50.340 9.840 ;
+      RECT 50.040 16.720 50.340 17.040 ;
+      RECT 52.050 6.980 52.210 8.180 ;
+      RECT 52.050 19.280 52.210 21.680 ;
+      RECT 52.235 13.120 52.535 13.440 ;
+      RECT 52.490 2.420 52.790 2.740 ;
+      RECT 52.490 25.620 52.790 25.940 ;
+      RECT 52.560 2.740 52.720 8.180 ;
+      RECT 52.560 19.280 52.720 25.620 ;
+      RECT 55.260 0.690 55.420 8.180 ;
+      RECT 55.260 19.280 55.420 26.510 ;
+      RECT 57.130 10.420 57.430 10.740 ;
+      RECT 57.130 17.620 57.430 17.940 ;
+      RECT 59.140 5.780 59.300 8.180 ;
+      RECT 59.140 19.280 59.300 24.080 ;
+      RECT 59.325 13.120 59.625 13.440 ;
+      RECT 59.580 2.420 59.880 2.740 ;
+      RECT 59.580 25.620 59.880 25.940 ;
+      RECT 59.650 2.740 59.810 8.180 ;
+      RECT 59.650 19.280 59.810 25.620 ;
+      RECT 62.350 0.690 62.510 8.180 ;
+      RECT 62.350 19.280 62.510 26.510 ;
+      RECT 64.220 11.320 64.520 11.640 ;
+      RECT 64.220 18.520 64.520 18.840 ;
+      RECT 66.230 7.555 66.390 8.180 ;
+      RECT 66.230 19.280 66.390 20.480 ;
+      RECT 66.415 13.120 66.715 13.440 ;
+      RECT 66.670 2.420 66.970 2.740 ;
+      RECT 66.670 25.620 66.970 25.940 ;
+      RECT 66.740 2.740 66.900 8.180 ;
+      RECT 66.740 19.280 66.900 25.620 ;
+      RECT 69.370 2.420 69.670 2.740 ;
+      RECT 69.440 2.740 69.600 8.180 ;
+      RECT 69.440 19.280 69.600 26.510 ;
+      RECT 69.625 13.120 69.925 13.440 ;
+      RECT 69.880 25.620 70.180 25.940 ;
+      RECT 69.950 7.380 70.110 8.180 ;
+      RECT 69.950 19.280 70.110 25.620 ;
+      RECT 70.135 14.020 70.435 14.340 ;
+      RECT 70.460 0.690 70.620 8.180 ;
+      RECT 70.460 19.280 70.620 26.510 ;
+      RECT 73.160 0.690 73.320 8.180 ;
+      RECT 73.160 19.280 73.320 26.510 ;
+      RECT 73.345 14.920 73.645 15.240 ;
+      RECT 73.600 1.520 73.900 1.840 ;
+      RECT 73.600 24.720 73.900 25.040 ;
+      RECT 73.670 1.840 73.830 8.180 ;
+      RECT 73.670 19.280 73.830 24.720 ;
+      RECT 76.370 0.690 76.530 8.180 ;
+      RECT 76.370 19.280 76.530 26.510 ;
+      RECT 76.555 12.220 76.855 12.540 ;
+      RECT 76.810 1.520 77.110 1.840 ;
+      RECT 76.810 24.720 77.110 25.040 ;
+      RECT 76.880 1.840 77.040 8.180 ;
+      RECT 76.880 19.280 77.040 24.720 ;
+      RECT 79.580 0.690 79.740 8.160 ;
+      RECT 79.580 19.300 79.740 26.510 ;
+      RECT 80.730 8.620 81.030 8.940 ;
+      RECT 80.730 15.820 81.030 16.140 ;
+      RECT 82.020 7.535 82.180 8.160 ;
+      RECT 82.020 19.300 82.180 19.925 ;
+      RECT 82.235 12.220 82.535 12.540 ;
+      RECT 82.520 1.520 82.820 1.840 ;
+      RECT 82.520 24.720 82.820 25.040 ;
+      RECT 82.590 1.840 82.750 8.160 ;
+      RECT 82.590 19.300 82.750 24.720 ;
+      RECT 85.290 0.690 85.450 8.180 ;
+      RECT 85.290 19.280 85.450 26.510 ;
+      RECT 86.410 8.620 86.710 8.940 ;
+      RECT 86.410 15.820 86.710 16.140 ;
+      RECT 87.670 7.555 87.830 8.180 ;
+      RECT 87.670 19.280 87.830 19.905 ;
+      RECT 87.855 12.220 88.155 12.540 ;
+      RECT 88.110 1.520 88.410 1.840 ;
+      RECT 88.110 24.720 88.410 25.040 ;
+      RECT 88.180 1.840 88.340 8.180 ;
+      RECT 88.180 19.280 88.340 24.720 ;
+      RECT 90.880 0.690 91.040 8.180 ;
+      RECT 90.880 19.280 91.040 26.510 ;
+      RECT 92.000 8.620 92.300 8.940 ;
+      RECT 92.000 15.820 92.300 16.140 ;
+      RECT 93.260 5.780 93.420 8.180 ;
+      RECT 93.260 19.280 93.420 21.680 ;
+      RECT 93.445 12.220 93.745 12.540 ;
+      RECT 93.700 1.520 94.000 1.840 ;
+      RECT 93.700 24.720 94.000 25.040 ;
+      RECT 93.770 1.840 93.930 8.180 ;
+      RECT 93.770 19.280 93.930 24.720 ;
+      RECT 96.470 0.690 96.630 8.180 ;
+      RECT 96.470 19.280 96.630 26.510 ;
+      RECT 97.590 8.620 97.890 8.940 ;
+      RECT 97.590 15.820 97.890 16.140 ;
+      RECT 98.850 3.380 99.010 8.180 ;
+      RECT 98.850 19.280 99.010 24.080 ;
+      RECT 99.035 12.220 99.335 12.540 ;
+      RECT 99.290 1.520 99.590 1.840 ;
+      RECT 99.290 24.720 99.590 25.040 ;
+      RECT 99.360 1.840 99.520 8.180 ;
+      RECT 99.360 19.280 99.520 24.720 ;
+      RECT 102.060 0.690 102.220 8.180 ;
+      RECT 102.060 19.280 102.220 26.510 ;
+      RECT 103.180 8.620 103.480 8.940 ;
+      RECT 103.180 15.820 103.480 16.140 ;
+      RECT 104.440 6.980 104.600 8.180 ;
+      RECT 104.440 19.280 104.600 20.480 ;
+      RECT 104.625 12.220 104.925 12.540 ;
+      RECT 104.880 1.520 105.180 1.840 ;
+      RECT 104.880 24.720 105.180 25.040 ;
+      RECT 104.950 1.840 105.110 8.180 ;
+      RECT 104.950 19.280 105.110 24.720 ;
+      RECT 107.650 0.690 107.810 8.180 ;
+      RECT 107.650 19.280 107.810 26.510 ;
+      RECT 108.770 8.620 109.070 8.940 ;
+      RECT 108.770 15.820 109.070 16.140 ;
+      RECT 110.030 7.555 110.190 8.180 ;
+      RECT 110.030 19.280 110.190 19.905 ;
+      RECT 110.215 12.220 110.515 12.540 ;
+      RECT 110.470 1.520 110.770 1.840 ;
+      RECT 110.470 24.720 110.770 25.040 ;
+      RECT 110.540 1.840 110.700 8.180 ;
+      RECT 110.540 19.280 110.700 24.720 ;
+      RECT 113.240 0.690 113.400 8.180 ;
+      RECT 113.240 19.280 113.400 26.510 ;
+      RECT 113.425 13.120 113.725 13.440 ;
+      RECT 113.680 1.520 113.980 1.840 ;
+      RECT 113.680 24.720 113.980 25.040 ;
+      RECT 113.750 1.840 113.910 8.180 ;
+      RECT 113.750 19.280 113.910 24.720 ;
+      RECT 116.450 0.690 116.610 8.180 ;
+      RECT 116.450 19.280 116.610 26.510 ;
+      RECT 116.635 12.220 116.935 12.540 ;
+      RECT 116.890 1.520 117.190 1.840 ;
+      RECT 116.890 24.720 117.190 25.040 ;
+      RECT 116.960 1.840 117.120 8.180 ;
+      RECT 116.960 19.280 117.120 24.720 ;
+      RECT 118.260 0.690 118.930 7.690 ;
+      RECT 118.260 7.690 118.420 8.180 ;
+      RECT 118.260 19.280 118.420 19.770 ;
+      RECT 118.260 19.770 118.930 26.510 ;
+      RECT 118.770 7.690 118.930 8.180 ;
+      RECT 118.770 19.280 118.930 19.770 ;
+      RECT 119.400 26.680 119.430 27.280 ;
+      RECT 121.300 0.200 121.980 0.580 ;
+      RECT 121.440 0.910 121.940 29.050 ;
     LAYER Metal2 ;
-      RECT 5.180 10.750 28.510 11.010 ;
-      RECT 5.620 1.550 42.610 1.810 ;
-      RECT 5.620 20.850 42.610 21.110 ;
-      RECT 9.640 14.350 31.780 14.610 ;
-      RECT 9.730 7.150 31.870 7.410 ;
-      RECT 14.220 8.050 36.360 8.310 ;
-      RECT 14.220 15.250 36.360 15.510 ;
-      RECT 18.680 8.950 40.820 9.210 ;
-      RECT 18.680 16.150 40.820 16.410 ;
-      RECT 23.140 9.850 45.280 10.110 ;
-      RECT 23.140 17.050 45.280 17.310 ;
-      RECT 26.720 11.650 44.400 11.910 ;
-      RECT 27.160 2.450 45.720 2.710 ;
-      RECT 27.160 21.750 45.720 22.010 ;
-      RECT 41.410 3.350 52.650 3.610 ;
-      RECT 41.410 22.650 52.650 22.910 ;
-      RECT 42.010 10.750 92.155 11.010 ;
-      RECT 47.820 1.550 50.790 1.810 ;
-      RECT 48.075 11.650 95.365 11.910 ;
-      RECT 48.330 20.850 50.790 21.110 ;
-      RECT 48.585 12.550 50.190 12.810 ;
-      RECT 50.190 13.450 52.395 13.710 ;
-      RECT 55.260 1.550 92.410 1.810 ;
-      RECT 55.260 20.850 92.410 21.110 ;
-      RECT 57.210 7.150 59.780 7.410 ;
-      RECT 59.180 14.350 62.320 14.610 ;
-      RECT 62.920 7.150 65.460 7.410 ;
-      RECT 64.860 14.350 67.910 14.610 ;
-      RECT 68.510 7.150 71.050 7.410 ;
-      RECT 70.450 14.350 73.500 14.610 ;
-      RECT 74.100 7.150 80.040 7.410 ;
-      RECT 76.040 14.350 81.980 14.610 ;
-      RECT 82.580 7.150 85.120 7.410 ;
-      RECT 84.520 14.350 87.570 14.610 ;
-      RECT 88.170 7.150 90.710 7.410 ;
-      RECT 90.110 14.350 93.160 14.610 ;
-      RECT 95.020 1.550 96.370 1.810 ;
-      RECT 95.020 20.850 96.370 21.110 ;
-      RECT 95.770 10.750 98.575 11.010 ;
-      RECT 96.970 1.550 98.830 1.810 ;
-      RECT 96.970 20.850 98.830 21.110 ;
+      RECT 5.330 12.250 39.510 12.510 ;
+      RECT 5.920 1.550 53.690 1.810 ;
+      RECT 5.920 24.750 53.690 25.010 ;
+      RECT 10.560 8.650 43.400 8.910 ;
+      RECT 10.560 15.850 43.400 16.110 ;
+      RECT 17.650 9.550 50.490 9.810 ;
+      RECT 17.650 16.750 50.490 17.010 ;
+      RECT 24.740 10.450 57.580 10.710 ;
+      RECT 24.740 17.650 57.580 17.910 ;
+      RECT 31.830 11.350 64.670 11.610 ;
+      RECT 31.830 18.550 64.670 18.810 ;
+      RECT 37.570 13.150 66.865 13.410 ;
+      RECT 38.160 2.450 67.120 2.710 ;
+      RECT 38.160 25.650 67.120 25.910 ;
+      RECT 53.090 12.250 110.665 12.510 ;
+      RECT 60.180 1.550 74.050 1.810 ;
+      RECT 60.180 24.750 74.050 25.010 ;
+      RECT 69.220 2.450 72.190 2.710 ;
+      RECT 69.475 13.150 113.875 13.410 ;
+      RECT 69.730 25.650 72.190 25.910 ;
+      RECT 69.985 14.050 71.590 14.310 ;
+      RECT 71.590 14.950 73.795 15.210 ;
+      RECT 76.660 1.550 110.920 1.810 ;
+      RECT 76.660 24.750 110.920 25.010 ;
+      RECT 78.610 8.650 81.180 8.910 ;
+      RECT 80.580 15.850 83.720 16.110 ;
+      RECT 84.320 8.650 86.860 8.910 ;
+      RECT 86.260 15.850 89.310 16.110 ;
+      RECT 89.910 8.650 92.450 8.910 ;
+      RECT 91.850 15.850 94.900 16.110 ;
+      RECT 95.500 8.650 98.040 8.910 ;
+      RECT 97.440 15.850 100.490 16.110 ;
+      RECT 101.090 8.650 103.630 8.910 ;
+      RECT 103.030 15.850 106.080 16.110 ;
+      RECT 106.680 8.650 109.220 8.910 ;
+      RECT 108.620 15.850 111.670 16.110 ;
+      RECT 113.530 1.550 114.880 1.810 ;
+      RECT 113.530 24.750 114.880 25.010 ;
+      RECT 114.280 12.250 117.085 12.510 ;
+      RECT 115.480 1.550 117.340 1.810 ;
+      RECT 115.480 24.750 117.340 25.010 ;
     LAYER Metal3 ;
-      RECT 28.060 2.330 28.360 22.130 ;
-      RECT 41.560 3.230 41.860 23.030 ;
-      RECT 42.160 1.430 42.460 21.230 ;
-      RECT 50.340 1.430 50.640 21.230 ;
-      RECT 73.650 1.430 73.950 21.230 ;
-      RECT 95.920 1.430 96.220 21.230 ;
+      RECT 39.060 2.330 39.360 26.030 ;
+      RECT 53.240 1.430 53.540 25.130 ;
+      RECT 60.330 1.430 60.630 25.130 ;
+      RECT 71.740 2.330 72.040 26.030 ;
+      RECT 95.050 1.430 95.350 25.130 ;
+      RECT 114.430 1.430 114.730 25.130 ;
   END
 END dco_conv
 
