@@ -6,7 +6,8 @@ from dataclasses import dataclass, field
 import pya
 
 # Dimensions in database units (1 nm)
-TRACK_PITCH = 900
+TRACK_PITCH = 600
+RING_TRACK_PITCH = 1200
 TRACK_WIDTH = 260
 TRACK_END = 300
 TRACK_GAP = 500
@@ -29,6 +30,8 @@ DUMMY_L = 0.13
 DUMMY_GAP = 1000
 LABEL_SIZE = 200
 LOCAL_STRIPE_AREA = 100000
+STACK_M2_W = 260
+STACK_M2_H = 560
 
 
 @dataclass
@@ -192,17 +195,29 @@ class Block:
         self.pins = {"top": defaultdict(list), "mid": defaultdict(list), "bot": defaultdict(list)}
         self.straps = []
         self.pads = []
+        self.verticals = []
         for p, n in (c.placed for c in self.chains):
-            for row, channel, rail in ((p, "top", self.vdd), (n, "bot", self.vss)):
-                for net, d, index in self._stripes(row):
+            p_stripes, n_stripes = self._stripes(p), self._stripes(n)
+            paired = {k for k, (ps, ns) in enumerate(zip(p_stripes, n_stripes))
+                      if ps[0] == ns[0] and ps[0] not in (self.vdd, self.vss)}
+            for row, stripes, channel, rail in ((p, p_stripes, "top", self.vdd), (n, n_stripes, "bot", self.vss)):
+                for k, (net, d, index) in enumerate(stripes):
                     x = d.x + d.stripes[index].center().x
                     if net == rail:
                         self.straps.append((channel, net, d, index, "rail"))
+                    elif k in paired:
+                        continue
                     elif stripe_nets[net] > 1 or net in self.gate_class or net in self.ports:
                         self.straps.append((channel, net, d, index, "track"))
                         self.pins[channel][net].append(x)
                     else:
                         self.straps.append((channel, net, d, index, "local"))
+            # Output stripes above each other: one Metal3 vertical through the middle channel
+            for k in sorted(paired):
+                net, dp, ip = p_stripes[k]
+                _, dn, i_n = n_stripes[k]
+                self.verticals.append((net, dp, ip, dn, i_n))
+                self.pins["mid"][net].append(dp.x + dp.stripes[ip].center().x)
             for dp, dn in zip(p, n):
                 xp = dp.x + dp.gate.center().x
                 xn = dn.x + dn.gate.center().x
@@ -278,6 +293,7 @@ class Block:
         """Left-edge track assignment in each channel; the middle one holds P, shared and N groups."""
         self.tracks = {}
         self.track_count = {}
+        self.track_offsets = {}
         for channel in ("top", "bot"):
             groups = {"all": list(self.pins[channel].items())}
             self._left_edge(channel, groups, ["all"])
@@ -287,14 +303,22 @@ class Block:
         self._left_edge("mid", mid, ["n", "s", "p"])
 
     def _left_edge(self, channel, groups, order):
+        self._last_pitch = TRACK_PITCH
         base = 0
+        offsets = []
         for g in order:
             intervals = [(min(xs) - TRACK_END, max(xs) + TRACK_END, net) for net, xs in groups[g]]
             index, count = left_edge(intervals, TRACK_GAP)
             for lo, hi, net in intervals:
                 self.tracks[(channel, net)] = (base + index[net], lo, hi)
+            # Space the ring's tracks wider, as they switch; code tracks are static
+            pitch = RING_TRACK_PITCH if g == "s" else TRACK_PITCH
+            for i in range(count):
+                offsets.append(0 if not offsets else offsets[-1] + max(pitch, self._last_pitch))
+                self._last_pitch = pitch
             base += count
         self.track_count[channel] = base
+        self.track_offsets[channel] = offsets
 
     # Heights
     def floorplan(self):
@@ -305,14 +329,11 @@ class Block:
         ntap = int(self.kit.RULES["ntap_width"] * 1000)
         self.y_ring_bot = 0
         self.y_bot_track0 = tap + CHANNEL_MARGIN + 300
-        nb = max(self.track_count["bot"], 1)
-        self.y_n_top = self.y_bot_track0 + (nb - 1) * TRACK_PITCH + CHANNEL_MARGIN + 200 + max_wn
+        self.y_n_top = self.y_bot_track0 + self._span("bot") + CHANNEL_MARGIN + 200 + max_wn
         self.y_mid_track0 = self.y_n_top + CHANNEL_MARGIN
-        nm = max(self.track_count["mid"], 1)
-        self.y_p_bot = self.y_mid_track0 + (nm - 1) * TRACK_PITCH + CHANNEL_MARGIN
+        self.y_p_bot = self.y_mid_track0 + self._span("mid") + CHANNEL_MARGIN
         self.y_top_track0 = self.y_p_bot + max_wp + CHANNEL_MARGIN + 200
-        nt = max(self.track_count["top"], 1)
-        self.y_ntap = self.y_top_track0 + (nt - 1) * TRACK_PITCH + 700
+        self.y_ntap = self.y_top_track0 + self._span("top") + 700
         self.y_nwell_top = self.y_ntap + ntap + NWELL_MARGIN
         self.y_ring_top = self.y_nwell_top + RING_GAP
         self.height = self.y_ring_top + tap
@@ -320,7 +341,11 @@ class Block:
     def track_y(self, channel, net):
         index = self.tracks[(channel, net)][0]
         base = {"top": self.y_top_track0, "mid": self.y_mid_track0, "bot": self.y_bot_track0}[channel]
-        return base + index * TRACK_PITCH
+        return base + self.track_offsets[channel][index]
+
+    def _span(self, channel):
+        offsets = self.track_offsets.get(channel) or [0]
+        return offsets[-1]
 
     # Drawing helpers
     def shape(self, layer, b):
@@ -346,6 +371,7 @@ class Block:
         self._draw_gates()
         self._draw_straps()
         self._draw_tracks()
+        self._draw_verticals()
         self._draw_slots()
         self._draw_dummies()
         self._draw_wells_and_taps()
@@ -404,6 +430,19 @@ class Block:
             self.shape("metal1", box(sbox.left, sbox.bottom, sbox.right, sbox.top + grow))
         else:
             self.shape("metal1", box(sbox.left, sbox.bottom - grow, sbox.right, sbox.top))
+
+    def _draw_verticals(self):
+        """Join an output stripe of the P row to the one below it in the N row on Metal3."""
+        for net, dp, ip, dn, i_n in self.verticals:
+            sp, sn = self.stripe_box(dp, ip), self.stripe_box(dn, i_n)
+            ends = [(sp.center().x, sp.center().y), (sn.center().x, sn.center().y)]
+            for x, y in ends:
+                self.via1(x, y)
+                self.shape("metal2", box(x - STACK_M2_W // 2, y - STACK_M2_H // 2, x + STACK_M2_W // 2, y + STACK_M2_H // 2))
+                self.via2(x, y)
+            xs = [x for x, _ in ends]
+            self.shape("metal3", box(min(xs) - M3_WIDTH // 2, sn.center().y - M3_END, max(xs) + M3_WIDTH // 2, sp.center().y + M3_END))
+            self.via2(ends[0][0], self.track_y("mid", net))
 
     def _draw_tracks(self):
         self.track_boxes = {}
@@ -480,6 +519,12 @@ class Block:
         for x, y, cell in ((0, 0, horizontal), (0, self.height - tap, horizontal),
                            (0, tap, vertical), (self.width - tap, tap, vertical)):
             self.top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Vector(x, y))))
+        inset = 140
+        for b in (box(inset, inset, self.width - inset, tap - inset),
+                  box(inset, self.height - tap + inset, self.width - inset, self.height - inset),
+                  box(inset, inset, tap - inset, self.height - inset),
+                  box(self.width - tap + inset, inset, self.width - inset, self.height - inset)):
+            self.shape("metal1", b)
         self.vss_rail = box(tap, 200, self.width - tap, tap - 200)
         self.shape("metal1", self.vss_rail)
         self.shape("prboundary", box(0, 0, self.width, self.height))
