@@ -44,7 +44,10 @@ First review
        period by 12 to 18 %.
      - high
      - The model carries a wiring term from ``signoff extract`` of the laid-out design.
-     - Open: ``dco:spec:prediction``, ``monodel:fit`` (model step).
+     - Open: ``dco:spec:prediction``, ``monodel:fit`` (model step). The effect is larger than the
+       review's estimate: with the probe bench at tt, code (15,63), the schematic runs at 855.65 MHz and
+       the extracted netlist at 635.75 MHz (commit 4d17546). The layout folds the ring and joins output
+       stripes on Metal3 to hold the wiring down (wiring_fF = 170.1 in ``signoff run``).
    * - R4
      - idd against C times V times f could not agree within a factor of 2.
      - medium

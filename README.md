@@ -52,9 +52,12 @@ nets s0 (AND output), s1, s2 and s3 are labelled in the layout for the benches.
 ## Layout
 
 `monodel layout` runs `monodel/layout/draw.py` in KLayout. Devices are the kit's PCells, one finger each,
-placed in chains that share diffusion. PMOS sit in one NWell row above the NMOS row. Gates are contacted in
-the channel between the rows and stripes are strapped outward, so Metal2 tracks run in three channels and
-Metal3 columns join them and carry the code pins to the top (CB, FB) and bottom (C, F, EN, OUT) edges.
+placed in chains that share diffusion. PMOS sit in one NWell row above the NMOS row. Gates are contacted on
+Metal2 tracks in the channel between the rows: the ring's nets in the middle on a wider pitch, the static
+code lines on either side. A PMOS output stripe and the NMOS one below it are joined by a Metal3 vertical
+through the channel. Other stripes are strapped outward to the rails or to tracks above and below the
+rows. Metal3 columns in the gaps between chains carry the code pins to the top (CB, FB) and bottom (C, F,
+EN, OUT) edges.
 The cells are placed in the order cell 2, cell 1, AND gate, cell 3, buffer, which folds the ring so that
 no ring net runs across the whole block. Branches of a delay cell are placed with the largest weight in
 the middle and weights falling off to both sides. Each row ends in a dummy tied to its rail, a closed ring of substrate taps encloses the block and a
