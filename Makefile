@@ -9,6 +9,9 @@ TOP ?= dco_conv
 DESIGN ?= designs/$(TOP).toml
 SIGNOFF_RUN := signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP)
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 export PDK ?= ihp-sg13g2
 export OMP_NUM_THREADS := 1
 

@@ -106,3 +106,19 @@ def test_two_finger_weights_draw_every_finger(tmp_path):
     count = sum(1 for inst in layout.top_cell().each_inst() if inst.cell.name.split("$")[0] == "nmos")
     devices = 2 * len(d.coarse.devices()) + len(d.fine.devices()) + 6 + 2 * len(d.buffer)
     assert count == devices // 2 + 2
+
+
+def test_two_layouts_at_once_both_draw(tmp_path):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from monodel import design as design_mod
+    from tests.conftest import DESIGN
+
+    d = design_mod.load(DESIGN)
+    folders = [tmp_path / name for name in "abcdefgh"]
+    print(f"drawing {len(folders)} layouts at once")
+    with ThreadPoolExecutor(max_workers=len(folders)) as pool:
+        results = list(pool.map(lambda folder: run.layout(d, folder), folders))
+    for gds, lef, area in results:
+        assert gds.exists() and lef.exists()
+    assert len({r[2] for r in results}) == 1

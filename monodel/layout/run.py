@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from monodel.layout import lef as lef_mod
@@ -32,10 +33,16 @@ def layout(design, build):
         raise RuntimeError("klayout is not on PATH")
     gds = Path(build) / "gds" / f"{design.name}.gds"
     lef = Path(build) / "lef" / f"{design.name}.lef"
-    env = dict(os.environ, KLAYOUT_PATH=str(design.kit.klayout_path()))
+    for old in (gds, lef):
+        old.unlink(missing_ok=True)
     cmd = [klayout, "-zz", "-r", str(DRAW), "-rd", f"design={design.source}", "-rd", f"out={gds}"]
     print("layout: " + " ".join(cmd))
-    result = subprocess.run(cmd, env=env, capture_output=True, text=True)
+
+    # Give KLayout a TMPDIR of its own: the kit's PCell library writes fixed file names there
+    # while it loads, so two runs at once would collide.
+    with tempfile.TemporaryDirectory(prefix="monodel-klayout-") as tmp:
+        env = dict(os.environ, KLAYOUT_PATH=str(design.kit.klayout_path()), TMPDIR=tmp)
+        result = subprocess.run(cmd, env=env, capture_output=True, text=True)
     print(result.stdout, end="")
     if result.returncode != 0 or not gds.exists():
         raise RuntimeError(f"klayout failed ({result.returncode}):\n{result.stderr}")
