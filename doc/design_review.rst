@@ -193,3 +193,46 @@ they name is not built yet, so each case is a rule in the description of that pa
      - After signoff in ``make test``, compare the committed tables and datasheet figures with that run's
        report and per-code tables, and fail on any difference.
      - Open: ``handover:stale_tables`` (hand-over step).
+
+Found while building
+--------------------
+
+These cases showed up while the first block was built and signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The kit's PCell library writes fixed file names in the temporary folder while it loads. The two
+       fault builds ran KLayout at once, one crashed, and LVS ran on the GDS left from before the patch,
+       so out_to_gate was not caught.
+     - high
+     - Each KLayout run gets a TMPDIR of its own, and ``monodel layout`` deletes the old GDS and LEF
+       before it draws.
+     - ``tests/test_layout.py::test_two_layouts_at_once_both_draw`` (eight layouts at once; without the
+       fix it failed in two of three runs); the faults items of ``signoff run``.
+   * - F2
+     - ``make layout`` piped its output through ``tee``, so a failed layout did not fail make.
+     - high
+     - The Makefile runs recipes with ``pipefail``.
+     - ``tests/test_make.py``.
+   * - F3
+     - The corners of the substrate ring left a Metal1 notch under 0.18 um at some block heights,
+       because the vertical ptap strips place their Metal1 by their own length.
+     - medium
+     - Metal1 is drawn over the whole ring, so the strips' corners merge.
+     - The drc item of ``signoff run``.
+   * - F4
+     - ngspice ignores OMP_NUM_THREADS and runs two threads unless ``set num_threads=1`` is given. A
+       schematic sizing study outside the project ran that way for its first six runs.
+     - low
+     - signoff's runs set ``num_threads=1`` in their own ``.spiceinit``. Benches that the project runs
+       itself must set it too.
+     - The ``.spiceinit`` of each signoff run. No bench runs ngspice outside signoff yet.
+
