@@ -131,7 +131,7 @@ class Block:
             params = {"w": um(w), "l": um(l), "ng": 1}
             cell = self.ly.create_cell(self.kit.PCELL[kind], self.kit.PCELL_LIBRARY, params)
             if cell is None:
-                raise RuntimeError(f"the {self.kit.PCELL_LIBRARY} library has no PCell {kind}")
+                raise RuntimeError(f"the {self.kit.PCELL_LIBRARY} library has no PCell {self.kit.PCELL[kind]}")
             self.pcells[key] = cell
         return self.pcells[key]
 
@@ -162,7 +162,7 @@ class Block:
         return placed
 
     def place(self):
-        """Place every chain from left to right, P over N, and return the rows."""
+        """Place every chain from left to right, P over N."""
         self.p_row, self.n_row, self.gaps = [], [], []
         x = self.x_start
         for chain in self.chains:
@@ -232,6 +232,7 @@ class Block:
                         self.pins["mid"][d.dev.gate].append(x)
 
     def group(self, net):
+        """Return 'p' or 'n' for a net that drives gates of one kind only, 's' for one that drives both."""
         cls = self.gate_class.get(net, set())
         if cls == {"p"}:
             return "p"
@@ -261,9 +262,9 @@ class Block:
     def allocate_slots(self):
         """Give each net that spans channels, or leaves the block, one Metal3 column in a gap."""
         free = []
-        for left, right in self.gaps:
+        for left, _ in self.gaps:
             for i in range(SLOTS_PER_GAP):
-                free.append(left + 600 + i * SLOT_PITCH + SLOT_PITCH // 2 - 300)
+                free.append(left + SLOT_PITCH * (i + 1))
         self.slots = {}
         nets = set()
         for channel in self.pins.values():
@@ -303,9 +304,9 @@ class Block:
         self._left_edge("mid", mid, ["n", "s", "p"])
 
     def _left_edge(self, channel, groups, order):
-        self._last_pitch = TRACK_PITCH
         base = 0
         offsets = []
+        last = TRACK_PITCH
         for g in order:
             intervals = [(min(xs) - TRACK_END, max(xs) + TRACK_END, net) for net, xs in groups[g]]
             index, count = left_edge(intervals, TRACK_GAP)
@@ -313,9 +314,9 @@ class Block:
                 self.tracks[(channel, net)] = (base + index[net], lo, hi)
             # Space the ring's tracks wider, as they switch; code tracks are static
             pitch = RING_TRACK_PITCH if g == "s" else TRACK_PITCH
-            for i in range(count):
-                offsets.append(0 if not offsets else offsets[-1] + max(pitch, self._last_pitch))
-                self._last_pitch = pitch
+            for _ in range(count):
+                offsets.append(offsets[-1] + max(pitch, last) if offsets else 0)
+                last = pitch
             base += count
         self.track_count[channel] = base
         self.track_offsets[channel] = offsets
@@ -327,7 +328,6 @@ class Block:
         max_wp = max((d.activ.height() for row in self.p_row for d in row), default=0)
         tap = int(self.kit.RULES["tap_size"] * 1000)
         ntap = int(self.kit.RULES["ntap_width"] * 1000)
-        self.y_ring_bot = 0
         self.y_bot_track0 = tap + CHANNEL_MARGIN + 300
         self.y_n_top = self.y_bot_track0 + self._span("bot") + CHANNEL_MARGIN + 200 + max_wn
         self.y_mid_track0 = self.y_n_top + CHANNEL_MARGIN
