@@ -68,6 +68,9 @@ def main(argv=None):
     except design_mod.DesignError as err:
         print(f"monodel {args.verb}: {err}", file=sys.stderr)
         return 2
+    except RuntimeError as err:
+        print(f"monodel {args.verb}: failed: {err}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":

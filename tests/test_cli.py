@@ -21,3 +21,9 @@ def test_render_of_a_garbled_design_fails(tmp_path, capsys):
 def test_render_writes_the_netlist(tmp_path, capsys):
     assert cli.main(["render", "designs/dco_conv.toml", "--build", str(tmp_path)]) == 0
     assert (tmp_path / "cells" / "dco_conv.spice").exists()
+
+
+def test_layout_without_klayout_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert cli.main(["layout", "designs/dco_conv.toml", "--build", str(tmp_path)]) == 1
+    assert "klayout is not on PATH" in capsys.readouterr().err
