@@ -19,7 +19,7 @@ make_case() {  # name, sed expression, what the case is
 make_case finger_at 's/^max_finger_um = .*/max_finger_um = 2.4/' "the largest weight needs two fingers exactly at the finger limit"
 make_case finger_past 's/^max_finger_um = .*/max_finger_um = 2.395/' "the largest weight needs two fingers one grid step over the finger limit"
 make_case width_under 's/^unit = { wp = 0.15, wn = 0.15,/unit = { wp = 0.15, wn = 0.14,/' "a fine unit 10 nm under the kit's minimum width"
-make_case length_off_grid 's/^fixed = { wp = 2.2, wn = 1.1, l = 0.13 }/fixed = { wp = 2.2, wn = 1.1, l = 0.132 }/' "a length off the 5 nm grid"
+make_case length_off_grid '0,/^l = 0.13$/s//l = 0.132/' "a length off the 5 nm grid"
 make_case bits_nine 's/^nf = 6/nf = 5/' "nine code bits, the fewest allowed"
 make_case bits_under 's/^nf = 6/nf = 4/' "eight code bits, one fewer than allowed"
 make_case bits_past 's/^nf = 6/nf = 7/' "eleven code bits, one more than allowed"
