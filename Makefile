@@ -7,7 +7,7 @@ BUILD := build
 RING ?= conv
 TOP ?= dco_conv
 DESIGN ?= designs/$(TOP).toml
-SIGNOFF_RUN := signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP)
+SIGNOFF_RUN := signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP) -v
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
