@@ -25,9 +25,8 @@ def cmd_render(args):
 
 
 def cmd_layout(args):
-    from monodel.layout import run
-
     from monodel import limits
+    from monodel.layout import run
 
     d = design_mod.load(args.design)
     gds, lef, area = run.layout(d, args.build)
