@@ -106,6 +106,11 @@ class Design:
         return ["VDD", "VSS", "EN", *c, *cb, *f, *fb, "OUT"]
 
     @property
+    def transistors(self):
+        """Count the schematic's transistors: two coarse cells, the fine cell, the enable gate (6) and the buffer."""
+        return 2 * len(self.coarse.devices()) + len(self.fine.devices()) + 6 + 2 * len(self.buffer)
+
+    @property
     def probed_nets(self):
         """Inner nets that the benches probe, labelled in the top cell."""
         return ["s0", "s1", "s2", "s3"]

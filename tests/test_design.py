@@ -21,7 +21,7 @@ def test_ports_run_msb_first(design):
 
 
 def test_device_count_stays_near_the_budget(design):
-    count = 2 * len(design.coarse.devices()) + len(design.fine.devices()) + 6 + 2 * len(design.buffer)
+    count = design.transistors
     print(f"schematic transistors: {count}")
     assert count <= 80
 

@@ -62,8 +62,7 @@ def test_devices_are_kit_pcells_and_match_the_schematic_count(drawn):
         base = inst.cell.name.split("$")[0]
         names[base] = names.get(base, 0) + 1
     print("instances:", names)
-    devices = 2 * len(d.coarse.devices()) + len(d.fine.devices()) + 6 + 2 * len(d.buffer)
-    assert names.get("nmos", 0) == names.get("pmos", 0) == devices // 2 + 2
+    assert names.get("nmos", 0) == names.get("pmos", 0) == d.transistors // 2 + 2
     assert names.get("ptap1") == 4 and names.get("ntap1") == 1
 
 
@@ -104,8 +103,7 @@ def test_two_finger_weights_draw_every_finger(tmp_path):
     layout = db.Layout()
     layout.read(str(gds))
     count = sum(1 for inst in layout.top_cell().each_inst() if inst.cell.name.split("$")[0] == "nmos")
-    devices = 2 * len(d.coarse.devices()) + len(d.fine.devices()) + 6 + 2 * len(d.buffer)
-    assert count == devices // 2 + 2
+    assert count == d.transistors // 2 + 2
 
 
 def test_two_layouts_at_once_both_draw(tmp_path):

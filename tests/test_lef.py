@@ -26,8 +26,9 @@ def small_gds(path, label_on_pin=True):
 
 def test_pin_and_obstruction(tmp_path):
     small_gds(tmp_path / "blk.gds")
-    out = lef.write(tmp_path / "blk.gds", tmp_path / "blk.lef", kit, ["A"], {"A": ("INPUT", "SIGNAL")})
+    out, area = lef.write(tmp_path / "blk.gds", tmp_path / "blk.lef", kit, ["A"], {"A": ("INPUT", "SIGNAL")})
     text = out.read_text()
+    assert area == pytest.approx(15.0)
     print(text)
     assert "PIN A" in text and "LAYER Metal3 ;\n        RECT 0.000 0.000 0.300 5.000 ;" in text
     assert "LAYER Metal1 ;\n      RECT 1.000 1.000 3.000 1.200 ;" in text

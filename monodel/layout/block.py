@@ -293,7 +293,6 @@ class Block:
     def assign_tracks(self):
         """Left-edge track assignment in each channel; the middle one holds P, shared and N groups."""
         self.tracks = {}
-        self.track_count = {}
         self.track_offsets = {}
         for channel in ("top", "bot"):
             groups = {"all": list(self.pins[channel].items())}
@@ -318,7 +317,6 @@ class Block:
                 offsets.append(offsets[-1] + max(pitch, last) if offsets else 0)
                 last = pitch
             base += count
-        self.track_count[channel] = base
         self.track_offsets[channel] = offsets
 
     # Heights

@@ -37,7 +37,7 @@ def pins_from_gds(layout, top, kit):
 
 
 def write(gds, lef, kit, ports, directions):
-    """Write the LEF of the top cell of gds; fail where a port has no pin shape."""
+    """Write the LEF of the top cell of gds and return its path and area in um2; fail where a port has no pin shape."""
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()
@@ -89,4 +89,4 @@ def write(gds, lef, kit, ports, directions):
     lines += ['  END', f'END {top.name}', '', 'END LIBRARY', '']
     lef.parent.mkdir(parents=True, exist_ok=True)
     lef.write_text('\n'.join(lines))
-    return lef
+    return lef, size.width() * size.height() * dbu * dbu

@@ -46,8 +46,5 @@ def layout(design, build):
     print(result.stdout, end="")
     if result.returncode != 0 or not gds.exists():
         raise RuntimeError(f"klayout failed ({result.returncode}):\n{result.stderr}")
-    lef_mod.write(gds, lef, design.kit, design.ports, directions(design))
-    area = [line for line in result.stdout.splitlines() if "area_um2 = " in line]
-    if len(area) != 1:
-        raise RuntimeError("the layout script printed no area")
-    return gds, lef, float(area[0].split("area_um2 = ")[1].split()[0])
+    lef, area = lef_mod.write(gds, lef, design.kit, design.ports, directions(design))
+    return gds, lef, area
