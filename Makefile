@@ -15,7 +15,7 @@ SHELL := /bin/bash
 export PDK ?= ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout build views pytest signoff clean
+.PHONY: dco test venv render layout build views symmetry probe-steps pytest signoff clean
 
 # Main job: the default target from its design file
 dco: build
@@ -49,6 +49,14 @@ views: build
 	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
 	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
 
+# Weight centroids on each cell's centre line, row-end dummies sharing diffusion
+symmetry: layout
+	$(PY) -m monodel.layout.symmetry $(BUILD)/gds/$(TOP).gds
+
+# Fine steps near 500 MHz from the probe bench on the extracted netlist (minutes; not in make test)
+probe-steps: venv
+	$(PY) -m monodel.bench.probe $(DESIGN) --log $(BUILD)/probe/steps.txt
+
 # Tests
 pytest: venv
 	$(PY) -m pytest -v
@@ -60,6 +68,7 @@ signoff: build
 
 test: venv
 	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory symmetry
 	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 clean:

@@ -36,7 +36,7 @@ xdut VDD VSS EN C3 C2 C1 C0 CB3 CB2 CB1 CB0 F5 F4 F3 F2 F1 F0 FB5 FB4 FB3 FB2 FB
 cload OUT 0 10f
 
 .control
-tran 5p 70n
+tran 10p 70n 0 10p
 meas tran t_first when v(OUT)={vdd}/2 rise=4
 meas tran t_last when v(OUT)={vdd}/2 rise=14
 let f_mhz = 10 / (t_last - t_first) / 1e6

@@ -144,6 +144,19 @@ def branch_devices(b, order):
     return devs
 
 
+def _width(kit, w, trim, fingers):
+    """Return a weight's width; a trimmed finger is rounded to 10 nm under the narrow limit, else to the grid."""
+    if trim == 1.0:
+        return round(w, 6)
+    finger = w * trim / fingers
+    if finger < kit.NARROW_FINGER_UM:
+        step = kit.NARROW_FINGER_STEP_UM
+        finger = round(finger / step) * step
+    else:
+        finger = kit.snap(finger)
+    return round(fingers * finger, 6)
+
+
 def _finger_width(kit, w):
     if w < kit.NARROW_FINGER_UM:
         step = kit.NARROW_FINGER_STEP_UM
@@ -152,7 +165,7 @@ def _finger_width(kit, w):
 
 
 def _delay_cell(kit, name, table, bits, code, code_bar, max_finger, where):
-    for key in ("order", "fixed", "unit"):
+    for key in ("order", "fixed", "unit", "two_fingers_from"):
         if key not in table:
             raise DesignError(f"{where}: missing key {key!r}")
     order = table["order"]
@@ -160,13 +173,19 @@ def _delay_cell(kit, name, table, bits, code, code_bar, max_finger, where):
         raise DesignError(f"{where}: order {order!r} is not one of {ORDERS}")
     fixed = {k: float(table["fixed"][k]) for k in ("wp", "wn", "l")}
     unit = {k: float(table["unit"][k]) for k in ("wp", "wn", "l", "lsw")}
+    split = int(table["two_fingers_from"])
+    if not 0 <= split <= bits:
+        raise DesignError(f"{where}: two_fingers_from {split} is not a bit from 0 to {bits}")
+    trim = [float(x) for x in table.get("trim", [1.0] * bits)]
+    if len(trim) != bits or not all(0.5 <= x <= 1.5 for x in trim):
+        raise DesignError(f"{where}: trim needs {bits} factors from 0.5 to 1.5, not {table.get('trim')}")
     cell = DelayCell(name, code, code_bar, bits, order, fixed)
     for bit in range(bits):
         weight = 1 << bit
-        wp, wn = round(unit["wp"] * weight, 6), round(unit["wn"] * weight, 6)
-        fingers = 1 if max(wp, wn) <= max_finger + 1e-9 else 2
+        fingers = 2 if bit >= split else 1
+        wp, wn = (_width(kit, unit[k] * weight, trim[bit], fingers) for k in ("wp", "wn"))
         if max(wp, wn) / fingers > max_finger + 1e-9:
-            raise DesignError(f"{where}: bit {bit} needs more than two fingers of {max_finger} um")
+            raise DesignError(f"{where}: bit {bit} has a finger wider than {max_finger} um")
         cell.branches.append(
             Branch(bit, weight, f"{code}{bit}", f"{code_bar}{bit}", fingers, wp, wn, unit["l"], unit["lsw"])
         )

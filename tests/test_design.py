@@ -23,7 +23,7 @@ def test_ports_run_msb_first(design):
 def test_device_count_stays_near_the_budget(design):
     count = design.transistors
     print(f"schematic transistors: {count}")
-    assert count <= 80
+    assert count <= 92
 
 
 def test_every_weight_has_at_most_two_fingers(design):
@@ -33,13 +33,28 @@ def test_every_weight_has_at_most_two_fingers(design):
             assert max(b.wp, b.wn) / b.fingers <= design.max_finger + 1e-9
 
 
-def test_branch_weights_are_binary(design):
-    for cell in (design.coarse, design.fine):
+def test_branch_weights_are_binary_times_their_trim(design):
+    for cell, table in ((design.coarse, None), (design.fine, [1.0, 1.0, 0.96, 0.96, 0.93, 0.90])):
         base = cell.branches[0]
+        trim = table or [1.0] * cell.bits
         for b in cell.branches:
+            print(f"{cell.name} bit {b.bit}: wn {b.wn} um, trim {trim[b.bit]}")
             assert b.weight == 1 << b.bit
-            assert b.wp == pytest.approx(base.wp * b.weight)
-            assert b.wn == pytest.approx(base.wn * b.weight)
+            assert b.wn == pytest.approx(base.wn * b.weight * trim[b.bit], abs=0.011 * b.fingers)
+            assert b.wp == pytest.approx(base.wp * b.weight * trim[b.bit], abs=0.011 * b.fingers)
+
+
+def test_upper_weights_have_two_fingers(design):
+    for cell in (design.coarse, design.fine):
+        print(cell.name, [b.fingers for b in cell.branches])
+        assert [b.fingers for b in cell.branches] == [1, 1, 1] + [2] * (cell.bits - 3)
+
+
+def test_a_trimmed_finger_sits_on_its_grid(design):
+    for b in design.fine.branches:
+        finger = b.wn / b.fingers
+        step = 0.01 if finger < 0.3 else 0.005
+        assert abs(finger / step - round(finger / step)) < 1e-6, (b.bit, finger)
 
 
 @pytest.mark.parametrize("order,rail_gate,out_gate", [("switch_out", "in", "cb0"), ("switch_rail", "cb0", "in")])
@@ -62,7 +77,11 @@ def test_nine_bits_load():
 
 
 @pytest.mark.parametrize("case,words", [
-    ("design_finger_past.toml", "more than two fingers"),
+    ("design_finger_past.toml", "finger wider than"),
+    ("design_split_missing.toml", "missing key 'two_fingers_from'"),
+    ("design_split_past.toml", "is not a bit from 0"),
+    ("design_trim_short.toml", "trim needs 6 factors"),
+    ("design_trim_past.toml", "trim needs 6 factors"),
     ("design_width_under.toml", "under the kit's minimum"),
     ("design_length_off_grid.toml", "off the kit's grid"),
     ("design_bits_past.toml", "must be 9 or 10"),

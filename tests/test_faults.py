@@ -18,7 +18,7 @@ def test_every_patch_is_a_listed_fault():
     listed = {Path(f["patch"]).name for f in FAULTS if "patch" in f}
     print("faults:", sorted(listed))
     assert listed == {p.name for p in PATCHES}
-    assert {"out_to_gate.patch", "poly_space.patch"} <= listed
+    assert {"out_to_gate.patch", "poly_space.patch", "stop_high.patch"} <= listed
 
 
 @pytest.mark.parametrize("fault", FAULTS, ids=lambda f: f["name"])
@@ -47,4 +47,4 @@ def test_patch_applies_cleanly(patch):
 def test_patch_touches_shared_generator_code_only(patch):
     touched = [line.split()[1] for line in patch.read_text().splitlines() if line.startswith("+++ ")]
     print(f"{patch.name} touches {touched}")
-    assert touched and all(t.startswith("b/monodel/") for t in touched)
+    assert touched and all(t.startswith(("b/monodel/", "b/templates/")) for t in touched)

@@ -12,7 +12,7 @@ TRACK_WIDTH = 260
 TRACK_END = 300
 TRACK_GAP = 500
 SLOT_PITCH = 600
-SLOTS_PER_GAP = 3
+SLOTS_PER_GAP = 1
 CHAIN_GAP = 600 + SLOTS_PER_GAP * SLOT_PITCH
 M3_WIDTH = 300
 M3_END = 250
@@ -27,7 +27,6 @@ CHANNEL_MARGIN = 600
 NWELL_MARGIN = 500
 DUMMY_W = 0.5
 DUMMY_L = 0.13
-DUMMY_GAP = 1000
 LABEL_SIZE = 200
 LOCAL_STRIPE_AREA = 100000
 STACK_M2_W = 260
@@ -467,8 +466,8 @@ class Block:
             if side:
                 self.port_boxes[net] = b
 
-    def _dummy(self, kind, x):
-        cell = self.pcell(kind, DUMMY_W, DUMMY_L)
+    def _dummy(self, kind, w, x):
+        cell = self.pcell(kind, w, DUMMY_L)
         activ, gate, stripes = self.geometry(cell)
         if kind == "p":
             y = self.y_p_bot - activ.bottom
@@ -489,13 +488,14 @@ class Block:
         xg = g.center().x
         self.shape("gatpoly", box(xg - POLY_PAD // 2, ypad - POLY_PAD // 2, xg + POLY_PAD // 2, ypad + POLY_PAD // 2))
         self.shape("cont", box(xg - CONT // 2, ypad - CONT // 2, xg + CONT // 2, ypad + CONT // 2))
-        return activ.width()
+        self.placed_dummies.append((f"dummy_{kind}_{'left' if x < self.x_start else 'right'}", kind, x, y, cell))
 
     def _draw_dummies(self):
-        """Close each row with a dummy whose gate, source and drain sit on the row's rail."""
-        for kind in ("p", "n"):
-            self._dummy(kind, self.x_dummy_left)
-            self._dummy(kind, self.x_dummy_right)
+        """Close each row with a dummy that shares the end device's outer diffusion, all its pins on the rail."""
+        self.placed_dummies = []
+        for kind, (x_left, w_left), (x_right, w_right) in self.dummies:
+            self._dummy(kind, w_left, x_left)
+            self._dummy(kind, w_right, x_right)
 
     def _draw_wells_and_taps(self):
         tap = int(self.kit.RULES["tap_size"] * 1000)
@@ -546,21 +546,53 @@ class Block:
             self._text("metal2", net, b.left + 200, b.center().y)
 
     # Whole flow
+    def _end_dummies(self, x_left):
+        """Place a dummy at each end of the P and N rows, sharing the end device's outer stripe."""
+        self.dummies = []
+        right_edge = 0
+        for kind, rows, rail in (("p", self.p_row, self.vdd), ("n", self.n_row, self.vss)):
+            first, last = rows[0][0], rows[-1][-1]
+            if first.dev.left != rail or last.dev.right != rail:
+                raise RuntimeError(f"the {kind} row must start and end on {rail} to share diffusion with its dummies")
+            ends = []
+            for d in (first, last):
+                activ = self.geometry(self.pcell(kind, d.dev.w, DUMMY_L))[0]
+                if d is first:
+                    ends.append((x_left - activ.right + SD_SHARE, d.dev.w))
+                else:
+                    x = d.x + d.activ.right - SD_SHARE
+                    ends.append((x, d.dev.w))
+                    right_edge = max(right_edge, x + activ.right)
+            self.dummies.append((kind, *ends))
+        return right_edge
+
+    # Whole flow
     def build(self):
         """Place, route and draw the block."""
         tap = int(self.kit.RULES["tap_size"] * 1000)
         dummy = self.pcell("n", DUMMY_W, DUMMY_L)
-        self.dummy_width = self.geometry(dummy)[0].width()
-        self.x_dummy_left = tap + RING_GAP + NWELL_MARGIN + 600
-        self.x_start = self.x_dummy_left + self.dummy_width + DUMMY_GAP
+        self.x_start = tap + RING_GAP + NWELL_MARGIN + 600 + self.geometry(dummy)[0].width() - SD_SHARE
         self.place()
-        self.x_dummy_right = self.x_end + DUMMY_GAP
-        self.width = self.x_dummy_right + self.dummy_width + 600 + NWELL_MARGIN + RING_GAP + tap
+        right = self._end_dummies(self.x_start)
+        self.width = right + 600 + NWELL_MARGIN + RING_GAP + tap
         self.collect()
         self.allocate_slots()
         self.assign_tracks()
         self.floorplan()
         self.draw()
+
+    def devices(self):
+        """Return each placed transistor and dummy: name, kind, origin, Activ box and Metal1 stripes in dbu."""
+        found = [(d.dev.name, d.dev.kind, d.x, d.y, d.activ, d.stripes)
+                 for p, n in (c.placed for c in self.chains) for d in p + n]
+        for name, kind, x, y, cell in self.placed_dummies:
+            activ, _, stripes = self.geometry(cell)
+            found.append((name, kind, x, y, activ, stripes))
+        def edges(b, x, y):
+            return [b.left + x, b.bottom + y, b.right + x, b.top + y]
+
+        return [{"name": name, "kind": kind, "x": x, "y": y, "activ": edges(activ, x, y),
+                 "stripes": [edges(s, x, y) for s in stripes]} for name, kind, x, y, activ, stripes in found]
 
     @property
     def area_um2(self):

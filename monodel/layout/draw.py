@@ -1,5 +1,6 @@
 """Draw a design's GDS; run as klayout -zz -r with -rd design=FILE -rd out=FILE."""
 
+import json
 import sys
 from pathlib import Path
 
@@ -32,6 +33,13 @@ def main():
     layout.write(out, options)
     print(f"draw: {block.width / 1000:.3f} um by {block.height / 1000:.3f} um, area_um2 = {block.area_um2:.1f}")
     print(f"draw: wrote {out}")
+
+    # Write the device report
+    report = Path(out).with_suffix(".devices.json")
+    devices = block.devices()
+    lines = ",\n".join(json.dumps(entry) for entry in devices)
+    report.write_text(f'{{"design": "{d.name}", "dbu_um": {layout.dbu}, "devices": [\n{lines}\n]}}\n')
+    print(f"draw: wrote {report}, {len(devices)} devices")
 
 
 main()
