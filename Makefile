@@ -12,10 +12,10 @@ SIGNOFF_RUN := signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP) -v
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout build views symmetry probe-steps pytest signoff clean
+.PHONY: dco test venv render layout build views symmetry probe-steps unit-study pytest signoff clean
 
 # Main job: the default target from its design file
 dco: build
@@ -56,6 +56,23 @@ symmetry: layout
 # Fine steps near 500 MHz from the probe bench on the extracted netlist (minutes; not in make test)
 probe-steps: venv
 	$(PY) -m monodel.bench.probe $(DESIGN) --log $(BUILD)/probe/steps.txt
+
+# Drive per um of a branch stack against its width, on the schematic at each corner (seconds)
+UNIT_CORNERS := tt:27:1.2 ss:125:1.14 ff:-40:1.26
+unit-study:
+	@mkdir -p $(BUILD)/unit
+	@for point in $(UNIT_CORNERS); do \
+	    set -- $$(echo $$point | tr ':' ' '); \
+	    deck=$(BUILD)/unit/$$1.sp; \
+	    { echo "* unit study at $$1, $$2 C, $$3 V"; \
+	      echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib mos_$$1"; \
+	      echo ".temp $$2"; echo ".param vdd = $$3"; \
+	      sed -e '1d' -e '/^.param vdd = {vdd}/d' benches/unit.sp; } > $$deck; \
+	    { cat $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit; echo "set num_threads=1"; } > $(BUILD)/unit/.spiceinit; \
+	    echo "unit-study: $$1"; \
+	    (cd $(BUILD)/unit && ngspice -b $$1.sp > $$1.log 2>&1) || { echo "unit-study: ngspice failed at $$1"; exit 1; }; \
+	    grep '^stack' $(BUILD)/unit/$$1.log | sed "s/^/$$1 /" || { echo "unit-study: no figures at $$1"; exit 1; }; \
+	done
 
 # Tests
 pytest: venv

@@ -26,9 +26,10 @@ First review
      - medium
      - One period a code, complements from the decoder (the block has no inverters for them), at most two
        fingers a weight, a device budget near 80.
-     - Partly. ``tests/test_design.py`` holds the schematic to 76 transistors and two fingers a weight.
-       The extracted netlist of ``signoff run`` holds 80 (76 and 4 dummies). The measured budget is open
-       (``budget:measured``, sweep step of the plan).
+     - Partly. ``tests/test_design.py`` holds the schematic to 92 transistors and two fingers a weight,
+       the plan's revised budget with the split upper weights. The extracted netlist of ``signoff run``
+       holds 96 (92 and 4 dummies). The measured budget is open (``budget:measured``, sweep step of the
+       plan).
    * - R2
      - ``views`` needed signoff's output to write the LEF that signoff needs, and ``render`` wrote into the
        committed folders, so the rebuilt check compared files with themselves.
@@ -100,7 +101,7 @@ First review
      - The sweep alone came to about 142 CPU-minutes for about 186 transistors.
      - medium
      - One period a code and about 80 transistors.
-     - Partly: 80 extracted transistors in ``signoff run``. Open: ``budget:measured``.
+     - Partly: 96 extracted transistors in ``signoff run``. Open: ``budget:measured``.
    * - B2
      - CI's wall time broke 60 minutes on 2 cores.
      - high
@@ -176,8 +177,9 @@ they name is not built yet, so each case is a rule in the description of that pa
      - high
      - Time each period on the clocking stage's output, from the edge that loads the code to the next edge
        of the same sense, and fail when a settled code pin moves before that second edge.
-     - Open: ``reader:period_spans_codes`` (sweep step). OUT is buffered from s3 by two inverters, so
-       it is in phase with the clocking stage, and s3 is labelled for the reader.
+     - Open: ``reader:period_spans_codes`` (sweep step). s3, the clocking stage's output, is labelled for
+       the reader. OUT is now buffered from s0 (finding P5), one gate delay after s3, which is one more
+       reason to time periods on s3 and not on OUT.
    * - N2
      - A step smaller than the sweep's resolution counts as monotonic, so a true 0.1 ps reversal can read
        as a decrease at a 0.3 ps resolution.
@@ -193,6 +195,65 @@ they name is not built yet, so each case is a rule in the description of that pa
      - After signoff in ``make test``, compare the committed tables and datasheet figures with that run's
        report and per-code tables, and fail on any difference.
      - Open: ``handover:stale_tables`` (hand-over step).
+
+Findings on the first block
+---------------------------
+
+These cases were found by measuring the signed-off layout of commit c030b5f and are repaired in
+``dco_conv`` (the plan's sections "Delay cell", "Layout" and "Budgets").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - 70 ns of one code on the extracted netlist took 33 CPU-seconds at a 5 ps step with the default
+       solver, which put 1024 codes at 30 to 45 CPU-minutes a corner.
+     - medium
+     - ``[spice] options = "klu"`` in ``signoff/dco.toml`` and the probe at a 10 ps maximum step. At tt
+       code (5,31) of commit c030b5f both solvers gave 517.322 MHz and 155.336 uA at 10 ps, in 20.00
+       CPU-seconds with the default solver and 10.98 with KLU (ngspice run directly on signoff's deck).
+     - Every ``signoff run`` and ``signoff sim`` runs KLU. The sweep's own measured budget is open
+       (``budget:measured``).
+   * - P2
+     - The fine steps near 500 MHz ran from 0.57 to 3.59 MHz at ss and 0.40 to 3.08 MHz at tt. The
+       0.15 um LSB drove as much as 1.6 units, and the carry from 31 to 32 was three times the mean step.
+     - high
+     - A 0.3 um unit, the narrowest width where the NMOS stack's drive per um is flat (``make
+       unit-study``). Weights 4 to 32 trimmed to 0.96, 0.96, 0.93 and 0.90 of their binary width. The
+       fine range cut to what the fast corner's coarse step needs, with a stronger fine inverter. Eight
+       attempts are recorded in ``reports/dco_conv_attempts.md``.
+     - ``make probe-steps`` at commit ad57089 (figures in the report and in ``signoff/pending``). The row
+       stays pending until the sweep bench measures it (``dco:spec:fine_step``).
+   * - P3
+     - The dummies stood 1 um off the row ends and shared no diffusion with the end devices.
+     - medium
+     - Each row ends in a dummy of the end device's width that shares its outer stripe, with every pin on
+       the rail. The end chains are turned so that their outer stripes are rails.
+     - ``make symmetry`` in ``make test``; ``tests/test_layout.py`` (a dummy moved 5 nm out or in fails).
+   * - P4
+     - No weight was split about the centre line, so a linear gradient moved the MSB against the sum of
+       the LSBs.
+     - medium
+     - Weights of 8 and more are two fingers of half width, one on either side of the cell's centre line,
+       largest innermost, and the three single-finger weights sit in the middle. The schematic grows from
+       76 to 92 transistors.
+     - ``make symmetry`` in ``make test``; ``tests/test_layout.py`` (a two-finger weight moved 11 nm off
+       the line, or two weights swapping fingers, fails).
+   * - P5
+     - With EN low, s3 stopped high, so OUT stopped at the supply (1260 mV at ff on the extracted
+       netlist), while the pin table said low.
+     - high
+     - OUT is buffered by two inverters from s0, the enable gate's output, which EN holds low. The pin
+       table says low.
+     - Row ``stop_level`` of ``signoff/dco.toml`` (``benches/stop.sp``, OUT at most 60 mV from 4 to 8 ns
+       after EN falls, every corner) and its fault ``stop_high``, which buffers OUT from s3 again and is
+       caught with OUT at 1260 mV at ff.
 
 Found while building
 --------------------
@@ -234,5 +295,25 @@ These cases showed up while the first block was built and signed off.
      - low
      - signoff's runs set ``num_threads=1`` in their own ``.spiceinit``. Benches that the project runs
        itself must set it too.
-     - The ``.spiceinit`` of each signoff run. No bench runs ngspice outside signoff yet.
-
+     - The ``.spiceinit`` of each signoff run. ``make unit-study``, the one ngspice run outside signoff,
+       writes ``set num_threads=1`` into its own ``.spiceinit``.
+   * - F5
+     - The Makefile set ``PDK ?= ihp-sg13g2``, which lets a machine's own ``PDK`` win. Here it is sky130A,
+       so ``make unit-study`` looked for the models under sky130A and failed.
+     - low
+     - The Makefile sets ``PDK := ihp-sg13g2``.
+     - ``make unit-study``; ``.ci/run`` also exports the name.
+   * - F6
+     - The centroid rule of one finger pitch holds for at most three single-finger weights a cell. With
+       four, organ-pipe order puts two of them about 1.4 pitches off the line.
+     - low
+     - None. Every design keeps weights from 8 up as two fingers (``two_fingers_from = 3``), and
+       ``make symmetry`` fails a design that does not.
+     - ``tests/test_layout.py`` on the default design.
+   * - F7
+     - With one Metal3 slot a gap, a design with few chains (every weight one finger) runs out of slots
+       and does not draw.
+     - low
+     - None yet. ``monodel layout`` stops with "no Metal3 slot left; widen the gaps", so such a design
+       fails loudly.
+     - Known miss; no test holds a design with fewer chains.

@@ -1,0 +1,89 @@
+# dco_conv: sizing attempts for the fine bank
+
+The fine step row asks that no fine step near 500 MHz (either end within 490 to 510 MHz) moves the
+frequency by more than 2 MHz at tt, ss or ff on the extracted netlist, and the repair aims at 1.6 MHz. This
+report lists every attempt made on the way to the sizes in `designs/dco_conv.toml`, with the figures each
+gave and the run that made them. The final figures are in the last section.
+
+## How the attempts were run
+
+Unless a row says otherwise, an attempt is a copy of the tree that became commit ad57089 with only the
+design file changed, built with `make views` and measured with `signoff sim signoff/dco.toml probe` on the
+extracted netlist (KLU, 10 ps maximum step). To save time the attempts used the probe shortened to 45 ns
+and five periods a code. At tt code (0,0) of the adopted design, five periods gave 336.71 MHz and the
+committed ten-period probe 336.64 MHz.
+
+A carry step is the step from fine code 2^k - 1 to 2^k. The local step is the mean of the two steps beside
+it. R is the fine range, from fine code 0 to 63 at one coarse code.
+
+## Unit width
+
+`make unit-study` (`benches/unit.sp`, schematic, one stack with both gates on and the output at half the
+supply) gives the drive per um of a branch stack with a 4 um switch:
+
+| Width (um) | NMOS tt | NMOS ss | NMOS ff | PMOS tt | PMOS ss | PMOS ff |
+|---|---|---|---|---|---|---|
+| 0.15 | 30.09 | 16.14 | 49.82 | 8.69 | 4.92 | 14.04 |
+| 0.3 | 28.55 | 15.50 | 47.08 | 7.91 | 5.01 | 11.80 |
+| 0.6 | 29.08 | 15.85 | 47.86 | 7.29 | 4.78 | 10.52 |
+| 1.2 | 29.86 | 16.27 | 49.18 | 6.80 | 4.52 | 9.66 |
+| 2.4 | 30.76 | 16.75 | 50.68 | 6.45 | 4.31 | 9.11 |
+| 4.8 | 31.91 | 17.36 | 52.54 | 6.22 | 4.17 | 8.76 |
+
+Figures are in uA per um. The NMOS stack's drive per um is flat within 1 % of its least value from 0.25 to
+0.5 um, and 5 % higher at 0.15 um (10 % with a 2 um switch). Above 0.5 um it rises by about 2 % for each
+doubling of width, and the PMOS stack's falls by about 3 %, so no width is flat over the 32 to 1 span of a
+bank. The unit is therefore 0.3 um, the narrowest width in the flat part, and the upper weights are
+trimmed.
+
+## Attempts
+
+| # | What changed | Figures | Verdict |
+|---|---|---|---|
+| 0 | Commit c030b5f, 0.15 um fine unit, one finger a weight | tt code 5: LSB step 2.12 MHz, carry 31 to 32 3.08 MHz; ss code 14: carry 3.59 MHz (issue's table, five periods, 10 ps) | misses the row |
+| 1 | Layout repaired (weights of 4 and more split, dummies abutted, OUT from s0), sizes of attempt 0 | tt code 5: 427.1 to 488.3 MHz, steps 0.38 to 2.39 MHz. Steps that add only the LSB are 1.75 times their neighbours (1.91 against 1.09 at the start), so the 0.15 um LSB drives as much as 1.6 units. Carry 15 to 16 1.64, 31 to 32 2.39 MHz | misses the row |
+| 2 | Fine unit 0.3 and 0.3 um, 4 um switch, weights of 8 and more split | tt code 7: R 107 MHz, LSB steps equal their neighbours (3.01 and 3.02 MHz) but every step is too large; carry 31 to 32 4.13 MHz | misses the row |
+| 3 | As 2 with switch lengths of 1, 2, 5 and 8 um, and an input length of 0.26 um | tt code 9: R 101, 91, 110 (code 7), 105 and 86 MHz. The switch length does not set the step, because the charge held on the branch's inner node dominates its pull | no lever |
+| 4 | As 2 with the fine fixed inverter at 4.0 and 2.0, 4.8 and 2.4, 6.4 and 3.2, 8.0 and 4.0 um | tt code 9: R 92, 78, 58 and 45 MHz. With 6.4 and 3.2 um ff leaves a gap (code 1 ends at 494.9, code 2 starts at 501.1 MHz, nearest 1.06 MHz); with 4.8 and 2.4 um the ff range (45 MHz) covers the coarse step (37 MHz). Carry 31 to 32 stays 2.6 to 2.9 times the local step | range set, carries miss |
+| 5 | As 4 (4.8 and 2.4 um) with the coarse fixed inverter at 1.4 and 0.7 um | Full sweeps at tt code 7, ss code 15 and ff code 1. Fitted excess strength of weight 32: 11.6 % at tt, 14.6 % at ss, 6.1 % at ff; weight 16: 7.7, 11.1 and 2.8 % | trims found |
+| 6 | As 5 with the fine weights trimmed by 1.0, 1.0, 0.96, 0.96, 0.93 and 0.90 | Carries 15 to 16 and 31 to 32 at tt 1.31 and 1.04 MHz, at ss 1.51 and 1.03, at ff 0.77 and 0.51. The largest step is now the first of a coarse code: 1.74 MHz at tt (7,0) to (7,1), from 498.4 MHz | meets 2 MHz, misses the aim |
+| 7 | As 6 with the coarse fixed inverter at 1.5 and 0.75 um and the fine one at 5.2 and 2.6 um | tt first step 1.46 MHz at 484.9 MHz; ss code 15 first step 1.68 MHz at 472.9 MHz; ff fmin 476.8 MHz, codes 0 and 1 overlap by 3 MHz | adopted |
+| 8 | As 7 with 1.6 and 0.8 um and 5.6 and 2.8 um | ff fmin 495.2 MHz, 1 % under the row | too little margin |
+
+The coarse fixed inverter also sets the fast corner's slowest code. At 1.6 and 0.8 um it rose to
+482.8 MHz and at 2.0 and 1.0 um to 539.7 MHz, past the fmin row.
+
+## Why the first step stays large
+
+Each fine branch adds current to a growing total, so the period falls as 1/I and the steps shrink along
+a coarse code. The first step of a coarse code is about 1.5 times the mean step at every attempt. The mean
+step is set by the fine range, and the fine range by the largest coarse step near 500 MHz, which is at ff
+(about 36 MHz at coarse code 0). The fine range is about 1.5 times larger at tt and ss than at ff, because
+at ss and tt 500 MHz falls at high coarse codes, where the fine cell is a larger share of the period. The
+first step of a coarse code that starts inside 490 to 510 MHz is therefore the largest step of the row.
+Which coarse code that is depends on the corner, so the row's figure moves with small changes of the coarse
+sizes.
+
+## Adopted design
+
+The figures of the adopted design (attempt 7) come from `make probe-steps` at commit ad57089, the committed
+probe of ten periods a code in a 70 ns transient:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Slowest code (0,0) | 336.64 MHz | 231.48 MHz | 476.61 MHz |
+| Fastest code (15,63) | 787.63 MHz | 541.15 MHz | 1119.40 MHz |
+| Coarse codes whose fine range meets 490 to 510 MHz | 5, 6 | 13, 14, 15 | 0 |
+| Largest fine step with an end in 490 to 510 MHz | 1.37 MHz, (6,4) to (6,5) | 1.47 MHz, (15,11) to (15,12) | 0.82 MHz, (0,14) to (0,15) |
+| Largest fine step at those coarse codes | 1.47 MHz, (6,0) to (6,1) | 1.77 MHz, (15,1) to (15,2) | 1.05 MHz, (0,0) to (0,1) |
+| Smallest fine step at those coarse codes | 0.49 MHz, (5,59) | 0.57 MHz, (13,62) | 0.33 MHz, (0,59) |
+| Code nearest 500 MHz | (6,11), 0.01 MHz off | (14,32), 0.13 MHz off | (0,30), 0.10 MHz off |
+| Supply current at those codes | 173.5 to 226.9 uA | 152.8 to 193.8 uA | 206.3 to 268.4 uA |
+
+Every fine step at those coarse codes lowers the period. The carries 15 to 16 and 31 to 32 are 0.99 to
+1.39 MHz and 0.82 to 0.96 MHz at tt and ss. The block is 4225.8 um2 (`signoff run` at ad57089) and its
+extracted netlist holds 96 transistors: 92 of the schematic and the four row-end dummies.
+
+The 70 ns probe at tt code (6,4) took 14.04 CPU-seconds with KLU and 30.53 with the default solver, with the
+same figures (490.842 MHz and 184.54 uA). Both ran ngspice directly on the deck that `signoff sim` wrote,
+one thread each, at the same time on an otherwise idle 8-core machine.
