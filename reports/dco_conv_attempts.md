@@ -62,7 +62,9 @@ step is set by the fine range, and the fine range by the largest coarse step nea
 at ss and tt 500 MHz falls at high coarse codes, where the fine cell is a larger share of the period. The
 first step of a coarse code that starts inside 490 to 510 MHz is therefore the largest step of the row.
 Which coarse code that is depends on the corner, so the row's figure moves with small changes of the coarse
-sizes.
+sizes or the temperature. At ss the first step of coarse code 15 is 1.77 MHz at 473 MHz. Scaled as the
+square of the frequency it would be about 1.97 MHz if that code started at 500 MHz, so the crossings and
+the 0 and 60 C sweeps may find the row close to its limit.
 
 ## Adopted design
 
