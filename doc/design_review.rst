@@ -317,3 +317,10 @@ These cases showed up while the first block was built and signed off.
      - None yet. ``monodel layout`` stops with "no Metal3 slot left; widen the gaps", so such a design
        fails loudly.
      - Known miss; no test holds a design with fewer chains.
+   * - F8
+     - Only the block's P and N rows end in dummies. Every branch finger is a chain of its own between the
+       gaps that hold the Metal3 columns, so the end devices of each chain still face a gap and not a
+       neighbour, and the inner weights match no better than before the repair in that respect.
+     - medium
+     - None yet. Chains of a delay cell that share diffusion need a router without per-gap slots.
+     - Open: ``dco:spec:monotonic_mismatch`` (carries step) will measure the effect.
