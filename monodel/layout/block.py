@@ -545,7 +545,7 @@ class Block:
             b = self.track_boxes[("mid", net)]
             self._text("metal2", net, b.left + 200, b.center().y)
 
-    # Whole flow
+    # Row-end dummies
     def _end_dummies(self, x_left):
         """Place a dummy at each end of the P and N rows, sharing the end device's outer stripe."""
         self.dummies = []

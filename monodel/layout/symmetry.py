@@ -10,12 +10,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from monodel.kits import ihp_sg13g2 as kit
 from monodel.layout.run import report_path
 
-ACTIV = (1, 0)
-METAL1 = (8, 0)
-DBU_UM = 0.001
-GRID = 5
+ACTIV = kit.LAYERS["activ"]
+METAL1 = kit.LAYERS["metal1"]
+DBU_UM = kit.DBU_UM
+GRID = round(kit.GRID_UM / kit.DBU_UM)
 DELAY_CELLS = ("x1", "x2", "x3")
 BRANCH = re.compile(r"^(x\d+)_x[pn][is](\d+)_(\d+)$")
 
