@@ -15,7 +15,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout build views symmetry probe-steps unit-study pytest signoff clean
+.PHONY: dco test venv render layout build views symmetry checks klayout-lvs layout-faults probe-steps unit-study pytest signoff clean
 
 # Main job: the default target from its design file
 dco: build
@@ -53,6 +53,40 @@ views: build
 symmetry: layout
 	$(PY) -m monodel.layout.symmetry $(BUILD)/gds/$(TOP).gds
 
+# Own layout checks: one closed tap ring, LU.b and the space beside wide metal
+CHECKS := guard_ring latchup wide_metal
+checks: layout
+	@for check in $(CHECKS); do \
+	    $(PY) -m monodel.layout.$$check $(BUILD)/gds/$(TOP).gds || exit 1; \
+	done
+
+# The kit's KLayout LVS deck against the rendered schematic
+klayout-lvs: build
+	$(PY) -m monodel.layout.klayout_lvs $(BUILD)/gds/$(TOP).gds --schematic $(BUILD)/cells/$(TOP).spice \
+	    --top $(TOP) --out $(BUILD)/lvs
+
+# Layout faults, each patched into a copy of the project, and the check that must fail on it (exit 1)
+LAYOUT_FAULTS := ring_gap:guard_ring no_bottom_taps:latchup rail_near:wide_metal out_to_gate:klayout_lvs
+FAULT_ARGS := --schematic build/cells/$(TOP).spice --top $(TOP) --out build/lvs
+layout-faults: venv
+	@for fault in $(LAYOUT_FAULTS); do \
+	    set -- $$(echo $$fault | tr ':' ' '); \
+	    copy=$(BUILD)/faults/$$1; patch=tests/faults/layout/$$1.patch; \
+	    [ -f $$patch ] || patch=tests/faults/$$1.patch; \
+	    echo "layout-faults: $$1 ($$patch) into $$copy"; \
+	    rm -rf $$copy && mkdir -p $$copy; \
+	    tar --exclude=./build --exclude=./.venv --exclude=./.git -cf - . | tar -C $$copy -xf - || exit 1; \
+	    patch -s -p1 -d $$copy -i $(CURDIR)/$$patch || { echo "layout-faults: $$1 does not apply"; exit 1; }; \
+	    (cd $$copy && $(abspath $(PY)) -m monodel render $(DESIGN) --build build > build.txt && \
+	     $(abspath $(PY)) -m monodel layout $(DESIGN) --build build >> build.txt) \
+	        || { echo "layout-faults: $$1 does not build (see $$copy/build.txt)"; exit 1; }; \
+	    args=""; [ $$2 = klayout_lvs ] && args="$(FAULT_ARGS)"; \
+	    (cd $$copy && $(abspath $(PY)) -m monodel.layout.$$2 build/gds/$(TOP).gds $$args) > $$copy/check.txt 2>&1; \
+	    status=$$?; tail -n 3 $$copy/check.txt | sed 's/^/    /'; \
+	    if [ $$status -eq 1 ]; then echo "layout-faults: $$1 caught by $$2"; \
+	    else echo "layout-faults: $$1 NOT caught by $$2 (exit $$status, see $$copy/check.txt)"; exit 1; fi; \
+	done
+
 # Fine steps near 500 MHz from the probe bench on the extracted netlist (minutes; not in make test)
 probe-steps: venv
 	$(PY) -m monodel.bench.probe $(DESIGN) --log $(BUILD)/probe/steps.txt
@@ -86,6 +120,9 @@ signoff: build
 test: venv
 	$(MAKE) --no-print-directory build
 	$(MAKE) --no-print-directory symmetry
+	$(MAKE) --no-print-directory checks
+	$(MAKE) --no-print-directory klayout-lvs
+	$(MAKE) --no-print-directory layout-faults
 	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 clean:

@@ -45,6 +45,10 @@ LAYERS = {
     "metal1": (8, 0),
     "metal2": (10, 0),
     "metal3": (30, 0),
+    "metal4": (50, 0),
+    "metal5": (67, 0),
+    "topmetal1": (126, 0),
+    "topmetal2": (134, 0),
     "via1": (19, 0),
     "via2": (29, 0),
     "nwell": (31, 0),
@@ -82,6 +86,15 @@ RULES = {
     "tap_size": 0.78,
     "latchup_um": 20.0,
 }
+
+# Space beside a wide line, in um: (rule, layers, wider than, parallel run above, space at least).
+# A run of None counts any facing run; the kit's M1.e asks a run above 1 um, the plan's table none.
+WIDE_METAL = (
+    ("M1.e", ("metal1",), 0.3, None, 0.22),
+    ("Mn.e", ("metal2", "metal3", "metal4", "metal5"), 0.39, 1.0, 0.24),
+    ("M1.f/Mn.f", ("metal1", "metal2", "metal3", "metal4", "metal5"), 10.0, 10.0, 0.6),
+    ("TM2.bR", ("topmetal2",), 5.0, 50.0, 5.0),
+)
 
 
 def pdk_root():

@@ -488,7 +488,7 @@ class Block:
         xg = g.center().x
         self.shape("gatpoly", box(xg - POLY_PAD // 2, ypad - POLY_PAD // 2, xg + POLY_PAD // 2, ypad + POLY_PAD // 2))
         self.shape("cont", box(xg - CONT // 2, ypad - CONT // 2, xg + CONT // 2, ypad + CONT // 2))
-        self.placed_dummies.append((f"dummy_{kind}_{'left' if x < self.x_start else 'right'}", kind, x, y, cell))
+        self.placed_dummies.append((f"dummy_{kind}_{'left' if x < self.x_start else 'right'}", kind, x, y, cell, w, DUMMY_L))
 
     def _draw_dummies(self):
         """Close each row with a dummy that shares the end device's outer diffusion, all its pins on the rail."""
@@ -582,17 +582,18 @@ class Block:
         self.draw()
 
     def devices(self):
-        """Return each placed transistor and dummy: name, kind, origin, Activ box and Metal1 stripes in dbu."""
-        found = [(d.dev.name, d.dev.kind, d.x, d.y, d.activ, d.stripes)
+        """Return each placed transistor and dummy: name, kind, W and L in um, origin, Activ box and Metal1
+        stripes in dbu."""
+        found = [(d.dev.name, d.dev.kind, d.dev.w, d.dev.l, d.x, d.y, d.activ, d.stripes)
                  for p, n in (c.placed for c in self.chains) for d in p + n]
-        for name, kind, x, y, cell in self.placed_dummies:
+        for name, kind, x, y, cell, w, l in self.placed_dummies:
             activ, _, stripes = self.geometry(cell)
-            found.append((name, kind, x, y, activ, stripes))
+            found.append((name, kind, w, l, x, y, activ, stripes))
         def edges(b, x, y):
             return [b.left + x, b.bottom + y, b.right + x, b.top + y]
 
-        return [{"name": name, "kind": kind, "x": x, "y": y, "activ": edges(activ, x, y),
-                 "stripes": [edges(s, x, y) for s in stripes]} for name, kind, x, y, activ, stripes in found]
+        return [{"name": name, "kind": kind, "w_um": w, "l_um": l, "x": x, "y": y, "activ": edges(activ, x, y),
+                 "stripes": [edges(s, x, y) for s in stripes]} for name, kind, w, l, x, y, activ, stripes in found]
 
     @property
     def area_um2(self):

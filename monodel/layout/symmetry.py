@@ -8,9 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
-
 from monodel.kits import ihp_sg13g2 as kit
+from monodel.layout.gdsfile import Unreadable, Violation, read_top
 from monodel.layout.run import report_path
 
 ACTIV = kit.LAYERS["activ"]
@@ -19,14 +18,6 @@ DBU_UM = kit.DBU_UM
 GRID = round(kit.GRID_UM / kit.DBU_UM)
 DELAY_CELLS = ("x1", "x2", "x3")
 BRANCH = re.compile(r"^(x\d+)_x[pn][is](\d+)_(\d+)$")
-
-
-class Unreadable(Exception):
-    """Input the checks cannot read."""
-
-
-class Violation(Exception):
-    """A layout that breaks a rule."""
 
 
 @dataclass
@@ -79,23 +70,12 @@ def _edges(b):
 
 def read_instances(gds):
     """Return the nmos and pmos PCell instances of the GDS's top cell with their Activ box and Metal1 stripes."""
-    gds = Path(gds)
-    if not gds.is_file():
-        raise Unreadable(f"{gds}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as e:
-        raise Unreadable(f"{gds}: {e}") from None
-    if abs(layout.dbu - DBU_UM) > 1e-12:
-        raise Unreadable(f"{gds}: database unit {layout.dbu} um, expected {DBU_UM}")
-    if len(layout.top_cells()) != 1:
-        raise Unreadable(f"{gds}: {len(layout.top_cells())} top cells, expected one")
+    layout, top = read_top(gds)
     activ, metal1 = layout.find_layer(*ACTIV), layout.find_layer(*METAL1)
     if activ is None or metal1 is None:
         raise Unreadable(f"{gds}: no Activ or no Metal1 layer")
     out = []
-    for inst in layout.top_cell().each_inst():
+    for inst in top.each_inst():
         name = inst.cell.name
         if not name.startswith(("nmos", "pmos")):
             continue
