@@ -141,8 +141,9 @@ First review
      - high
      - Own layout checks and the KLayout LVS deck move to a second item; rows for things not built use the
        project's own keys; every fault has a build line.
-     - ``signoff/pending`` (``faults:msb_quarter``, ``checks:*``); ``tests/test_faults.py``; the faults
-       items of ``signoff run``.
+     - ``signoff/pending`` (``faults:msb_quarter``); ``tests/test_faults.py``; the faults items of
+       ``signoff run``. The own checks and the KLayout LVS deck run in ``make test`` (``make checks``,
+       ``make klayout-lvs``), each with a fault of its own in ``make layout-faults`` (rows K1 to K7).
    * - S4
      - The sweep item was oversized, and its clock net might be unreachable under a layout fault.
      - high
@@ -324,3 +325,66 @@ These cases showed up while the first block was built and signed off.
      - medium
      - None yet. Chains of a delay cell that share diffusion need a router without per-gap slots.
      - Open: ``dco:spec:monotonic_mismatch`` (carries step) will measure the effect.
+
+Own layout checks
+-----------------
+
+These cases came from writing the three own layout checks and the reference for the kit's KLayout LVS
+deck, and from running them on dco_conv at commit 73f8955.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The kit's ``run_lvs.py`` exits 0 when the netlists do not match, and reads the rendered schematic
+       as no circuit at all, because its transistors are ``x`` elements.
+     - high
+     - ``monodel.layout.klayout_lvs`` writes a reference with ``M`` elements and takes the verdict from
+       the deck's log: its match line, its mismatch line, and neither or both as no verdict, which fails.
+     - ``tests/test_klayout_lvs.py`` (log cases in ``tests/cases``); the out_to_gate fault of
+       ``make layout-faults``.
+   * - K2
+     - The deck extracts the ring and the NWell strip as ptap1 and ntap1 devices and the bodies on their
+       own nets, so the schematic alone cannot match.
+     - high
+     - The reference puts the bodies on a substrate and a well net and adds the two taps, with the area
+       and perimeter measured on the GDS, and the row-end dummies from the device report.
+     - ``make klayout-lvs`` in ``make test``. Known miss: because the tap sizes and the dummy sizes come
+       from the layout, the deck cannot catch a wrong tap or dummy size; it does check their nets.
+   * - K3
+     - The guard ring check asks for one tap shape, so a tie strip drawn inside the ring is refused as a
+       second shape. Allowing it would let the issue's case of an open ring inside a closed one pass.
+     - low
+     - None. No block draws ties inside its ring; one that needs them must extend the check.
+     - Listed miss: ``test_extra_tie_strip_inside_the_ring_passes`` (strict xfail).
+   * - K4
+     - The guard ring check asks for contacts on the ring, but only for one; a long stretch without
+       contacts passes. LU.b counts a tie that carries at least one contact.
+     - low
+     - None yet.
+     - Known miss; no test.
+   * - K5
+     - The wide-metal check measures facing edges (projection), as the kit's deck does, so a corner of a
+       neighbour diagonal to a wide line's corner is not checked against the wide-line space.
+     - low
+     - None. The kit's plain Metal spacing (Euclidean) in signoff's drc covers the corner at the plain
+       rule.
+     - Known miss; no test.
+   * - K6
+     - The plan's table gives Metal1 no run condition, and the kit's M1.e asks a run above 1 um. The check
+       follows the plan, so it is stricter than the kit on Metal1.
+     - low
+     - None needed; dco_conv passes with 0.570 um beside its wide Metal1.
+     - ``tests/test_wide_metal.py`` (a 0.16 um stripe end at 0.215 um from a wide line fails).
+   * - K7
+     - The checks read drawn layers only: the wide-metal check ignores fill (datatype 22), and LU.b and
+       the guard ring ignore the kit's PWell block layer. No block draws either yet.
+     - low
+     - None yet.
+     - Known miss; no test.

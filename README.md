@@ -10,7 +10,7 @@ clock platform group's limits.
 | Command | What it does |
 |---|---|
 | `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, prints its area and the rows that are still open. |
-| `make test` | Runs pytest, builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`) and runs `signoff run` on what it has just built. It fails when signoff says FAIL or ERROR. |
+| `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built. It fails when any of these fails or signoff says FAIL or ERROR. |
 
 `make views` copies the freshly built netlist and LEF over the committed ones in `cells/` and `views/lef/`.
 Run it after you change a design or a template, because signoff's rebuilt check compares the two.
@@ -34,6 +34,7 @@ the narrowest unit weight. Every simulation uses the KLU solver (`[spice] option
 | `signoff` | The project's sign-off: DRC, LVS, extraction, LEF, the specification's rows and the planted faults. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. |
 | KLayout with the SG13_dev PCells | Layout (`klayout -zz -r`, with `KLAYOUT_PATH` at the kit's klayout folder) |
 | ngspice, Magic, Netgen | Simulation, extraction and LVS inside signoff |
+| The kit's KLayout LVS deck | `make klayout-lvs` (`run_lvs.py --run_mode=deep` under the kit's klayout folder), which signoff does not run |
 | Python 3.11 | The `monodel` package; `make venv` installs its packages into `.venv` |
 
 Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp-sg13g2` for ngspice.
@@ -77,6 +78,36 @@ weights sit in the middle. Each row ends in a dummy that shares the end device's
 pin on the rail. A closed ring of substrate taps encloses the block and a tap strip sits in the NWell. The
 LEF is written from the GDS. `make symmetry` checks that each weight's centroid lies within one finger pitch
 of its cell's centre line (a two-finger weight within 5 nm) and that each row-end dummy shares its stripe.
+
+## Layout checks
+
+Three checks of the project's own read the GDS. Each prints what it measured, exits 1 on a violation and
+2 on input it cannot read. `make checks` runs them on the built block.
+
+| Check | Command | Fails when | dco_conv |
+|---|---|---|---|
+| guard ring | `python -m monodel.layout.guard_ring GDS` | the substrate taps (Activ under pSD outside NWell) are not one shape with one hole, the ring carries no contact, or a transistor's Activ is not inside the hole | one loop, 142.510 by 29.580 um, 0.780 um wide, 2004 contacts; 52 transistor Activ shapes (96 gates) inside, the nearest 1.700 um from the ring |
+| LU.b | `python -m monodel.layout.latchup GDS` | some part of an N+ area outside a well lies more than 20 um from a contacted substrate tie (Euclidean, to 1 nm) | largest distance 6.020 um |
+| wide-metal spacing | `python -m monodel.layout.wide_metal GDS` | a facing edge is under 0.22 um from Metal1 wider than 0.3 um (any run), under 0.24 um from Metal2 to Metal5 wider than 0.39 um (run above 1 um), under 0.6 um from Metal1 to Metal5 wider than 10 um (run above 10 um), or under 5 um from TopMetal2 wider than 5 um (run above 50 um) | Metal1: 2 wide shapes, smallest space beside them 0.570 um; no wide line on Metal2 or Metal3 |
+
+The dco_conv column comes from `make test` at commit 73f8955. `make klayout-lvs` runs the kit's KLayout LVS
+deck on the block. The deck extracts the ring and the NWell strip as ptap1 and ntap1 devices, puts the
+bodies on the substrate and well nets and keeps the row-end dummies, so its reference
+(`build/lvs/TOP.cdl`, written by `monodel.layout.klayout_lvs`) is the rendered schematic, flattened, with
+the bodies on those nets, the dummies from the device report and the two taps with the area and perimeter
+measured on the GDS. The deck's script exits 0 on a mismatch, so the verdict is read from its log. At
+commit 73f8955 all 96 devices (94 transistors after the deck joins each row's two dummies, and the two
+taps) and 71 nets pair.
+
+`make layout-faults` patches each fault of `LAYOUT_FAULTS` in the Makefile into a copy of the project
+(`build/faults/NAME`), draws the layout there and requires its check to exit 1:
+
+| Fault | Patch | Check | What it measured at commit 73f8955 |
+|---|---|---|---|
+| ring_gap | right ring strip lifted by 5 nm | guard ring | the tap shape has no hole |
+| no_bottom_taps | bottom ring strip left out | LU.b | 26.320 um |
+| rail_near | VDD rail widened down by 0.53 um | wide-metal spacing | 0.210 um beside Metal1 |
+| out_to_gate | signoff's LVS fault | KLayout LVS | netlists do not match |
 
 ## Status
 
