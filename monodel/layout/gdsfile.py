@@ -53,3 +53,24 @@ def um(value_dbu):
 def where(box):
     """Format a box in database units as um corners."""
     return f"({box.left * kit.DBU_UM:.3f}, {box.bottom * kit.DBU_UM:.3f}) to ({box.right * kit.DBU_UM:.3f}, {box.top * kit.DBU_UM:.3f})"
+
+
+def command(label, check, prog, doc, argv=None):
+    """Run check(gds) on the one GDS of the command line; return 0 on a pass, 1 on a violation, 2 on
+    input it cannot read."""
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog=prog, description=doc)
+    parser.add_argument("gds")
+    args = parser.parse_args(argv)
+    try:
+        check(args.gds)
+    except Unreadable as e:
+        print(f"{label}: cannot read: {e}", file=sys.stderr)
+        return 2
+    except Violation as e:
+        print(f"{label}: FAIL: {e}", file=sys.stderr)
+        return 1
+    print(f"{label}: PASS {args.gds}")
+    return 0

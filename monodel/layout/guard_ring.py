@@ -1,15 +1,14 @@
 """Guard ring: one closed loop of substrate taps around every transistor.
 
 A substrate tap is Activ under pSD outside NWell. The taps must merge into one shape with one hole that
-carries contacts, and the Activ of every transistor (GatPoly over Activ) must lie inside that hole. Exit 0 on a pass, 1 on a
-violation, 2 on input the check cannot read."""
+carries contacts, and the Activ of every transistor (GatPoly over Activ) must lie inside that hole. Exit 0
+on a pass, 1 on a violation, 2 on input the check cannot read."""
 
-import argparse
 import sys
 
 import klayout.db as db
 
-from monodel.layout.gdsfile import Unreadable, Violation, read_top, region, um, where
+from monodel.layout.gdsfile import Unreadable, Violation, command, read_top, region, um, where
 
 
 def taps(layout, top):
@@ -75,19 +74,7 @@ def check(gds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m monodel.layout.guard_ring", description=__doc__)
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    try:
-        check(args.gds)
-    except Unreadable as e:
-        print(f"guard ring: cannot read: {e}", file=sys.stderr)
-        return 2
-    except Violation as e:
-        print(f"guard ring: FAIL: {e}", file=sys.stderr)
-        return 1
-    print(f"guard ring: PASS {args.gds}")
-    return 0
+    return command("guard ring", check, "python -m monodel.layout.guard_ring", __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -6,14 +6,13 @@ tie is Activ under pSD outside NWell that carries a contact; the kit's deck asks
 distance is found by bisection to 1 nm. Exit 0 on a pass, 1 on a violation, 2 on input the check cannot
 read."""
 
-import argparse
 import math
 import sys
 
 import klayout.db as db
 
 from monodel.kits import ihp_sg13g2 as kit
-from monodel.layout.gdsfile import Unreadable, Violation, read_top, region, um, where
+from monodel.layout.gdsfile import Unreadable, Violation, command, read_top, region, um, where
 
 CIRCLE_POINTS = 720
 
@@ -100,19 +99,7 @@ def check(gds, limit_um=kit.RULES["latchup_um"]):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m monodel.layout.latchup", description=__doc__)
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    try:
-        check(args.gds)
-    except Unreadable as e:
-        print(f"LU.b: cannot read: {e}", file=sys.stderr)
-        return 2
-    except Violation as e:
-        print(f"LU.b: FAIL: {e}", file=sys.stderr)
-        return 1
-    print(f"LU.b: PASS {args.gds}")
-    return 0
+    return command("LU.b", check, "python -m monodel.layout.latchup", __doc__, argv)
 
 
 if __name__ == "__main__":

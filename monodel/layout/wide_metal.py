@@ -7,13 +7,12 @@ facing run above the rule's run, must be at least the rule's space away. The met
 in the kit's deck, but without shielding, so a notch between a wide line and a finger of the same shape
 counts. Exit 0 on a pass, 1 on a violation, 2 on input the check cannot read."""
 
-import argparse
 import sys
 
 import klayout.db as db
 
 from monodel.kits import ihp_sg13g2 as kit
-from monodel.layout.gdsfile import Unreadable, Violation, read_top, region, um, where
+from monodel.layout.gdsfile import Unreadable, Violation, command, read_top, region, um, where
 
 # Report the smallest space up to this far beside a wide line, in um
 WINDOW_UM = 2.0
@@ -75,19 +74,7 @@ def check(gds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m monodel.layout.wide_metal", description=__doc__)
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
-    try:
-        check(args.gds)
-    except Unreadable as e:
-        print(f"wide metal: cannot read: {e}", file=sys.stderr)
-        return 2
-    except Violation as e:
-        print(f"wide metal: FAIL: {e}", file=sys.stderr)
-        return 1
-    print(f"wide metal: PASS {args.gds}")
-    return 0
+    return command("wide metal", check, "python -m monodel.layout.wide_metal", __doc__, argv)
 
 
 if __name__ == "__main__":
