@@ -1,10 +1,10 @@
 """LU.b: every part of an N+ area outside a well lies within 20 um of a substrate tie.
 
 N+ outside a well is Activ not under pSD and outside NWell, gates included, as in the kit's DRC deck. A
-tie is Activ under pSD outside NWell that carries a contact; the kit's deck asks no contact. The distance is Euclidean: each tie is grown by a circle drawn as a
-720-gon inside the true circle, so the grown area falls short of it by under 1 nm, and the largest
-distance is found by bisection to 1 nm. Exit 0 on a pass, 1 on a violation, 2 on input the check cannot
-read."""
+tie is Activ under pSD outside NWell that carries a contact; the kit's deck asks no contact. Distance is
+Euclidean: each convex piece of a tie is grown by a 720-gon whose vertices lie on the circle, rounded to
+1 nm, so the grown edge lies within 1 nm of the true one, and the largest distance is found by bisection
+to 1 nm. Exit 0 on a pass, 1 on a violation, 2 on input the check cannot read."""
 
 import math
 import sys
