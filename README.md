@@ -90,8 +90,8 @@ Three checks of the project's own read the GDS. Each prints what it measured, ex
 | LU.b | `python -m monodel.layout.latchup GDS` | some part of an N+ area outside a well lies more than 20 um from a contacted substrate tie (Euclidean, to 1 nm) | largest distance 6.020 um |
 | wide-metal spacing | `python -m monodel.layout.wide_metal GDS` | a facing edge is under 0.22 um from Metal1 wider than 0.3 um (any run), under 0.24 um from Metal2 to Metal5 wider than 0.39 um (run above 1 um), under 0.6 um from Metal1 to Metal5 wider than 10 um (run above 10 um), or under 5 um from TopMetal2 wider than 5 um (run above 50 um) | Metal1: 2 wide shapes, smallest space beside them 0.570 um; no wide line on Metal2 or Metal3 |
 
-The dco_conv column comes from `make test` at commit 73f8955, and each figure was checked by hand from the
-boxes of the GDS: 6.020 um is the top of the NMOS row (y = 6.800 um) less the ring's inner edge (0.780 um),
+The dco_conv column comes from `make test` at commit 73f8955. Each figure agrees with a calculation from
+the boxes of the GDS: 6.020 um is the top of the NMOS row (y = 6.800 um) less the ring's inner edge (0.780 um),
 and 0.570 um is the bottom of the ntap strip's Metal1 (26.130 um) less the top of a via pad below it
 (25.560 um). `make klayout-lvs` runs the kit's KLayout LVS
 deck on the block. The deck extracts the ring and the NWell strip as ptap1 and ntap1 devices, puts the
