@@ -108,9 +108,9 @@ def test_no_well_tie_fails(tmp_path):
         lvs.tap_sizes(gds)
 
 
-def test_command_cannot_decide_without_a_layout(tmp_path):
+def test_command_cannot_read_a_missing_layout(tmp_path):
     result = subprocess.run([sys.executable, "-m", "monodel.layout.klayout_lvs", str(tmp_path / "missing.gds"),
                              "--schematic", str(CASES / "lvs_two_level.spice"), "--top", "pair", "--out", str(tmp_path)],
                             capture_output=True, text=True)
     print(result.stdout, result.stderr)
-    assert result.returncode == 2 and "cannot decide" in result.stderr
+    assert result.returncode == 2 and "klayout lvs: cannot read" in result.stderr

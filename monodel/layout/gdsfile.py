@@ -1,5 +1,7 @@
-"""Read a GDS for the layout checks."""
+"""Read a GDS for the layout checks, and run a check as a command."""
 
+import argparse
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -55,22 +57,24 @@ def where(box):
     return f"({box.left * kit.DBU_UM:.3f}, {box.bottom * kit.DBU_UM:.3f}) to ({box.right * kit.DBU_UM:.3f}, {box.top * kit.DBU_UM:.3f})"
 
 
-def command(label, check, prog, doc, argv=None):
-    """Run check(gds) on the one GDS of the command line; return 0 on a pass, 1 on a violation, 2 on
-    input it cannot read."""
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(prog=prog, description=doc)
-    parser.add_argument("gds")
-    args = parser.parse_args(argv)
+def outcome(label, work, subject):
+    """Run work(); print a pass and return 0, or print why and return 1 on a violation and 2 on input it
+    cannot read."""
     try:
-        check(args.gds)
+        work()
     except Unreadable as e:
         print(f"{label}: cannot read: {e}", file=sys.stderr)
         return 2
     except Violation as e:
         print(f"{label}: FAIL: {e}", file=sys.stderr)
         return 1
-    print(f"{label}: PASS {args.gds}")
+    print(f"{label}: PASS {subject}")
     return 0
+
+
+def command(label, check, prog, doc, argv=None):
+    """Run check(gds) on the one GDS of the command line, as outcome does."""
+    parser = argparse.ArgumentParser(prog=prog, description=doc)
+    parser.add_argument("gds")
+    args = parser.parse_args(argv)
+    return outcome(label, lambda: check(args.gds), args.gds)

@@ -11,7 +11,6 @@ deck cannot run or its log gives no verdict."""
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -20,16 +19,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from monodel.kits import ihp_sg13g2 as kit
+from monodel.layout.gdsfile import Unreadable, Violation, outcome
 
 MATCH = "INFO : Congratulations! Netlists match."
 MISMATCH = "ERROR : Netlists don't match"
 SUBSTRATE = "lvs_substrate"
 WELL = "lvs_well"
 TRANSISTORS = {kit.NMOS: "n", kit.PMOS: "p"}
-
-
-class Unreadable(Exception):
-    """Input the reference writer or the verdict cannot read."""
 
 
 @dataclass
@@ -213,7 +209,7 @@ def summary(lvsdb, limit=10):
 
 
 def run(gds, schematic, top, out):
-    """Write the reference, run the deck in out/run and return True on a match."""
+    """Write the reference, run the deck in out/run and raise Violation on a mismatch."""
     gds, out = Path(gds).resolve(), Path(out).resolve()
     deck = kit.klayout_path() / "tech" / "lvs" / "run_lvs.py"
     if not deck.is_file():
@@ -248,7 +244,8 @@ def run(gds, schematic, top, out):
     if not lvsdb.is_file():
         raise Unreadable(f"the deck wrote no database {lvsdb}")
     summary(lvsdb)
-    return match
+    if not match:
+        raise Violation(f"the netlists do not match ({gds} against {schematic})")
 
 
 def main(argv=None):
@@ -258,16 +255,8 @@ def main(argv=None):
     parser.add_argument("--top", required=True)
     parser.add_argument("--out", required=True, help="folder for the reference and the deck's run")
     args = parser.parse_args(argv)
-    try:
-        match = run(args.gds, args.schematic, args.top, args.out)
-    except Unreadable as e:
-        print(f"klayout lvs: cannot decide: {e}", file=sys.stderr)
-        return 2
-    if not match:
-        print(f"klayout lvs: FAIL: the netlists do not match ({args.gds} against {args.schematic})", file=sys.stderr)
-        return 1
-    print(f"klayout lvs: PASS {args.gds} matches {args.schematic}")
-    return 0
+    return outcome("klayout lvs", lambda: run(args.gds, args.schematic, args.top, args.out),
+                   f"{args.gds} matches {args.schematic}")
 
 
 if __name__ == "__main__":

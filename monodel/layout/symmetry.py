@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from monodel.kits import ihp_sg13g2 as kit
-from monodel.layout.gdsfile import Unreadable, Violation, read_top
+from monodel.layout.gdsfile import Unreadable, Violation, outcome, read_top
 from monodel.layout.run import report_path
 
 ACTIV = kit.LAYERS["activ"]
@@ -209,7 +209,8 @@ def main(argv=None):
     parser.add_argument("gds", help="the drawn GDS; its device report NAME.devices.json sits beside it")
     parser.add_argument("--check", choices=("centroids", "row-ends", "both"), default="both")
     args = parser.parse_args(argv)
-    try:
+
+    def work():
         instances = read_instances(args.gds)
         devices = read_report(report_path(args.gds))
         named = match(devices, instances)
@@ -217,14 +218,8 @@ def main(argv=None):
             check_centroids(devices)
         if args.check in ("row-ends", "both"):
             check_row_ends(named)
-    except Unreadable as e:
-        print(f"symmetry: cannot read: {e}", file=sys.stderr)
-        return 2
-    except Violation as e:
-        print(f"symmetry: FAIL: {e}", file=sys.stderr)
-        return 1
-    print(f"symmetry: PASS {args.gds}")
-    return 0
+
+    return outcome("symmetry", work, args.gds)
 
 
 if __name__ == "__main__":
