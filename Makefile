@@ -7,7 +7,8 @@ BUILD := build
 RING ?= conv
 TOP ?= dco_conv
 DESIGN ?= designs/$(TOP).toml
-SIGNOFF_RUN := signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP) -v
+# Bench posts call python3, which must be the venv's
+SIGNOFF_RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP) -v
 
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -15,7 +16,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout build views symmetry checks klayout-lvs layout-faults probe-steps unit-study pytest signoff clean
+.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff clean
 
 # Main job: the default target from its design file
 dco: build
@@ -42,11 +43,23 @@ layout: venv
 	@mkdir -p $(BUILD)
 	$(PY) -m monodel layout $(DESIGN) --build $(BUILD) | tee $(BUILD)/layout.txt
 
-build: render layout
+# Control register for d_cosim, with the design's coarse and fine bit counts
+COSIM := $(BUILD)/cosim
+cosim: $(COSIM)/dco_ctrl.so
+
+$(COSIM)/dco_ctrl.so: rtl/dco_ctrl.v $(DESIGN) | venv
+	@rm -rf $(COSIM) && mkdir -p $(COSIM)
+	@bits=$$($(PY) -c "from monodel import design; d = design.load('$(DESIGN)'); print(d.nc, d.nf)") || exit 1; \
+	set -- $$bits; echo "cosim: dco_ctrl with NC=$$1 NF=$$2 into $(COSIM)"; \
+	(cd $(COSIM) && ngspice -- vlnggen -GNC=$$1 -GNF=$$2 $(CURDIR)/rtl/dco_ctrl.v > vlnggen.txt 2>&1); \
+	[ -f $@ ] || { tail -n 20 $(COSIM)/vlnggen.txt; echo "cosim: vlnggen did not build $@"; exit 1; }
+
+build: render layout cosim
 
 # Copy freshly built views over the committed ones
 views: build
 	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
+	cp $(BUILD)/benches/sweep.sp benches/sweep.sp
 	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
 
 # Weight centroids on each cell's centre line, row-end dummies sharing diffusion
@@ -90,6 +103,10 @@ layout-faults: venv
 # Fine steps near 500 MHz from the probe bench on the extracted netlist (minutes; not in make test)
 probe-steps: venv
 	$(PY) -m monodel.bench.probe $(DESIGN) --log $(BUILD)/probe/steps.txt
+
+# Sweep resolution: the fastest coarse code at ff again at a 2 ps step (minutes; not in make test)
+sweep-resolution: build
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.resolution --report reports/sweep_resolution.md
 
 # Drive per um of a branch stack against its width, on the schematic at each corner (seconds)
 UNIT_CORNERS := tt:27:1.2 ss:125:1.14 ff:-40:1.26

@@ -20,7 +20,7 @@ def cmd_render(args):
 
     d = design_mod.load(args.design)
     out = render.write(d, args.build)
-    print(f"render: wrote {out}")
+    print(f"render: wrote {out} and the benches under {args.build}/benches")
     return 0
 
 

@@ -115,6 +115,16 @@ class Design:
         """Inner nets that the benches probe, labelled in the top cell."""
         return ["s0", "s1", "s2", "s3"]
 
+    @property
+    def code_pins(self):
+        """Code pins in port order: C, CB, F, FB, each most significant bit first."""
+        return [p for p in self.ports if p.startswith(("C", "F"))]
+
+    @property
+    def sweep_nets(self):
+        """Return the sweep's clocking net (the fine stage's output) and the next controlled stage's output."""
+        return "s3", "s1"
+
     def cell_name(self, part):
         return f"{self.name}_{part}"
 

@@ -27,6 +27,18 @@ def load(path=LIMITS):
     return rows
 
 
+def corners(path=LIMITS):
+    """Return the specification's corners, each with its name, process, vdd and temp."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise LimitsError(f"{path}: {err}") from err
+    found = data.get("corner", [])
+    if not found or any(not {"name", "process", "vdd", "temp"} <= set(c) for c in found):
+        raise LimitsError(f"{path}: the corners lack a name, process, vdd or temp")
+    return found
+
+
 def margin(row, value):
     """Return (met, margin) of a value against a row; the margin is a share of the nearest bound."""
     margins = []

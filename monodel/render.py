@@ -7,6 +7,11 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 TITLES = {"conv": "conventional digitally controlled ring oscillator"}
+BENCHES = ("sweep",)
+
+# Sweep length ceiling: DONE stops the run two periods after the last code, well before this
+SWEEP_START_NS = 20
+SWEEP_NS_PER_CODE = 12
 
 
 def um(value):
@@ -38,16 +43,34 @@ def netlist(design):
     for gate in design.buffer:
         parts.append(env.get_template("cells/inverter.spice.j2").render(gate=gate, kit=kit).strip())
     parts.append(env.get_template(f"cells/ring_{design.ring}.spice.j2").render(d=design).strip())
+    text = env.get_template("cells/cell.spice.j2").render(d=design, source=_source(design), title=TITLES[design.ring], parts=parts)
+    return text.rstrip() + "\n"
+
+
+def _source(design):
     source = Path(design.source).resolve()
-    if source.is_relative_to(ROOT):
-        source = source.relative_to(ROOT)
-    text = env.get_template("cells/cell.spice.j2").render(d=design, source=source, title=TITLES[design.ring], parts=parts)
+    return source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+
+
+def bench(design, name):
+    """Return the bench deck NAME rendered from templates/bench for a design."""
+    clock, watch = design.sweep_nets
+    bits = design.nc + design.nf
+    inputs = [f"HOLD{i}" for i in reversed(range(4))]
+    inputs += [f"CODE{i}" for i in reversed(range(bits))] + [f"LAST{i}" for i in reversed(range(bits))]
+    text = environment().get_template(f"bench/{name}.sp.j2").render(
+        d=design, source=_source(design), pins=design.code_pins, clock=clock, watch=watch, bits=bits,
+        codes=1 << bits, inputs=inputs, tstop_ns=SWEEP_START_NS + SWEEP_NS_PER_CODE * (1 << bits))
     return text.rstrip() + "\n"
 
 
 def write(design, out_dir):
-    """Write build/cells/NAME.spice and return its path."""
+    """Write build/cells/NAME.spice and build/benches/*.sp; return the netlist's path."""
     out = Path(out_dir) / "cells" / f"{design.name}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(netlist(design))
+    for name in BENCHES:
+        deck = Path(out_dir) / "benches" / f"{name}.sp"
+        deck.parent.mkdir(parents=True, exist_ok=True)
+        deck.write_text(bench(design, name))
     return out

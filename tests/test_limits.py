@@ -42,3 +42,14 @@ def test_row_without_a_bound_fails():
 def test_bad_limits_files_fail(case):
     with pytest.raises(limits.LimitsError):
         limits.load(CASES / case)
+
+
+def test_corners_are_the_three_of_the_specification():
+    found = {c["name"]: (c["process"], c["vdd"], c["temp"]) for c in limits.corners()}
+    print(found)
+    assert found == {"tt": ("tt", 1.2, 27), "ss": ("ss", 1.14, 125), "ff": ("ff", 1.26, -40)}
+
+
+def test_corners_of_a_garbled_file_fail():
+    with pytest.raises(limits.LimitsError):
+        limits.corners(CASES / "limits_garbled.toml")

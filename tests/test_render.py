@@ -46,3 +46,37 @@ def test_lengths_print_in_um():
     assert render.um(0.13) == "0.13u"
     assert render.um(2.0) == "2u"
     assert render.um(0.155) == "0.155u"
+
+
+# Sweep bench
+def test_sweep_bench_names_its_generator_and_title(design):
+    head = render.bench(design, "sweep").splitlines()[:2]
+    print(head)
+    assert head[0].startswith("* sweep: ")
+    assert "monodel render" in head[1] and "designs/dco_conv.toml" in head[1]
+
+
+def test_sweep_bench_drives_the_block_in_port_order(design):
+    text = render.bench(design, "sweep")
+    line = re.search(r"^xdut (.*)$", text, re.M).group(1).split()
+    assert line[:-1] == design.ports and line[-1] == design.name
+    outputs = re.search(r"^\+ \[(.*)\] to_analog$", text, re.M).group(1).split()
+    assert outputs == design.code_pins + ["DONE"]
+    assert design.code_pins[:2] == ["C3", "C2"] and design.code_pins[-1] == "FB0"
+
+
+def test_sweep_bench_records_the_clock_the_watched_stage_and_every_code_pin(design):
+    text = render.bench(design, "sweep")
+    vectors = re.search(r"^wrdata sweep\.txt (.*)$", text, re.M).group(1).split()
+    print(vectors)
+    assert vectors[:3] == ["v(OUT)", "v(xdut.s3)", "v(xdut.s1)"]
+    assert vectors[3:] == [f"v({p})" for p in design.code_pins]
+    assert set(design.sweep_nets) <= set(design.probed_nets)
+
+
+def test_sweep_bench_bridges_switch_within_20_ps(design):
+    text = render.bench(design, "sweep")
+    delays = re.findall(r"(?:delay|t_rise|t_fall) = (\d+)p", text)
+    print("bridge and register delays (ps):", delays)
+    assert len(delays) == 5 and all(int(d) <= 20 for d in delays)
+

@@ -5,14 +5,14 @@ MACRO dco_conv
   CLASS BLOCK ;
   FOREIGN dco_conv 0.000 0.000 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 142.510 BY 29.580 ;
+  SIZE 85.610 BY 29.580 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 2.680 26.300 139.830 26.900 ;
+        RECT 2.680 26.300 82.930 26.900 ;
     END
   END VDD
   PIN VSS
@@ -20,7 +20,7 @@ MACRO dco_conv
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.780 0.200 141.730 0.580 ;
+        RECT 0.780 0.200 84.830 0.580 ;
     END
   END VSS
   PIN EN
@@ -28,7 +28,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 73.820 0.000 74.120 15.450 ;
+        RECT 43.920 0.000 44.220 15.450 ;
     END
   END EN
   PIN C3
@@ -36,7 +36,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 17.900 0.000 18.200 7.650 ;
+        RECT 11.950 0.000 12.250 7.650 ;
     END
   END C3
   PIN C2
@@ -44,7 +44,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 37.070 0.000 37.370 8.850 ;
+        RECT 22.120 0.000 22.420 8.850 ;
     END
   END C2
   PIN C1
@@ -52,7 +52,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 45.740 0.000 46.040 9.450 ;
+        RECT 27.840 0.000 28.140 9.450 ;
     END
   END C1
   PIN C0
@@ -60,7 +60,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 30.680 0.000 30.980 8.250 ;
+        RECT 18.730 0.000 19.030 8.250 ;
     END
   END C0
   PIN CB3
@@ -68,7 +68,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 58.520 16.150 58.820 29.580 ;
+        RECT 34.620 16.150 34.920 29.580 ;
     END
   END CB3
   PIN CB2
@@ -76,7 +76,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 52.130 17.350 52.430 29.580 ;
+        RECT 31.230 17.350 31.530 29.580 ;
     END
   END CB2
   PIN CB1
@@ -84,7 +84,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 39.350 17.950 39.650 29.580 ;
+        RECT 24.450 17.950 24.750 29.580 ;
     END
   END CB1
   PIN CB0
@@ -92,7 +92,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 24.290 16.750 24.590 29.580 ;
+        RECT 15.340 16.750 15.640 29.580 ;
     END
   END CB0
   PIN F5
@@ -100,7 +100,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 88.250 0.000 88.550 8.850 ;
+        RECT 55.350 0.000 55.650 8.850 ;
     END
   END F5
   PIN F4
@@ -108,7 +108,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 81.860 0.000 82.160 8.250 ;
+        RECT 51.960 0.000 52.260 8.250 ;
     END
   END F4
   PIN F3
@@ -116,7 +116,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 75.830 0.000 76.130 7.650 ;
+        RECT 45.930 0.000 46.230 7.650 ;
     END
   END F3
   PIN F2
@@ -124,7 +124,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 107.420 0.000 107.720 9.450 ;
+        RECT 65.520 0.000 65.820 9.450 ;
     END
   END F2
   PIN F1
@@ -132,7 +132,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 120.200 0.000 120.500 9.450 ;
+        RECT 72.300 0.000 72.600 9.450 ;
     END
   END F1
   PIN F0
@@ -140,7 +140,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 101.030 0.000 101.330 9.450 ;
+        RECT 62.130 0.000 62.430 9.450 ;
     END
   END F0
   PIN FB5
@@ -148,7 +148,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 132.980 17.950 133.280 29.580 ;
+        RECT 79.080 17.950 79.380 29.580 ;
     END
   END FB5
   PIN FB4
@@ -156,7 +156,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 77.840 16.150 78.140 29.580 ;
+        RECT 47.940 16.150 48.240 29.580 ;
     END
   END FB4
   PIN FB3
@@ -164,7 +164,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 64.910 16.750 65.210 29.580 ;
+        RECT 38.010 16.750 38.310 29.580 ;
     END
   END FB3
   PIN FB2
@@ -172,7 +172,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 126.590 17.350 126.890 29.580 ;
+        RECT 75.690 17.350 75.990 29.580 ;
     END
   END FB2
   PIN FB1
@@ -180,7 +180,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 113.810 18.550 114.110 29.580 ;
+        RECT 68.910 18.550 69.210 29.580 ;
     END
   END FB1
   PIN FB0
@@ -188,7 +188,7 @@ MACRO dco_conv
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 94.640 17.350 94.940 29.580 ;
+        RECT 58.740 17.350 59.040 29.580 ;
     END
   END FB0
   PIN OUT
@@ -196,439 +196,441 @@ MACRO dco_conv
     USE CLOCK ;
     PORT
       LAYER Metal3 ;
-        RECT 79.850 0.000 80.150 13.050 ;
+        RECT 49.950 0.000 50.250 13.050 ;
     END
   END OUT
   OBS
     LAYER Metal1 ;
-      RECT 0.115 0.090 142.395 0.200 ;
-      RECT 0.115 0.200 0.780 0.580 ;
-      RECT 0.115 0.580 142.395 0.690 ;
-      RECT 0.115 28.890 142.395 29.490 ;
+      RECT 0.140 0.140 85.470 0.200 ;
+      RECT 0.140 0.200 0.780 0.580 ;
+      RECT 0.140 0.580 85.470 0.690 ;
       RECT 0.140 0.690 0.640 28.890 ;
-      RECT 2.665 26.130 139.845 26.300 ;
-      RECT 2.665 26.300 2.680 26.900 ;
-      RECT 2.665 26.900 139.845 27.070 ;
+      RECT 0.140 28.890 85.470 29.440 ;
+      RECT 0.225 0.090 85.385 0.140 ;
+      RECT 0.225 29.440 85.385 29.490 ;
+      RECT 2.605 26.130 83.005 26.300 ;
+      RECT 2.605 26.300 2.680 26.900 ;
+      RECT 2.605 26.900 83.005 27.070 ;
       RECT 3.150 0.690 3.820 6.060 ;
       RECT 3.150 6.060 3.310 6.800 ;
       RECT 3.150 19.400 3.310 20.890 ;
       RECT 3.150 20.890 3.820 26.130 ;
       RECT 3.660 6.060 3.820 6.800 ;
       RECT 3.660 19.400 3.820 20.890 ;
-      RECT 3.980 10.240 4.280 10.560 ;
-      RECT 4.370 6.265 4.670 6.585 ;
-      RECT 4.370 19.990 4.670 20.310 ;
-      RECT 4.440 6.050 4.600 6.265 ;
-      RECT 4.440 6.585 4.600 6.800 ;
-      RECT 4.440 19.400 4.600 19.990 ;
-      RECT 4.440 20.310 4.600 20.900 ;
-      RECT 5.940 0.690 6.100 6.800 ;
-      RECT 5.940 19.400 6.100 26.130 ;
-      RECT 8.060 7.240 8.360 7.560 ;
-      RECT 8.060 16.240 8.360 16.560 ;
-      RECT 10.320 5.600 10.480 6.800 ;
-      RECT 10.320 19.400 10.480 21.800 ;
-      RECT 10.505 10.240 10.805 10.560 ;
-      RECT 10.760 6.040 11.060 6.360 ;
-      RECT 10.760 20.440 11.060 20.760 ;
-      RECT 10.830 5.600 10.990 6.040 ;
-      RECT 10.830 6.360 10.990 6.800 ;
-      RECT 10.830 19.400 10.990 20.440 ;
-      RECT 10.830 20.760 10.990 21.800 ;
-      RECT 12.330 0.690 12.490 6.800 ;
-      RECT 12.330 19.400 12.490 26.130 ;
-      RECT 14.450 7.840 14.750 8.160 ;
-      RECT 14.450 16.840 14.750 17.160 ;
-      RECT 16.710 6.175 16.870 6.800 ;
-      RECT 16.710 19.400 16.870 20.025 ;
-      RECT 16.895 10.240 17.195 10.560 ;
-      RECT 17.150 6.490 17.450 6.810 ;
-      RECT 17.150 19.540 17.450 19.860 ;
-      RECT 17.220 19.400 17.380 19.540 ;
-      RECT 17.220 19.860 17.380 20.000 ;
-      RECT 18.720 0.690 18.880 6.800 ;
-      RECT 18.720 19.400 18.880 26.130 ;
-      RECT 20.840 8.440 21.140 8.760 ;
-      RECT 20.840 17.440 21.140 17.760 ;
-      RECT 23.100 5.600 23.260 6.800 ;
-      RECT 23.100 19.400 23.260 21.800 ;
-      RECT 23.285 10.240 23.585 10.560 ;
-      RECT 23.540 6.040 23.840 6.360 ;
-      RECT 23.540 20.440 23.840 20.760 ;
-      RECT 23.610 5.600 23.770 6.040 ;
-      RECT 23.610 6.360 23.770 6.800 ;
-      RECT 23.610 19.400 23.770 20.440 ;
-      RECT 23.610 20.760 23.770 21.800 ;
-      RECT 25.040 6.340 25.340 6.660 ;
-      RECT 25.040 19.840 25.340 20.160 ;
-      RECT 25.110 6.200 25.270 6.340 ;
-      RECT 25.110 6.660 25.270 6.800 ;
-      RECT 25.110 19.400 25.270 19.840 ;
-      RECT 25.110 20.160 25.270 20.600 ;
-      RECT 25.295 10.240 25.595 10.560 ;
-      RECT 25.620 6.175 25.780 6.800 ;
-      RECT 25.620 19.400 25.780 20.600 ;
-      RECT 27.740 9.040 28.040 9.360 ;
-      RECT 27.740 18.040 28.040 18.360 ;
-      RECT 30.000 0.690 30.160 6.800 ;
-      RECT 30.000 19.400 30.160 26.130 ;
-      RECT 31.430 6.040 31.730 6.360 ;
-      RECT 31.430 20.440 31.730 20.760 ;
-      RECT 31.500 5.600 31.660 6.040 ;
-      RECT 31.500 6.360 31.660 6.800 ;
-      RECT 31.500 19.400 31.660 20.440 ;
-      RECT 31.500 20.760 31.660 21.800 ;
-      RECT 31.685 10.240 31.985 10.560 ;
-      RECT 32.010 5.600 32.170 6.800 ;
-      RECT 32.010 19.400 32.170 21.800 ;
-      RECT 34.130 7.240 34.430 7.560 ;
-      RECT 34.130 16.240 34.430 16.560 ;
-      RECT 36.390 0.690 36.550 6.800 ;
-      RECT 36.390 19.400 36.550 26.130 ;
-      RECT 37.890 0.690 38.050 6.800 ;
-      RECT 37.890 19.400 38.050 26.130 ;
-      RECT 38.210 12.640 38.510 12.960 ;
-      RECT 38.600 6.265 38.900 6.585 ;
-      RECT 38.600 19.990 38.900 20.310 ;
-      RECT 38.670 6.050 38.830 6.265 ;
-      RECT 38.670 6.585 38.830 6.800 ;
-      RECT 38.670 19.400 38.830 19.990 ;
-      RECT 38.670 20.310 38.830 20.900 ;
-      RECT 40.170 0.690 40.330 6.800 ;
-      RECT 40.170 19.400 40.330 26.130 ;
-      RECT 42.290 7.240 42.590 7.560 ;
-      RECT 42.290 16.240 42.590 16.560 ;
-      RECT 44.550 5.600 44.710 6.800 ;
-      RECT 44.550 19.400 44.710 21.800 ;
-      RECT 44.735 12.640 45.035 12.960 ;
-      RECT 44.990 6.040 45.290 6.360 ;
-      RECT 44.990 20.440 45.290 20.760 ;
-      RECT 45.060 5.600 45.220 6.040 ;
-      RECT 45.060 6.360 45.220 6.800 ;
-      RECT 45.060 19.400 45.220 20.440 ;
-      RECT 45.060 20.760 45.220 21.800 ;
-      RECT 46.560 0.690 46.720 6.800 ;
-      RECT 46.560 19.400 46.720 26.130 ;
-      RECT 48.680 7.840 48.980 8.160 ;
-      RECT 48.680 16.840 48.980 17.160 ;
-      RECT 50.940 6.175 51.100 6.800 ;
-      RECT 50.940 19.400 51.100 20.025 ;
-      RECT 51.125 12.640 51.425 12.960 ;
-      RECT 51.380 6.490 51.680 6.810 ;
-      RECT 51.380 19.540 51.680 19.860 ;
-      RECT 51.450 19.400 51.610 19.540 ;
-      RECT 51.450 19.860 51.610 20.000 ;
-      RECT 52.950 0.690 53.110 6.800 ;
-      RECT 52.950 19.400 53.110 26.130 ;
-      RECT 55.070 8.440 55.370 8.760 ;
-      RECT 55.070 17.440 55.370 17.760 ;
-      RECT 57.330 5.600 57.490 6.800 ;
-      RECT 57.330 19.400 57.490 21.800 ;
-      RECT 57.515 12.640 57.815 12.960 ;
-      RECT 57.770 6.040 58.070 6.360 ;
-      RECT 57.770 20.440 58.070 20.760 ;
-      RECT 57.840 5.600 58.000 6.040 ;
-      RECT 57.840 6.360 58.000 6.800 ;
-      RECT 57.840 19.400 58.000 20.440 ;
-      RECT 57.840 20.760 58.000 21.800 ;
-      RECT 59.270 6.340 59.570 6.660 ;
-      RECT 59.270 19.840 59.570 20.160 ;
-      RECT 59.340 6.200 59.500 6.340 ;
-      RECT 59.340 6.660 59.500 6.800 ;
-      RECT 59.340 19.400 59.500 19.840 ;
-      RECT 59.340 20.160 59.500 20.600 ;
-      RECT 59.525 12.640 59.825 12.960 ;
-      RECT 59.850 6.175 60.010 6.800 ;
-      RECT 59.850 19.400 60.010 20.600 ;
-      RECT 61.970 9.040 62.270 9.360 ;
-      RECT 61.970 18.040 62.270 18.360 ;
-      RECT 64.230 0.690 64.390 6.800 ;
-      RECT 64.230 19.400 64.390 26.130 ;
-      RECT 65.660 6.040 65.960 6.360 ;
-      RECT 65.660 20.440 65.960 20.760 ;
-      RECT 65.730 5.600 65.890 6.040 ;
-      RECT 65.730 6.360 65.890 6.800 ;
-      RECT 65.730 19.400 65.890 20.440 ;
-      RECT 65.730 20.760 65.890 21.800 ;
-      RECT 65.915 12.640 66.215 12.960 ;
-      RECT 66.240 5.600 66.400 6.800 ;
-      RECT 66.240 19.400 66.400 21.800 ;
-      RECT 68.360 7.240 68.660 7.560 ;
-      RECT 68.360 16.240 68.660 16.560 ;
-      RECT 70.620 0.690 70.780 6.800 ;
-      RECT 70.620 19.400 70.780 26.130 ;
-      RECT 72.050 1.520 72.350 1.840 ;
-      RECT 72.120 1.840 72.280 6.800 ;
-      RECT 72.120 19.400 72.280 26.130 ;
-      RECT 72.305 13.840 72.605 14.160 ;
-      RECT 72.560 25.240 72.860 25.560 ;
-      RECT 72.630 5.900 72.790 6.800 ;
-      RECT 72.630 19.400 72.790 25.240 ;
-      RECT 72.815 15.040 73.115 15.360 ;
-      RECT 73.140 0.690 73.300 6.800 ;
-      RECT 73.140 19.400 73.300 26.130 ;
-      RECT 74.640 0.690 74.800 6.800 ;
-      RECT 74.640 19.400 74.800 26.130 ;
-      RECT 74.825 10.240 75.125 10.560 ;
-      RECT 75.080 6.190 75.380 6.510 ;
-      RECT 75.080 19.840 75.380 20.160 ;
-      RECT 75.150 5.900 75.310 6.190 ;
-      RECT 75.150 6.510 75.310 6.800 ;
-      RECT 75.150 19.400 75.310 19.840 ;
-      RECT 75.150 20.160 75.310 20.600 ;
-      RECT 76.650 0.690 76.810 6.800 ;
-      RECT 76.650 19.400 76.810 26.130 ;
-      RECT 76.835 12.640 77.135 12.960 ;
-      RECT 77.090 6.490 77.390 6.810 ;
-      RECT 77.090 19.540 77.390 19.860 ;
-      RECT 77.160 19.400 77.320 19.540 ;
-      RECT 77.160 19.860 77.320 20.000 ;
-      RECT 78.660 0.690 78.820 6.800 ;
-      RECT 78.660 19.400 78.820 26.130 ;
-      RECT 78.845 10.240 79.145 10.560 ;
-      RECT 79.100 6.240 79.400 6.560 ;
-      RECT 79.100 20.040 79.400 20.360 ;
-      RECT 79.170 6.000 79.330 6.240 ;
-      RECT 79.170 6.560 79.330 6.800 ;
-      RECT 79.170 19.400 79.330 20.040 ;
-      RECT 79.170 20.360 79.330 21.000 ;
-      RECT 80.670 0.690 80.830 6.800 ;
-      RECT 80.670 19.400 80.830 26.130 ;
-      RECT 80.855 11.440 81.155 11.760 ;
-      RECT 81.110 5.340 81.410 5.660 ;
-      RECT 81.110 21.840 81.410 22.160 ;
-      RECT 81.180 4.200 81.340 5.340 ;
-      RECT 81.180 5.660 81.340 6.800 ;
-      RECT 81.180 19.400 81.340 21.840 ;
-      RECT 81.180 22.160 81.340 24.600 ;
-      RECT 82.680 0.690 82.840 6.800 ;
-      RECT 82.680 19.400 82.840 26.130 ;
-      RECT 84.800 7.240 85.100 7.560 ;
-      RECT 84.800 16.840 85.100 17.160 ;
-      RECT 87.060 5.650 87.220 6.800 ;
-      RECT 87.060 19.400 87.220 20.550 ;
-      RECT 87.245 11.440 87.545 11.760 ;
-      RECT 87.500 6.065 87.800 6.385 ;
-      RECT 87.500 19.815 87.800 20.135 ;
-      RECT 87.570 5.650 87.730 6.065 ;
-      RECT 87.570 6.385 87.730 6.800 ;
-      RECT 87.570 19.400 87.730 19.815 ;
-      RECT 87.570 20.135 87.730 20.550 ;
-      RECT 89.070 0.690 89.230 6.800 ;
-      RECT 89.070 19.400 89.230 26.130 ;
-      RECT 91.190 7.840 91.490 8.160 ;
-      RECT 91.190 16.240 91.490 16.560 ;
-      RECT 93.450 4.570 93.610 6.800 ;
-      RECT 93.450 19.400 93.610 21.630 ;
-      RECT 93.635 11.440 93.935 11.760 ;
-      RECT 93.890 5.525 94.190 5.845 ;
-      RECT 93.890 20.355 94.190 20.675 ;
-      RECT 93.960 4.570 94.120 5.525 ;
-      RECT 93.960 5.845 94.120 6.800 ;
-      RECT 93.960 19.400 94.120 20.355 ;
-      RECT 93.960 20.675 94.120 21.630 ;
-      RECT 95.460 0.690 95.620 6.800 ;
-      RECT 95.460 19.400 95.620 26.130 ;
-      RECT 97.580 8.440 97.880 8.760 ;
-      RECT 97.580 18.040 97.880 18.360 ;
-      RECT 99.840 2.480 100.000 6.800 ;
-      RECT 99.840 19.400 100.000 23.720 ;
-      RECT 100.025 11.440 100.325 11.760 ;
-      RECT 100.280 4.480 100.580 4.800 ;
-      RECT 100.280 21.400 100.580 21.720 ;
-      RECT 100.350 2.480 100.510 4.480 ;
-      RECT 100.350 4.800 100.510 6.800 ;
-      RECT 100.350 19.400 100.510 21.400 ;
-      RECT 100.350 21.720 100.510 23.720 ;
-      RECT 101.850 0.690 102.010 6.800 ;
-      RECT 101.850 19.400 102.010 26.130 ;
-      RECT 103.970 9.040 104.270 9.360 ;
-      RECT 103.970 17.440 104.270 17.760 ;
-      RECT 106.230 6.175 106.390 6.800 ;
-      RECT 106.230 19.400 106.390 20.025 ;
-      RECT 106.415 11.440 106.715 11.760 ;
-      RECT 106.670 6.490 106.970 6.810 ;
-      RECT 106.670 19.390 106.970 19.710 ;
-      RECT 108.240 0.690 108.400 6.800 ;
-      RECT 108.240 19.400 108.400 26.130 ;
-      RECT 110.360 9.040 110.660 9.360 ;
-      RECT 110.360 17.440 110.660 17.760 ;
-      RECT 112.620 5.650 112.780 6.800 ;
-      RECT 112.620 19.400 112.780 20.550 ;
-      RECT 112.805 11.440 113.105 11.760 ;
-      RECT 113.060 6.065 113.360 6.385 ;
-      RECT 113.060 19.815 113.360 20.135 ;
-      RECT 113.130 5.650 113.290 6.065 ;
-      RECT 113.130 6.385 113.290 6.800 ;
-      RECT 113.130 19.400 113.290 19.815 ;
-      RECT 113.130 20.135 113.290 20.550 ;
-      RECT 114.560 6.340 114.860 6.660 ;
-      RECT 114.560 19.540 114.860 19.860 ;
-      RECT 114.630 6.200 114.790 6.340 ;
-      RECT 114.630 6.660 114.790 6.800 ;
-      RECT 114.630 19.400 114.790 19.540 ;
-      RECT 114.630 19.860 114.790 20.000 ;
-      RECT 114.815 11.440 115.115 11.760 ;
-      RECT 115.140 6.175 115.300 6.800 ;
-      RECT 115.140 19.400 115.300 20.025 ;
-      RECT 117.260 9.040 117.560 9.360 ;
-      RECT 117.260 18.640 117.560 18.960 ;
-      RECT 119.520 0.690 119.680 6.800 ;
-      RECT 119.520 19.400 119.680 26.130 ;
-      RECT 120.950 4.480 121.250 4.800 ;
-      RECT 120.950 21.400 121.250 21.720 ;
-      RECT 121.020 2.480 121.180 4.480 ;
-      RECT 121.020 4.800 121.180 6.800 ;
-      RECT 121.020 19.400 121.180 21.400 ;
-      RECT 121.020 21.720 121.180 23.720 ;
-      RECT 121.205 11.440 121.505 11.760 ;
-      RECT 121.530 2.480 121.690 6.800 ;
-      RECT 121.530 19.400 121.690 23.720 ;
-      RECT 123.650 8.440 123.950 8.760 ;
-      RECT 123.650 18.040 123.950 18.360 ;
-      RECT 125.910 0.690 126.070 6.800 ;
-      RECT 125.910 19.400 126.070 26.130 ;
-      RECT 127.340 5.525 127.640 5.845 ;
-      RECT 127.340 20.355 127.640 20.675 ;
-      RECT 127.410 4.570 127.570 5.525 ;
-      RECT 127.410 5.845 127.570 6.800 ;
-      RECT 127.410 19.400 127.570 20.355 ;
-      RECT 127.410 20.675 127.570 21.630 ;
-      RECT 127.595 11.440 127.895 11.760 ;
-      RECT 127.920 4.570 128.080 6.800 ;
-      RECT 127.920 19.400 128.080 21.630 ;
-      RECT 130.040 7.840 130.340 8.160 ;
-      RECT 130.040 16.240 130.340 16.560 ;
-      RECT 132.300 0.690 132.460 6.800 ;
-      RECT 132.300 19.400 132.460 26.130 ;
-      RECT 133.730 6.065 134.030 6.385 ;
-      RECT 133.730 19.815 134.030 20.135 ;
-      RECT 133.800 5.650 133.960 6.065 ;
-      RECT 133.800 6.385 133.960 6.800 ;
-      RECT 133.800 19.400 133.960 19.815 ;
-      RECT 133.800 20.135 133.960 20.550 ;
-      RECT 133.985 11.440 134.285 11.760 ;
-      RECT 134.310 5.650 134.470 6.800 ;
-      RECT 134.310 19.400 134.470 20.550 ;
-      RECT 136.430 7.240 136.730 7.560 ;
-      RECT 136.430 16.840 136.730 17.160 ;
-      RECT 138.690 0.690 139.360 5.660 ;
-      RECT 138.690 5.660 138.850 6.800 ;
-      RECT 138.690 19.400 138.850 20.540 ;
-      RECT 138.690 20.540 139.360 26.130 ;
-      RECT 139.200 5.660 139.360 6.800 ;
-      RECT 139.200 19.400 139.360 20.540 ;
-      RECT 139.830 26.300 139.845 26.900 ;
-      RECT 141.730 0.200 142.395 0.580 ;
-      RECT 141.870 0.690 142.370 28.890 ;
+      RECT 4.005 10.240 4.305 10.560 ;
+      RECT 4.420 6.265 4.720 6.585 ;
+      RECT 4.420 19.990 4.720 20.310 ;
+      RECT 4.490 6.050 4.650 6.265 ;
+      RECT 4.490 6.585 4.650 6.800 ;
+      RECT 4.490 19.400 4.650 19.990 ;
+      RECT 4.490 20.310 4.650 20.900 ;
+      RECT 5.990 0.690 6.150 6.800 ;
+      RECT 5.990 19.400 6.150 26.130 ;
+      RECT 6.610 7.240 6.910 7.560 ;
+      RECT 6.610 16.240 6.910 16.560 ;
+      RECT 7.370 5.600 7.530 6.800 ;
+      RECT 7.370 19.400 7.530 21.800 ;
+      RECT 7.555 10.240 7.855 10.560 ;
+      RECT 7.810 6.040 8.110 6.360 ;
+      RECT 7.810 20.440 8.110 20.760 ;
+      RECT 7.880 5.600 8.040 6.040 ;
+      RECT 7.880 6.360 8.040 6.800 ;
+      RECT 7.880 19.400 8.040 20.440 ;
+      RECT 7.880 20.760 8.040 21.800 ;
+      RECT 9.380 0.690 9.540 6.800 ;
+      RECT 9.380 19.400 9.540 26.130 ;
+      RECT 10.000 7.840 10.300 8.160 ;
+      RECT 10.000 16.840 10.300 17.160 ;
+      RECT 10.760 6.175 10.920 6.800 ;
+      RECT 10.760 19.400 10.920 20.025 ;
+      RECT 10.945 10.240 11.245 10.560 ;
+      RECT 11.200 6.490 11.500 6.810 ;
+      RECT 11.200 19.540 11.500 19.860 ;
+      RECT 11.270 19.400 11.430 19.540 ;
+      RECT 11.270 19.860 11.430 20.000 ;
+      RECT 12.770 0.690 12.930 6.800 ;
+      RECT 12.770 19.400 12.930 26.130 ;
+      RECT 13.390 8.440 13.690 8.760 ;
+      RECT 13.390 17.440 13.690 17.760 ;
+      RECT 14.150 5.600 14.310 6.800 ;
+      RECT 14.150 19.400 14.310 21.800 ;
+      RECT 14.335 10.240 14.635 10.560 ;
+      RECT 14.590 6.040 14.890 6.360 ;
+      RECT 14.590 20.440 14.890 20.760 ;
+      RECT 14.660 5.600 14.820 6.040 ;
+      RECT 14.660 6.360 14.820 6.800 ;
+      RECT 14.660 19.400 14.820 20.440 ;
+      RECT 14.660 20.760 14.820 21.800 ;
+      RECT 16.090 6.340 16.390 6.660 ;
+      RECT 16.090 19.840 16.390 20.160 ;
+      RECT 16.160 6.200 16.320 6.340 ;
+      RECT 16.160 6.660 16.320 6.800 ;
+      RECT 16.160 19.400 16.320 19.840 ;
+      RECT 16.160 20.160 16.320 20.600 ;
+      RECT 16.345 10.240 16.645 10.560 ;
+      RECT 16.670 6.175 16.830 6.800 ;
+      RECT 16.670 19.400 16.830 20.600 ;
+      RECT 17.290 9.040 17.590 9.360 ;
+      RECT 17.290 18.040 17.590 18.360 ;
+      RECT 18.050 0.690 18.210 6.800 ;
+      RECT 18.050 19.400 18.210 26.130 ;
+      RECT 19.480 6.040 19.780 6.360 ;
+      RECT 19.480 20.440 19.780 20.760 ;
+      RECT 19.550 5.600 19.710 6.040 ;
+      RECT 19.550 6.360 19.710 6.800 ;
+      RECT 19.550 19.400 19.710 20.440 ;
+      RECT 19.550 20.760 19.710 21.800 ;
+      RECT 19.735 10.240 20.035 10.560 ;
+      RECT 20.060 5.600 20.220 6.800 ;
+      RECT 20.060 19.400 20.220 21.800 ;
+      RECT 20.680 7.240 20.980 7.560 ;
+      RECT 20.680 16.240 20.980 16.560 ;
+      RECT 21.440 0.690 21.600 6.800 ;
+      RECT 21.440 19.400 21.600 26.130 ;
+      RECT 22.940 0.690 23.100 6.800 ;
+      RECT 22.940 19.400 23.100 26.130 ;
+      RECT 23.285 12.640 23.585 12.960 ;
+      RECT 23.700 6.265 24.000 6.585 ;
+      RECT 23.700 19.990 24.000 20.310 ;
+      RECT 23.770 6.050 23.930 6.265 ;
+      RECT 23.770 6.585 23.930 6.800 ;
+      RECT 23.770 19.400 23.930 19.990 ;
+      RECT 23.770 20.310 23.930 20.900 ;
+      RECT 25.270 0.690 25.430 6.800 ;
+      RECT 25.270 19.400 25.430 26.130 ;
+      RECT 25.890 7.240 26.190 7.560 ;
+      RECT 25.890 16.240 26.190 16.560 ;
+      RECT 26.650 5.600 26.810 6.800 ;
+      RECT 26.650 19.400 26.810 21.800 ;
+      RECT 26.835 12.640 27.135 12.960 ;
+      RECT 27.090 6.040 27.390 6.360 ;
+      RECT 27.090 20.440 27.390 20.760 ;
+      RECT 27.160 5.600 27.320 6.040 ;
+      RECT 27.160 6.360 27.320 6.800 ;
+      RECT 27.160 19.400 27.320 20.440 ;
+      RECT 27.160 20.760 27.320 21.800 ;
+      RECT 28.660 0.690 28.820 6.800 ;
+      RECT 28.660 19.400 28.820 26.130 ;
+      RECT 29.280 7.840 29.580 8.160 ;
+      RECT 29.280 16.840 29.580 17.160 ;
+      RECT 30.040 6.175 30.200 6.800 ;
+      RECT 30.040 19.400 30.200 20.025 ;
+      RECT 30.225 12.640 30.525 12.960 ;
+      RECT 30.480 6.490 30.780 6.810 ;
+      RECT 30.480 19.540 30.780 19.860 ;
+      RECT 30.550 19.400 30.710 19.540 ;
+      RECT 30.550 19.860 30.710 20.000 ;
+      RECT 32.050 0.690 32.210 6.800 ;
+      RECT 32.050 19.400 32.210 26.130 ;
+      RECT 32.670 8.440 32.970 8.760 ;
+      RECT 32.670 17.440 32.970 17.760 ;
+      RECT 33.430 5.600 33.590 6.800 ;
+      RECT 33.430 19.400 33.590 21.800 ;
+      RECT 33.615 12.640 33.915 12.960 ;
+      RECT 33.870 6.040 34.170 6.360 ;
+      RECT 33.870 20.440 34.170 20.760 ;
+      RECT 33.940 5.600 34.100 6.040 ;
+      RECT 33.940 6.360 34.100 6.800 ;
+      RECT 33.940 19.400 34.100 20.440 ;
+      RECT 33.940 20.760 34.100 21.800 ;
+      RECT 35.370 6.340 35.670 6.660 ;
+      RECT 35.370 19.840 35.670 20.160 ;
+      RECT 35.440 6.200 35.600 6.340 ;
+      RECT 35.440 6.660 35.600 6.800 ;
+      RECT 35.440 19.400 35.600 19.840 ;
+      RECT 35.440 20.160 35.600 20.600 ;
+      RECT 35.625 12.640 35.925 12.960 ;
+      RECT 35.950 6.175 36.110 6.800 ;
+      RECT 35.950 19.400 36.110 20.600 ;
+      RECT 36.570 9.040 36.870 9.360 ;
+      RECT 36.570 18.040 36.870 18.360 ;
+      RECT 37.330 0.690 37.490 6.800 ;
+      RECT 37.330 19.400 37.490 26.130 ;
+      RECT 38.760 6.040 39.060 6.360 ;
+      RECT 38.760 20.440 39.060 20.760 ;
+      RECT 38.830 5.600 38.990 6.040 ;
+      RECT 38.830 6.360 38.990 6.800 ;
+      RECT 38.830 19.400 38.990 20.440 ;
+      RECT 38.830 20.760 38.990 21.800 ;
+      RECT 39.015 12.640 39.315 12.960 ;
+      RECT 39.340 5.600 39.500 6.800 ;
+      RECT 39.340 19.400 39.500 21.800 ;
+      RECT 39.960 7.240 40.260 7.560 ;
+      RECT 39.960 16.240 40.260 16.560 ;
+      RECT 40.720 0.690 40.880 6.800 ;
+      RECT 40.720 19.400 40.880 26.130 ;
+      RECT 42.150 1.520 42.450 1.840 ;
+      RECT 42.220 1.840 42.380 6.800 ;
+      RECT 42.220 19.400 42.380 26.130 ;
+      RECT 42.405 13.840 42.705 14.160 ;
+      RECT 42.660 25.240 42.960 25.560 ;
+      RECT 42.730 5.900 42.890 6.800 ;
+      RECT 42.730 19.400 42.890 25.240 ;
+      RECT 42.915 15.040 43.215 15.360 ;
+      RECT 43.240 0.690 43.400 6.800 ;
+      RECT 43.240 19.400 43.400 26.130 ;
+      RECT 44.740 0.690 44.900 6.800 ;
+      RECT 44.740 19.400 44.900 26.130 ;
+      RECT 44.925 10.240 45.225 10.560 ;
+      RECT 45.180 6.190 45.480 6.510 ;
+      RECT 45.180 19.840 45.480 20.160 ;
+      RECT 45.250 5.900 45.410 6.190 ;
+      RECT 45.250 6.510 45.410 6.800 ;
+      RECT 45.250 19.400 45.410 19.840 ;
+      RECT 45.250 20.160 45.410 20.600 ;
+      RECT 46.750 0.690 46.910 6.800 ;
+      RECT 46.750 19.400 46.910 26.130 ;
+      RECT 46.935 12.640 47.235 12.960 ;
+      RECT 47.190 6.490 47.490 6.810 ;
+      RECT 47.190 19.540 47.490 19.860 ;
+      RECT 47.260 19.400 47.420 19.540 ;
+      RECT 47.260 19.860 47.420 20.000 ;
+      RECT 48.760 0.690 48.920 6.800 ;
+      RECT 48.760 19.400 48.920 26.130 ;
+      RECT 48.945 10.240 49.245 10.560 ;
+      RECT 49.200 6.240 49.500 6.560 ;
+      RECT 49.200 20.040 49.500 20.360 ;
+      RECT 49.270 6.000 49.430 6.240 ;
+      RECT 49.270 6.560 49.430 6.800 ;
+      RECT 49.270 19.400 49.430 20.040 ;
+      RECT 49.270 20.360 49.430 21.000 ;
+      RECT 50.770 0.690 50.930 6.800 ;
+      RECT 50.770 19.400 50.930 26.130 ;
+      RECT 50.955 11.440 51.255 11.760 ;
+      RECT 51.210 5.340 51.510 5.660 ;
+      RECT 51.210 21.840 51.510 22.160 ;
+      RECT 51.280 4.200 51.440 5.340 ;
+      RECT 51.280 5.660 51.440 6.800 ;
+      RECT 51.280 19.400 51.440 21.840 ;
+      RECT 51.280 22.160 51.440 24.600 ;
+      RECT 52.780 0.690 52.940 6.800 ;
+      RECT 52.780 19.400 52.940 26.130 ;
+      RECT 53.400 7.240 53.700 7.560 ;
+      RECT 53.400 16.840 53.700 17.160 ;
+      RECT 54.160 5.650 54.320 6.800 ;
+      RECT 54.160 19.400 54.320 20.550 ;
+      RECT 54.345 11.440 54.645 11.760 ;
+      RECT 54.600 6.065 54.900 6.385 ;
+      RECT 54.600 19.815 54.900 20.135 ;
+      RECT 54.670 5.650 54.830 6.065 ;
+      RECT 54.670 6.385 54.830 6.800 ;
+      RECT 54.670 19.400 54.830 19.815 ;
+      RECT 54.670 20.135 54.830 20.550 ;
+      RECT 56.170 0.690 56.330 6.800 ;
+      RECT 56.170 19.400 56.330 26.130 ;
+      RECT 56.790 7.840 57.090 8.160 ;
+      RECT 56.790 16.240 57.090 16.560 ;
+      RECT 57.550 4.570 57.710 6.800 ;
+      RECT 57.550 19.400 57.710 21.630 ;
+      RECT 57.735 11.440 58.035 11.760 ;
+      RECT 57.990 5.525 58.290 5.845 ;
+      RECT 57.990 20.355 58.290 20.675 ;
+      RECT 58.060 4.570 58.220 5.525 ;
+      RECT 58.060 5.845 58.220 6.800 ;
+      RECT 58.060 19.400 58.220 20.355 ;
+      RECT 58.060 20.675 58.220 21.630 ;
+      RECT 59.560 0.690 59.720 6.800 ;
+      RECT 59.560 19.400 59.720 26.130 ;
+      RECT 60.180 8.440 60.480 8.760 ;
+      RECT 60.180 18.040 60.480 18.360 ;
+      RECT 60.940 2.480 61.100 6.800 ;
+      RECT 60.940 19.400 61.100 23.720 ;
+      RECT 61.125 11.440 61.425 11.760 ;
+      RECT 61.380 4.480 61.680 4.800 ;
+      RECT 61.380 21.400 61.680 21.720 ;
+      RECT 61.450 2.480 61.610 4.480 ;
+      RECT 61.450 4.800 61.610 6.800 ;
+      RECT 61.450 19.400 61.610 21.400 ;
+      RECT 61.450 21.720 61.610 23.720 ;
+      RECT 62.950 0.690 63.110 6.800 ;
+      RECT 62.950 19.400 63.110 26.130 ;
+      RECT 63.570 9.040 63.870 9.360 ;
+      RECT 63.570 17.440 63.870 17.760 ;
+      RECT 64.330 6.175 64.490 6.800 ;
+      RECT 64.330 19.400 64.490 20.025 ;
+      RECT 64.515 11.440 64.815 11.760 ;
+      RECT 64.770 6.490 65.070 6.810 ;
+      RECT 64.770 19.390 65.070 19.710 ;
+      RECT 66.340 0.690 66.500 6.800 ;
+      RECT 66.340 19.400 66.500 26.130 ;
+      RECT 66.960 9.040 67.260 9.360 ;
+      RECT 66.960 17.440 67.260 17.760 ;
+      RECT 67.720 5.650 67.880 6.800 ;
+      RECT 67.720 19.400 67.880 20.550 ;
+      RECT 67.905 11.440 68.205 11.760 ;
+      RECT 68.160 6.065 68.460 6.385 ;
+      RECT 68.160 19.815 68.460 20.135 ;
+      RECT 68.230 5.650 68.390 6.065 ;
+      RECT 68.230 6.385 68.390 6.800 ;
+      RECT 68.230 19.400 68.390 19.815 ;
+      RECT 68.230 20.135 68.390 20.550 ;
+      RECT 69.660 6.340 69.960 6.660 ;
+      RECT 69.660 19.540 69.960 19.860 ;
+      RECT 69.730 6.200 69.890 6.340 ;
+      RECT 69.730 6.660 69.890 6.800 ;
+      RECT 69.730 19.400 69.890 19.540 ;
+      RECT 69.730 19.860 69.890 20.000 ;
+      RECT 69.915 11.440 70.215 11.760 ;
+      RECT 70.240 6.175 70.400 6.800 ;
+      RECT 70.240 19.400 70.400 20.025 ;
+      RECT 70.860 9.040 71.160 9.360 ;
+      RECT 70.860 18.640 71.160 18.960 ;
+      RECT 71.620 0.690 71.780 6.800 ;
+      RECT 71.620 19.400 71.780 26.130 ;
+      RECT 73.050 4.480 73.350 4.800 ;
+      RECT 73.050 21.400 73.350 21.720 ;
+      RECT 73.120 2.480 73.280 4.480 ;
+      RECT 73.120 4.800 73.280 6.800 ;
+      RECT 73.120 19.400 73.280 21.400 ;
+      RECT 73.120 21.720 73.280 23.720 ;
+      RECT 73.305 11.440 73.605 11.760 ;
+      RECT 73.630 2.480 73.790 6.800 ;
+      RECT 73.630 19.400 73.790 23.720 ;
+      RECT 74.250 8.440 74.550 8.760 ;
+      RECT 74.250 18.040 74.550 18.360 ;
+      RECT 75.010 0.690 75.170 6.800 ;
+      RECT 75.010 19.400 75.170 26.130 ;
+      RECT 76.440 5.525 76.740 5.845 ;
+      RECT 76.440 20.355 76.740 20.675 ;
+      RECT 76.510 4.570 76.670 5.525 ;
+      RECT 76.510 5.845 76.670 6.800 ;
+      RECT 76.510 19.400 76.670 20.355 ;
+      RECT 76.510 20.675 76.670 21.630 ;
+      RECT 76.695 11.440 76.995 11.760 ;
+      RECT 77.020 4.570 77.180 6.800 ;
+      RECT 77.020 19.400 77.180 21.630 ;
+      RECT 77.640 7.840 77.940 8.160 ;
+      RECT 77.640 16.240 77.940 16.560 ;
+      RECT 78.400 0.690 78.560 6.800 ;
+      RECT 78.400 19.400 78.560 26.130 ;
+      RECT 79.830 6.065 80.130 6.385 ;
+      RECT 79.830 19.815 80.130 20.135 ;
+      RECT 79.900 5.650 80.060 6.065 ;
+      RECT 79.900 6.385 80.060 6.800 ;
+      RECT 79.900 19.400 80.060 19.815 ;
+      RECT 79.900 20.135 80.060 20.550 ;
+      RECT 80.085 11.440 80.385 11.760 ;
+      RECT 80.410 5.650 80.570 6.800 ;
+      RECT 80.410 19.400 80.570 20.550 ;
+      RECT 81.030 7.240 81.330 7.560 ;
+      RECT 81.030 16.840 81.330 17.160 ;
+      RECT 81.790 0.690 82.460 5.660 ;
+      RECT 81.790 5.660 81.950 6.800 ;
+      RECT 81.790 19.400 81.950 20.540 ;
+      RECT 81.790 20.540 82.460 26.130 ;
+      RECT 82.300 5.660 82.460 6.800 ;
+      RECT 82.300 19.400 82.460 20.540 ;
+      RECT 82.930 26.300 83.005 26.900 ;
+      RECT 84.830 0.200 85.470 0.580 ;
+      RECT 84.970 0.690 85.470 28.890 ;
     LAYER Metal2 ;
-      RECT 3.830 10.270 66.110 10.530 ;
-      RECT 4.220 11.470 134.435 11.730 ;
-      RECT 4.390 6.145 4.650 6.705 ;
-      RECT 4.390 19.870 4.650 20.430 ;
-      RECT 7.910 7.270 68.810 7.530 ;
-      RECT 7.910 16.270 68.810 16.530 ;
-      RECT 10.780 5.920 11.040 6.480 ;
-      RECT 10.780 20.320 11.040 20.880 ;
-      RECT 14.300 7.870 49.130 8.130 ;
-      RECT 14.300 16.870 49.130 17.130 ;
-      RECT 17.170 6.370 17.430 6.930 ;
-      RECT 17.170 19.420 17.430 19.980 ;
-      RECT 20.690 8.470 55.520 8.730 ;
-      RECT 20.690 17.470 55.520 17.730 ;
-      RECT 23.560 5.920 23.820 6.480 ;
-      RECT 23.560 20.320 23.820 20.880 ;
-      RECT 25.060 6.220 25.320 6.780 ;
-      RECT 25.060 19.720 25.320 20.280 ;
-      RECT 27.590 9.070 62.420 9.330 ;
-      RECT 27.590 18.070 62.420 18.330 ;
-      RECT 31.450 5.920 31.710 6.480 ;
-      RECT 31.450 20.320 31.710 20.880 ;
-      RECT 38.060 12.670 77.285 12.930 ;
-      RECT 38.620 6.145 38.880 6.705 ;
-      RECT 38.620 19.870 38.880 20.430 ;
-      RECT 45.010 5.920 45.270 6.480 ;
-      RECT 45.010 20.320 45.270 20.880 ;
-      RECT 51.400 6.370 51.660 6.930 ;
-      RECT 51.400 19.420 51.660 19.980 ;
-      RECT 57.790 5.920 58.050 6.480 ;
-      RECT 57.790 20.320 58.050 20.880 ;
-      RECT 59.290 6.220 59.550 6.780 ;
-      RECT 59.290 19.720 59.550 20.280 ;
-      RECT 64.760 16.870 136.880 17.130 ;
-      RECT 65.680 5.920 65.940 6.480 ;
-      RECT 65.680 20.320 65.940 20.880 ;
-      RECT 71.150 1.550 72.500 1.810 ;
-      RECT 71.150 10.270 75.275 10.530 ;
-      RECT 71.150 25.270 73.010 25.530 ;
-      RECT 72.155 13.870 134.180 14.130 ;
-      RECT 72.665 15.070 74.270 15.330 ;
-      RECT 75.100 6.070 75.360 6.630 ;
-      RECT 75.100 19.720 75.360 20.280 ;
-      RECT 75.680 7.270 136.880 7.530 ;
-      RECT 76.940 10.270 79.295 10.530 ;
-      RECT 77.110 6.370 77.370 6.930 ;
-      RECT 77.110 19.420 77.370 19.980 ;
-      RECT 77.690 16.270 130.490 16.530 ;
-      RECT 78.950 12.670 80.300 12.930 ;
-      RECT 79.120 6.120 79.380 6.680 ;
-      RECT 79.120 19.920 79.380 20.480 ;
-      RECT 81.130 5.220 81.390 5.780 ;
-      RECT 81.130 21.720 81.390 22.280 ;
-      RECT 81.710 7.870 130.490 8.130 ;
-      RECT 87.520 5.945 87.780 6.505 ;
-      RECT 87.520 19.695 87.780 20.255 ;
-      RECT 88.100 8.470 124.100 8.730 ;
-      RECT 93.910 5.405 94.170 5.965 ;
-      RECT 93.910 20.235 94.170 20.795 ;
-      RECT 94.490 17.470 104.420 17.730 ;
-      RECT 97.430 18.070 133.430 18.330 ;
-      RECT 100.300 4.360 100.560 4.920 ;
-      RECT 100.300 21.280 100.560 21.840 ;
-      RECT 100.880 9.070 104.420 9.330 ;
-      RECT 106.690 6.370 106.950 6.930 ;
-      RECT 106.690 19.270 106.950 19.830 ;
-      RECT 107.270 9.070 110.810 9.330 ;
-      RECT 110.210 17.470 127.040 17.730 ;
-      RECT 113.080 5.945 113.340 6.505 ;
-      RECT 113.080 19.695 113.340 20.255 ;
-      RECT 113.660 18.670 117.710 18.930 ;
-      RECT 114.580 6.220 114.840 6.780 ;
-      RECT 114.580 19.420 114.840 19.980 ;
-      RECT 117.110 9.070 120.650 9.330 ;
-      RECT 120.970 4.360 121.230 4.920 ;
-      RECT 120.970 21.280 121.230 21.840 ;
-      RECT 127.360 5.405 127.620 5.965 ;
-      RECT 127.360 20.235 127.620 20.795 ;
-      RECT 133.750 5.945 134.010 6.505 ;
-      RECT 133.750 19.695 134.010 20.255 ;
+      RECT 3.855 10.270 39.210 10.530 ;
+      RECT 4.270 11.470 80.535 11.730 ;
+      RECT 4.440 6.145 4.700 6.705 ;
+      RECT 4.440 19.870 4.700 20.430 ;
+      RECT 6.460 7.270 40.410 7.530 ;
+      RECT 6.460 16.270 40.410 16.530 ;
+      RECT 7.830 5.920 8.090 6.480 ;
+      RECT 7.830 20.320 8.090 20.880 ;
+      RECT 9.850 7.870 29.730 8.130 ;
+      RECT 9.850 16.870 29.730 17.130 ;
+      RECT 11.220 6.370 11.480 6.930 ;
+      RECT 11.220 19.420 11.480 19.980 ;
+      RECT 13.240 8.470 33.120 8.730 ;
+      RECT 13.240 17.470 33.120 17.730 ;
+      RECT 14.610 5.920 14.870 6.480 ;
+      RECT 14.610 20.320 14.870 20.880 ;
+      RECT 16.110 6.220 16.370 6.780 ;
+      RECT 16.110 19.720 16.370 20.280 ;
+      RECT 17.140 9.070 37.020 9.330 ;
+      RECT 17.140 18.070 37.020 18.330 ;
+      RECT 19.500 5.920 19.760 6.480 ;
+      RECT 19.500 20.320 19.760 20.880 ;
+      RECT 23.135 12.670 47.385 12.930 ;
+      RECT 23.720 6.145 23.980 6.705 ;
+      RECT 23.720 19.870 23.980 20.430 ;
+      RECT 27.110 5.920 27.370 6.480 ;
+      RECT 27.110 20.320 27.370 20.880 ;
+      RECT 30.500 6.370 30.760 6.930 ;
+      RECT 30.500 19.420 30.760 19.980 ;
+      RECT 33.890 5.920 34.150 6.480 ;
+      RECT 33.890 20.320 34.150 20.880 ;
+      RECT 35.390 6.220 35.650 6.780 ;
+      RECT 35.390 19.720 35.650 20.280 ;
+      RECT 37.860 16.870 81.480 17.130 ;
+      RECT 38.780 5.920 39.040 6.480 ;
+      RECT 38.780 20.320 39.040 20.880 ;
+      RECT 41.250 1.550 42.600 1.810 ;
+      RECT 41.250 10.270 45.375 10.530 ;
+      RECT 41.250 25.270 43.110 25.530 ;
+      RECT 42.255 13.870 80.280 14.130 ;
+      RECT 42.765 15.070 44.370 15.330 ;
+      RECT 45.200 6.070 45.460 6.630 ;
+      RECT 45.200 19.720 45.460 20.280 ;
+      RECT 45.780 7.270 81.480 7.530 ;
+      RECT 47.040 10.270 49.395 10.530 ;
+      RECT 47.210 6.370 47.470 6.930 ;
+      RECT 47.210 19.420 47.470 19.980 ;
+      RECT 47.790 16.270 78.090 16.530 ;
+      RECT 49.050 12.670 50.400 12.930 ;
+      RECT 49.220 6.120 49.480 6.680 ;
+      RECT 49.220 19.920 49.480 20.480 ;
+      RECT 51.230 5.220 51.490 5.780 ;
+      RECT 51.230 21.720 51.490 22.280 ;
+      RECT 51.810 7.870 78.090 8.130 ;
+      RECT 54.620 5.945 54.880 6.505 ;
+      RECT 54.620 19.695 54.880 20.255 ;
+      RECT 55.200 8.470 74.700 8.730 ;
+      RECT 58.010 5.405 58.270 5.965 ;
+      RECT 58.010 20.235 58.270 20.795 ;
+      RECT 58.590 17.470 64.020 17.730 ;
+      RECT 60.030 18.070 79.530 18.330 ;
+      RECT 61.400 4.360 61.660 4.920 ;
+      RECT 61.400 21.280 61.660 21.840 ;
+      RECT 61.980 9.070 64.020 9.330 ;
+      RECT 64.790 6.370 65.050 6.930 ;
+      RECT 64.790 19.270 65.050 19.830 ;
+      RECT 65.370 9.070 67.410 9.330 ;
+      RECT 66.810 17.470 76.140 17.730 ;
+      RECT 68.180 5.945 68.440 6.505 ;
+      RECT 68.180 19.695 68.440 20.255 ;
+      RECT 68.760 18.670 71.310 18.930 ;
+      RECT 69.680 6.220 69.940 6.780 ;
+      RECT 69.680 19.420 69.940 19.980 ;
+      RECT 70.710 9.070 72.750 9.330 ;
+      RECT 73.070 4.360 73.330 4.920 ;
+      RECT 73.070 21.280 73.330 21.840 ;
+      RECT 76.460 5.405 76.720 5.965 ;
+      RECT 76.460 20.235 76.720 20.795 ;
+      RECT 79.850 5.945 80.110 6.505 ;
+      RECT 79.850 19.695 80.110 20.255 ;
     LAYER Metal3 ;
-      RECT 4.370 6.175 4.670 20.400 ;
-      RECT 10.760 5.950 11.060 20.850 ;
-      RECT 17.150 6.400 17.450 19.950 ;
-      RECT 23.540 5.950 23.840 20.850 ;
-      RECT 25.040 6.250 25.340 20.250 ;
-      RECT 31.430 5.950 31.730 20.850 ;
-      RECT 38.600 6.175 38.900 20.400 ;
-      RECT 44.990 5.950 45.290 20.850 ;
-      RECT 51.380 6.400 51.680 19.950 ;
-      RECT 57.770 5.950 58.070 20.850 ;
-      RECT 59.270 6.250 59.570 20.250 ;
-      RECT 65.660 5.950 65.960 20.850 ;
-      RECT 71.300 1.430 71.600 25.650 ;
-      RECT 75.080 6.100 75.380 20.250 ;
-      RECT 77.090 6.400 77.390 19.950 ;
-      RECT 79.100 6.150 79.400 20.450 ;
-      RECT 81.110 5.250 81.410 22.250 ;
-      RECT 87.500 5.975 87.800 20.225 ;
-      RECT 93.890 5.435 94.190 20.765 ;
-      RECT 100.280 4.390 100.580 21.810 ;
-      RECT 106.670 6.400 106.970 19.800 ;
-      RECT 113.060 5.975 113.360 20.225 ;
-      RECT 114.560 6.250 114.860 19.950 ;
-      RECT 120.950 4.390 121.250 21.810 ;
-      RECT 127.340 5.435 127.640 20.765 ;
-      RECT 133.730 5.975 134.030 20.225 ;
+      RECT 4.420 6.175 4.720 20.400 ;
+      RECT 7.810 5.950 8.110 20.850 ;
+      RECT 11.200 6.400 11.500 19.950 ;
+      RECT 14.590 5.950 14.890 20.850 ;
+      RECT 16.090 6.250 16.390 20.250 ;
+      RECT 19.480 5.950 19.780 20.850 ;
+      RECT 23.700 6.175 24.000 20.400 ;
+      RECT 27.090 5.950 27.390 20.850 ;
+      RECT 30.480 6.400 30.780 19.950 ;
+      RECT 33.870 5.950 34.170 20.850 ;
+      RECT 35.370 6.250 35.670 20.250 ;
+      RECT 38.760 5.950 39.060 20.850 ;
+      RECT 41.400 1.430 41.700 25.650 ;
+      RECT 45.180 6.100 45.480 20.250 ;
+      RECT 47.190 6.400 47.490 19.950 ;
+      RECT 49.200 6.150 49.500 20.450 ;
+      RECT 51.210 5.250 51.510 22.250 ;
+      RECT 54.600 5.975 54.900 20.225 ;
+      RECT 57.990 5.435 58.290 20.765 ;
+      RECT 61.380 4.390 61.680 21.810 ;
+      RECT 64.770 6.400 65.070 19.800 ;
+      RECT 68.160 5.975 68.460 20.225 ;
+      RECT 69.660 6.250 69.960 19.950 ;
+      RECT 73.050 4.390 73.350 21.810 ;
+      RECT 76.440 5.435 76.740 20.765 ;
+      RECT 79.830 5.975 80.130 20.225 ;
   END
 END dco_conv
 
