@@ -28,8 +28,9 @@ First review
        fingers a weight, a device budget near 80.
      - Partly. ``tests/test_design.py`` holds the schematic to 92 transistors and two fingers a weight,
        the plan's revised budget with the split upper weights. The extracted netlist of ``signoff run``
-       holds 96 (92 and 4 dummies). The measured budget is open (``budget:measured``, sweep step of the
-       plan).
+       holds 96 (92 and 4 dummies). The sweep now holds each code for two periods (row W1), which doubles
+       its cost, so the measured budget misses the 2-core machine (``budget:measured``,
+       ``reports/sweep_cost.md``).
    * - R2
      - ``views`` needed signoff's output to write the LEF that signoff needs, and ``render`` wrote into the
        committed folders, so the rebuilt check compared files with themselves.
@@ -66,16 +67,21 @@ First review
      - high
      - Bridge delays of 20 ps or less, the register clocked by the fine cell's output (s3, labelled in the
        layout), every code pin recorded, a reader that fails on an unsettled, missing or out-of-order code.
-     - Partly. ``tests/test_layout.py`` checks that s3 and the other probed nets are labelled in the top
-       cell. The reader is open: ``rtl:dco_ctrl``, ``dco:spec:monotonic`` (sweep step).
+     - ``tests/test_dco_ctrl.py`` (bit order, hold, end flag, through d_cosim); ``tests/test_render.py``
+       (bridge and register delays of 20 ps or less, every code pin recorded); ``tests/test_sweep.py``
+       (a pin settling after s1 starts to switch, a pin moving inside the kept period, codes missing,
+       swapped or held for other than two periods, a record that ends early, garbled and missing
+       records); ``tests/test_layout.py`` (s3 and s1 labelled in the top cell); the sweep items of
+       ``signoff run``.
    * - L2
      - In a ring whose bits share one cell the fine step falls to 0.35 to 0.7 ps at ff, near the sweep's
        resolution of about 0.2 ps.
      - high
      - The conventional ring is laid out first; the sizer keeps steps above four times the measured
        resolution, which a 2 ps rerun measures.
-     - Partly. The conventional ring is the one laid out and signed off here (``signoff run``). Open:
-       ``methods:sweep_resolution``, ``monodel:size``.
+     - Partly. The conventional ring is the one laid out and signed off here (``signoff run``), and
+       ``reports/sweep_resolution.md`` measures the resolution with a 2 ps rerun and with four periods a
+       code (row W1). Open: ``monodel:size``.
    * - L3
      - The fault patches targeted one ring's generated files, so a re-size broke them and the other ring
        was untouched.
@@ -101,16 +107,21 @@ First review
      - The sweep alone came to about 142 CPU-minutes for about 186 transistors.
      - medium
      - One period a code and about 80 transistors.
-     - Partly: 96 extracted transistors in ``signoff run``. Open: ``budget:measured``.
+     - Partly: 96 extracted transistors in ``signoff run``. Two periods a code (row W1) puts the sweep at
+       12.7, 16.9 and 23.5 CPU-minutes at ff, tt and ss (``reports/sweep_cost.md``). Open:
+       ``budget:measured``.
    * - B2
      - CI's wall time broke 60 minutes on 2 cores.
      - high
      - The plan's budget table of 110 CPU-minutes, with the sweep's fault counted.
-     - Open: ``budget:measured``. This step's CI time is given in its closing note.
+     - Open: ``budget:measured``. On 8 cores CI ends inside 60 minutes (``reports/sweep_cost.md``); on 2
+       cores the measured CPU time (53 CPU-minutes for the sweep and as much for msb_quarter, which
+       signoff runs last) does not fit (row W4).
    * - B3
      - The 30-sample carries bench was in no budget.
      - medium
-     - The code set is fixed in the locked row, one period a code.
+     - The code set is fixed in the locked row. Its codes are the carries, where the first period after
+       a change is furthest off (row W1), so the carries bench must hold each code for two periods too.
      - Open: ``dco:spec:monotonic_mismatch`` (carries step).
    * - B4
      - The jitter bench runs at a small time step because ngspice breaks at each trnoise sample.
@@ -133,22 +144,23 @@ First review
      - The budget did not hold at 1024 codes.
      - medium
      - Ranges in the table, pytest beside signoff, faults counted in series.
-     - ``make test`` runs pytest and ``signoff run`` side by side (``make -j2``). Open:
-       ``budget:measured``.
+     - ``make test`` runs pytest and ``signoff run`` side by side (``make -j2``). The measured figures
+       are in ``reports/sweep_cost.md``. Open: ``budget:measured``.
    * - S3
      - The first work item held three items, and a pending row for a fault that did not exist turned OPEN
        into FAIL; the layout faults had no build line.
      - high
      - Own layout checks and the KLayout LVS deck move to a second item; rows for things not built use the
        project's own keys; every fault has a build line.
-     - ``signoff/pending`` (``faults:msb_quarter``); ``tests/test_faults.py``; the faults items of
-       ``signoff run``. The own checks and the KLayout LVS deck run in ``make test`` (``make checks``,
+     - ``tests/test_faults.py``; the faults items of ``signoff run``, msb_quarter among them. The own checks and the KLayout LVS deck run in ``make test`` (``make checks``,
        ``make klayout-lvs``), each with a fault of its own in ``make layout-faults`` (rows K1 to K7).
    * - S4
      - The sweep item was oversized, and its clock net might be unreachable under a layout fault.
      - high
      - Every inner net a bench probes is labelled on metal in the top cell.
-     - ``tests/test_layout.py`` (s0 to s3 labelled on Metal2 in the top cell).
+     - ``tests/test_layout.py`` (s0 to s3 labelled on Metal2 in the top cell). The sweep and the
+       msb_quarter fault were built as one item; the sweep reaches s3 and s1 by their labels, also in the
+       fault's copy (the msb_quarter item of ``signoff run``).
    * - S5
      - The model item asked for a ring with no design and stages it never characterised.
      - medium
@@ -178,16 +190,20 @@ they name is not built yet, so each case is a rule in the description of that pa
      - high
      - Time each period on the clocking stage's output, from the edge that loads the code to the next edge
        of the same sense, and fail when a settled code pin moves before that second edge.
-     - Open: ``reader:period_spans_codes`` (sweep step). s3, the clocking stage's output, is labelled for
-       the reader. OUT is now buffered from s0 (finding P5), one gate delay after s3, which is one more
-       reason to time periods on s3 and not on OUT.
+     - ``tests/test_sweep.py`` (a pin moving inside the kept period, a pin settling after s1 starts to
+       switch, a runt on s3). The reader times the second period of each code on s3 from one rising edge
+       to the next, and every code pin must stay settled through it.
    * - N2
      - A step smaller than the sweep's resolution counts as monotonic, so a true 0.1 ps reversal can read
        as a decrease at a 0.3 ps resolution.
      - high
      - Rerun steps within the measured resolution at a finer time step, and count any step still not
        resolved as a decrease as a reversal, in sweep and carries.
-     - Open: ``reader:unresolved_steps`` (sweep step).
+     - Partly. The reader counts a step that lowers the period by no more than the measured resolution
+       (``--resolution-ps``, from ``reports/sweep_resolution.md``, which takes the time step and the
+       settling after a code change) as a reversal, without the finer rerun;
+       ``tests/test_sweep.py::test_step_within_the_resolution_counts_as_a_reversal``. Open:
+       ``reader:unresolved_steps`` (the rerun, and the carries bench).
    * - N3
      - After a re-size the committed period tables and datasheet keep the earlier design's frequencies,
        because neither ``make dco`` nor ``make test`` runs ``handover`` and the Icarus test reads a fixed
@@ -388,3 +404,78 @@ deck, and from running them on dco_conv at commit 73f8955.
      - low
      - None yet.
      - Known miss; no test.
+
+Code sweep
+----------
+
+These cases came from building the control register, the sweep bench and its reader, and from running
+the sweep on dco_conv. The figures come from ``make test`` at commit bd92e2f unless a row names another
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - One period a code times the code change, not the code. The switches' gates push charge into the
+       branches' inner nodes when a code changes, and that charge comes out in the next transition of
+       each stage. With 4 um switches the first period after a change was up to 34 ps off the settled
+       one (schematic, tt, (0,7) to (0,8)) and at ff, (15,47) to (15,48), 16 ps, against steps of 0.7
+       to 6 ps; at tt the change (7,63) to (8,0) kicked s3 back through mid-supply, the register stepped
+       twice, and periods settled only in the second period after the change. With 1 um switches the
+       error stays in the first period (+14 ps at (0,32), -37 ps at (8,0), tt), and a one-period sweep
+       counted 57 to 66 reversals a corner, all at carries that the settled probe shows lowering the
+       period.
+     - high
+     - Every code is held for two periods and the second is timed; the switches are 1 um long in both
+       banks (attempt 9 of ``reports/dco_conv_attempts.md``). The reader fails a code held for other than
+       two periods, a pin that moves inside the kept period, and a runt on s3 in any period of a code. One
+       reviewer read the change before it was built and asked for the runt and hold checks, the settling
+       study and the budget figures below.
+     - ``tests/test_sweep.py`` (the first period after a change is not kept, runts, hold counts);
+       ``tests/test_dco_ctrl.py`` (two clocks a code); the sweep items of ``signoff run`` (no reversal at
+       tt, ss or ff); ``reports/sweep_resolution.md`` (second period against the fourth at the largest
+       carry and the fastest codes).
+   * - W2
+     - d_cosim lists the register's inputs in the order of the compiled model, which puts ports of up to
+       8 bits before wider ones, not in the order of the Verilog port list. A bench written from the
+       port list would have fed the 10-bit code to the hold input.
+     - high
+     - The narrow inputs are declared first in ``rtl/dco_ctrl.v``, and the bench lists them in that order.
+     - ``tests/test_dco_ctrl.py`` (a loaded code reaches the pins most significant bit first; hold and
+       last codes act as given).
+   * - W3
+     - At ff, s1 was still rising toward the supply (0.97 of 1.26 V) when s3 rose, so the next controlled
+       stage counted as switching at the loading edge, and every code failed the settle check.
+     - medium
+     - The reader takes the stage as switching when its output has turned back by 5 % of the supply from
+       its extreme, not when it leaves the rail.
+     - ``tests/test_sweep.py`` (settling before and after the switch, one period a code).
+   * - W4
+     - Two periods a code doubles the sweep: 12.7, 16.9 and 23.5 CPU-minutes at ff, tt and ss, 53
+       for three corners and as much again for msb_quarter. The plan's table gives 15 to 24 for each.
+     - medium
+     - None yet. No bench change that keeps the row's meaning was found, and fewer devices were not
+       tried. CI on 8 cores stays inside 60 minutes. On 2 cores the sweep would take about 27 minutes
+       beside pytest and msb_quarter, which signoff runs last on one core, about 53, which the 60-minute
+       limit cannot hold (an estimate from the CPU time; CI has not run on 2 cores). The carries bench
+       would add about 79 CPU-minutes (the reviewer's estimate, not measured).
+     - ``reports/sweep_cost.md``. Open: ``budget:measured``.
+   * - W5
+     - ngspice prints "Too many iterations without convergence" when ``stop when`` ends the sweep's
+       transient, which reads like a failed run.
+     - low
+     - None needed. The reader fails a record that ends before the last code, so a run that did fail is
+       caught there.
+     - ``tests/test_sweep.py::test_record_ending_early_fails``.
+   * - W6
+     - The one-period error is real behaviour: a lock loop that changes the code sees a first period up
+       to 37 ps off at a carry.
+     - low
+     - The reader prints the largest first-period error, and the per-code table holds every first period.
+     - Open: ``views:datasheet`` must state it.

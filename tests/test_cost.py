@@ -8,14 +8,14 @@ LOG = "tran simulation interrupted\nTotal analysis time (seconds) = {}\nNote: Si
 
 
 def write_run(root, times, fault_times=None):
-    for corner, value in times.items():
-        log = root / "spec" / "sweep" / corner / "run.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
-        log.write_text(LOG.format(value))
-    for corner, value in (fault_times or times).items():
-        log = root / "faults" / "msb_quarter" / "run" / "spec" / "sweep" / corner / "run.log"
-        log.parent.mkdir(parents=True, exist_ok=True)
-        log.write_text(LOG.format(value))
+    """Write two slice logs a corner, each with half the corner's time."""
+    for base, table in ((root / "spec", times), (root / "faults" / "msb_quarter" / "run" / "spec", fault_times or times)):
+        for corner, value in table.items():
+            for n in range(2):
+                log = base / "sweep" / corner / f"slice{n}" / "run.log"
+                log.parent.mkdir(parents=True, exist_ok=True)
+                half = value if isinstance(value, str) else value / 2
+                log.write_text(LOG.format(half))
 
 
 def test_minutes_of_every_corner_and_the_fault(tmp_path):
@@ -34,7 +34,7 @@ def test_missing_corner_fails(tmp_path):
 
 def test_log_without_a_time_fails(tmp_path):
     write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300})
-    (tmp_path / "spec" / "sweep" / "ss" / "run.log").write_text("ngspice stopped\n")
+    (tmp_path / "spec" / "sweep" / "ss" / "slice1" / "run.log").write_text("ngspice stopped\n")
     with pytest.raises(cost.CostError, match="0 analysis times"):
         cost.measure(tmp_path)
 

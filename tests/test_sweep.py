@@ -86,6 +86,23 @@ def test_garbled_value_fails(tmp_path):
         read_text(tmp_path, "\n".join(lines) + "\n")
 
 
+def test_nan_value_fails(tmp_path):
+    lines = record(plan_of([2000.0] * 8)).splitlines()
+    words = lines[40].split()
+    words[5] = "nan"
+    lines[40] = " ".join(words)
+    with pytest.raises(sweep.SweepError, match="line 41 holds a value that is not a finite number"):
+        read_text(tmp_path, "\n".join(lines) + "\n")
+
+
+def test_header_with_out_not_second_fails(tmp_path):
+    text = record(plan_of([2000.0] * 8))
+    head, rest = text.split("\n", 1)
+    head = head.replace("v(OUT) v(xdut.s3)", "v(xdut.s3) v(OUT)")
+    with pytest.raises(sweep.SweepError, match="is not time, OUT, clock, watch"):
+        read_text(tmp_path, head + "\n" + rest)
+
+
 def test_short_line_fails(tmp_path):
     lines = record(plan_of([2000.0] * 8)).splitlines()
     lines[20] = " ".join(lines[20].split()[:-1])

@@ -46,8 +46,12 @@ def simulate(config, corners, at):
         cmd += ["--at", f"{key}={value}"]
     print("resolution: " + " ".join(cmd), flush=True)
     result = subprocess.run(cmd, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ResolutionError(f"signoff sim exited with {result.returncode}: {result.stdout[-1500:]}{result.stderr[-1500:]}")
+
+    # A slice prints no range figures, so signoff sim exits 1 for the rows it can't judge; a failed
+    # simulation or reader shows in its output, and a missing table fails below
+    text = result.stdout + result.stderr
+    if result.returncode not in (0, 1) or "exited with" in text or "error" in text.lower():
+        raise ResolutionError(f"signoff sim exited with {result.returncode}: {text[-3000:]}")
     folders = sorted(RUNS.glob("*.sim.sweep/spec/sweep"))
     if len(folders) != 1:
         raise ResolutionError(f"expected one sweep run folder under {RUNS}, found {len(folders)}")
@@ -74,15 +78,10 @@ def step_study(config, corner, start, last, steps):
 def settle_study(config, corners, start, last, hold):
     """Run a slice holding each code hold periods; compare the second period with the last at each corner."""
     folder, cmd = simulate(config, corners, {"start": start, "last": last, "hold": hold})
-    supplies = {c["name"]: c["vdd"] for c in limits.corners()}
     out = {}
     for corner in corners:
         run = run_folder(folder, corner, {"start": start, "last": last, "hold": hold})
-        args = ["--dir", str(run), "--vdd", str(supplies[corner]), "--start", str(start), "--last", str(last),
-                "--hold", str(hold), "--keep", "2", "--table", "sweep_table_second.csv"]
-        if sweep.main(args) != 0:
-            raise ResolutionError(f"the reader could not keep the second period at {corner}")
-        out[corner] = compare(read_table(run / "sweep_table_second.csv"), read_table(run / sweep.TABLE))
+        out[corner] = compare(read_table(run / "sweep_table_2.csv"), read_table(run / sweep.TABLE))
     return out, cmd
 
 
@@ -103,23 +102,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m monodel.bench.resolution", description=__doc__)
     parser.add_argument("--config", default="signoff/dco.toml")
     parser.add_argument("--report", help="write the result to this Markdown file")
+    parser.add_argument("--where", help="the tree the runs were made on, for the report (default: its commit)")
     args = parser.parse_args(argv)
 
-    # Slices: the fastest coarse code at ff, and the largest carry, (7,63) to (8,0), at every corner
+    # Slices: the fastest coarse code at ff; the largest coarse carry, (7,63) to (8,0), and the largest
+    # fine carry, (0,31) to (0,32), whose first periods are furthest off, at every corner
     fast = (960, 1023)
-    carry = (7 * 64 + 56, 8 * 64 + 8)
+    slices = {"(7,56) to (8,8)": (7 * 64 + 56, 8 * 64 + 8), "(0,28) to (0,36)": (28, 36)}
+    corners = ["tt", "ss", "ff"]
     try:
         (step_period, step_step), step_cmd, coarse, fine = step_study(args.config, "ff", *fast, (10.0, 2.0))
-        settle_carry, carry_cmd = settle_study(args.config, ["tt", "ss", "ff"], *carry, 4)
-        settle_fast, fast_cmd = settle_study(args.config, ["ff"], *fast, 4)
+        commands = [step_cmd]
+        rows = [("time step, 10 ps against 2 ps", "ff", "(15,0) to (15,63)", step_period, step_step)]
+        for codes, (start, last) in slices.items():
+            settled, cmd = settle_study(args.config, corners, start, last, 4)
+            commands.append(cmd)
+            rows += [("second period against the fourth", c, codes, *settled[c]) for c in corners]
+        settled, cmd = settle_study(args.config, ["ff"], *fast, 4)
+        commands.append(cmd)
+        rows.append(("second period against the fourth", "ff", "(15,0) to (15,63)", *settled["ff"]))
     except (ResolutionError, limits.LimitsError) as err:
         print(f"resolution: failed: {err}", file=sys.stderr)
         return 1
 
-    rows = [("time step, 10 ps against 2 ps", "ff", "(15,0) to (15,63)", step_period, step_step)]
-    for corner, (period, step) in settle_carry.items():
-        rows.append(("second period against the fourth", corner, "(7,56) to (8,8)", period, step))
-    rows.append(("second period against the fourth", "ff", "(15,0) to (15,63)", *settle_fast["ff"]))
     resolution = max(r[4][0] for r in rows)
     for what, corner, codes, period, step in rows:
         print(f"resolution: {what} at {corner}, {codes}: period_diff_ps = {period[0]:.4f} at {_code(period[1])}, "
@@ -149,12 +154,9 @@ def main(argv=None):
             f"The sweep's resolution is the largest step difference, {resolution:.3f} ps. The reader counts a",
             "step that lowers the period by no more than this as a reversal.",
             "",
-            f"Runs at {_commit()}, read by `python -m monodel.bench.resolution`:",
+            f"Runs at {args.where or _commit()}, read by `python -m monodel.bench.resolution`:",
             "",
-            f"    {step_cmd}",
-            f"    {carry_cmd}",
-            f"    {fast_cmd}",
-        ]
+        ] + [f"    {cmd}" for cmd in commands]
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text("\n".join(lines) + "\n")
         print(f"resolution: wrote {args.report}")

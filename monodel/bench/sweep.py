@@ -1,6 +1,7 @@
 """Code sweep reader."""
 
 import argparse
+import math
 import os
 import re
 import sys
@@ -80,7 +81,8 @@ def read(path):
     if not lines:
         raise SweepError(f"{path}: empty record")
     names = lines[0].split()
-    if len(names) < 4 or names[0] != "time":
+    if (len(names) < 4 or names[0] != "time" or names[1].lower() != "v(out)"
+            or not all(n.lower().startswith("v(") for n in names[2:4]) or names[2] == names[3]):
         raise SweepError(f"{path}: header {lines[0][:80]!r} is not time, OUT, clock, watch and code pins")
     columns = [[] for _ in names]
     for n, line in enumerate(lines[1:], start=2):
@@ -91,6 +93,8 @@ def read(path):
             values = [float(w) for w in words]
         except ValueError as err:
             raise SweepError(f"{path}: line {n}: {err}") from err
+        if not all(math.isfinite(v) for v in values):
+            raise SweepError(f"{path}: line {n} holds a value that is not a finite number")
         for column, value in zip(columns, values):
             column.append(value)
     if len(columns[0]) < 2:
@@ -357,13 +361,43 @@ def write_table(kept, path):
             out.write(f"{p.c},{p.f},{p.period_ps:.4f},{p.f_mhz:.4f},{p.start * 1e9:.5f},{p.margin:.1f},{first}\n")
 
 
+def report(kept, nc, nf, first, last, hold, resolution_ps, table):
+    """Print what a sweep kept and, for the whole code range, its figures; return the exit code."""
+    worst = min(kept, key=lambda p: p.margin)
+    print(f"sweep: {len(kept)} codes kept, the last of {hold} periods each; table in {table}")
+    print(f"sweep: least time from settled code to the next controlled stage switching {worst.margin:.1f} ps "
+          f"at ({worst.c},{worst.f})")
+    moved = [p for p in kept if p.transient_ps is not None]
+    if moved:
+        big = max(moved, key=lambda p: abs(p.transient_ps))
+        print(f"sweep: largest code-change transient {big.transient_ps:+.3f} ps, first period against the kept "
+              f"one, at ({big.c},{big.f})")
+    top = (1 << (nc + nf)) - 1
+    if first != 0 or (last is not None and last != top):
+        end = last if last is not None else top
+        print(f"sweep: slice of codes {_name(first, nf)} to {_name(end, nf)}, so the range figures are not printed")
+        return 0
+    try:
+        values, reversing = figures(kept, nc, nf, resolution_ps)
+    except SweepError as err:
+        print(f"sweep: failed: {err}", file=sys.stderr)
+        return 1
+    for a, b, decrease in reversing[:20]:
+        print(f"sweep: reversal from {_pair(a)} to {_pair(b)}, period lowered by {decrease:.3f} ps")
+    for name, (value, where) in values.items():
+        text = str(value) if isinstance(value, int) else f"{value:.4f}"
+        print(f"{name} = {text}")
+        print(f"sweep: {name} {where}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m monodel.bench.sweep", description="figures of the code sweep")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder holding the record")
     parser.add_argument("--vdd", type=float, default=None, help="supply in V (default: $SIGNOFF_VDD)")
-    parser.add_argument("--start", type=int, default=None, help="first code of a slice (default: $SIGNOFF_START or 0)")
-    parser.add_argument("--last", type=int, default=None, help="last code of a slice (default: $SIGNOFF_LAST or the top code)")
-    parser.add_argument("--hold", type=int, default=None, help=f"periods a code (default: $SIGNOFF_HOLD or {HOLD})")
+    parser.add_argument("--start", type=int, default=0, help="first code of a slice")
+    parser.add_argument("--last", type=int, default=None, help="last code of a slice (default: the top code)")
+    parser.add_argument("--hold", type=int, default=HOLD, help="periods a code")
     parser.add_argument("--keep", type=int, default=None, help="which period of each code to keep (default: the last)")
     parser.add_argument("--table", default=TABLE, help="name of the per-code table in the run folder")
     parser.add_argument("--resolution-ps", type=float, default=0.0,
@@ -375,44 +409,17 @@ def main(argv=None):
     except (KeyError, ValueError) as err:
         print(f"sweep: failed: no supply given (--vdd or SIGNOFF_VDD): {err}", file=sys.stderr)
         return 1
-    try:
-        first = args.start if args.start is not None else int(float(os.environ.get("SIGNOFF_START", "0")))
-        hold = args.hold if args.hold is not None else int(float(os.environ.get("SIGNOFF_HOLD", str(HOLD))))
-        last = args.last if args.last is not None else (
-            int(float(os.environ["SIGNOFF_LAST"])) if "SIGNOFF_LAST" in os.environ else None)
-    except ValueError as err:
-        print(f"sweep: failed: {err}", file=sys.stderr)
-        return 1
     record_path = Path(args.dir) / RECORD
     try:
         print(f"sweep: reading {record_path} at {vdd:g} V", flush=True)
         record = read(record_path)
-        spans = periods(record, vdd)
-        kept = keep(spans, record.nc, record.nf, first, hold, last, args.keep)
+        kept = keep(periods(record, vdd), record.nc, record.nf, args.start, args.hold, args.last, args.keep)
         table = Path(args.dir) / args.table
         write_table(kept, table)
-        worst = min(kept, key=lambda p: p.margin)
-        print(f"sweep: {len(kept)} codes kept, period {args.keep or hold} of {hold} each; table in {table}")
-        print(f"sweep: least time from settled code to the next controlled stage switching {worst.margin:.1f} ps at ({worst.c},{worst.f})")
-        moved = [p for p in kept if p.transient_ps is not None]
-        if moved:
-            big = max(moved, key=lambda p: abs(p.transient_ps))
-            print(f"sweep: largest code-change transient {big.transient_ps:+.3f} ps, first period against the kept one, at ({big.c},{big.f})")
-        top = (1 << (record.nc + record.nf)) - 1
-        if first != 0 or (last is not None and last != top):
-            print(f"sweep: slice of codes {_name(first, record.nf)} to {_name(last if last is not None else top, record.nf)}, so the range figures are not printed")
-            return 0
-        values, reversing = figures(kept, record.nc, record.nf, args.resolution_ps)
     except SweepError as err:
         print(f"sweep: failed: {err}", file=sys.stderr)
         return 1
-    for a, b, decrease in reversing[:20]:
-        print(f"sweep: reversal from {_pair(a)} to {_pair(b)}, period lowered by {decrease:.3f} ps")
-    for name, (value, where) in values.items():
-        text = str(value) if isinstance(value, int) else f"{value:.4f}"
-        print(f"{name} = {text}")
-        print(f"sweep: {name} {where}")
-    return 0
+    return report(kept, record.nc, record.nf, args.start, args.last, args.keep or args.hold, args.resolution_ps, table)
 
 
 if __name__ == "__main__":

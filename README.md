@@ -12,8 +12,9 @@ clock platform group's limits.
 | `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, prints its area and the rows that are still open. |
 | `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built. It fails when any of these fails or signoff says FAIL or ERROR. |
 
-`make views` copies the freshly built netlist and LEF over the committed ones in `cells/` and `views/lef/`.
-Run it after you change a design or a template, because signoff's rebuilt check compares the two.
+`make views` copies the freshly built netlist, sweep bench and LEF over the committed ones in `cells/`,
+`benches/` and `views/lef/`. Run it after you change a design or a template, because signoff's rebuilt
+check compares the two.
 
 While you size, the probe bench (`benches/probe.sp`) prints `f_mhz` and `idd_ua` at one code, 10 periods
 in a 70 ns transient at a 10 ps maximum step. No row reads it, so `signoff run` leaves it out. Run it on
@@ -52,6 +53,7 @@ Set `PDK_ROOT` to the folder that holds `ihp-sg13g2`. The Makefile sets `PDK=ihp
 The ring is three delay cells and an AND gate with EN. Each delay cell is a fixed inverter in parallel with
 binary-weighted branches, as in "Low Power CMOS Digitally Controlled Oscillator", Section II, Fig. 2 and
 Fig. 3. A branch is a PMOS and an NMOS stack of an input device and a switch, with the switch at the rail.
+The switches are 1 um long, so that a code change settles within one period (see "Code sweep").
 OUT is buffered by two inverters from s0, the enable gate's output, so a stopped clock sits low. The fine
 cell's output s3 clocks the code register in the sweep. The inner nets s0 (AND output), s1, s2 and s3 are
 labelled in the layout for the benches.
@@ -60,6 +62,91 @@ The fine weights are binary in drive. The unit is 0.3 um, and weights 4 to 32 ar
 0.93 and 0.90 of their binary width, because wider fingers drive more per um. The stop bench
 (`benches/stop.sp`) lets the ring run, drops EN and checks that OUT sits low 4 ns later, at every corner
 (row stop_level of `signoff/dco.toml`).
+
+## Code sweep
+
+`rtl/dco_ctrl.v` is the block's control register and decoder. It holds the code (coarse major, fine
+minor), loads it, steps it, and drives C, CB, F and FB, so the block needs no inverters for the
+complements. In the sweep bench it runs inside ngspice through d_cosim. `make cosim` (part of `make build`)
+compiles it with `ngspice -- vlnggen` into `build/cosim/dco_ctrl.so`, with the design's bit counts.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | loads or steps on the rising edge |
+| load, code_in | input | load code_in on the next edge (highest priority) |
+| step | input | step the code by one every hold_in edges |
+| hold_in[3:0] | input | edges a code is held for |
+| last_in | input | last code; the edge after its hold sets done instead of stepping |
+| c, cb, f, fb | output | coarse and fine code and their complements |
+| done | output | high once the last code has been held |
+
+d_cosim maps each vector to the SPICE port list most significant bit first, in the order of the compiled
+model, which lists ports of up to 8 bits before wider ones. `tests/test_dco_ctrl.py` pins that order, the
+hold and the end flag.
+
+The sweep bench (`benches/sweep.sp`, rendered from `templates/bench/sweep.sp.j2` by `monodel render`)
+clocks the register from s3, the fine cell's output, through an adc_bridge at half the supply. The
+bridges and the register switch within 10 ps and ramp in 20 ps, so a new code is on the pins about 60 ps
+after s3 rises, well before the next controlled stage (cell 1, output s1) starts to switch. Each code is
+held for two periods. The first period after a code change is not the code's own period: the switches'
+gates push charge into the branches' inner nodes, which moved the first period by +14 to -37 ps at the
+carries, while the second period matched the settled one within 0.1 ps (report "dco_conv: sizing attempts
+for the fine bank", attempt 9). The bench records OUT, s3, s1 and every code pin with wrdata, and the run
+stops on the register's done flag.
+
+The bench's command, `python -m monodel.bench.sweep_run`, runs the deck in eight slices of the code range
+side by side, one ngspice thread each, so that the sweep takes a few minutes on 8 cores; each slice
+starts the ring at its first code. `monodel.bench.sweep` then reads each slice's record and times the
+second period of each code on s3, from one rising edge to the next. It keeps the period only if every
+code pin lies within 5 % of its rail throughout, and it fails when a code has no such period, when codes
+come out of order or a code is held for other than two periods, when s3 does not swing to within 10 % of
+both rails in a period of the code (a runt that the register would count as an edge), or when a pin
+settles after s1 starts to switch. The command fails when a slice's ngspice exits non-zero or prints an
+error, or when the slices do not join code to code. It prints the figures of the specification and writes
+`sweep_table.csv` (period, frequency and the first period after the change, for every code) into the run
+folder.
+
+| Figure | Meaning |
+|---|---|
+| fmin_mhz, fmax_mhz | lowest and highest frequency over the codes |
+| nearest_err_mhz | distance from 500 MHz to the nearest code |
+| fine_step_mhz | largest frequency change of one fine step with either end within 490 to 510 MHz |
+| reversals | fine steps (coarse held) and coarse steps (fine held) that lower the period by no more than the resolution |
+| min_step_ps | smallest period decrease over those steps |
+
+`make test` at commit bd92e2f measured, on the extracted netlist:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| fmin_mhz | 329.17 at (0,0) | 225.48 at (0,0) | 465.86 at (0,0) | at most 500 |
+| fmax_mhz | 844.70 at (15,63) | 578.35 at (15,63) | 1192.78 at (15,63) | at least 500 |
+| nearest_err_mhz | 0.357 at (4,25) | 0.008 at (12,24) | 0.197 at (0,39) | at most 1 |
+| fine_step_mhz | 1.750, (5,0) to (5,1) | 1.782, (14,1) to (14,2) | 1.007, (0,31) to (0,32) | at most 2 |
+| reversals | 0 | 0 | 0 | 0 |
+| min_step_ps | 1.094, (15,61) to (15,62) | 1.622, (15,62) to (15,63) | 0.683, (14,59) to (14,60) | at least 0.5 (stretch) |
+| largest first-period error | -36.6 ps at (8,0) | +33.8 ps at (0,32) | -34.0 ps at (4,0) | none |
+| CPU-minutes | 16.9 | 23.5 | 12.7 | |
+
+The first-period error is printed for information. It is what a loop that changes the code sees in the
+period after a carry, and the datasheet will state it.
+
+Two runs check the figures. The report "Sweep resolution" runs slices again at a 2 ps step and with four
+periods a code: a step moves by at most 0.073 ps, which the reader takes as its resolution
+(`--resolution-ps` in `signoff/dco.toml`), and an absolute period by at most 0.88 ps (0.1 %, at ff) from
+the 10 ps step. The probe bench, a plain measurement of ten periods of OUT at one code, agrees with the
+sweep's kept period within 0.013 % at 48 codes, the carries (c,0), (c,31), (c,32) and (c,63) at coarse
+codes 0, 7, 8 and 15 at each corner (`python -m monodel.bench.crosscheck` on the tables of that run and on
+`signoff sim signoff/dco.toml probe --corner tt,ss,ff --at c=0,7,8,15 --at f=0,31,32,63` run on a copy of
+the same commit). The report "Sweep cost" holds the CPU time of every sweep run.
+
+The bench takes `start`, `last`, `hold` and `step_ps` parameters, so you can run a slice:
+
+    signoff sim signoff/dco.toml sweep --corner ff --at start=960 --at last=1023
+    signoff sim signoff/dco.toml sweep --corner tt --at start=504 --at last=520 --at hold=4
+
+`make sweep-resolution` runs the slices of the report "Sweep resolution" and writes it
+(`reports/sweep_resolution.md`). `python -m monodel.bench.cost` reads a signoff run's sweep logs and gives
+their CPU time (`reports/sweep_cost.md`).
 
 ## Layout
 
@@ -86,11 +173,11 @@ Three checks of the project's own read the GDS. Each prints what it measured, ex
 
 | Check | Command | Fails when | dco_conv |
 |---|---|---|---|
-| guard ring | `python -m monodel.layout.guard_ring GDS` | the substrate taps (Activ under pSD outside NWell) are not one shape with one hole, the ring carries no contact, or a transistor's Activ is not inside the hole | one loop, 142.510 by 29.580 um, 0.780 um wide, 2004 contacts; 52 transistor Activ shapes (96 gates) inside, the nearest 1.700 um from the ring |
+| guard ring | `python -m monodel.layout.guard_ring GDS` | the substrate taps (Activ under pSD outside NWell) are not one shape with one hole, the ring carries no contact, or a transistor's Activ is not inside the hole | one loop, 85.610 by 29.580 um, 0.780 um wide, 1332 contacts; 52 transistor Activ shapes (96 gates) inside, the nearest 1.700 um from the ring |
 | LU.b | `python -m monodel.layout.latchup GDS` | some part of an N+ area outside a well lies more than 20 um from a contacted substrate tie (Euclidean, to 1 nm) | largest distance 6.020 um |
 | wide-metal spacing | `python -m monodel.layout.wide_metal GDS` | a facing edge is under 0.22 um from Metal1 wider than 0.3 um (any run), under 0.24 um from Metal2 to Metal5 wider than 0.39 um (run above 1 um), under 0.6 um from Metal1 to Metal5 wider than 10 um (run above 10 um), or under 5 um from TopMetal2 wider than 5 um (run above 50 um) | Metal1: 2 wide shapes, smallest space beside them 0.570 um; no wide line on Metal2 or Metal3 |
 
-The dco_conv column comes from `make test` at commit 73f8955. Each figure agrees with a calculation from
+The dco_conv column comes from `make test` at commit bd92e2f. Each figure agrees with a calculation from
 the boxes of the GDS: 6.020 um is the top of the NMOS row (y = 6.800 um) less the ring's inner edge (0.780 um),
 and 0.570 um is the bottom of the ntap strip's Metal1 (26.130 um) less the top of a via pad below it
 (25.560 um). `make klayout-lvs` runs the kit's KLayout LVS
@@ -99,17 +186,17 @@ bodies on the substrate and well nets and keeps the row-end dummies, so its refe
 (`build/lvs/TOP.cdl`, written by `monodel.layout.klayout_lvs`) is the rendered schematic, flattened, with
 the bodies on those nets, the dummies from the device report and the two taps with the area and perimeter
 measured on the GDS. The deck's script exits 0 on a mismatch, so the verdict is read from its log. At
-commit 73f8955 all 96 devices (94 transistors after the deck joins each row's two dummies, and the two
-taps) and 71 nets pair. The ptap1 area, 266.027 um2, is the ring's outer box less its hole,
-142.51 by 29.58 um less 140.95 by 28.02 um, and the deck's own extraction gives the same.
+commit bd92e2f all 96 devices (94 transistors after the deck joins each row's two dummies, and the two
+taps) and 71 nets pair. The ptap1 area, 177.263 um2, is the ring's outer box less its hole,
+85.61 by 29.58 um less 84.05 by 28.02 um.
 
 `make layout-faults` patches each fault of `LAYOUT_FAULTS` in the Makefile into a copy of the project
 (`build/faults/NAME`), draws the layout there and requires its check to exit 1:
 
-| Fault | Patch | Check | What it measured at commit 73f8955 |
+| Fault | Patch | Check | What it measured at commit bd92e2f |
 |---|---|---|---|
 | ring_gap | right ring strip lifted by 5 nm | guard ring | the tap shape has no hole |
-| no_bottom_taps | bottom ring strip left out | LU.b | 26.320 um |
+| no_bottom_taps | bottom ring strip left out | LU.b | 25.340 um |
 | rail_near | VDD rail widened down by 0.53 um | wide-metal spacing | 0.210 um beside Metal1 |
 | out_to_gate | signoff's LVS fault | KLayout LVS | netlists do not match |
 

@@ -7,6 +7,10 @@ gave and the run that made them. The final figures are in the last section.
 
 ## How the attempts were run
 
+Attempts 9a to 9d are the exception: each is a copy of the tree that became commit bd92e2f with only the
+design file changed, measured with the sweep bench (`signoff sim signoff/dco.toml sweep`, extracted
+netlist, KLU, 10 ps), one period a code in 9a and 9b and two in 9c and 9d. 9b was stopped after ff.
+
 Unless a row says otherwise, an attempt is a copy of the tree that became commit ad57089 with only the
 design file changed, built with `make views` and measured with `signoff sim signoff/dco.toml probe` on the
 extracted netlist (KLU, 10 ps maximum step). To save time the attempts used the probe shortened to 45 ns
@@ -49,6 +53,10 @@ trimmed.
 | 6 | As 5 with the fine weights trimmed by 1.0, 1.0, 0.96, 0.96, 0.93 and 0.90 | Carries 15 to 16 and 31 to 32 at tt 1.31 and 1.04 MHz, at ss 1.51 and 1.03, at ff 0.77 and 0.51. The largest step is now the first of a coarse code: 1.74 MHz at tt (7,0) to (7,1), from 498.4 MHz | meets 2 MHz, misses the aim |
 | 7 | As 6 with the coarse fixed inverter at 1.5 and 0.75 um and the fine one at 5.2 and 2.6 um | tt first step 1.46 MHz at 484.9 MHz; ss code 15 first step 1.68 MHz at 472.9 MHz; ff fmin 476.8 MHz, codes 0 and 1 overlap by 3 MHz | adopted |
 | 8 | As 7 with 1.6 and 0.8 um and 5.6 and 2.8 um | ff fmin 495.2 MHz, 1 % under the row | too little margin |
+| 9a | As 7 with every switch 1 um long instead of 4 um | One-period sweep: 57, 65 and 66 reversals at ff, tt and ss, every one at a carry, where the first period after the change was +14 to -37 ps off the settled period of the probe; ff fmin 500.99 MHz, over the row | settles in one period, fmin missed |
+| 9b | As 9a with the switch at the output in both stacks | ff: 916 reversals in 1968 steps, because an enabled branch adds its inner node to the cell's output | rejected |
+| 9c | As 7 with only the fine switches 1 um long, two periods a code | ff: fine step 1.34 MHz, no reversal; tt: fine step 2.07 MHz, over the row | rejected |
+| 9d | As 9a with the coarse fixed inverter at L = 0.45 um, two periods a code | tt 329.27 to 844.86 MHz, fine step 1.75 MHz; ss 225.52 to 578.41 MHz, 1.78 MHz; ff 466.06 to 1193.13 MHz, 1.01 MHz; no reversal at any corner | adopted |
 
 The coarse fixed inverter also sets the fast corner's slowest code. At 1.6 and 0.8 um it rose to
 482.8 MHz and at 2.0 and 1.0 um to 539.7 MHz, past the fmin row.
@@ -66,9 +74,27 @@ sizes or the temperature. At ss the first step of coarse code 15 is 1.77 MHz at 
 square of the frequency it would be about 1.97 MHz if that code started at 500 MHz, so the crossings and
 the 0 and 60 C sweeps may find the row close to its limit.
 
-## Adopted design
+## Why the switches are 1 um long
 
-The figures of the adopted design (attempt 7) come from `make probe-steps` at commit ad57089, the committed
+A code change moves the switches' gates, and their channel charge goes into the branches' inner nodes,
+which hand it to the cell's output at its next transition. With 4 um switches the first period after a
+change was up to 34 ps off the settled one (schematic, tt), a change kicked s3 back through mid-supply so
+that the register stepped twice, and the periods settled only in the second period after the change. With
+1 um switches the error stays in the first period. A single register step at tt with the sizes of attempt
+9a gave these periods of s3 (ps):
+
+| Change | Before | First after | Second | Third | Settled |
+|---|---|---|---|---|---|
+| (0,31) to (0,32) | 2644.5 | 2651.4 | 2637.4 | 2637.3 | 2637.3 |
+| (7,63) to (8,0) | 1540.9 | 1610.6 | 1647.7 | 1647.7 | 1647.7 |
+
+So the sweep times the second period of each code (the README, section "Code sweep"). Shorter switches
+also shrank the block from 4215 to 2532 um2, which lifted every frequency, and the coarse fixed inverter
+went to L = 0.45 um to hold the fast corner's slowest code under 500 MHz.
+
+## Attempt 7 (commit ad57089)
+
+The figures of attempt 7 come from `make probe-steps` at commit ad57089, the committed
 probe of ten periods a code in a 70 ns transient:
 
 | Figure | tt | ss | ff |
