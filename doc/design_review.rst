@@ -409,8 +409,9 @@ Code sweep
 ----------
 
 These cases came from building the control register, the sweep bench and its reader, and from running
-the sweep on dco_conv. The figures come from ``make test`` at commit bd92e2f unless a row names another
-run.
+the sweep on dco_conv. Unless a row names another run, the figures come from ``make test`` at commit
+bd92e2f, which ran each corner's sweep as one ngspice run and was stopped in its faults, once the sweeps
+had run.
 
 .. list-table::
    :header-rows: 1
@@ -457,15 +458,20 @@ run.
        its extreme, not when it leaves the rail.
      - ``tests/test_sweep.py`` (settling before and after the switch, one period a code).
    * - W4
-     - Two periods a code doubles the sweep: 12.7, 16.9 and 23.5 CPU-minutes at ff, tt and ss, 53
-       for three corners and as much again for msb_quarter. The plan's table gives 15 to 24 for each.
+     - Two periods a code doubles the sweep: 12.7, 16.9 and 23.5 CPU-minutes at ff, tt and ss, 53 for
+       three corners and as much again for msb_quarter, against the plan's 15 to 24 for each. Run as one
+       ngspice a corner, the sweep took 24 minutes of wall time, and signoff gave the msb_quarter fault two
+       cores, so its three sweeps took about 30 more: CI would have ended near 56 minutes on 8 cores.
      - medium
-     - None yet. No bench change that keeps the row's meaning was found, and fewer devices were not
-       tried. CI on 8 cores stays inside 60 minutes. On 2 cores the sweep would take about 27 minutes
-       beside pytest and msb_quarter, which signoff runs last on one core, about 53, which the 60-minute
-       limit cannot hold (an estimate from the CPU time; CI has not run on 2 cores). The carries bench
-       would add about 79 CPU-minutes (the reviewer's estimate, not measured).
-     - ``reports/sweep_cost.md``. Open: ``budget:measured``.
+     - The bench is a command that runs the deck in eight slices of the code range side by side, one
+       ngspice thread each, and reads them as one; each slice starts the ring at its own first code. The
+       CPU time stays the same, and ``.ci/run`` took 18.6 minutes on a clean clone of commit 9f7acf1. No bench change that keeps the row's meaning and lowers the CPU time was
+       found, and fewer devices were not tried. On 2 cores the sweep and msb_quarter still need about 53
+       minutes each, which the 60-minute limit cannot hold (an estimate from the CPU time; CI has not run
+       on 2 cores). The carries bench would add about 79 CPU-minutes (the reviewer's estimate, not
+       measured).
+     - ``tests/test_sweep_run.py`` (slices cover every code once, join code to code, fail on a failed
+       simulation); ``reports/sweep_cost.md``. Open: ``budget:measured``.
    * - W5
      - ngspice prints "Too many iterations without convergence" when ``stop when`` ends the sweep's
        transient, which reads like a failed run.
@@ -479,3 +485,13 @@ run.
      - low
      - The reader prints the largest first-period error, and the per-code table holds every first period.
      - Open: ``views:datasheet`` must state it.
+   * - W7
+     - The first msb_quarter patch tested the fine cell's code prefix as "F", but the design code names it
+       "f", so the patch applied, the layout was drawn again, and nothing changed. signoff's fault item
+       reported that no item of spec:monotonic went from pass to fail (``.ci/run`` on a clean clone of
+       commit 9f7acf1).
+     - high
+     - The patch tests "f". With it, a tt slice of (0,28) to (0,36) reads 2742.4 ps at (0,31) and
+       2827.9 ps at (0,32), a reversal of 85.5 ps.
+     - ``tests/test_faults.py::test_msb_quarter_draws_the_top_fine_pull_down_at_a_quarter`` (renders a
+       patched copy and compares the fine cell's widths); the msb_quarter item of ``signoff run``.

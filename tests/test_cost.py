@@ -4,18 +4,16 @@ import pytest
 
 from monodel.bench import cost
 
-LOG = "tran simulation interrupted\nTotal analysis time (seconds) = {}\nNote: Simulation executed\n"
+LOG = "sweep: codes 0 to 1023 at tt\nsweep: slices simulated, {} CPU-seconds in all (999.0 s of ngspice analysis time)\n"
 
 
 def write_run(root, times, fault_times=None):
-    """Write two slice logs a corner, each with half the corner's time."""
+    """Write the sweep command's log of each corner, in the run and in the msb_quarter fault."""
     for base, table in ((root / "spec", times), (root / "faults" / "msb_quarter" / "run" / "spec", fault_times or times)):
         for corner, value in table.items():
-            for n in range(2):
-                log = base / "sweep" / corner / f"slice{n}" / "run.log"
-                log.parent.mkdir(parents=True, exist_ok=True)
-                half = value if isinstance(value, str) else value / 2
-                log.write_text(LOG.format(half))
+            log = base / "sweep" / corner / "command.log"
+            log.parent.mkdir(parents=True, exist_ok=True)
+            log.write_text(LOG.format(value))
 
 
 def test_minutes_of_every_corner_and_the_fault(tmp_path):
@@ -34,8 +32,8 @@ def test_missing_corner_fails(tmp_path):
 
 def test_log_without_a_time_fails(tmp_path):
     write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300})
-    (tmp_path / "spec" / "sweep" / "ss" / "slice1" / "run.log").write_text("ngspice stopped\n")
-    with pytest.raises(cost.CostError, match="0 analysis times"):
+    (tmp_path / "spec" / "sweep" / "ss" / "command.log").write_text("sweep: failed\n")
+    with pytest.raises(cost.CostError, match="0 CPU times"):
         cost.measure(tmp_path)
 
 

@@ -1,7 +1,9 @@
 """The planted faults: every patch applies, says what it is and is listed where it runs."""
 
+import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -68,3 +70,29 @@ def test_patch_touches_shared_generator_code_only(patch):
     touched = [line.split()[1] for line in patch.read_text().splitlines() if line.startswith("+++ ")]
     print(f"{patch.name} touches {touched}")
     assert touched and all(t.startswith(("b/monodel/", "b/templates/")) for t in touched)
+
+
+def test_msb_quarter_draws_the_top_fine_pull_down_at_a_quarter(tmp_path):
+    # Patch a copy of the package and render it, because a patch that applies can still change nothing
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    for part in ("monodel", "templates", "designs"):
+        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/msb_quarter.patch")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rendered = subprocess.run([sys.executable, "-m", "monodel", "render", "designs/dco_conv.toml", "--build", "out"],
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert rendered.returncode == 0, rendered.stderr
+
+    def widths(text, device):
+        cell = text.split(".subckt dco_conv_dsc_fine", 1)[1].split(".ends", 1)[0]
+        return re.findall(rf"^{device}_\d \S+ \S+ \S+ \S+ \S+ w=([0-9.]+)u", cell, re.M)
+
+    clean = (ROOT / "cells" / "dco_conv.spice").read_text()
+    faulted = (tmp_path / "out" / "cells" / "dco_conv.spice").read_text()
+    print("fine MSB NMOS switch widths, clean and faulted:", widths(clean, "xns5"), widths(faulted, "xns5"))
+    for device in ("xns5", "xni5"):
+        assert [float(w) for w in widths(faulted, device)] == [float(w) / 4 for w in widths(clean, device)]
+    assert widths(faulted, "xps5") == widths(clean, "xps5")
+    assert widths(faulted, "xns4") == widths(clean, "xns4")

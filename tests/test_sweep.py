@@ -77,30 +77,26 @@ def test_empty_record_fails(tmp_path):
         sweep.read(tmp_path / "sweep.txt")
 
 
-def test_garbled_value_fails(tmp_path):
+@pytest.mark.parametrize("value, message", [("0.5?", "line 41: could not convert"),
+                                            ("nan", "line 41 holds a value that is not a finite number")])
+def test_garbled_value_fails(tmp_path, value, message):
     lines = record(plan_of([2000.0] * 8)).splitlines()
     words = lines[40].split()
-    words[2] = "0.5?"
+    words[5] = value
     lines[40] = " ".join(words)
-    with pytest.raises(sweep.SweepError, match="line 41"):
+    with pytest.raises(sweep.SweepError, match=message):
         read_text(tmp_path, "\n".join(lines) + "\n")
 
 
-def test_nan_value_fails(tmp_path):
-    lines = record(plan_of([2000.0] * 8)).splitlines()
-    words = lines[40].split()
-    words[5] = "nan"
-    lines[40] = " ".join(words)
-    with pytest.raises(sweep.SweepError, match="line 41 holds a value that is not a finite number"):
-        read_text(tmp_path, "\n".join(lines) + "\n")
-
-
-def test_header_with_out_not_second_fails(tmp_path):
-    text = record(plan_of([2000.0] * 8))
-    head, rest = text.split("\n", 1)
-    head = head.replace("v(OUT) v(xdut.s3)", "v(xdut.s3) v(OUT)")
-    with pytest.raises(sweep.SweepError, match="is not time, OUT, clock, watch"):
-        read_text(tmp_path, head + "\n" + rest)
+@pytest.mark.parametrize("old, new, message", [
+    ("v(OUT) v(xdut.s3)", "v(xdut.s3) v(OUT)", "is not time, OUT, clock, watch"),
+    ("v(CB0)", "v(XB0)", "not a code pin"),
+    ("v(CB0)", "v(C0)", "not C, CB, F and FB"),
+])
+def test_garbled_header_fails(tmp_path, old, new, message):
+    head, rest = record(plan_of([2000.0] * 8)).split("\n", 1)
+    with pytest.raises(sweep.SweepError, match=message):
+        read_text(tmp_path, head.replace(old, new) + "\n" + rest)
 
 
 def test_short_line_fails(tmp_path):
@@ -108,21 +104,6 @@ def test_short_line_fails(tmp_path):
     lines[20] = " ".join(lines[20].split()[:-1])
     with pytest.raises(sweep.SweepError, match="line 21 has"):
         read_text(tmp_path, "\n".join(lines) + "\n")
-
-
-def test_header_without_complements_fails(tmp_path):
-    text = record(plan_of([2000.0] * 8))
-    head, rest = text.split("\n", 1)
-    with pytest.raises(sweep.SweepError, match="not a code pin"):
-        read_text(tmp_path, head.replace("v(CB0)", "v(XB0)") + "\n" + rest)
-
-
-def test_header_missing_a_complement_fails(tmp_path):
-    text = record(plan_of([2000.0] * 8))
-    head, rest = text.split("\n", 1)
-    head = head.replace("v(CB0)", "v(C0)")
-    with pytest.raises(sweep.SweepError, match="not C, CB, F and FB"):
-        read_text(tmp_path, head + "\n" + rest)
 
 
 def test_time_going_back_fails(tmp_path):

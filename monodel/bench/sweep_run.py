@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -156,7 +157,11 @@ def main(argv=None):
     if len(seconds) != len(folders):
         print("sweep: failed: a slice's log gives no analysis time", file=sys.stderr)
         return 1
-    print(f"sweep: slices simulated, {sum(seconds):.1f} CPU-seconds of analysis in all")
+
+    # ngspice's analysis time runs on while a slice waits for a core, so CPU time comes from the OS
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sweep: slices simulated, {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds in all "
+          f"({sum(seconds):.1f} s of ngspice analysis time)")
 
     # Read each slice, then the whole
     try:

@@ -95,7 +95,7 @@ for the fine bank", attempt 9). The bench records OUT, s3, s1 and every code pin
 stops on the register's done flag.
 
 The bench's command, `python -m monodel.bench.sweep_run`, runs the deck in eight slices of the code range
-side by side, one ngspice thread each, so that the sweep takes a few minutes on 8 cores; each slice
+side by side, one ngspice thread each, so that the three corners take about ten minutes on 8 cores; each slice
 starts the ring at its first code. `monodel.bench.sweep` then reads each slice's record and times the
 second period of each code on s3, from one rising edge to the next. It keeps the period only if every
 code pin lies within 5 % of its rail throughout, and it fails when a code has no such period, when codes
@@ -114,30 +114,32 @@ folder.
 | reversals | fine steps (coarse held) and coarse steps (fine held) that lower the period by no more than the resolution |
 | min_step_ps | smallest period decrease over those steps |
 
-`make test` at commit bd92e2f measured, on the extracted netlist:
+`.ci/run` on a clean clone of commit 9f7acf1 measured, on the extracted netlist:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| fmin_mhz | 329.17 at (0,0) | 225.48 at (0,0) | 465.86 at (0,0) | at most 500 |
-| fmax_mhz | 844.70 at (15,63) | 578.35 at (15,63) | 1192.78 at (15,63) | at least 500 |
-| nearest_err_mhz | 0.357 at (4,25) | 0.008 at (12,24) | 0.197 at (0,39) | at most 1 |
-| fine_step_mhz | 1.750, (5,0) to (5,1) | 1.782, (14,1) to (14,2) | 1.007, (0,31) to (0,32) | at most 2 |
+| fmin_mhz | 329.18 at (0,0) | 225.48 at (0,0) | 465.90 at (0,0) | at most 500 |
+| fmax_mhz | 844.64 at (15,63) | 578.32 at (15,63) | 1192.74 at (15,63) | at least 500 |
+| nearest_err_mhz | 0.349 at (4,25) | 0.029 at (12,24) | 0.247 at (0,39) | at most 1 |
+| fine_step_mhz | 1.749, (5,0) to (5,1) | 1.778, (14,1) to (14,2) | 1.010, (0,31) to (0,32) | at most 2 |
 | reversals | 0 | 0 | 0 | 0 |
-| min_step_ps | 1.094, (15,61) to (15,62) | 1.622, (15,62) to (15,63) | 0.683, (14,59) to (14,60) | at least 0.5 (stretch) |
-| largest first-period error | -36.6 ps at (8,0) | +33.8 ps at (0,32) | -34.0 ps at (4,0) | none |
-| CPU-minutes | 16.9 | 23.5 | 12.7 | |
+| min_step_ps | 1.118, (15,61) to (15,62) | 1.628, (15,62) to (15,63) | 0.685, (15,59) to (15,60) | at least 0.5 (stretch) |
 
-The first-period error is printed for information. It is what a loop that changes the code sees in the
-period after a carry, and the datasheet will state it.
+The sweep also prints the largest first-period error, the first period after a code change against the
+kept one. `make test` at commit bd92e2f, which ran each corner as one slice, found it at -36.6 ps at tt,
+(8,0), +33.8 ps at ss, (0,32), and -34.0 ps at ff, (4,0). It is what a loop that changes the code sees in
+the period after a carry, and the datasheet will state it. A code that starts a slice has no first-period
+figure, because its slice starts the ring there.
 
 Two runs check the figures. The report "Sweep resolution" runs slices again at a 2 ps step and with four
-periods a code: a step moves by at most 0.073 ps, which the reader takes as its resolution
+periods a code: a step moves by at most 0.073 ps, which the command takes as its resolution
 (`--resolution-ps` in `signoff/dco.toml`), and an absolute period by at most 0.88 ps (0.1 %, at ff) from
 the 10 ps step. The probe bench, a plain measurement of ten periods of OUT at one code, agrees with the
-sweep's kept period within 0.013 % at 48 codes, the carries (c,0), (c,31), (c,32) and (c,63) at coarse
-codes 0, 7, 8 and 15 at each corner (`python -m monodel.bench.crosscheck` on the tables of that run and on
-`signoff sim signoff/dco.toml probe --corner tt,ss,ff --at c=0,7,8,15 --at f=0,31,32,63` run on a copy of
-the same commit). The report "Sweep cost" holds the CPU time of every sweep run.
+sweep's kept period within 0.016 % at 48 codes, the carries (c,0), (c,31), (c,32) and (c,63) at coarse
+codes 0, 7, 8 and 15 at each corner (`python -m monodel.bench.crosscheck` on the tables of the 9f7acf1
+run and on `signoff sim signoff/dco.toml probe --corner tt,ss,ff --at c=0,7,8,15 --at f=0,31,32,63`, run
+on a copy of commit bd92e2f, whose netlist and layout are the same). The report "Sweep cost" holds the CPU
+time of every sweep run.
 
 The bench takes `start`, `last`, `hold` and `step_ps` parameters, so you can run a slice:
 
@@ -177,7 +179,7 @@ Three checks of the project's own read the GDS. Each prints what it measured, ex
 | LU.b | `python -m monodel.layout.latchup GDS` | some part of an N+ area outside a well lies more than 20 um from a contacted substrate tie (Euclidean, to 1 nm) | largest distance 6.020 um |
 | wide-metal spacing | `python -m monodel.layout.wide_metal GDS` | a facing edge is under 0.22 um from Metal1 wider than 0.3 um (any run), under 0.24 um from Metal2 to Metal5 wider than 0.39 um (run above 1 um), under 0.6 um from Metal1 to Metal5 wider than 10 um (run above 10 um), or under 5 um from TopMetal2 wider than 5 um (run above 50 um) | Metal1: 2 wide shapes, smallest space beside them 0.570 um; no wide line on Metal2 or Metal3 |
 
-The dco_conv column comes from `make test` at commit bd92e2f. Each figure agrees with a calculation from
+The dco_conv column comes from `.ci/run` on a clean clone of commit 9f7acf1. Each figure agrees with a calculation from
 the boxes of the GDS: 6.020 um is the top of the NMOS row (y = 6.800 um) less the ring's inner edge (0.780 um),
 and 0.570 um is the bottom of the ntap strip's Metal1 (26.130 um) less the top of a via pad below it
 (25.560 um). `make klayout-lvs` runs the kit's KLayout LVS
@@ -186,14 +188,14 @@ bodies on the substrate and well nets and keeps the row-end dummies, so its refe
 (`build/lvs/TOP.cdl`, written by `monodel.layout.klayout_lvs`) is the rendered schematic, flattened, with
 the bodies on those nets, the dummies from the device report and the two taps with the area and perimeter
 measured on the GDS. The deck's script exits 0 on a mismatch, so the verdict is read from its log. At
-commit bd92e2f all 96 devices (94 transistors after the deck joins each row's two dummies, and the two
+commit 9f7acf1 all 96 devices (94 transistors after the deck joins each row's two dummies, and the two
 taps) and 71 nets pair. The ptap1 area, 177.263 um2, is the ring's outer box less its hole,
 85.61 by 29.58 um less 84.05 by 28.02 um.
 
 `make layout-faults` patches each fault of `LAYOUT_FAULTS` in the Makefile into a copy of the project
 (`build/faults/NAME`), draws the layout there and requires its check to exit 1:
 
-| Fault | Patch | Check | What it measured at commit bd92e2f |
+| Fault | Patch | Check | What it measured at commit 9f7acf1 |
 |---|---|---|---|
 | ring_gap | right ring strip lifted by 5 nm | guard ring | the tap shape has no hole |
 | no_bottom_taps | bottom ring strip left out | LU.b | 25.340 um |
