@@ -108,15 +108,15 @@ First review
      - medium
      - One period a code and about 80 transistors.
      - Partly: 96 extracted transistors in ``signoff run``. Two periods a code (row W1) puts the sweep at
-       12.7, 16.9 and 23.5 CPU-minutes at ff, tt and ss (``reports/sweep_cost.md``). Open:
-       ``budget:measured``.
+       12.7, 16.9 and 23.5 CPU-minutes at ff, tt and ss run as one ngspice a corner, and 65.0 in all in
+       eight slices a corner (``reports/sweep_cost.md``). Open: ``budget:measured``.
    * - B2
      - CI's wall time broke 60 minutes on 2 cores.
      - high
      - The plan's budget table of 110 CPU-minutes, with the sweep's fault counted.
-     - Open: ``budget:measured``. On 8 cores CI ends inside 60 minutes (``reports/sweep_cost.md``); on 2
-       cores the measured CPU time (53 CPU-minutes for the sweep and as much for msb_quarter, which
-       signoff runs last) does not fit (row W4).
+     - Open: ``budget:measured``. On 8 cores CI ends inside 60 minutes (20.9 minutes on a clean clone of
+       commit 8cad52b, ``reports/sweep_cost.md``); on 2 cores the measured CPU time (65 CPU-minutes for
+       the sweep and as much for msb_quarter) does not fit (row W4).
    * - B3
      - The 30-sample carries bench was in no budget.
      - medium
@@ -436,12 +436,13 @@ had run.
      - Every code is held for two periods and the second is timed; the switches are 1 um long in both
        banks (attempt 9 of ``reports/dco_conv_attempts.md``). The reader fails a code held for other than
        two periods, a pin that moves inside the kept period, and a runt on s3 in any period of a code. One
-       reviewer read the change before it was built and asked for the runt and hold checks, the settling
-       study and the budget figures below.
+       reviewer read the proposal while it was being built and asked for the runt and hold checks, the
+       settling study and the budget figures below.
      - ``tests/test_sweep.py`` (the first period after a change is not kept, runts, hold counts);
        ``tests/test_dco_ctrl.py`` (two clocks a code); the sweep items of ``signoff run`` (no reversal at
        tt, ss or ff); ``reports/sweep_resolution.md`` (second period against the fourth at the largest
-       carry and the fastest codes).
+       carry and the fastest codes); ``python -m monodel.bench.crosscheck`` (the kept periods against the
+       probe bench at 48 codes, within 0.016 %; the README, section "Code sweep").
    * - W2
      - d_cosim lists the register's inputs in the order of the compiled model, which puts ports of up to
        8 bits before wider ones, not in the order of the Verilog port list. A bench written from the
@@ -464,12 +465,13 @@ had run.
        cores, so its three sweeps took about 30 more: CI would have ended near 56 minutes on 8 cores.
      - medium
      - The bench is a command that runs the deck in eight slices of the code range side by side, one
-       ngspice thread each, and reads them as one; each slice starts the ring at its own first code. The
-       CPU time stays the same, and ``.ci/run`` took 18.6 minutes on a clean clone of commit 9f7acf1. No bench change that keeps the row's meaning and lowers the CPU time was
-       found, and fewer devices were not tried. On 2 cores the sweep and msb_quarter still need about 53
-       minutes each, which the 60-minute limit cannot hold (an estimate from the CPU time; CI has not run
-       on 2 cores). The carries bench would add about 79 CPU-minutes (the reviewer's estimate, not
-       measured).
+       ngspice thread each, and reads them as one; each slice starts the ring at its own first code.
+       ``.ci/run`` on a clean clone of commit 8cad52b then took 20.9 minutes, with 65.0 CPU-minutes for
+       the sweep and 64.9 for msb_quarter as the OS counts them (more than one run a corner, since 24
+       slices share 8 cores). No bench change that keeps the row's meaning and lowers the CPU time was
+       found, and fewer devices were not tried. On 2 cores those 130 CPU-minutes alone need at least 65
+       minutes, past the 60-minute limit (CI has not run on 2 cores). The carries bench would add about 79
+       CPU-minutes (the reviewer's estimate, not measured).
      - ``tests/test_sweep_run.py`` (slices cover every code once, join code to code, fail on a failed
        simulation); ``reports/sweep_cost.md``. Open: ``budget:measured``.
    * - W5

@@ -114,7 +114,7 @@ folder.
 | reversals | fine steps (coarse held) and coarse steps (fine held) that lower the period by no more than the resolution |
 | min_step_ps | smallest period decrease over those steps |
 
-`.ci/run` on a clean clone of commit 9f7acf1 measured, on the extracted netlist:
+`.ci/run` on a clean clone of commit 8cad52b measured, on the extracted netlist:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -136,7 +136,7 @@ periods a code: a step moves by at most 0.073 ps, which the command takes as its
 (`--resolution-ps` in `signoff/dco.toml`), and an absolute period by at most 0.88 ps (0.1 %, at ff) from
 the 10 ps step. The probe bench, a plain measurement of ten periods of OUT at one code, agrees with the
 sweep's kept period within 0.016 % at 48 codes, the carries (c,0), (c,31), (c,32) and (c,63) at coarse
-codes 0, 7, 8 and 15 at each corner (`python -m monodel.bench.crosscheck` on the tables of the 9f7acf1
+codes 0, 7, 8 and 15 at each corner (`python -m monodel.bench.crosscheck` on the tables of the 8cad52b
 run and on `signoff sim signoff/dco.toml probe --corner tt,ss,ff --at c=0,7,8,15 --at f=0,31,32,63`, run
 on a copy of commit bd92e2f, whose netlist and layout are the same). The report "Sweep cost" holds the CPU
 time of every sweep run.
@@ -179,7 +179,7 @@ Three checks of the project's own read the GDS. Each prints what it measured, ex
 | LU.b | `python -m monodel.layout.latchup GDS` | some part of an N+ area outside a well lies more than 20 um from a contacted substrate tie (Euclidean, to 1 nm) | largest distance 6.020 um |
 | wide-metal spacing | `python -m monodel.layout.wide_metal GDS` | a facing edge is under 0.22 um from Metal1 wider than 0.3 um (any run), under 0.24 um from Metal2 to Metal5 wider than 0.39 um (run above 1 um), under 0.6 um from Metal1 to Metal5 wider than 10 um (run above 10 um), or under 5 um from TopMetal2 wider than 5 um (run above 50 um) | Metal1: 2 wide shapes, smallest space beside them 0.570 um; no wide line on Metal2 or Metal3 |
 
-The dco_conv column comes from `.ci/run` on a clean clone of commit 9f7acf1. Each figure agrees with a calculation from
+The dco_conv column comes from `.ci/run` on a clean clone of commit 8cad52b. Each figure agrees with a calculation from
 the boxes of the GDS: 6.020 um is the top of the NMOS row (y = 6.800 um) less the ring's inner edge (0.780 um),
 and 0.570 um is the bottom of the ntap strip's Metal1 (26.130 um) less the top of a via pad below it
 (25.560 um). `make klayout-lvs` runs the kit's KLayout LVS
@@ -188,14 +188,14 @@ bodies on the substrate and well nets and keeps the row-end dummies, so its refe
 (`build/lvs/TOP.cdl`, written by `monodel.layout.klayout_lvs`) is the rendered schematic, flattened, with
 the bodies on those nets, the dummies from the device report and the two taps with the area and perimeter
 measured on the GDS. The deck's script exits 0 on a mismatch, so the verdict is read from its log. At
-commit 9f7acf1 all 96 devices (94 transistors after the deck joins each row's two dummies, and the two
+commit 8cad52b all 96 devices (94 transistors after the deck joins each row's two dummies, and the two
 taps) and 71 nets pair. The ptap1 area, 177.263 um2, is the ring's outer box less its hole,
 85.61 by 29.58 um less 84.05 by 28.02 um.
 
 `make layout-faults` patches each fault of `LAYOUT_FAULTS` in the Makefile into a copy of the project
 (`build/faults/NAME`), draws the layout there and requires its check to exit 1:
 
-| Fault | Patch | Check | What it measured at commit 9f7acf1 |
+| Fault | Patch | Check | What it measured at commit 8cad52b |
 |---|---|---|---|
 | ring_gap | right ring strip lifted by 5 nm | guard ring | the tap shape has no hole |
 | no_bottom_taps | bottom ring strip left out | LU.b | 25.340 um |
