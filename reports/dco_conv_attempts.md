@@ -92,6 +92,14 @@ So the sweep times the second period of each code (the README, section "Code swe
 also shrank the block from 4215 to 2532 um2, which lifted every frequency, and the coarse fixed inverter
 went to L = 0.45 um to hold the fast corner's slowest code under 500 MHz.
 
+## Adopted design (attempt 9d)
+
+`.ci/run` on a clean clone of commit 8cad52b signed the adopted sizes through every item but the open
+specification rows. Its sweep meets fmin, fmax, nearest, fine_step and monotonic at tt, ss and ff (the
+README, section "Code sweep", holds the figures); the worst are fine_step 1.778 MHz at ss and nearest
+0.349 MHz at tt. The block is 2539.3 um2 (signoff's bounding box), its extracted netlist holds 96
+transistors, and its wiring is 176.1 fF and 581 resistors.
+
 ## Attempt 7 (commit ad57089)
 
 The figures of attempt 7 come from `make probe-steps` at commit ad57089, the committed
