@@ -94,7 +94,7 @@ went to L = 0.45 um to hold the fast corner's slowest code under 500 MHz.
 
 ## Adopted design (attempt 9d)
 
-`.ci/run` on a clean clone of commit 8cad52b signed the adopted sizes through every item but the open
+`.ci/run` on a clean clone of commit 8cad52b passed the adopted sizes through every check but the open
 specification rows. Its sweep meets fmin, fmax, nearest, fine_step and monotonic at tt, ss and ff (the
 README, section "Code sweep", holds the figures); the worst are fine_step 1.778 MHz at ss and nearest
 0.349 MHz at tt. The block is 2539.3 um2 (signoff's bounding box), its extracted netlist holds 96
