@@ -7,7 +7,7 @@ BUILD := build
 RING ?= conv
 TOP ?= dco_conv
 DESIGN ?= designs/$(TOP).toml
-# Bench posts call python3, which must be the venv's
+# The sweep command calls python3, which must be the venv's
 SIGNOFF_RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff run signoff/dco.toml -D variant=$(RING) -D top=$(TOP) -v
 
 SHELL := /bin/bash
@@ -104,7 +104,7 @@ layout-faults: venv
 probe-steps: venv
 	$(PY) -m monodel.bench.probe $(DESIGN) --log $(BUILD)/probe/steps.txt
 
-# Sweep resolution: the fastest coarse code at ff again at a 2 ps step (minutes; not in make test)
+# Sweep resolution: slices again at a 2 ps step and at four periods a code (minutes; not in make test)
 sweep-resolution: build
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.resolution --report reports/sweep_resolution.md
 
