@@ -2,7 +2,7 @@
 
 import pytest
 
-from monodel.bench import crosscheck
+from monodel.bench import crosscheck, sweep
 
 PROBE = "probe {corner} c={c}.0 f={f}.0: t_first=1e-09, t_last=2e-08, i_avg=-0.0002, f_mhz={mhz}, idd_ua=200.0\n"
 
@@ -20,7 +20,7 @@ def test_largest_difference_first_in_both_orders(tmp_path, codes):
     periods = {(0, 0): 2000.0, (0, 1): 1990.0}
     probes = {codes[0]: 1e6 / periods[codes[0]], codes[1]: 1e6 / (periods[codes[1]] * 1.005)}
     table, log = write(tmp_path, periods, probes)
-    rows = crosscheck.compare({"tt": crosscheck.sweep_table(table)}, crosscheck.probe.parse(log.read_text()))
+    rows = crosscheck.compare({"tt": sweep.read_table(table)}, crosscheck.probe.parse(log.read_text()))
     print(rows)
     assert (rows[0][1], rows[0][2]) == codes[1]
     assert rows[0][5] == pytest.approx(-0.4975, abs=1e-3)

@@ -371,3 +371,23 @@ def test_command_without_a_supply_fails(tmp_path, monkeypatch):
 
 def test_command_with_a_missing_record_fails(tmp_path):
     assert sweep.main(["--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+# Per-code table
+def test_table_reads_back_what_was_written(tmp_path):
+    kept = kept_from({(0, 0): 2000.0, (0, 1): 1990.5})
+    sweep.write_table(kept, tmp_path / "t.csv")
+    assert sweep.read_table(tmp_path / "t.csv") == pytest.approx({(0, 0): 2000.0, (0, 1): 1990.5})
+
+
+@pytest.mark.parametrize("text, message", [("c,f,period_ps\n0,0,2x\n", "could not convert"),
+                                           ("c,f,period_ps\n", "no codes"), ("c,f\n0,0\n", "period_ps")])
+def test_garbled_or_empty_table_fails(tmp_path, text, message):
+    (tmp_path / "t.csv").write_text(text)
+    with pytest.raises(sweep.SweepError, match=message):
+        sweep.read_table(tmp_path / "t.csv")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(sweep.SweepError):
+        sweep.read_table(tmp_path / "none.csv")

@@ -2,9 +2,10 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from monodel.bench import commit
 
 CPU = re.compile(r"^sweep: slices simulated, ([0-9.eE+-]+) CPU-seconds in all", re.M)
 CORNERS = ("tt", "ss", "ff")
@@ -51,13 +52,6 @@ def measure(run):
     return out
 
 
-def _commit():
-    try:
-        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
-
-
 def report(figures, ci_seconds, where):
     main, fault = figures["main"], figures["msb_quarter"]
     lines = [
@@ -97,7 +91,7 @@ def main(argv=None):
         text = ", ".join(f"{c} {m:.2f}" for c, m in per_corner.items())
         print(f"cost: {name}: {text} CPU-minutes, {sum(per_corner.values()):.2f} in all")
     if args.report:
-        Path(args.report).write_text(report(figures, args.ci_seconds, args.where or f"make test at commit {_commit()}"))
+        Path(args.report).write_text(report(figures, args.ci_seconds, args.where or f"make test at {commit()}"))
         print(f"cost: wrote {args.report}")
     return 0
 

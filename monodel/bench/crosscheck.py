@@ -1,27 +1,16 @@
 """Sweep periods against the probe bench's plain measurement of single codes."""
 
 import argparse
-import csv
 import sys
 from pathlib import Path
 
-from monodel.bench import probe
+from monodel.bench import probe, sweep
 
 TOLERANCE_PCT = 1.0
 
 
 class CrosscheckError(ValueError):
     """Tables that can't be read or don't hold the codes compared."""
-
-
-def sweep_table(path):
-    """Return {(c, f): period_ps} from a sweep table."""
-    try:
-        with open(path) as f:
-            rows = list(csv.DictReader(f))
-        return {(int(r["c"]), int(r["f"])): float(r["period_ps"]) for r in rows}
-    except (OSError, KeyError, TypeError, ValueError) as err:
-        raise CrosscheckError(f"{path}: {err}") from err
 
 
 def compare(sweeps, probes):
@@ -57,9 +46,9 @@ def main(argv=None):
             corner, _, path = item.partition("=")
             if not path:
                 raise CrosscheckError(f"--sweep {item!r} is not CORNER=TABLE")
-            sweeps[corner] = sweep_table(path)
+            sweeps[corner] = sweep.read_table(path)
         rows = compare(sweeps, probe.parse(Path(args.probe_log).read_text()))
-    except (CrosscheckError, probe.ProbeError, OSError) as err:
+    except (CrosscheckError, sweep.SweepError, probe.ProbeError, OSError) as err:
         print(f"crosscheck: failed: {err}", file=sys.stderr)
         return 1
     for corner, c, f, sweep_ps, probe_ps, pct in rows:

@@ -1,13 +1,12 @@
 """Sweep resolution: the time step and the settling after a code change."""
 
 import argparse
-import csv
 import subprocess
 import sys
 from pathlib import Path
 
 from monodel import limits
-from monodel.bench import sweep
+from monodel.bench import commit, sweep
 
 RUNS = Path("build/signoff")
 
@@ -19,14 +18,9 @@ class ResolutionError(ValueError):
 def read_table(path):
     """Return {(c, f): period_ps} from a sweep table."""
     try:
-        with open(path) as f:
-            rows = list(csv.DictReader(f))
-        table = {(int(r["c"]), int(r["f"])): float(r["period_ps"]) for r in rows}
-    except (OSError, KeyError, TypeError, ValueError) as err:
-        raise ResolutionError(f"{path}: {err}") from err
-    if not table:
-        raise ResolutionError(f"{path}: no codes")
-    return table
+        return sweep.read_table(path)
+    except sweep.SweepError as err:
+        raise ResolutionError(str(err)) from err
 
 
 def compare(a, b):
@@ -89,15 +83,6 @@ def _code(index):
     return f"({index[0]},{index[1]})"
 
 
-def _commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
-    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m monodel.bench.resolution", description=__doc__)
     parser.add_argument("--config", default="signoff/dco.toml")
@@ -154,7 +139,7 @@ def main(argv=None):
             f"The sweep's resolution is the largest step difference, {resolution:.3f} ps. The reader counts a",
             "step that lowers the period by no more than this as a reversal.",
             "",
-            f"Runs at {args.where or _commit()}, read by `python -m monodel.bench.resolution`:",
+            f"Runs at {args.where or commit()}, read by `python -m monodel.bench.resolution`:",
             "",
         ] + [f"    {cmd}" for cmd in commands]
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,7 @@
 """Code sweep reader."""
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -389,6 +390,19 @@ def report(kept, nc, nf, first, last, hold, resolution_ps, table):
         print(f"{name} = {text}")
         print(f"sweep: {name} {where}")
     return 0
+
+
+def read_table(path):
+    """Return {(c, f): period_ps} from a per-code table; fail on a missing, garbled or empty one."""
+    try:
+        with open(path) as f:
+            rows = list(csv.DictReader(f))
+        table = {(int(r["c"]), int(r["f"])): float(r["period_ps"]) for r in rows}
+    except (OSError, KeyError, TypeError, ValueError) as err:
+        raise SweepError(f"{path}: {err}") from err
+    if not table:
+        raise SweepError(f"{path}: no codes")
+    return table
 
 
 def main(argv=None):
