@@ -16,7 +16,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff clean
+.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost clean
 
 # Main job: the default target from its design file
 dco: build
@@ -59,7 +59,7 @@ build: render layout cosim
 # Copy freshly built views over the committed ones
 views: build
 	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
-	cp $(BUILD)/benches/sweep.sp benches/sweep.sp
+	cp $(BUILD)/benches/sweep.sp $(BUILD)/benches/run500.sp $(BUILD)/benches/enable.sp benches/
 	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
 
 # Weight centroids on each cell's centre line, row-end dummies sharing diffusion
@@ -125,6 +125,18 @@ unit-study:
 	    grep '^stack' $(BUILD)/unit/$$1.log | sed "s/^/$$1 /" || { echo "unit-study: no figures at $$1"; exit 1; }; \
 	done
 
+# Second methods on the signoff run just made: the sweep's period against the probe bench, run500's idd
+# against the lumped schematic, run500's code against the sweep's nearest (about 2 CPU-minutes)
+methods: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.methods --run $(BUILD)/signoff/dco-$(RING) \
+	    --design $(DESIGN) --out $(BUILD)/methods
+
+# CPU time of every bench: the sweep from the signoff run's logs, the others by signoff sim one at a time
+# (minutes; not in make test, run it on an otherwise idle machine)
+cost: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.cost $(BUILD)/signoff/dco-$(RING) \
+	    --benches stop,run500,enable --report reports/bench_cost.md
+
 # Tests
 pytest: venv
 	$(PY) -m pytest -v
@@ -141,6 +153,7 @@ test: venv
 	$(MAKE) --no-print-directory klayout-lvs
 	$(MAKE) --no-print-directory layout-faults
 	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
+	$(MAKE) --no-print-directory methods
 
 clean:
 	rm -rf $(BUILD)

@@ -30,7 +30,7 @@ First review
        the plan's revised budget with the split upper weights. The extracted netlist of ``signoff run``
        holds 96 (92 and 4 dummies). The sweep now holds each code for two periods (row W1), which doubles
        its cost, so the measured budget misses the 2-core machine (``budget:measured``,
-       ``reports/sweep_cost.md``).
+       ``reports/bench_cost.md``).
    * - R2
      - ``views`` needed signoff's output to write the LEF that signoff needs, and ``render`` wrote into the
        committed folders, so the rebuilt check compared files with themselves.
@@ -55,7 +55,10 @@ First review
      - medium
      - Compare with a schematic run of the same code with the extracted wiring as lumped capacitors, within
        25 %.
-     - Open: ``methods:idd`` (run500 step).
+     - ``make methods`` in ``make test`` (run500's idd against the lumped schematic at run500's code at
+       tt, ss and ff, within 25 %; figures in ``reports/second_methods.md``); ``tests/test_methods.py``
+       (25 % just inside and just past, in both senses); ``tests/test_lumped.py``. The lumped
+       schematic sets ``pre_layout=0`` (row E2).
    * - R5
      - Phase noise at 1 MHz could not come from a 300-period record.
      - medium
@@ -109,13 +112,13 @@ First review
      - One period a code and about 80 transistors.
      - Partly: 96 extracted transistors in ``signoff run``. Two periods a code (row W1) puts the sweep at
        12.7, 16.9 and 23.5 CPU-minutes at ff, tt and ss run as one ngspice a corner, and 65.0 in all in
-       eight slices a corner (``reports/sweep_cost.md``). Open: ``budget:measured``.
+       eight slices a corner (``reports/bench_cost.md``). Open: ``budget:measured``.
    * - B2
      - CI's wall time broke 60 minutes on 2 cores.
      - high
      - The plan's budget table of 110 CPU-minutes, with the sweep's fault counted.
      - Open: ``budget:measured``. On 8 cores CI ends inside 60 minutes (20.9 minutes on a clean clone of
-       commit 8cad52b, ``reports/sweep_cost.md``); on 2 cores the measured CPU time (65 CPU-minutes for
+       commit 8cad52b, ``reports/bench_cost.md``); on 2 cores the measured CPU time (65 CPU-minutes for
        the sweep and as much for msb_quarter) does not fit (row W4).
    * - B3
      - The 30-sample carries bench was in no budget.
@@ -145,7 +148,7 @@ First review
      - medium
      - Ranges in the table, pytest beside signoff, faults counted in series.
      - ``make test`` runs pytest and ``signoff run`` side by side (``make -j2``). The measured figures
-       are in ``reports/sweep_cost.md``. Open: ``budget:measured``.
+       are in ``reports/bench_cost.md``. Open: ``budget:measured``.
    * - S3
      - The first work item held three items, and a pending row for a fault that did not exist turned OPEN
        into FAIL; the layout faults had no build line.
@@ -473,7 +476,7 @@ had run.
        minutes, past the 60-minute limit (CI has not run on 2 cores). The carries bench would add about 79
        CPU-minutes (the reviewer's estimate, not measured).
      - ``tests/test_sweep_run.py`` (slices cover every code once, join code to code, fail on a failed
-       simulation); ``reports/sweep_cost.md``. Open: ``budget:measured``.
+       simulation); ``reports/bench_cost.md``. Open: ``budget:measured``.
    * - W5
      - ngspice prints "Too many iterations without convergence" when ``stop when`` ends the sweep's
        transient, which reads like a failed run.
@@ -497,3 +500,81 @@ had run.
        2827.9 ps at (0,32), a reversal of 85.5 ps.
      - ``tests/test_faults.py::test_msb_quarter_draws_the_top_fine_pull_down_at_a_quarter`` (renders a
        patched copy and compares the fine cell's widths); the msb_quarter item of ``signoff run``.
+
+Supply current, enable and second methods
+-----------------------------------------
+
+These cases came from building the run500 and enable benches, the lumped bench and the second methods.
+Unless a row names another run, the figures come from ``signoff sim`` and ``signoff run --only spec`` on
+the working tree of this step, whose design, netlist and layout are those of commit 9bafb73.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The coarse codes overlap, so frequency does not rise with the whole 10-bit code across a coarse
+       step ((5,0) at 502.3 MHz lies below (4,32) at 505.7 MHz at tt). A successive approximation over the
+       whole code stops at the first crossing of 500 MHz: at ss it ends at (14,0), 499.78 MHz, where
+       (12,24) lies 0.01 MHz from 500 MHz, and run500 would measure idd at a code the sweep does not call
+       nearest.
+     - medium
+     - The search takes the coarse code first at fine code 0, then the fine code inside it, then each
+       lower coarse code whose top fine code still lies above 500 MHz, and keeps the nearest of every
+       code it timed. At ss it times 33 codes, at tt and ff 11.
+     - ``tests/test_nearest500.py`` (behavioural oscillators whose nearest code lies in a lower coarse
+       code, below the lowest code and above the highest); ``make methods`` (run500's code against the
+       sweep's nearest at each corner).
+   * - E2
+     - The kit's models add their own estimate of the layout's overlap capacitance when ``pre_layout``
+       is 1, their default. The schematic with the extracted wiring added on top ran at 431.4 MHz against
+       499.7 MHz for the extracted netlist (tt, (4,25)), so the idd comparison ran 14 % off the block's
+       frequency.
+     - medium
+     - The lumped bench sets ``pre_layout=0`` on every kit device, as the extractor does. It then runs
+       at 521.6 MHz, 4.4 % above the extracted netlist, whose wiring resistance it leaves out.
+     - ``tests/test_lumped.py::test_post_layout_marks_kit_devices_only``; ``make methods``.
+   * - E3
+     - The extractor leaves some nets unnamed (20 of 69 in dco_conv, the branch inner nodes, 8.5 fF of
+       wiring), so matching by name alone would drop their capacitance without a word.
+     - medium
+     - Unnamed nets are matched to the schematic's by the devices on their drain and source sides
+       (model, width, length and gate net); a net that matches nothing fails the bench.
+     - ``tests/test_lumped.py`` (an unnamed inner node matched, a net that matches nothing, a named net
+       with no schematic net, a netlist with no wiring).
+   * - E4
+     - run500 and enable at ss did not finish within the 5 minutes of wall time first set for them while
+       the sweep's 24 slices shared the 8 cores (``signoff run --only spec``), so their rows gave no value.
+     - high
+     - ``minutes = 15`` for both. The search's cost is set by the number of trials, never by time.
+     - ``make test`` in ``.ci/run``.
+   * - E5
+     - Two extractions of the same layout list the nets in another order, and ngspice's result moves with
+       it by up to 0.04 % at the 10 ps step. run500 at ff chose (0,39), 500.20 MHz, on one extraction
+       (``signoff sim``) and (0,38), 499.86 MHz, on another (``signoff run``). Where two codes lie nearly
+       as near to 500 MHz, the nearest code can differ between two runs.
+     - low
+     - The code check of ``make methods`` passes another code only as a tie within 0.5 MHz (0.1 % of
+       500 MHz) of the sweep's least distance.
+     - ``tests/test_methods.py::test_another_code_is_met_only_as_a_near_tie``.
+   * - E6
+     - ngspice's ``rusage`` gives analysis time and elapsed time, not CPU time: with twelve copies of a
+       one-code deck running at once on 8 cores, one printed 14.5 s elapsed against 9.6 s of CPU time that
+       the OS counted, so a deck bench cannot report its own CPU time.
+     - low
+     - ``make cost`` runs ``signoff sim`` one bench and corner at a time and reads the CPU time of it and
+       its children from the OS.
+     - ``tests/test_cost.py``; ``reports/bench_cost.md``.
+   * - E7
+     - No planted fault makes spec:disable fail. The layout generator cannot draw an enable gate that
+       ignores EN: with EN left unconnected the layout stops ("ports with nothing to connect"), and a
+       gate tied to VDD is not routed, so LVS fails before the bench runs.
+     - medium
+     - None yet.
+     - ``tests/test_nearest500.py`` (a behavioural oscillator that runs on past 5 ns after EN falls is
+       counted, one that stops before is not). Open: ``faults:disable``.

@@ -7,7 +7,12 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 TITLES = {"conv": "conventional digitally controlled ring oscillator"}
-BENCHES = ("sweep",)
+BENCHES = ("sweep", "run500", "enable")
+
+# Searches for the code nearest 500 MHz: maximum step, first stop time of a trial, doublings of it
+STEP = "10p"
+TRIAL_NS = 8
+MAX_TRIES = 4
 
 # Sweep length ceiling: DONE stops the run two periods after the last code, well before this
 SWEEP_START_NS = 20
@@ -58,9 +63,12 @@ def bench(design, name):
     bits = design.nc + design.nf
     inputs = [f"HOLD{i}" for i in reversed(range(4))]
     inputs += [f"CODE{i}" for i in reversed(range(bits))] + [f"LAST{i}" for i in reversed(range(bits))]
+    code_bits = [(f"C{i}", f"CB{i}", design.nf + i) for i in reversed(range(design.nc))]
+    code_bits += [(f"F{i}", f"FB{i}", i) for i in reversed(range(design.nf))]
     text = environment().get_template(f"bench/{name}.sp.j2").render(
         d=design, source=_source(design), pins=design.code_pins, clock=clock, watch=watch, bits=bits,
-        codes=1 << bits, inputs=inputs, tstop_ns=SWEEP_START_NS + SWEEP_NS_PER_CODE * (1 << bits))
+        codes=1 << bits, inputs=inputs, tstop_ns=SWEEP_START_NS + SWEEP_NS_PER_CODE * (1 << bits),
+        code_bits=code_bits, step=STEP, trial_ns=TRIAL_NS, max_tries=MAX_TRIES)
     return text.rstrip() + "\n"
 
 

@@ -1,4 +1,4 @@
-"""CPU time of the sweep runs."""
+"""CPU time of the sweep runs and of the other benches."""
 
 import pytest
 
@@ -63,3 +63,36 @@ def test_command_writes_the_report(tmp_path):
 
 def test_command_on_an_empty_folder_fails(tmp_path):
     assert cost.main([str(tmp_path)]) == 1
+
+
+def test_bench_minutes_from_each_run_in_order():
+    seen = []
+
+    def run(config, bench, corner):
+        seen.append((bench, corner))
+        return {"tt": 30.0, "ss": 60.0, "ff": 15.0}[corner]
+
+    figures = cost.bench_minutes(["run500", "enable"], run=run)
+    print(figures)
+    assert figures["run500"] == pytest.approx({"tt": 0.5, "ss": 1.0, "ff": 0.25})
+    assert seen[:3] == [("run500", "tt"), ("run500", "ss"), ("run500", "ff")]
+
+
+@pytest.mark.parametrize("seconds", [0.0, -1.0, float("nan")])
+def test_bench_without_a_cpu_time_fails(seconds):
+    with pytest.raises(cost.CostError):
+        cost.bench_minutes(["run500"], run=lambda config, bench, corner: seconds)
+
+
+def test_failed_simulation_fails(tmp_path):
+    with pytest.raises(cost.CostError, match="failed"):
+        cost.simulated_seconds(str(tmp_path / "absent.toml"), "run500", "tt")
+
+
+def test_report_holds_the_other_benches(tmp_path):
+    write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300})
+    text = cost.report(cost.measure(tmp_path), None, "a test run",
+                       {"run500": {"tt": 0.5, "ss": 1.0, "ff": 0.3}}, "a second test run")
+    print(text)
+    assert "| run500 | 0.5 | 1.0 | 0.3 | 1.8 |  |" in text
+    assert "1.8 CPU-minutes in all" in text and "a second test run" in text

@@ -2,6 +2,8 @@
 
 import re
 
+import pytest
+
 from monodel import render
 
 
@@ -80,3 +82,52 @@ def test_sweep_bench_bridges_switch_within_20_ps(design):
     print("bridge and register delays (ps):", delays)
     assert len(delays) == 5 and all(int(d) <= 20 for d in delays)
 
+
+
+# run500 and enable benches
+@pytest.mark.parametrize("name", ["run500", "enable"])
+def test_search_bench_names_its_generator_and_title(design, name):
+    head = render.bench(design, name).splitlines()[:2]
+    print(head)
+    assert head[0].startswith(f"* {name}: ")
+    assert "monodel render" in head[1] and "designs/dco_conv.toml" in head[1]
+
+
+@pytest.mark.parametrize("name", ["run500", "enable"])
+def test_search_bench_drives_every_code_pin_from_its_bit(design, name):
+    text = render.bench(design, name)
+    line = re.search(r"^xdut (.*)$", text, re.M).group(1).split()
+    assert line[:-1] == design.ports and line[-1] == design.name
+    sources = re.findall(r"^v(\w+) ([CF]B?\d+) 0 0$", text, re.M)
+    assert [pin for _, pin in sources] == design.code_pins
+    # Each bit sets its pin to b and its complement to 1 - b, from the bit of the whole code
+    weights = {}
+    for weight, pin, bar in re.findall(
+            r"let b = floor\(trial / (\d+)\) - 2 \* floor\(trial / \d+\)\n\s*alter v(\w+) dc = b \* vdd_v\n"
+            r"\s*alter v(\w+) dc = \(1 - b\) \* vdd_v", text):
+        weights.setdefault(pin, set()).add(int(weight))
+        assert bar == pin[0] + "b" + pin[1:]
+    print({p: sorted(w) for p, w in weights.items()})
+    assert weights == {**{f"c{i}": {64 << i} for i in range(design.nc)}, **{f"f{i}": {1 << i} for i in range(design.nf)}}
+
+
+def test_run500_times_twenty_periods_and_prints_its_figures(design):
+    text = render.bench(design, "run500")
+    printed = re.findall(r'^\s*echo "(\w+) = \$&\w+"$', text, re.M)
+    print(printed)
+    assert printed == ["code", "f_mhz", "err_mhz", "idd_ua", "duty_pct"]
+    assert "let period = (t_last - t_first) / 20" in text
+    assert re.search(r"meas tran i_avg avg i\(vdd\) from=\$&t_first to=\$&t_last", text)
+
+
+def test_enable_counts_edges_from_5_to_25_ns_after_en_falls(design):
+    text = render.bench(design, "enable")
+    assert "t_edge >= t_off + 5e-9 & t_edge <= t_off + 25e-9" in text
+    assert re.findall(r'^\s*echo "(\w+) = \$&\w+"$', text, re.M) == ["off_edges", "start_ns"]
+
+
+def test_render_writes_every_bench(design, tmp_path):
+    render.write(design, tmp_path)
+    names = sorted(p.name for p in (tmp_path / "benches").iterdir())
+    print(names)
+    assert names == ["enable.sp", "run500.sp", "sweep.sp"]

@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-LINE = re.compile(r"^probe (\w+) (.*?): (.*)$")
+LINE = r"^{bench} (\w+) (.*?): (.*)$"
 FIGURE = re.compile(r"(\w+)=(\S+?),?(?=\s|$)")
 WINDOW_MHZ = (490.0, 510.0)
 
@@ -15,13 +15,14 @@ class ProbeError(ValueError):
     """Probe output that can't be read."""
 
 
-def parse(text):
+def parse(text, bench="probe"):
     """Return {(corner, c, f): (f_mhz, idd_ua)} from `signoff sim ... probe` output; fail on a garbled probe line."""
     table = {}
+    line_re = re.compile(LINE.format(bench=bench))
     for line in text.splitlines():
-        if not line.startswith("probe "):
+        if not line.startswith(f"{bench} "):
             continue
-        m = LINE.match(line)
+        m = line_re.match(line)
         if not m:
             raise ProbeError(f"unread probe line: {line!r}")
         corner, at, figures = m.groups()

@@ -1,0 +1,109 @@
+"""Second methods: figures read from a run, the nearest code, and each limit just inside and past."""
+
+import pytest
+
+from monodel.bench import methods
+
+
+def table(*pairs):
+    """Return a per-code period table from (code, f_mhz) pairs."""
+    return {code: 1e6 / f for code, f in pairs}
+
+
+def row(corner="tt", sweep_mhz=500.0, probe_mhz=500.0, idd_ua=200.0, lumped_ua=200.0, code=(4, 25), codes=None):
+    codes = codes or table(((4, 25), sweep_mhz), ((4, 26), sweep_mhz + 1.5))
+    return {"corner": corner, "code": code, "table": codes, "sweep_ps": codes[code], "probe_mhz": probe_mhz,
+            "idd_ua": idd_ua, "lumped_ua": lumped_ua, "lumped_mhz": 520.0}
+
+
+def test_figures_read_from_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("run500: trial 512 at 586.7 MHz\ncode = 281\nf_mhz = 499.65\nidd_ua = 198.547\n")
+    found = methods.figures(log, ("code", "f_mhz", "idd_ua"))
+    print(found)
+    assert found == {"code": 281.0, "f_mhz": 499.65, "idd_ua": 198.547}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("code = 281\nf_mhz = 499.65\n", "no idd_ua"),
+    ("code = 281\nf_mhz = 499.65\nidd_ua = nan-ish\n", "not a number"),
+    ("code = 281\nf_mhz = 499.65\nidd_ua = 1\nidd_ua = 2\n", "twice"),
+    ("", "no code"),
+])
+def test_missing_or_garbled_figures_fail(tmp_path, text, says):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(methods.MethodsError, match=says):
+        methods.figures(log, ("code", "f_mhz", "idd_ua"))
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(methods.MethodsError):
+        methods.figures(tmp_path / "absent.log", ("code",))
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(methods.MethodsError):
+        methods.corner_rows(tmp_path, "tt", 6)
+
+
+def test_codes_split_into_coarse_and_fine():
+    assert methods.split(281.0, 6) == (4, 25)
+    assert methods.split(792, 6) == (12, 24)
+    with pytest.raises(methods.MethodsError):
+        methods.split(281.5, 6)
+
+
+@pytest.mark.parametrize("low, high, expect", [(499.7, 500.2, (0, 2)), (499.8, 500.3, (0, 1))])
+def test_nearest_code_in_both_orders(low, high, expect):
+    codes = table(((0, 1), low), ((0, 2), high), ((0, 0), 498.0))
+    assert methods.nearest(codes) == expect
+    assert methods.nearest(dict(reversed(list(codes.items())))) == expect
+
+
+@pytest.mark.parametrize("other_mhz, met", [(500.89, True), (500.91, False)])
+def test_another_code_is_met_only_as_a_near_tie(other_mhz, met):
+    # The sweep's nearest lies 0.4 MHz off; the other code 0.89 or 0.91 MHz, a tie band of 0.5 MHz
+    codes = table(((4, 25), 499.6), ((4, 26), other_mhz))
+    best, least, distance, ok = methods.compare_code(codes, (4, 26), 0.5)
+    print(best, least, distance, ok)
+    assert best == (4, 25) and ok is met
+
+
+def test_code_missing_from_the_sweep_fails():
+    with pytest.raises(methods.MethodsError):
+        methods.compare_code(table(((4, 25), 499.6)), (9, 9), 0.5)
+
+
+@pytest.mark.parametrize("probe_mhz, met", [(500 / 1.00099, True), (500 / 1.00101, False),
+                                            (500 / 0.99901, True), (500 / 0.99899, False)])
+def test_period_difference_just_inside_and_past_its_limit(probe_mhz, met):
+    rows = [row(probe_mhz=probe_mhz)]
+    methods.judge(rows)
+    print(rows[0]["period_pct"])
+    assert rows[0]["period_met"] is met
+
+
+@pytest.mark.parametrize("lumped_ua, met", [(249.9, True), (250.1, False), (150.1, True), (149.9, False)])
+def test_idd_difference_just_inside_and_past_its_limit(lumped_ua, met):
+    rows = [row(lumped_ua=lumped_ua)]
+    methods.judge(rows)
+    print(rows[0]["idd_pct"])
+    assert rows[0]["idd_met"] is met
+
+
+def test_worst_differences_picked_in_both_orders():
+    a = row("tt", probe_mhz=500.1, lumped_ua=230.0)
+    b = row("ff", probe_mhz=499.7, lumped_ua=190.0)
+    for rows in ([a, b], [b, a]):
+        worst_period, worst_idd = methods.judge([dict(r) for r in rows])
+        print(worst_period["corner"], worst_idd["corner"])
+        assert worst_period["corner"] == "ff" and worst_idd["corner"] == "tt"
+
+
+def test_report_names_its_run():
+    rows = [row()]
+    methods.judge(rows)
+    text = methods.report(rows, "make methods at commit abc1234")
+    print(text)
+    assert "commit abc1234" in text and "| tt | (4,25) | (4,25) |" in text

@@ -10,9 +10,9 @@ clock platform group's limits.
 | Command | What it does |
 |---|---|
 | `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, prints its area and the rows that are still open. |
-| `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built. It fails when any of these fails or signoff says FAIL or ERROR. |
+| `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built, and last the second methods on that run (`make methods`). It fails when any of these fails or signoff says FAIL or ERROR. |
 
-`make views` copies the freshly built netlist, sweep bench and LEF over the committed ones in `cells/`,
+`make views` copies the freshly built netlist, benches and LEF over the committed ones in `cells/`,
 `benches/` and `views/lef/`. Run it after you change a design or a template, because signoff's rebuilt
 check compares the two.
 
@@ -138,7 +138,7 @@ the 10 ps step. The probe bench, a plain measurement of ten periods of OUT at on
 sweep's kept period within 0.016 % at 48 codes, the carries (c,0), (c,31), (c,32) and (c,63) at coarse
 codes 0, 7, 8 and 15 at each corner (`python -m monodel.bench.crosscheck` on the tables of the 8cad52b
 run and on `signoff sim signoff/dco.toml probe --corner tt,ss,ff --at c=0,7,8,15 --at f=0,31,32,63`, run
-on a copy of commit bd92e2f, whose netlist and layout are the same). The report "Sweep cost" holds the CPU
+on a copy of commit bd92e2f, whose netlist and layout are the same). The report "Bench cost" holds the CPU
 time of every sweep run.
 
 The bench takes `start`, `last`, `hold` and `step_ps` parameters, so you can run a slice:
@@ -148,7 +148,61 @@ The bench takes `start`, `last`, `hold` and `step_ps` parameters, so you can run
 
 `make sweep-resolution` runs the slices of the report "Sweep resolution" and writes it
 (`reports/sweep_resolution.md`). `python -m monodel.bench.cost` reads a signoff run's sweep logs and gives
-their CPU time (`reports/sweep_cost.md`).
+their CPU time (`reports/bench_cost.md`).
+
+## Supply current and enable
+
+Two benches work at the code nearest 500 MHz, which each finds for itself at its own corner. The code
+pins are static sources, set with `alter` in the deck's control block, and every trial starts the ring
+from a stopped state (EN low at time zero). The first period after EN rises is longer than the settled
+one, so a trial times the second period of OUT, from one rising edge to the next.
+
+The coarse codes overlap, so frequency does not rise with the whole code across a coarse step: (5,0)
+lies below (4,32) at tt. A search over the whole 10-bit code would stop at the first crossing of
+500 MHz and miss a nearer code in a lower coarse code. The search therefore runs in three steps:
+
+1. Successive approximation on the coarse code at fine code 0, for the largest coarse code at or below
+   500 MHz.
+2. Successive approximation on the fine code inside that coarse code. Both ends of the last step are
+   timed.
+3. The top fine code of the next lower coarse code is timed. While it still lies above 500 MHz, that
+   coarse code's fine range holds a crossing too and is searched in the same way.
+
+Every timed code is a candidate, and the nearest to 500 MHz wins. At tt and ff that takes 11 trials; at
+ss 500 MHz lies inside the ranges of coarse codes 12, 13 and 14, and it takes 33.
+
+| Bench | After the search | Prints |
+|---|---|---|
+| run500 (`benches/run500.sp`) | 22 periods at the code, the last 20 measured | `code`, `f_mhz`, `err_mhz`, `idd_ua` (mean supply current, OUT into 10 fF), `duty_pct` (OUT high time over the period) |
+| enable (`benches/enable.sp`) | 8 periods at the code, EN falls, EN rises again 30 ns later | `off_edges` (OUT crossings of half the supply, either sense, from 5 to 25 ns after EN falls), `start_ns` (EN rising to OUT's first rising edge) |
+
+Both are rendered from `templates/bench/run500.sp.j2` and `templates/bench/enable.sp.j2`, which share
+the search in `templates/bench/nearest500.inc.j2`. A trial runs for 8 ns and doubles its stop time, up to
+four times, until OUT has risen often enough. A bench that never sees the ring run prints no figure, so
+its row fails, and enable prints no figure either when OUT did not toggle in the four periods before EN
+fell. You can run them alone:
+
+    signoff sim signoff/dco.toml run500 --corner tt,ss,ff
+    signoff sim signoff/dco.toml enable --corner ss
+
+RESULTS_TABLE
+
+`make methods`, the last step of `make test`, checks these figures against a second simulation of the
+same code on the same run (`monodel.bench.methods`):
+
+| Figure | Second method | Limit |
+|---|---|---|
+| The sweep's kept period | The probe bench, ten periods of OUT at static code inputs | 0.1 % |
+| run500's idd_ua | The lumped bench: the schematic with every extracted wiring capacitor to ground at both its nets | 25 % |
+| run500's code | The sweep's nearest code at the same corner | the same code, or a near tie within 0.5 MHz |
+
+The lumped bench (`python -m monodel.bench.lumped`, a command bench that `signoff sim` runs) matches each
+extracted net to its schematic net by name, and the few nets the extractor leaves unnamed (branch inner
+nodes) by the devices on them. It sets `pre_layout=0` on the schematic's devices, as the extractor does.
+The kit's models add their own estimate of the layout's overlap capacitance when `pre_layout` is 1, their
+default, and with that estimate and the extracted wiring both in, the schematic ran at 431.4 MHz against
+499.7 MHz for the extracted netlist (tt, code (4,25)). The report "Second methods for run500 and the
+sweep" (`reports/second_methods.md`) holds the figures of a run.
 
 ## Layout
 
