@@ -29,6 +29,7 @@ let tries = 0
 while seen < {{ need }}
   if tries >= {{ max_tries }}
     let failed = 1
+    let tstop = tstop / 2
     echo "{{ tag }}: OUT rose $&seen times in $&tstop s, fewer than {{ need }}"
     break
   end
