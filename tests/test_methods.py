@@ -84,7 +84,8 @@ def test_period_difference_just_inside_and_past_its_limit(probe_mhz, met):
     assert rows[0]["period_met"] is met
 
 
-@pytest.mark.parametrize("lumped_ua, met", [(249.9, True), (250.1, False), (150.1, True), (149.9, False)])
+# run500 draws 200 uA: 25 % above the lumped figure at 160 uA, 25 % below it at 266.67 uA
+@pytest.mark.parametrize("lumped_ua, met", [(160.1, True), (159.9, False), (266.6, True), (266.8, False)])
 def test_idd_difference_just_inside_and_past_its_limit(lumped_ua, met):
     rows = [row(lumped_ua=lumped_ua)]
     methods.judge(rows)
@@ -93,8 +94,8 @@ def test_idd_difference_just_inside_and_past_its_limit(lumped_ua, met):
 
 
 def test_worst_differences_picked_in_both_orders():
-    a = row("tt", probe_mhz=500.1, lumped_ua=230.0)
-    b = row("ff", probe_mhz=499.7, lumped_ua=190.0)
+    a = row("tt", probe_mhz=500.1, lumped_ua=170.0)
+    b = row("ff", probe_mhz=499.7, lumped_ua=210.0)
     for rows in ([a, b], [b, a]):
         worst_period, worst_idd = methods.judge([dict(r) for r in rows])
         print(worst_period["corner"], worst_idd["corner"])

@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from monodel.bench import commit, probe, sweep
+from monodel.bench import commit, crosscheck, probe, sweep
 
 CORNERS = ("tt", "ss", "ff")
 PERIOD_PCT = 0.1
@@ -85,8 +85,12 @@ def judge(rows, period_pct=PERIOD_PCT, idd_pct=IDD_PCT):
     """Add the verdicts to each corner's row; return the worst period and idd differences with their corners."""
     tie_mhz = TARGET_MHZ * period_pct / 100
     for row in rows:
-        row["period_pct"] = difference_pct(1e6 / row["probe_mhz"], row["sweep_ps"])
-        row["idd_pct"] = difference_pct(row["lumped_ua"], row["idd_ua"])
+        code = (row["corner"], *row["code"])
+        try:
+            row["period_pct"] = crosscheck.compare({row["corner"]: row["table"]}, {code: (row["probe_mhz"], None)})[0][5]
+        except crosscheck.CrosscheckError as err:
+            raise MethodsError(str(err)) from err
+        row["idd_pct"] = difference_pct(row["idd_ua"], row["lumped_ua"])
         row["nearest"], row["least_mhz"], row["distance_mhz"], row["code_met"] = compare_code(
             row["table"], row["code"], tie_mhz)
         row["period_met"] = abs(row["period_pct"]) <= period_pct
@@ -110,7 +114,8 @@ def report(rows, where):
         "The code is run500's code nearest 500 MHz at that corner. The probe bench times ten periods of OUT at",
         "static code inputs, against the sweep's kept period of that code. The lumped bench runs the",
         "schematic with pre_layout=0 and every extracted wiring capacitor to ground at both of its nets,",
-        "against run500's supply current.",
+        "against run500's supply current. Each difference is the signoff run's figure less the second",
+        "method's, over the second method's.",
         "",
         "| Corner | run500 code | Sweep's nearest | Sweep period (ps) | Probe period (ps) | Difference | run500 idd (uA) | Lumped idd (uA) | Difference | Lumped f (MHz) |",
         "|---|---|---|---|---|---|---|---|---|---|",

@@ -147,8 +147,9 @@ The bench takes `start`, `last`, `hold` and `step_ps` parameters, so you can run
     signoff sim signoff/dco.toml sweep --corner tt --at start=504 --at last=520 --at hold=4
 
 `make sweep-resolution` runs the slices of the report "Sweep resolution" and writes it
-(`reports/sweep_resolution.md`). `python -m monodel.bench.cost` reads a signoff run's sweep logs and gives
-their CPU time (`reports/bench_cost.md`).
+(`reports/sweep_resolution.md`). `make cost` reads the sweep's CPU time from the logs of the last
+signoff run, times every other bench with `signoff sim` one corner at a time, and writes the report
+"Bench cost" (`reports/bench_cost.md`).
 
 ## Supply current and enable
 
@@ -168,8 +169,8 @@ lies below (4,32) at tt. A search over the whole 10-bit code would stop at the f
 3. The top fine code of the next lower coarse code is timed. While it still lies above 500 MHz, that
    coarse code's fine range holds a crossing too and is searched in the same way.
 
-Every timed code is a candidate, and the nearest to 500 MHz wins. At tt and ff that takes 11 trials; at
-ss 500 MHz lies inside the ranges of coarse codes 12, 13 and 14, and it takes 33.
+Every timed code is a candidate, and the nearest to 500 MHz wins. At ss 500 MHz lies inside the ranges of
+coarse codes 12, 13 and 14, so the search times three times as many codes there as at tt and ff.
 
 | Bench | After the search | Prints |
 |---|---|---|
@@ -185,7 +186,22 @@ fell. You can run them alone:
     signoff sim signoff/dco.toml run500 --corner tt,ss,ff
     signoff sim signoff/dco.toml enable --corner ss
 
-RESULTS_TABLE
+`.ci/run` on a clean clone of commit c3ab930 measured, on the extracted netlist:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| code | 281, (4,25) | 792, (12,24) | 39, (0,39) | the sweep's nearest |
+| f_mhz | 499.641 | 499.978 | 500.186 | |
+| idd_ua | 198.5 | 185.4 | 251.1 | at most 400 |
+| duty_pct | 49.99 | 47.38 | 51.02 | 45 to 55 (stretch) |
+| off_edges | 0 | 0 | 0 | 0 |
+| start_ns | 0.387 | 0.556 | 0.274 | |
+| codes timed by the search | 11 | 33 | 11 | |
+
+Between the schematic and the extracted netlist the frequency at (4,25) falls by 20 % but the supply
+current by only 7 % (212.6 uA at 626.9 MHz against 198.5 uA at 499.7 MHz, `signoff sim` of the probe
+bench at tt), because the wiring slows the edges and each stage conducts from rail to rail for longer.
+So idd is compared with a simulation, not with C V f (review row R4).
 
 `make methods`, the last step of `make test`, checks these figures against a second simulation of the
 same code on the same run (`monodel.bench.methods`):
@@ -201,8 +217,13 @@ extracted net to its schematic net by name, and the few nets the extractor leave
 nodes) by the devices on them. It sets `pre_layout=0` on the schematic's devices, as the extractor does.
 The kit's models add their own estimate of the layout's overlap capacitance when `pre_layout` is 1, their
 default, and with that estimate and the extracted wiring both in, the schematic ran at 431.4 MHz against
-499.7 MHz for the extracted netlist (tt, code (4,25)). The report "Second methods for run500 and the
-sweep" (`reports/second_methods.md`) holds the figures of a run.
+499.7 MHz for the extracted netlist (`signoff sim` at tt, code (4,25)). The report "Second methods for
+run500 and the sweep" (`reports/second_methods.md`) holds the figures of the c3ab930 run: the periods
+agree within 0.039 % and idd within 3.1 %, and run500's code is the sweep's nearest at every corner. The
+lumped schematic runs 3 to 6 % fast. The wiring's resistance explains less than 1 % of that: with its 581
+resistors set to 1 mOhm the extracted netlist ran at 503.5 MHz against 499.7 MHz (an ngspice run of the
+tt probe at (4,25) outside the project). The rest is not traced. The likeliest cause is that the
+schematic's devices take their drain and source areas from the kit's defaults, not from the layout.
 
 ## Layout
 
