@@ -94,3 +94,13 @@ def test_unread_line_fails():
 def test_missing_top_fails():
     with pytest.raises(lumped.LumpedError, match="no subcircuit"):
         lumped.schematic(SCHEMATIC, "other")
+
+
+def test_continued_instance_line_fails():
+    with pytest.raises(lumped.LumpedError, match="continued instance line"):
+        lumped.post_layout(SCHEMATIC.replace("w=1u l=0.13u ng=1", "w=1u\n+ l=0.13u ng=1"))
+
+
+def test_blank_line_before_a_continuation_is_read():
+    text = lumped.post_layout("* title\n\n+ stray continuation\n")
+    assert "+ stray continuation" in text

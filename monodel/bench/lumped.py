@@ -29,7 +29,7 @@ def value(text):
 
 
 def _lines(text):
-    """Yield the logical lines of a netlist: continuations joined, comments dropped."""
+    """Return the logical lines of a netlist: continuations joined, comments dropped."""
     out = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -119,7 +119,7 @@ def extracted(text):
     for line in _lines(text):
         words = line.split()
         kind = words[0][0].lower()
-        if words[0].lower() in (".subckt", ".ends", ".end") or words[0].startswith("."):
+        if words[0].startswith("."):
             continue
         if kind == "r":
             find(words[1].lower())
@@ -156,7 +156,7 @@ def post_layout(text):
     out = []
     for line in text.splitlines():
         words = line.split()
-        if out and line.startswith("+") and out[-1].split()[0].lower().startswith("x"):
+        if out and line.startswith("+") and out[-1].split()[:1] and out[-1].split()[0].lower().startswith("x"):
             raise LumpedError(f"continued instance line {out[-1][:40]!r} is not read")
         if words and words[0].lower().startswith("x"):
             positional = [w for w in words[1:] if "=" not in w]

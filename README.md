@@ -186,14 +186,14 @@ fell. You can run them alone:
     signoff sim signoff/dco.toml run500 --corner tt,ss,ff
     signoff sim signoff/dco.toml enable --corner ss
 
-`.ci/run` on a clean clone of commit c3ab930 measured, on the extracted netlist:
+`.ci/run` on a clean clone of commit d2cffe1 measured, on the extracted netlist:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | code | 281, (4,25) | 792, (12,24) | 39, (0,39) | the sweep's nearest |
-| f_mhz | 499.641 | 499.978 | 500.186 | |
-| idd_ua | 198.5 | 185.4 | 251.1 | at most 400 |
-| duty_pct | 49.99 | 47.38 | 51.02 | 45 to 55 (stretch) |
+| f_mhz | 499.655 | 499.977 | 500.240 | |
+| idd_ua | 198.6 | 185.4 | 251.1 | at most 400 |
+| duty_pct | 49.99 | 47.38 | 51.01 | 45 to 55 (stretch) |
 | off_edges | 0 | 0 | 0 | 0 |
 | start_ns | 0.387 | 0.556 | 0.274 | |
 | codes timed by the search | 11 | 33 | 11 | |
@@ -218,8 +218,8 @@ nodes) by the devices on them. It sets `pre_layout=0` on the schematic's devices
 The kit's models add their own estimate of the layout's overlap capacitance when `pre_layout` is 1, their
 default, and with that estimate and the extracted wiring both in, the schematic ran at 431.4 MHz against
 499.7 MHz for the extracted netlist (`signoff sim` at tt, code (4,25)). The report "Second methods for
-run500 and the sweep" (`reports/second_methods.md`) holds the figures of the c3ab930 run: the periods
-agree within 0.039 % and idd within 3.1 %, and run500's code is the sweep's nearest at every corner. The
+run500 and the sweep" (`reports/second_methods.md`) holds the figures of the d2cffe1 run: the periods
+agree within 0.008 % and idd within 3.0 %, and run500's code is the sweep's nearest at every corner. The
 lumped schematic runs 3 to 6 % fast. The wiring's resistance explains less than 1 % of that: with its 581
 resistors set to 1 mOhm the extracted netlist ran at 503.5 MHz against 499.7 MHz (an ngspice run of the
 tt probe at (4,25) outside the project). The rest is not traced. The likeliest cause is that the

@@ -4,27 +4,27 @@
 
 The sweep holds each of the 1024 codes for two periods on the extracted netlist, with KLU at a 10 ps
 maximum step, in eight slices of one ngspice thread each. Each figure is the CPU time (user and
-system) of a corner's slices, as the sweep command reads it from the OS, from `.ci/run` on a clean clone of commit c3ab930 (8 cores, otherwise idle).
+system) of a corner's slices, as the sweep command reads it from the OS, from `.ci/run` on a clean clone of commit d2cffe1, 8 cores, with nothing else running and pytest beside signoff as `make test` runs them.
 
 | Run | tt | ss | ff | Three corners | Plan's budget |
 |---|---|---|---|---|---|
-| sweep | 15.6 | 21.6 | 12.0 | 49.2 | 41 (measured) |
-| msb_quarter fault | 14.6 | 20.1 | 10.4 | 45.1 | 41 (measured) |
+| sweep | 15.3 | 20.9 | 11.8 | 47.9 | 41 (measured) |
+| msb_quarter fault | 16.3 | 22.0 | 11.9 | 50.1 | 41 (measured) |
 
 All figures are CPU-minutes.
 
-`make test` took 17.1 minutes of wall time in that run.
+`make test` took 17.9 minutes of wall time in that run.
 
 ## The other benches
 
 Each figure is the CPU time of one `signoff sim` of the bench at one corner on the extracted netlist,
 the simulation and one extraction of the layout together, read from the OS one run at a time,
-from signoff sim at commit d1a0766.
+from signoff sim at commit d2cffe1 with uncommitted changes.
 
 | Bench | tt | ss | ff | Three corners | Plan's budget |
 |---|---|---|---|---|---|
 | stop | 0.1 | 0.1 | 0.1 | 0.3 |  |
-| run500 | 0.7 | 1.5 | 0.7 | 2.8 |  |
-| enable | 0.7 | 1.6 | 0.7 | 2.9 |  |
+| run500 | 0.8 | 1.6 | 0.8 | 3.2 |  |
+| enable | 1.0 | 1.8 | 0.8 | 3.6 |  |
 
-They take 6.0 CPU-minutes in all, against the plan's 3 for run500, enable and supply.
+They take 7.0 CPU-minutes in all, against the plan's 3 for run500, enable and supply.
