@@ -9,7 +9,7 @@ TEMPLATES = ROOT / "templates"
 TITLES = {"conv": "conventional digitally controlled ring oscillator"}
 BENCHES = ("sweep", "run500", "enable")
 
-# Searches for the code nearest 500 MHz: maximum step, first stop time of a trial, doublings of it
+# Searches for the code nearest 500 MHz: maximum step, first stop time of a trial, runs of a trial
 STEP = "10p"
 TRIAL_NS = 8
 MAX_TRIES = 4

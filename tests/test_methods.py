@@ -44,7 +44,16 @@ def test_missing_log_fails(tmp_path):
 
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(methods.MethodsError):
-        methods.corner_rows(tmp_path, "tt", 6)
+        methods.corner_rows(tmp_path, "tt")
+    assert methods.main(["--run", str(tmp_path), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_missing_sweep_table_fails(tmp_path):
+    log = tmp_path / "spec" / "run500" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("code = 281\nf_mhz = 499.65\nidd_ua = 198.5\n")
+    with pytest.raises(methods.sweep.SweepError):
+        methods.corner_rows(tmp_path, "tt")
 
 
 def test_codes_split_into_coarse_and_fine():

@@ -73,7 +73,7 @@ def compare_code(table, code, tie_mhz):
     return best, least, distance, code == best or distance - least <= tie_mhz
 
 
-def corner_rows(run, corner, nf):
+def corner_rows(run, corner):
     """Return the run500 figures and the sweep table of one corner of a signoff run folder."""
     spec = Path(run) / "spec"
     run500 = figures(spec / "run500" / corner / "run.log", ("code", "f_mhz", "idd_ua"))
@@ -133,7 +133,7 @@ def report(rows, where):
     return "\n".join(lines) + "\n"
 
 
-def simulate(config, corner, code, nf, log_dir):
+def simulate(config, corner, code, log_dir):
     """Run the probe and lumped benches at one code of one corner; return their (f_mhz, idd_ua)."""
     c, f = code
     out = {}
@@ -167,7 +167,7 @@ def main(argv=None):
         nf = design_mod.load(args.design).nf
         rows = []
         for corner in corners:
-            run500, table = corner_rows(args.run, corner, nf)
+            run500, table = corner_rows(args.run, corner)
             code = split(run500["code"], nf)
             if code not in table:
                 raise MethodsError(f"the sweep at {corner} has no code {_pair(code)}")
@@ -177,7 +177,7 @@ def main(argv=None):
 
         # One corner at a time, because signoff sim keeps one run folder a bench
         for row in rows:
-            sims = simulate(args.config, row["corner"], row["code"], nf, out)
+            sims = simulate(args.config, row["corner"], row["code"], out)
             row["probe_mhz"] = sims["probe"][0]
             row["lumped_mhz"], row["lumped_ua"] = sims["lumped"]
         worst_period, worst_idd = judge(rows)

@@ -21,8 +21,8 @@ alter v{{ bar | lower }} dc = (1 - b) * vdd_v
 {%- endmacro %}
 
 {% macro run_rises(tag, guess, need, first, last) -%}
-* Run until OUT has risen {{ need }} times, doubling the stop time up to {{ max_tries }} times; time rises
-* {{ first }} to {{ last }} and add up the high time between them
+* Run until OUT has risen {{ need }} times, in at most {{ max_tries }} runs that double the stop time; time
+* rises {{ first }} to {{ last }} and add up the high time between them
 let tstop = {{ guess }}
 let seen = 0
 let tries = 0

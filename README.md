@@ -178,10 +178,10 @@ coarse codes 12, 13 and 14, so the search times three times as many codes there 
 | enable (`benches/enable.sp`) | 8 periods at the code, EN falls, EN rises again 30 ns later | `off_edges` (OUT crossings of half the supply, either sense, from 5 to 25 ns after EN falls), `start_ns` (EN rising to OUT's first rising edge) |
 
 Both are rendered from `templates/bench/run500.sp.j2` and `templates/bench/enable.sp.j2`, which share
-the search in `templates/bench/nearest500.inc.j2`. A trial runs for 8 ns and doubles its stop time, up to
-four times, until OUT has risen often enough. A bench that never sees the ring run prints no figure, so
-its row fails, and enable prints no figure either when OUT did not toggle in the four periods before EN
-fell. You can run them alone:
+the search in `templates/bench/nearest500.inc.j2`. A trial runs for 8 ns, and again for 16, 32 and 64 ns
+until OUT has risen often enough, so a code under about 35 MHz cannot be timed. A bench that never sees
+the ring run prints no figure, so its row fails, and enable prints no figure either when OUT did not
+toggle in the four periods before EN fell. You can run them alone:
 
     signoff sim signoff/dco.toml run500 --corner tt,ss,ff
     signoff sim signoff/dco.toml enable --corner ss
