@@ -24,7 +24,7 @@ def parse(text, bench="probe"):
             continue
         m = line_re.match(line)
         if not m:
-            raise ProbeError(f"unread probe line: {line!r}")
+            raise ProbeError(f"unread {bench} line: {line!r}")
         corner, at, figures = m.groups()
         try:
             codes = dict(part.split("=") for part in at.split())
@@ -32,10 +32,10 @@ def parse(text, bench="probe"):
             values = {k: float(v) for k, v in FIGURE.findall(figures)}
             row = (values["f_mhz"], values["idd_ua"])
         except (KeyError, ValueError) as err:
-            raise ProbeError(f"unread probe line: {line!r} ({err})") from err
+            raise ProbeError(f"unread {bench} line: {line!r} ({err})") from err
         table[(corner, c, f)] = row
     if not table:
-        raise ProbeError("no probe lines")
+        raise ProbeError(f"no {bench} lines")
     return table
 
 
