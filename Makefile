@@ -16,10 +16,11 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost clean
+.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost characterise fit predict table2 idsat clean
 
-# Main job: the default target from its design file
+# Main job: the default target from its design file, its range predicted from the committed models
 dco: build
+	$(PY) -m monodel.model.predict --design $(DESIGN) --out $(BUILD)/model
 	@echo "dco: $(TOP) built under $(BUILD)/"
 	@grep -h "^layout: area_um2" $(BUILD)/layout.txt
 	@echo "dco: rows not met or not built yet (signoff/pending):"
@@ -125,6 +126,16 @@ unit-study:
 	    grep '^stack' $(BUILD)/unit/$$1.log | sed "s/^/$$1 /" || { echo "unit-study: no figures at $$1"; exit 1; }; \
 	done
 
+# Drain current per um at full gate drive, the hand check of the model's fitted current (seconds)
+idsat:
+	@mkdir -p $(BUILD)/idsat
+	@{ echo "* idsat at tt, 27 C, 1.2 V"; \
+	  echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"; \
+	  echo ".temp 27"; sed -e '1d' benches/idsat.sp; } > $(BUILD)/idsat/tt.sp
+	@{ cat $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit; echo "set num_threads=1"; } > $(BUILD)/idsat/.spiceinit
+	@(cd $(BUILD)/idsat && ngspice -b tt.sp > tt.log 2>&1) || { echo "idsat: ngspice failed"; exit 1; }
+	@grep '_ua_per_um = ' $(BUILD)/idsat/tt.log || { echo "idsat: no figures"; exit 1; }
+
 # Second methods on the signoff run just made: the sweep's period against the probe bench, run500's idd
 # against the lumped schematic, run500's code against the sweep's nearest (about 2 CPU-minutes)
 methods: venv
@@ -136,6 +147,23 @@ methods: venv
 cost: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.cost $(BUILD)/signoff/dco-$(RING) \
 	    --benches stop,run500,enable --report reports/bench_cost.md
+
+# Characterisation of unit branches and gates at every corner point into data/char (about 5 CPU-hours;
+# not in make test, and make dco reads the committed tables)
+characterise: venv
+	$(PY) -m monodel characterise --run $(BUILD)/char
+
+# Per-branch delay model into models/, with the wiring of the extracted netlist when signoff has made one
+fit: venv
+	$(PY) -m monodel fit --design $(DESIGN) --extracted $(BUILD)/extracted/$(TOP).spice
+
+# Predicted period of every code against the sweep tables of the signoff run just made
+predict: venv
+	$(PY) -m monodel.model.predict --design $(DESIGN) --run $(BUILD)/signoff/dco-$(RING) --out $(BUILD)/model
+
+# Table 2 of the reference at this node, model and ngspice side by side (CPU-minutes; not in make test)
+table2: venv
+	$(PY) -m monodel.reference --out $(BUILD)/table2 --report reports/reference_table2.md
 
 # Tests
 pytest: venv
@@ -154,6 +182,7 @@ test: venv
 	$(MAKE) --no-print-directory layout-faults
 	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 	$(MAKE) --no-print-directory methods
+	$(MAKE) --no-print-directory predict
 
 clean:
 	rm -rf $(BUILD)

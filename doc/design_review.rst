@@ -45,11 +45,15 @@ First review
      - The prediction row is judged after extraction, but the model saw no layout; wiring lengthens the
        period by 12 to 18 %.
      - high
-     - The model carries a wiring term from ``signoff extract`` of the laid-out design.
-     - Open: ``dco:spec:prediction``, ``monodel:fit`` (model step). The effect is larger than the
-       review's estimate: with the probe bench at tt, code (15,63), the schematic runs at 855.65 MHz and
-       the extracted netlist at 635.75 MHz (commit 4d17546). The layout folds the ring and joins output
-       stripes on Metal3 to hold the wiring down (wiring_fF = 170.1 in ``signoff run``).
+     - The model carries a wiring term from ``signoff extract`` of the laid-out design, and before a layout
+       an estimate of 0.95 fF a transistor terminal on each ring net.
+     - ``monodel fit`` writes ``models/wiring_dco_conv.json`` (s0 to s3: 14.9, 22.4, 30.4 and 23.1 fF);
+       ``make predict`` in ``make test`` compares every code with the extracted sweep: at most 8.7 % off
+       at tt, ss and ff, against the sweep of commit 59c1adc (``reports/delay_model.md``);
+       ``tests/test_predict.py`` (wiring read by net, a missing net fails, the estimate's terminal count).
+       The prediction row itself is open: ``dco:spec:prediction``. The effect is larger than the review's
+       estimate: with the probe bench at tt, code (15,63), the schematic runs at 855.65 MHz and the
+       extracted netlist at 635.75 MHz (commit 4d17546).
    * - R4
      - idd against C times V times f could not agree within a factor of 2.
      - medium
@@ -167,8 +171,14 @@ First review
    * - S5
      - The model item asked for a ring with no design and stages it never characterised.
      - medium
-     - Units characterised over lengths, stack orders and widths and fitted per unit width.
-     - Open: ``monodel:characterise``, ``monodel:fit``, ``reports:reference_table2``.
+     - Units characterised over six pairs of input and switch length, both stack orders and three widths
+       beside each of two reference inverters, and fitted per unit width; the NAND2 and AND2 gates and the
+       inverters (the buffer among them) characterised as stages; the reduced ring built only at the
+       reference's sizes, from templates of its own, for the Table 2 report, which states its assumed
+       sizes, its resolution and that the reference shows no reversal for the conventional ring.
+     - ``tests/test_char.py``, ``tests/test_fit.py`` (a synthetic point recovered, missing corners and
+       families fail), ``tests/test_reference.py``; ``reports/reference_table2.md``,
+       ``reports/delay_model.md``.
 
 Second review
 -------------
@@ -578,3 +588,115 @@ the working tree of this step, whose design, netlist and layout are those of com
      - None yet.
      - ``tests/test_nearest500.py`` (a behavioural oscillator that runs on past 5 ns after EN falls is
        counted, one that stops before is not). Open: ``faults:disable``.
+
+Delay model and characterisation
+--------------------------------
+
+These cases came up while the characterisation and the per-branch model were built. Figures marked as
+development runs come from characterisation runs at tt, 27 C and 1.2 V of earlier stage lists, which were
+not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Branch parameters fitted beside one strong reference inverter (1.2/0.6 um at L = 0.13 um) put the
+       rise of dco_conv's coarse cell at code 0 (a 1.5/0.75 um inverter at L = 0.45 um and 15 units off) at
+       318 ps against 235 ps in ngspice (development run), because an off branch's inner node loads a weak
+       stage differently.
+     - high
+     - Every branch is characterised beside a strong and a weak reference (0.6/0.3 um at L = 0.45 um) and
+       fitted to both.
+     - ``python -m monodel.model.cells`` (the design's own cells against the model at tt, ss and ff,
+       ``reports/delay_model.md``).
+   * - M2
+     - With the stage's own twin as its driver, the input's slope and the stage's load move together, so a
+       slew coefficient could not be told apart from the output capacitance. Fits put capacitances at their
+       bounds and the coefficient anywhere from 0 to 2.
+     - high
+     - Every stage also runs at the heavy load with the heavy load on its input, which slows only its input
+       edge. The ammeter on that extra load gives its capacitance, so the twin's swing is known.
+     - ``tests/test_fit.py::test_fit_recovers_known_coefficients`` (a synthetic point from known
+       coefficients, recovered within 0.1 %).
+   * - M3
+     - A slew term linear in the input's swing put dco_conv's fine cell, driven by the slow coarse cell at
+       code 0, at 709 ps on its falling edge against 233 ps in ngspice (development run), because a stage
+       much faster than its input follows the input's crossing.
+     - high
+     - The slew term is bounded by both times (``swing_in * own / (swing_in + own)``).
+     - ``tests/test_delay_model.py::test_one_stage_agrees_with_a_hand_calculation``; ``make predict``.
+   * - M4
+     - An off branch's floating inner node keeps charge from the cycle before: the first falling edge of a
+       branch off beside the weak reference was up to 5 % slower than the second (development run).
+     - medium
+     - The second cycle is measured.
+     - ``tests/test_char.py::test_a_deck_measures_every_stage_and_its_slow_input``.
+   * - M5
+     - A 5 ps maximum step at ngspice's default tolerance moved a stage's delay by up to 1.4 % (0.23 ps)
+       from a 1 ps step; a 20 ps step with ``reltol=1e-5`` moved it by at most 0.021 ps at a third of the
+       cost of a 2 ps step (development run, one branch family at ss, 125 C, 1.14 V).
+     - medium
+     - 20 ps with ``reltol=1e-5 trtol=1`` (``monodel/char.py``).
+     - The development run only; no test holds the step.
+   * - M6
+     - An n-heavy branch (2.4/4.8 um) on beside the weak reference switched before its input's midpoint, so
+       its fall delay measured -14 ps, which a relative fit cannot use.
+     - low
+     - The branch widths keep the P to N ratio at 0.5 or more; the reader fails on a delay that is not
+       positive.
+     - ``tests/test_char.py::test_the_reader_fails_on_a_bad_figure``.
+   * - M7
+     - spicelib given a relative run folder passes ngspice a log path relative to the folder it runs in, so
+       the log was written nowhere and the run failed.
+     - low
+     - Run folders are made absolute.
+     - ``make characterise``.
+   * - M8
+     - An AND2 at L = 0.35 um driving the heavy load from a slow input at ss, 125 C, 1.14 V had not settled
+       within a 2 ns half period, and the run stopped after about a third of its decks.
+     - medium
+     - A deck whose stage has not settled runs again at twice the half period, at most twice. Finished
+       decks are kept under ``build/char/done``, named by a digest of the deck, so a run started again
+       skips them.
+     - ``tests/test_char.py::test_the_reader_fails_on_a_bad_figure`` (an unsettled stage fails).
+   * - M9
+     - The reduced ring at the reference's sizes barely swings at the second NAND's output (0.40 to 0.51 V
+       at D<5>, 10 ps step), so a period timed there found no crossing of half the supply.
+     - low
+     - The Table 2 bench times the delay cell's output, which swings from rail to rail.
+     - ``tests/test_reference.py::test_the_bench_times_the_delay_cell_output``.
+   * - M10
+     - The model's delay of dco_conv's fine cell is short on the rise at every code and corner (-16 to
+       -39 %) and on the fall by up to 19 %, and it puts the fine range of a coarse code at 0.71 to 1.17
+       times the sweep's. Fitted stages reach 31 % error and held-back stages 23 % (fit RMS 7 to 10 %).
+     - high
+     - None yet. The fine cell's 0.3/0.3 um units and 5.2/2.6 um inverter make a stage whose N side fights
+       a slow rise more than any characterised stage; the sizer issue must characterise or correct such
+       stages before it sizes the fine step on the model.
+     - ``python -m monodel.model.cells`` and ``make predict`` (``reports/delay_model.md``). Open in the
+       sizer issue, ``monodel:size``.
+   * - M11
+     - Several fitted coefficients are not physical: slew coefficients at their bound of 5, currents 1.7
+       times the drain current of ``make idsat``, and the NAND2 family at L = 0.35 um with a negative
+       offset (-137 ps rise) and large capacitances. The model still predicts the characterised stages
+       within its stated error, but such coefficients extrapolate badly (the reference ring's 80 um
+       branches, ``reports/reference_table2.md``).
+     - medium
+     - None yet.
+     - ``models/mos_*.json``; ``reports/delay_model.md``.
+   * - M12
+     - The model does not predict the reversal at this node. At the reference's sizes both rings turn at
+       D<1> in the model and in ngspice, but only because Table 1 prints D<1> narrower than D<0>. With 2 um
+       switches at the output beside a weak inverter, ngspice finds the reference's kind of turn in the
+       reduced ring (the frequency falls by 3.5 MHz over D<0> and D<1>, then rises), which the model misses;
+       with a fixed inverter four times the reference's, the model finds a turn that ngspice does not.
+     - high
+     - None yet. The model's error grows with the branch width past the characterised 9.6 um (-54 % at the
+       reference's D<5>, 80 um), which is where the turns lie.
+     - ``make table2`` (``reports/reference_table2.md``). Open: ``reports:reference_table2``.

@@ -6,8 +6,6 @@ import sys
 from monodel import design as design_mod
 
 PENDING = {
-    "characterise": "characterisation of units and gates",
-    "fit": "the per-branch delay model",
     "size": "the sizer",
     "verify": "the code sweep against the model",
     "handover": "the hand-over views",
@@ -42,9 +40,22 @@ def cmd_pending(args):
     return 1
 
 
+# Verbs with their own argument parsers
+OWN = {"characterise": "monodel.char", "fit": "monodel.model.fit"}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in OWN:
+        import importlib
+
+        return importlib.import_module(OWN[argv[0]]).main(argv[1:])
+
     parser = argparse.ArgumentParser(prog="monodel", description="Sizing of digitally controlled ring oscillators")
     verbs = parser.add_subparsers(dest="verb", required=True)
+
+    p = verbs.add_parser("characterise", help="characterise unit branches and gates into data/char")
+    p = verbs.add_parser("fit", help="fit the per-branch delay model into models/")
 
     p = verbs.add_parser("render", help="write the netlists of a design under build/")
     p.add_argument("design")

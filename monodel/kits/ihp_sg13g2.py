@@ -22,6 +22,7 @@ CORNER_SECTIONS = {
     "fs": "mos_fs",
 }
 CHARACTERISED_TEMPS_C = (-40, 27, 125)
+CHARACTERISED_SUPPLIES = (1.14, 1.2, 1.26)
 
 # Supply
 VDD_NOMINAL = 1.2

@@ -1,0 +1,1 @@
+"""Per-branch delay model, its fit and the ring's predicted period."""

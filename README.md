@@ -9,8 +9,8 @@ clock platform group's limits.
 
 | Command | What it does |
 |---|---|
-| `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, prints its area and the rows that are still open. |
-| `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built, and last the second methods on that run (`make methods`). It fails when any of these fails or signoff says FAIL or ERROR. |
+| `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, predicts its frequency range at every characterised corner point from the committed models (`models/`), and prints its area and the rows that are still open. |
+| `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built, then the second methods on that run (`make methods`), and last the model's prediction of every code against that run's sweep (`make predict`). It fails when any of these fails or signoff says FAIL or ERROR. |
 
 `make views` copies the freshly built netlist, benches and LEF over the committed ones in `cells/`,
 `benches/` and `views/lef/`. Run it after you change a design or a template, because signoff's rebuilt
@@ -224,6 +224,46 @@ lumped schematic runs 3 to 6 % fast. The wiring's resistance explains less than 
 resistors set to 1 mOhm the extracted netlist ran at 503.5 MHz against 499.7 MHz (an ngspice run of the
 tt probe at (4,25) outside the project). The rest is not traced. The likeliest cause is that the
 schematic's devices take their drain and source areas from the kit's defaults, not from the layout.
+
+## Delay model
+
+Monodel predicts the period of a ring from a per-branch delay model. Each stage's rise and fall delays are
+charge over current, summed over the stage's parts (the fixed inverter and each branch, on or off), with
+an offset and a term for the edge that drives the stage:
+
+    t = t0 + own + s * swing_in * own / (swing_in + own)
+    own = (C_fixed + sum C_branch + C_wire + C_in,next) * (VDD / 2) / (I_fixed + sum I_branch,on)
+
+Here C and I are per um of width, fitted per branch family, edge and corner point, and C_in,next is the
+input capacitance of the next stage at its code. `swing_in` is the `own` time of the stage before, and
+`s` is a slew coefficient that grows with the log of the opposing side's current over the driving side's.
+The slew term is bounded by both times, because a stage that switches much faster than its input follows
+the input's crossing. The period is the sum of every stage's rise and fall.
+
+| Command | Reads | Writes |
+|---|---|---|
+| `make characterise` (`monodel characterise`) | the kit's mos_tt, mos_ss, mos_ff, mos_sf and mos_fs at -40, 27 and 125 C and 1.14, 1.2 and 1.26 V | `data/char/mos_*.csv` |
+| `make fit` (`monodel fit`) | `data/char`, and `build/extracted/dco_conv.spice` when signoff has extracted the block | `models/mos_*.json`, `models/wiring_dco_conv.json` |
+| `make predict` | the models, and the sweep tables of the last `signoff run` | `build/model/predicted_*.csv`, the error against the sweep at tt, ss and ff |
+| `make table2` (`monodel.reference`) | the tt model | `reports/reference_table2.md` |
+
+`make dco` reads the committed models and prints the predicted range of the design at every corner point,
+so it never runs the characterisation. `make predict` is a step of `make test`.
+
+A characterised stage sits in a chain: a shaping inverter, a twin of the stage, the stage, a load stage
+and the load's own load. The twin gives the stage an input edge of its own kind, and ammeters on the
+stage's input and output give the input and load capacitance as charge over the supply. The second cycle
+is measured, because an off branch's floating inner node keeps charge from the first. Every stage runs at
+two loads (a 0.6/0.3 um and a 9.6/4.8 um inverter), and at the heavy load once more with the heavy load on
+its input too, which slows its input edge. Branches sit beside two reference inverters, 1.2/0.6 um at
+L = 0.13 um and 0.6/0.3 um at L = 0.45 um, because branch parameters fitted beside one strong inverter
+predicted a weak cell's delay 35 % long.
+
+| Family | Lengths (um) | Sizes (um) | Held back from the fit |
+|---|---|---|---|
+| fixed inverter | 0.13, 0.25, 0.35, 0.45, 0.6 | seven P/N pairs from 0.6/0.3 to 5/2.5, with ratios from 1 to 4 | 1.6/1.0 |
+| branch (input device, switch), both stack orders | (0.13, 0.13), (0.13, 0.5), (0.13, 1.0), (0.13, 2.0), (0.35, 0.35), (0.45, 1.0) | three widths beside each reference, from 0.3/0.3 to 9.6/4.8, off and on | pairs of branches on together, one on and one off, both off, at a third load |
+| NAND2 and AND2 (the enable gate) | 0.13, 0.35 | six P/N pairs | 1.6/0.8 |
 
 ## Layout
 
