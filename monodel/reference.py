@@ -258,7 +258,8 @@ def report(periods, model, where):
            "model (`models/mos_tt.json`) and by ngspice on the schematic, side by side with the reference's own "
            "figures. The reference ran at 3.3 V on a 0.35 um process, so its frequencies show the shape of the "
            "table only.", "",
-           f"Made by `make table2` (monodel/reference.py) at {where}.", "",
+           f"Made by `make table2` (monodel/reference.py) at {where}. A code whose deck is unchanged takes the "
+           "period kept by its last run under `build/table2`.", "",
            "A reversal is a step between single-bit codes, taken by growing weight from 000000 to D<5>, against "
            "the table's overall sense (the last code against 000000). Table 2 shows no reversal for the "
            "conventional ring: its frequency rises with every code. Its reversal is in the reduced ring (DCO-I), "

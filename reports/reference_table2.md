@@ -2,7 +2,7 @@
 
 This report rebuilds "Low Power CMOS Digitally Controlled Oscillator", Section IV, Table 2 on IHP SG13G2. Both rings of the reference are built at its own sizes from templates kept for this purpose (`templates/cells/reference_conv.spice.j2`, `reference_reduced.spice.j2` and `nand2.spice.j2`) and run at mos_tt, 27 C and 1.2 V. Each single-bit code is given by the per-branch delay model (`models/mos_tt.json`) and by ngspice on the schematic, side by side with the reference's own figures. The reference ran at 3.3 V on a 0.35 um process, so its frequencies show the shape of the table only.
 
-Made by `make table2` (monodel/reference.py) at commit 59c1adc with uncommitted changes.
+Made by `make table2` (monodel/reference.py) at commit 3062d16.
 
 A reversal is a step between single-bit codes, taken by growing weight from 000000 to D<5>, against the table's overall sense (the last code against 000000). Table 2 shows no reversal for the conventional ring: its frequency rises with every code. Its reversal is in the reduced ring (DCO-I), where D<3> runs 0.9 MHz above D<2> at 3.1 GHz, about 0.1 ps of period, against a table that falls.
 
@@ -40,7 +40,7 @@ Table 1 prints D<1> at 1 um, narrower than D<0> at 2.5 um, so its weights are no
 | Model | D<0> to D<1> by -10.985 MHz |
 | ngspice, 1 ps | D<0> to D<1> by -9.814 MHz |
 
-The 1 ps and 2 ps runs differ by at most 0.200 ps in period (0.0083 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted.
+The 1 ps and 2 ps runs differ by at most 0.200 ps in period (0.0083 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted. A step of 0.9 MHz, the size of the reference's turn, is 21.69 ps of period at the fastest code here.
 
 ### Reduced ring (DCO-I)
 
@@ -60,7 +60,7 @@ The 1 ps and 2 ps runs differ by at most 0.200 ps in period (0.0083 MHz at the f
 | Model | D<0> to D<1> by -12.413 MHz |
 | ngspice, 1 ps | D<0> to D<1> by -27.066 MHz |
 
-The 1 ps and 2 ps runs differ by at most 0.290 ps in period (0.0581 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted.
+The 1 ps and 2 ps runs differ by at most 0.290 ps in period (0.0581 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted. A step of 0.9 MHz, the size of the reference's turn, is 4.49 ps of period at the fastest code here.
 
 ## Sizes at which a reversal appears
 
@@ -92,7 +92,7 @@ With Table 1's widths as printed, any turn among the single-bit codes comes from
 | Model | none |
 | ngspice, 1 ps | none |
 
-The 1 ps and 2 ps runs differ by at most 0.020 ps in period (0.0027 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted.
+The 1 ps and 2 ps runs differ by at most 0.020 ps in period (0.0027 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted. A step of 0.9 MHz, the size of the reference's turn, is 6.77 ps of period at the fastest code here.
 
 #### Reduced ring
 
@@ -111,7 +111,7 @@ The 1 ps and 2 ps runs differ by at most 0.020 ps in period (0.0027 MHz at the f
 | Model | 000000 to D<0> by +2.753 MHz, D<0> to D<1> by +2.066 MHz, D<1> to D<2> by +2.654 MHz, D<2> to D<3> by +1.745 MHz |
 | ngspice, 1 ps | none |
 
-The 1 ps and 2 ps runs differ by at most 0.160 ps in period (0.0872 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted.
+The 1 ps and 2 ps runs differ by at most 0.160 ps in period (0.0872 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted. A step of 0.9 MHz, the size of the reference's turn, is 1.65 ps of period at the fastest code here.
 
 ### Where ngspice finds a turn
 
@@ -139,7 +139,7 @@ The 1 ps and 2 ps runs differ by at most 0.160 ps in period (0.0872 MHz at the f
 | Model | D<3> to D<4> by -9.337 MHz, D<4> to D<5> by -18.986 MHz |
 | ngspice, 1 ps | none |
 
-The 1 ps and 2 ps runs differ by at most 0.100 ps in period (0.0018 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted.
+The 1 ps and 2 ps runs differ by at most 0.100 ps in period (0.0018 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted. A step of 0.9 MHz, the size of the reference's turn, is 50.59 ps of period at the fastest code here.
 
 #### Reduced ring
 
@@ -158,13 +158,17 @@ The 1 ps and 2 ps runs differ by at most 0.100 ps in period (0.0018 MHz at the f
 | Model | 000000 to D<0> by +8.985 MHz |
 | ngspice, 1 ps | 000000 to D<0> by -2.983 MHz, D<0> to D<1> by -0.539 MHz |
 
-The 1 ps and 2 ps runs differ by at most 0.120 ps in period (0.0151 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted.
+The 1 ps and 2 ps runs differ by at most 0.120 ps in period (0.0151 MHz at the fastest code). That is the resolution of the ngspice column, and a turn smaller than it is not counted. A step of 0.9 MHz, the size of the reference's turn, is 7.15 ps of period at the fastest code here.
 
 ## Summary
 
-- The reference's sizes, conventional ring: model D<0> to D<1> by -10.985 MHz; ngspice D<0> to D<1> by -9.814 MHz.
-- The reference's sizes, reduced ring: model D<0> to D<1> by -12.413 MHz; ngspice D<0> to D<1> by -27.066 MHz.
-- The model's sizes, conventional ring: model none; ngspice none.
-- The model's sizes, reduced ring: model 000000 to D<0> by +2.753 MHz, D<0> to D<1> by +2.066 MHz, D<1> to D<2> by +2.654 MHz, D<2> to D<3> by +1.745 MHz; ngspice none.
-- The ngspice sizes, conventional ring: model D<3> to D<4> by -9.337 MHz, D<4> to D<5> by -18.986 MHz; ngspice none.
-- The ngspice sizes, reduced ring: model 000000 to D<0> by +8.985 MHz; ngspice 000000 to D<0> by -2.983 MHz, D<0> to D<1> by -0.539 MHz.
+Each line gives the turns that the model and ngspice find among the single-bit codes.
+
+- The reference's sizes, conventional ring: model D<0> to D<1> by -10.985 MHz; ngspice D<0> to D<1> by -9.814 MHz; they agree.
+- The reference's sizes, reduced ring: model D<0> to D<1> by -12.413 MHz; ngspice D<0> to D<1> by -27.066 MHz; they agree.
+- The model's sizes, conventional ring: model none; ngspice none; they agree.
+- The model's sizes, reduced ring: model 000000 to D<0> by +2.753 MHz, D<0> to D<1> by +2.066 MHz, D<1> to D<2> by +2.654 MHz, D<2> to D<3> by +1.745 MHz; ngspice none; they disagree.
+- The ngspice sizes, conventional ring: model D<3> to D<4> by -9.337 MHz, D<4> to D<5> by -18.986 MHz; ngspice none; they disagree.
+- The ngspice sizes, reduced ring: model 000000 to D<0> by +8.985 MHz; ngspice 000000 to D<0> by -2.983 MHz, D<0> to D<1> by -0.539 MHz; they disagree.
+
+With the reference's sizes both rings turn at D<1> in the model and in ngspice alike, from the printed width, and the reference's own kind of reversal does not appear at this node, because every branch adds more drive than load at 1.2 V. Where ngspice finds that kind of turn the model misses it, and where the model finds one ngspice does not, so the model does not yet predict the reversal (review row M12).
