@@ -2,7 +2,7 @@
 
 This report rebuilds "Low Power CMOS Digitally Controlled Oscillator", Section IV, Table 2 on IHP SG13G2. Both rings of the reference are built at its own sizes from templates kept for this purpose (`templates/cells/reference_conv.spice.j2`, `reference_reduced.spice.j2` and `nand2.spice.j2`) and run at mos_tt, 27 C and 1.2 V. Each single-bit code is given by the per-branch delay model (`models/mos_tt.json`) and by ngspice on the schematic, side by side with the reference's own figures. The reference ran at 3.3 V on a 0.35 um process, so its frequencies show the shape of the table only.
 
-Made by `make table2` (monodel/reference.py) at commit 3062d16.
+Made by `make table2` (monodel/reference.py) at commit 1d8a470. A code whose deck is unchanged takes the period kept by its last run under `build/table2`.
 
 A reversal is a step between single-bit codes, taken by growing weight from 000000 to D<5>, against the table's overall sense (the last code against 000000). Table 2 shows no reversal for the conventional ring: its frequency rises with every code. Its reversal is in the reduced ring (DCO-I), where D<3> runs 0.9 MHz above D<2> at 3.1 GHz, about 0.1 ps of period, against a table that falls.
 
