@@ -10,18 +10,19 @@ you should treat its fine step as an estimate until the sizer issue closes that 
 
 `make characterise` (`monodel characterise --workers 7`) ran the 645 stages of 21 families at 45 corner
 points, 1485 ngspice runs, on 7 of the 8 cores of an otherwise idle machine: 292.4 CPU-minutes and
-42.7 minutes of wall time. It wrote `data/char/mos_tt.csv` to `mos_fs.csv`, 5805 rows each. The code
-that ran is the code committed with the tables.
+42.7 minutes of wall time. It wrote `data/char/mos_tt.csv` to `mos_fs.csv`, 5805 rows each, committed
+in 3062d16 with the code that wrote them.
 
 | Setting | Value | Checked against |
 |---|---|---|
-| Maximum step | 20 ps, `reltol=1e-5 trtol=1`, KLU | the same deck at a 1 ps step and default tolerances: delays within 0.098 ps (0.073 %), 42 delays of the (0.13, 1.0) switch-at-rail branch family beside the strong reference at ss, 125 C, 1.14 V |
+| Maximum step | 20 ps, `reltol=1e-5 trtol=1`, KLU | the same deck at a 1 ps step and default tolerances: delays within 0.098 ps (0.073 %), 42 delays of the (0.13, 1.0) switch-at-rail branch family beside the strong reference at ss, 125 C, 1.14 V (a run of that deck at both steps on the code of 3062d16, outside `make`) |
 | Half period of the input | 2 ns, 5 ns for a family with a channel of 0.45 um or longer, doubled up to twice for a deck that has not settled | the reader's settling check (output within 5 % of its rail at each window's end) |
 | Cycle measured | the second | an off branch's inner node keeps charge from the first (review row M4) |
 
 ## Fit
 
-`make fit` (`monodel fit`, commit of this report) fitted each corner point in about 2 s on one core. The
+`monodel fit`, whose output `models/mos_*.json` is committed in 3062d16, fitted each corner point in about
+2 s on one core. The
 error is the model's delay against the characterised delay of the same stage, driven by its twin into its
 measured load. Held-back stages are never fitted: one inverter size (1.6/1.0 um) and one gate size
 (1.6/0.8 um) at all three of their loads, and three pairs of branches at a load used for no fitted stage,
@@ -48,7 +49,8 @@ Each point's figures are in `models/mos_*.json` under `errors`.
 ## dco_conv's own cells
 
 `python -m monodel.model.cells` runs the design's coarse and fine cells at a few codes in the
-characterisation's chain at tt, ss and ff, and compares them with the model (commit of this report).
+characterisation's chain at tt, ss and ff, and compares them with the model (run on the code and models of
+commit 3062d16).
 
 | Cell | Worst model error, tt | ss | ff |
 |---|---|---|---|
@@ -61,7 +63,7 @@ whose strong N side fights a slow rise more than any characterised stage.
 
 ## Prediction of every code
 
-`make predict` (`python -m monodel.model.predict --run build/signoff/dco-conv`) predicts every code at
+`make predict` (`python -m monodel.model.predict --run build/signoff/dco-conv`, code and models of 3062d16) predicts every code at
 every corner point with the wiring extracted from the laid-out block (`models/wiring_dco_conv.json`:
 s0 14.9, s1 22.4, s2 30.4 and s3 23.1 fF). It was compared with the per-code tables of the extracted sweep
 of `.ci/run` on a clean clone of commit 59c1adc, whose design and layout are unchanged.
