@@ -1,7 +1,5 @@
 """Fit of the per-branch delay model."""
 
-import json
-
 import pytest
 
 from monodel import char
@@ -80,14 +78,18 @@ def test_a_point_not_fitted_fails():
         fit.point(models, "tt", 27, 1.26)
 
 
-def test_the_committed_model_is_the_fit_of_the_committed_table(tmp_path):
+def test_the_committed_model_is_the_fit_of_the_committed_table():
     print("fit: refit one corner point of the committed tt table")
     table = char.read_table(char.table_path("tt"))
     rows = [r for r in table if r["temp_c"] == 27.0 and r["vdd"] == 1.2]
-    families = fit.fit_point(rows, 1.2)
-    committed = json.loads(fit.model_path("tt").read_text())
-    point = next(p for p in committed["points"] if p["temp_c"] == 27.0 and p["vdd"] == 1.2)
-    for name, family in families.items():
-        for edge in delay.EDGES:
-            for key, value in family[edge].items():
-                assert point["families"][name][edge][key] == pytest.approx(value, rel=1e-4, abs=1e-4), (name, key)
+    refit = {"vdd": 1.2, "families": fit.fit_point(rows, 1.2)}
+    committed = fit.point({"tt": fit.load("tt")}, "tt", 27.0, 1.2)
+
+    # Compare what the coefficients predict: a flat direction of the fit (an offset against a capacitance)
+    # can move with the floating-point order of the solver while every delay stays put
+    worst = 0.0
+    for r in rows:
+        for a, b in zip(fit.predicted(refit, r), fit.predicted(committed, r)):
+            worst = max(worst, abs(a / b - 1))
+    print(f"fit: largest difference between the refit and the committed model {100 * worst:.4f} %")
+    assert worst < 1e-3
