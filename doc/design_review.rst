@@ -700,3 +700,12 @@ not kept.
      - None yet. The model's error grows with the branch width past the characterised 9.6 um (-54 % at the
        reference's D<5>, 80 um), which is where the turns lie.
      - ``make table2`` (``reports/reference_table2.md``). Open: ``reports:reference_table2``.
+   * - M13
+     - The test that refits one corner point of the committed table compared coefficients within 0.01 %,
+       and failed on a clean clone: inverter_0.45's offset came out 0.92154 ps against 0.92137 ps. An
+       offset against a capacitance is a flat direction of the fit, which moves with the solver's
+       floating-point order while every delay stays put.
+     - low
+     - The test compares the delays that the refit and the committed model predict for every stage of the
+       point, within 0.1 %.
+     - ``tests/test_fit.py::test_the_committed_model_is_the_fit_of_the_committed_table``.
