@@ -149,7 +149,7 @@ cost: venv
 	    --benches stop,run500,enable --report reports/bench_cost.md
 
 # Characterisation of unit branches and gates at every corner point into data/char (about 5 CPU-hours;
-# not in make test, and make dco reads the committed tables)
+# not in make test, and make dco reads the committed models)
 characterise: venv
 	$(PY) -m monodel characterise --run $(BUILD)/char
 

@@ -434,6 +434,29 @@ def write_table(path, rows, processes):
     Path(path).write_text(text.getvalue())
 
 
+def typed(record):
+    """Return one row of fields as a dict with numbers and parts; fail on a short row or a bad figure."""
+    if len(record) != len(COLUMNS):
+        raise CharError(f"{len(record)} fields, not {len(COLUMNS)}")
+    row = dict(zip(COLUMNS, record))
+    try:
+        row["temp_c"] = float(row["temp_c"])
+        row["vdd"] = float(row["vdd"])
+        row["held_back"] = bool(int(row["held_back"]))
+        for name in FIGURES:
+            row[name] = float(row[name])
+            if not 0 < row[name] < 5000:
+                raise ValueError(f"{name} = {row[name]}")
+        for name in WIRE_FIGURES:
+            row[name] = float(row[name])
+            if not 0 <= row[name] < 5000:
+                raise ValueError(f"{name} = {row[name]}")
+    except ValueError as err:
+        raise CharError(str(err)) from err
+    row["parts"] = parse_parts(row["parts"])
+    return row
+
+
 def read_table(path):
     """Read a table back as dicts with numbers; fail on a missing file, column or figure."""
     path = Path(path)
@@ -446,25 +469,10 @@ def read_table(path):
         raise CharError(f"{path}: the header row is not {','.join(COLUMNS)}")
     rows = []
     for n, record in enumerate(csv.reader(body[1:]), start=2):
-        if len(record) != len(COLUMNS):
-            raise CharError(f"{path}: row {n} has {len(record)} fields, not {len(COLUMNS)}")
-        row = dict(zip(COLUMNS, record))
         try:
-            row["temp_c"] = float(row["temp_c"])
-            row["vdd"] = float(row["vdd"])
-            row["held_back"] = bool(int(row["held_back"]))
-            for name in FIGURES:
-                row[name] = float(row[name])
-                if not 0 < row[name] < 5000:
-                    raise ValueError(f"{name} = {row[name]}")
-            for name in WIRE_FIGURES:
-                row[name] = float(row[name])
-                if not 0 <= row[name] < 5000:
-                    raise ValueError(f"{name} = {row[name]}")
-        except ValueError as err:
+            rows.append(typed(record))
+        except CharError as err:
             raise CharError(f"{path}: row {n}: {err}") from err
-        row["parts"] = parse_parts(row["parts"])
-        rows.append(row)
     if not rows:
         raise CharError(f"{path}: no rows")
     return rows

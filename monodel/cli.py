@@ -54,8 +54,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="monodel", description="Sizing of digitally controlled ring oscillators")
     verbs = parser.add_subparsers(dest="verb", required=True)
 
-    p = verbs.add_parser("characterise", help="characterise unit branches and gates into data/char")
-    p = verbs.add_parser("fit", help="fit the per-branch delay model into models/")
+    # Listed for the help only; main hands them to their own parsers above
+    verbs.add_parser("characterise", help="characterise unit branches and gates into data/char")
+    verbs.add_parser("fit", help="fit the per-branch delay model into models/")
 
     p = verbs.add_parser("render", help="write the netlists of a design under build/")
     p.add_argument("design")

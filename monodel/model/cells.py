@@ -31,19 +31,6 @@ def compare(model_point, rows):
     return out
 
 
-def as_rows(raw):
-    """Turn the reader's rows back into the dicts that monodel.char.read_table gives."""
-    rows = []
-    for values in raw:
-        r = dict(zip(char.COLUMNS, values))
-        for name in (*char.FIGURES, *char.WIRE_FIGURES):
-            r[name] = float(r[name])
-        r["temp_c"], r["vdd"] = float(r["temp_c"]), float(r["vdd"])
-        r["parts"] = char.parse_parts(r["parts"])
-        rows.append(r)
-    return rows
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m monodel.model.cells", description=__doc__)
     parser.add_argument("--design", default="designs/dco_conv.toml")
@@ -59,7 +46,7 @@ def main(argv=None):
             corner, (process, temp, vdd) = item
             point = char.Point(process, temp, vdd)
             raw = char.simulate(Path(args.out) / corner, point, chosen)
-            return corner, compare(fit.point(models, process, temp, vdd), as_rows(raw))
+            return corner, compare(fit.point(models, process, temp, vdd), [char.typed(r) for r in raw])
 
         with ThreadPoolExecutor(max_workers=3) as pool:
             results = list(pool.map(one, predict.SWEEP_CORNERS.items()))

@@ -19,11 +19,6 @@ class PredictError(ValueError):
     """A model, design or sweep table that can't be compared."""
 
 
-def code_table(model_point, d, wire):
-    """Return {(c, f): period in ps} of a conventional ring, each stage's terms taken once per code."""
-    return ring.table(model_point, d, wire)
-
-
 def read_sweep(path):
     """Read a sweep's per-code table: {(c, f): period in ps}; fail on a missing file or field."""
     path = Path(path)
@@ -94,7 +89,7 @@ def main(argv=None):
         for process, doc in models.items():
             rows = []
             for p in doc["points"]:
-                table = code_table(p, d, wire["nets"])
+                table = ring.table(p, d, wire["nets"])
                 periods = list(table.values())
                 rows += [[process, f"{p['temp_c']:g}", f"{p['vdd']:.2f}", c, f, f"{t:.2f}"] for (c, f), t in table.items()]
                 print(f"predict: {process} {p['temp_c']:g} C {p['vdd']:.2f} V: "
@@ -110,7 +105,7 @@ def main(argv=None):
         if args.run:
             for corner, (process, temp, vdd) in SWEEP_CORNERS.items():
                 simulated = read_sweep(Path(args.run) / "spec" / "sweep" / corner / "sweep_table.csv")
-                predicted = code_table(fit.point(models, process, temp, vdd), d, wire["nets"])
+                predicted = ring.table(fit.point(models, process, temp, vdd), d, wire["nets"])
                 e = compare(predicted, simulated)
                 print(f"predict: {corner}: mean_err_pct = {e['mean_err_pct']:.2f}, "
                       f"worst_err_pct = {e['worst_err_pct']:.2f} at {e['worst_code']}, "

@@ -2,6 +2,7 @@
 
 from monodel.model import delay
 
+
 def fixed_part(cell):
     return {"role": "fixed", "wp": cell.fixed["wp"], "wn": cell.fixed["wn"], "l": cell.fixed["l"]}
 

@@ -24,6 +24,7 @@ def terminals(d):
     def outputs(cell):
         return sum(1 for dev in cell.devices() if "out" in (dev.d, dev.s))
 
+    # The enable gate's output and the buffer's input sit on s0, the enable gate's input on s3
     return {
         "s0": 2 + inputs(d.coarse) + 2,
         "s1": outputs(d.coarse) + inputs(d.coarse),
