@@ -16,11 +16,12 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost characterise fit predict table2 idsat clean
+.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost characterise fit verify accuracy accuracy-report table2 idsat clean
 
-# Main job: the default target from its design file, its range predicted from the committed models
+# Main job: the default target from its design file, every code predicted from the committed models and
+# its extracted layout, and every row's margin beside the last signoff run's
 dco: build
-	$(PY) -m monodel.model.predict --design $(DESIGN) --out $(BUILD)/model
+	$(PY) -m monodel verify $(DESIGN) --build $(BUILD) --points --margins $(BUILD)/signoff/dco-$(RING)
 	@echo "dco: $(TOP) built under $(BUILD)/"
 	@grep -h "^layout: area_um2" $(BUILD)/layout.txt
 	@echo "dco: rows not met or not built yet (signoff/pending):"
@@ -57,11 +58,16 @@ $(COSIM)/dco_ctrl.so: rtl/dco_ctrl.v $(DESIGN) | venv
 
 build: render layout cosim
 
+# Predicted frequency of every code at each corner, from the models and the extracted layout just built
+verify: venv
+	$(PY) -m monodel verify $(DESIGN) --build $(BUILD)
+
 # Copy freshly built views over the committed ones
-views: build
+views: build verify
 	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
 	cp $(BUILD)/benches/sweep.sp $(BUILD)/benches/run500.sp $(BUILD)/benches/enable.sp benches/
 	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
+	mkdir -p views/predicted && cp $(BUILD)/predicted/$(TOP).*.csv views/predicted/
 
 # Weight centroids on each cell's centre line, row-end dummies sharing diffusion
 symmetry: layout
@@ -157,9 +163,16 @@ characterise: venv
 fit: venv
 	$(PY) -m monodel fit --design $(DESIGN) --extracted $(BUILD)/extracted/$(TOP).spice
 
-# Predicted period of every code against the sweep tables of the signoff run just made
-predict: venv
-	$(PY) -m monodel.model.predict --design $(DESIGN) --run $(BUILD)/signoff/dco-$(RING) --out $(BUILD)/model
+# Predicted frequency of every code against the sweep tables of the signoff run just made
+accuracy: venv
+	$(PY) -m monodel verify $(DESIGN) --build $(BUILD) --run $(BUILD)/signoff/dco-$(RING)
+
+# Prediction accuracy report from that run, with the stages bench at four codes (a minute; not in make test).
+# RUN_LABEL names the run in the report.
+RUN_LABEL ?= the signoff run in $(BUILD)/signoff/dco-$(RING)
+accuracy-report: venv
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.accuracy $(DESIGN) --build $(BUILD) \
+	    --run $(BUILD)/signoff/dco-$(RING) --run-label "$(RUN_LABEL)" --report reports/prediction_accuracy.md
 
 # Table 2 of the reference at this node, model and ngspice side by side (CPU-minutes; not in make test)
 table2: venv
@@ -176,13 +189,14 @@ signoff: build
 
 test: venv
 	$(MAKE) --no-print-directory build
+	$(MAKE) --no-print-directory verify
 	$(MAKE) --no-print-directory symmetry
 	$(MAKE) --no-print-directory checks
 	$(MAKE) --no-print-directory klayout-lvs
 	$(MAKE) --no-print-directory layout-faults
 	$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 	$(MAKE) --no-print-directory methods
-	$(MAKE) --no-print-directory predict
+	$(MAKE) --no-print-directory accuracy
 
 clean:
 	rm -rf $(BUILD)

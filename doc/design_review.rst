@@ -48,10 +48,10 @@ First review
      - The model carries a wiring term from ``signoff extract`` of the laid-out design, and before a layout
        an estimate of 0.95 fF a transistor terminal on each ring net.
      - ``monodel fit`` writes ``models/wiring_dco_conv.json`` (s0 to s3: 14.9, 22.4, 30.4 and 23.1 fF);
-       ``make predict`` in ``make test`` compares every code with the extracted sweep: at most 8.7 % off
-       at tt, ss and ff, against the sweep of commit 59c1adc (``reports/delay_model.md``);
-       ``tests/test_predict.py`` (wiring read by net, a missing net fails, the estimate's terminal count).
-       The prediction row itself is open: ``dco:spec:prediction``. The effect is larger than the review's
+       ``monodel verify`` predicts every code from the wiring of ``signoff extract`` on the layout just
+       built, and the sweep bench judges the row ``prediction`` against it: met at tt, ss and ff (review
+       row V4 gives the figures); ``tests/test_predict.py`` (wiring read by net, a missing net fails, the
+       estimate's terminal count). The effect is larger than the review's
        estimate: with the probe bench at tt, code (15,63), the schematic runs at 855.65 MHz and the
        extracted netlist at 635.75 MHz (commit 4d17546).
    * - R4
@@ -630,7 +630,7 @@ not kept.
        much faster than its input follows the input's crossing.
      - high
      - The slew term is bounded by both times (``swing_in * own / (swing_in + own)``).
-     - ``tests/test_delay_model.py::test_one_stage_agrees_with_a_hand_calculation``; ``make predict``.
+     - ``tests/test_delay_model.py::test_one_stage_agrees_with_a_hand_calculation``; ``make accuracy``.
    * - M4
      - An off branch's floating inner node keeps charge from the cycle before: the first falling edge of a
        branch off beside the weak reference was up to 5 % slower than the second (development run).
@@ -679,7 +679,7 @@ not kept.
      - None yet. The fine cell's 0.3/0.3 um units and 5.2/2.6 um inverter make a stage whose N side fights
        a slow rise more than any characterised stage; the sizer issue must characterise or correct such
        stages before it sizes the fine step on the model.
-     - ``python -m monodel.model.cells`` and ``make predict`` (``reports/delay_model.md``). Open in the
+     - ``python -m monodel.model.cells`` and ``make accuracy`` (``reports/delay_model.md``). Open in the
        sizer issue, ``monodel:size``.
    * - M11
      - Several fitted coefficients are not physical: slew coefficients at their bound of 5, currents 1.7
@@ -709,3 +709,76 @@ not kept.
      - The test compares the delays that the refit and the committed model predict for every stage of the
        point, within 0.1 %.
      - ``tests/test_fit.py::test_the_committed_model_is_the_fit_of_the_committed_table``.
+
+Prediction row
+--------------
+
+These cases came from building the verify verb, the sweep's prediction figure and the accuracy report.
+Unless a row names another run, the figures come from ``make accuracy-report`` on the sweep tables named in
+``reports/prediction_accuracy.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A prediction made before the design or the models changed would still be judged, and the row would
+       pass on figures of another design.
+     - high
+     - The predicted table's header names the design file and every model file with its SHA-256, and the
+       sweep refuses a table whose names or digests differ from the files it runs with. The committed
+       tables also have a ``[[rebuilt]]`` entry.
+     - ``tests/test_verify.py::test_a_table_of_another_design_or_version_fails`` and
+       ``::test_a_table_of_changed_models_fails``; the rebuilt items of ``signoff run``.
+   * - V2
+     - A prediction from the schematic's wiring estimate would not see the layout's own wiring (review
+       row R3).
+     - high
+     - ``monodel verify`` always runs ``signoff extract`` on the layout just built and fails when it can't,
+       with no fallback to the estimate.
+     - ``tests/test_verify.py::test_verify_fails_when_signoff_extract_cannot_run`` and
+       ``::test_verify_fails_without_a_layout``.
+   * - V3
+     - The first comparison took the error in period. A band of 10 % in period misjudges codes near the
+       edge, because a period 9.1 % short is a frequency 10.0 % fast.
+     - medium
+     - The error is the predicted frequency over the simulated one, less 1, and a code is within the band
+       when its size is at most 10 %.
+     - ``tests/test_verify.py::test_the_band_is_ten_percent_of_frequency_either_way`` (9.99 % within,
+       10.01 % not, either sign) and ``::test_equal_errors_of_either_sign_count_alike``.
+   * - V4
+     - The row is met with little room. Every code lies within the band at tt, ss and ff, but the largest
+       error is +9.5 % at (15,63) at tt, +8.9 % at ss and +9.0 % at ff. The model leaves out most of the
+       fine stage's and the AND2's delay (116 to 642 ps short over their two edges at the four codes of the
+       stages bench), and the coarse stages' slew term hides part of it at the slow codes.
+     - high
+     - None yet. The sizer issue re-sizes the block on this model and must keep the row. The report names
+       the term and its figures.
+     - The row ``prediction`` of ``signoff run``; ``make accuracy`` in ``make test``;
+       ``reports/prediction_accuracy.md``.
+   * - V5
+     - The model's split of the period between stages is far from ngspice's even where the period agrees:
+       at (0,0) at tt the fine stage's rise is 123 ps in the model and 238 ps in ngspice, and the second
+       coarse stage's fall 697 ps against 497 ps, while the periods differ by 3.6 %. A design rule taken
+       from one stage's modelled delay, such as the fine step, can be wrong where the period is right.
+     - medium
+     - None yet; see review row M10.
+     - The stages bench in ``reports/prediction_accuracy.md`` (section "Two codes by hand" and the table
+       of halves).
+   * - V6
+     - A sweep that found no prediction table would have run for about 40 CPU-minutes before failing.
+     - low
+     - The sweep command reads and checks the table of its corner before it simulates.
+     - ``tests/test_verify.py::test_the_sweep_refuses_a_missing_prediction_before_simulating``.
+   * - V7
+     - The report's hand calculation could share a swapped edge with the model, because both are worked
+       from the same terms.
+     - medium
+     - The hand calculation pairs each edge with the edge that drives it from its own list, in the order
+       the stages bench walks the loop, and the stages bench gives ngspice's delay of each edge.
+     - ``tests/test_predict.py::test_the_edges_worked_by_hand_add_up_to_the_model_period``.

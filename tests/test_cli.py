@@ -6,7 +6,7 @@ from monodel import cli
 from tests.conftest import CASES
 
 
-@pytest.mark.parametrize("verb", ["size", "verify", "handover", "report"])
+@pytest.mark.parametrize("verb", ["size", "handover", "report"])
 def test_verbs_not_built_yet_fail(verb, capsys):
     assert cli.main([verb]) == 1
     assert "not built yet" in capsys.readouterr().err
@@ -38,3 +38,8 @@ def test_characterise_and_fit_refuse_an_unknown_process(tmp_path, capsys):
 def test_fit_of_a_missing_table_fails(tmp_path, capsys):
     assert cli.main(["fit", "--process", "tt", "--data", str(tmp_path), "--out", str(tmp_path)]) == 1
     assert "mos_tt.csv" in capsys.readouterr().err
+
+
+def test_verify_of_a_garbled_design_fails(tmp_path, capsys):
+    assert cli.main(["verify", str(CASES / "design_garbled.toml"), "--build", str(tmp_path)]) == 1
+    assert "design_garbled.toml" in capsys.readouterr().err

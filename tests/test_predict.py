@@ -1,49 +1,21 @@
-"""The predicted period of dco_conv against the sweep."""
+"""The ring's predicted period, its wiring term and the cell check."""
 
 import pytest
 
-from monodel.model import predict, ring, wiring
+from monodel import accuracy
+from monodel.model import ring, wiring
 from tests import model_cases
 from tests.conftest import CASES
 
 
-def test_the_worst_code_is_picked_in_either_order():
-    simulated = {(0, 0): 100.0, (0, 1): 100.0, (0, 2): 100.0}
-    for first, second in ((110.5, 89.0), (89.0, 110.5)):
-        predicted = {(0, 0): 100.0, (0, 1): first, (0, 2): second}
-        e = predict.compare(predicted, simulated)
-        assert e["worst_err_pct"] == pytest.approx(-11.0 if first == 110.5 else -11.0)
-        assert e["worst_code"] == ((0, 2) if first == 110.5 else (0, 1))
-        assert e["misses"] == [(0, 1), (0, 2)]
-
-
-@pytest.mark.parametrize("period, within", [(109.99, 100.0), (110.01, 50.0), (90.01, 100.0), (89.99, 50.0)])
-def test_the_band_is_ten_percent(period, within):
-    e = predict.compare({(0, 0): 100.0, (0, 1): period}, {(0, 0): 100.0, (0, 1): 100.0})
-    assert e["within_pct"] == pytest.approx(within)
-
-
-def test_a_code_without_a_prediction_fails():
-    with pytest.raises(predict.PredictError, match=r"\(0, 1\)"):
-        predict.compare({(0, 0): 100.0}, {(0, 0): 100.0, (0, 1): 100.0})
-
-
-def test_missing_and_garbled_sweep_tables_fail(tmp_path):
-    with pytest.raises(predict.PredictError):
-        predict.read_sweep(tmp_path / "none.csv")
-    (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,2000.0\n0,1,x\n")
-    with pytest.raises(predict.PredictError, match="row 3"):
-        predict.read_sweep(tmp_path / "t.csv")
-    (tmp_path / "t.csv").write_text("c,f,period_ps\n")
-    with pytest.raises(predict.PredictError, match="no codes"):
-        predict.read_sweep(tmp_path / "t.csv")
-    (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,2000.0\n1,0,1900.0\n")
-    assert predict.read_sweep(tmp_path / "t.csv") == {(0, 0): 2000.0, (1, 0): 1900.0}
+def known_ring():
+    model = model_cases.known()
+    model["families"]["and2_0.13"] = dict(model["families"]["inverter_0.13"], kind="and2")
+    return model
 
 
 def test_every_code_of_dco_conv_is_predicted_and_the_top_code_is_fastest(design):
-    model = model_cases.known()
-    model["families"]["and2_0.13"] = dict(model["families"]["inverter_0.13"], kind="and2")
+    model = known_ring()
     table = ring.table(model, design, wiring.estimated(design))
     assert len(table) == 1 << (design.nc + design.nf)
     assert min(table, key=table.get) == ((1 << design.nc) - 1, (1 << design.nf) - 1)
@@ -86,3 +58,36 @@ def test_the_cell_check_covers_both_banks_and_agrees_with_its_own_model(design):
     # The coarse cell at code 15 is faster than at code 0 in the model
     rise = {g[0]: g[2] for g in got}
     assert rise["coarse15@small"] < rise["coarse0@small"]
+
+
+def test_the_edges_worked_by_hand_add_up_to_the_model_period(design):
+    # The report's table pairs each edge with the one that drives it on its own, so a swapped edge shows here
+    model = known_ring()
+    wire = wiring.estimated(design)
+    for code in ((0, 0), (7, 40), (15, 63)):
+        rows = accuracy.edge_terms(model, design, code, wire)
+        assert [(r["net"], r["edge"]) for r in rows] == [(n, e) for n, e, _, _ in accuracy.LOOP]
+        assert accuracy.by_hand(rows, model["vdd"]) == pytest.approx(ring.period_ps(model, design, *code, wire), rel=1e-12)
+
+
+def test_one_edge_by_hand(design):
+    model = known_ring()
+    rows = accuracy.edge_terms(model, design, (0, 0), wiring.estimated(design))
+    accuracy.by_hand(rows, model["vdd"])
+    r = rows[0]
+    own = 1000 * (r["c_self"] + r["c_ext"]) * 0.6 / r["i"]
+    assert r["own"] == pytest.approx(own)
+    assert r["delay"] == pytest.approx(r["t0"] + own + r["slew"] * r["swing_in"] * own / (r["swing_in"] + own))
+
+
+def test_stages_output_is_read_and_a_garbled_line_fails():
+    names = [f"{n}_{e}_ps" for n, e, _, _ in accuracy.LOOP]
+    line = "stages tt c=15.0 f=63.0: t0=1e-08, " + ", ".join(f"{n}={100 + k}" for k, n in enumerate(names))
+    table = accuracy.parse_stages(line + ", period_ps=828\nnoise\n")
+    assert table[("tt", 15, 63)]["s0_rise_ps"] == 107
+    with pytest.raises(accuracy.AccuracyError, match="lacks a delay"):
+        accuracy.parse_stages(line + "\n")
+    with pytest.raises(accuracy.AccuracyError, match="unread"):
+        accuracy.parse_stages("stages tt garbled\n")
+    with pytest.raises(accuracy.AccuracyError, match="no stages lines"):
+        accuracy.parse_stages("")

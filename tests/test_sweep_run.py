@@ -3,6 +3,7 @@
 import pytest
 
 from monodel.bench import sweep, sweep_run
+from tests.conftest import ROOT
 
 BODY = """* sweep: test bench
 .param vdd = {vdd}
@@ -92,10 +93,13 @@ def test_failed_simulation_fails(tmp_path):
         sweep_run.simulate(tmp_path)
 
 
+ARGS = ["--design", str(ROOT / "designs" / "dco_conv.toml"), "--predicted", str(ROOT / "views" / "predicted")]
+
+
 def test_command_without_signoff_environment_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert sweep_run.main([]) == 1
+    assert sweep_run.main(ARGS) == 1
 
 
 def test_command_with_a_missing_netlist_fails(tmp_path, monkeypatch):
@@ -104,7 +108,7 @@ def test_command_with_a_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert sweep_run.main([]) == 1
+    assert sweep_run.main(ARGS) == 1
 
 
 def test_parameter_from_the_environment(monkeypatch):

@@ -9,8 +9,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from monodel import design as design_mod
 from monodel.bench import sweep
 from monodel.kits import ihp_sg13g2 as kit
+from monodel.model import predict
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "sweep.sp"
@@ -100,11 +102,31 @@ def parameter(name, default):
     return int(float(text)) if text else default
 
 
+def prediction(kept, predicted):
+    """Print the share of codes predicted within the band and every code that misses; return the exit code."""
+    simulated = {(p.c, p.f): p.f_mhz for p in kept}
+    try:
+        e = predict.compare(predicted, simulated)
+    except predict.PredictError as err:
+        print(f"sweep: failed: {err}", file=sys.stderr)
+        return 1
+    c, f = e["worst_code"]
+    print(f"predict_within_10pct = {e['within_pct']:.2f}")
+    print(f"sweep: predict_within_10pct over {e['codes']} codes; largest error {e['worst_err_pct']:+.2f} % at ({c},{f}), "
+          f"median of the sizes {e['median_abs_pct']:.2f} %")
+    for code in e["misses"]:
+        print(f"sweep: prediction misses ({code[0]},{code[1]}): predicted {predicted[code]:.3f} MHz, "
+              f"simulated {simulated[code]:.3f} MHz, error {e['errors'][code]:+.2f} %")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m monodel.bench.sweep_run", description=__doc__)
     parser.add_argument("--slices", type=int, default=SLICES, help="slices run side by side, one ngspice thread each")
     parser.add_argument("--resolution-ps", type=float, default=0.0,
                         help="a step that lowers the period by no more than this counts as a reversal")
+    parser.add_argument("--design", required=True, help="design file of the swept cell")
+    parser.add_argument("--predicted", required=True, help="folder of the predicted tables (DESIGN.CORNER.csv)")
     args = parser.parse_args(argv)
 
     try:
@@ -121,7 +143,14 @@ def main(argv=None):
         first, last = parameter("start", 0), parameter("last", top)
         hold, step_ps = parameter("hold", sweep.HOLD), parameter("step_ps", 10)
         parts = slices(first, last, args.slices)
-    except (KeyError, OSError, ValueError, RunError) as err:
+
+        # Predicted table of this corner, read before simulating so that a missing one fails at once
+        d = design_mod.load(args.design)
+        corner = os.environ["SIGNOFF_CORNER"]
+        path = Path(args.predicted) / f"{d.name}.{corner}.csv"
+        predicted = predict.read_table(path, d, args.design)
+        print(f"sweep: predicted frequencies from {path}", flush=True)
+    except (KeyError, OSError, ValueError, RunError, design_mod.DesignError) as err:
         print(f"sweep: failed: {err}", file=sys.stderr)
         return 1
 
@@ -180,8 +209,11 @@ def main(argv=None):
     except (sweep.SweepError, RunError, OSError) as err:
         print(f"sweep: failed: {err}", file=sys.stderr)
         return 1
-    return sweep.report(kept, record.nc, record.nf, first, last if last != top else None, hold, args.resolution_ps,
-                        run_dir / sweep.TABLE)
+    status = sweep.report(kept, record.nc, record.nf, first, last if last != top else None, hold, args.resolution_ps,
+                          run_dir / sweep.TABLE)
+    if status != 0 or first != 0 or last != top:
+        return status
+    return prediction(kept, predicted)
 
 
 if __name__ == "__main__":

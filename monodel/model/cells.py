@@ -39,7 +39,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         d = design_mod.load(args.design)
-        models = predict.load_models(args.models, tuple(p for p, _, _ in predict.SWEEP_CORNERS.values()))
+        models = predict.load_models(args.models, tuple({p for p, _, _ in predict.corners().values()}))
         chosen = configs(d)
 
         def one(item):
@@ -49,7 +49,7 @@ def main(argv=None):
             return corner, compare(fit.point(models, process, temp, vdd), [char.typed(r) for r in raw])
 
         with ThreadPoolExecutor(max_workers=3) as pool:
-            results = list(pool.map(one, predict.SWEEP_CORNERS.items()))
+            results = list(pool.map(one, predict.corners().items()))
     except (char.CharError, fit.FitError, delay.ModelError, design_mod.DesignError) as err:
         print(f"cells: failed: {err}", file=sys.stderr)
         return 1

@@ -9,12 +9,12 @@ clock platform group's limits.
 
 | Command | What it does |
 |---|---|
-| `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, predicts its frequency range at every characterised corner point from the committed models (`models/`), and prints its area and the rows that are still open. |
-| `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built, then the second methods on that run (`make methods`), and last the model's prediction of every code against that run's sweep (`make predict`). It fails when any of these fails or signoff says FAIL or ERROR. |
+| `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, runs `monodel verify` on it, which predicts every code at every characterised corner point from the committed models (`models/`) and the extracted layout, and prints the margin of every row of the specification: the model's figure where the model gives one, and the last `signoff run`'s (`build/signoff/dco-conv`), with the prediction row worked out against that run's sweep. Last it prints the area and the rows that are still open. |
+| `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built, then the second methods on that run (`make methods`), and last the prediction of every code against that run's sweep (`make accuracy`). It fails when any of these fails or signoff says FAIL or ERROR. |
 
-`make views` copies the freshly built netlist, benches and LEF over the committed ones in `cells/`,
-`benches/` and `views/lef/`. Run it after you change a design or a template, because signoff's rebuilt
-check compares the two.
+`make views` copies the freshly built netlist, benches, LEF and predicted tables over the committed ones
+in `cells/`, `benches/`, `views/lef/` and `views/predicted/`. Run it after you change a design, a
+template or a model, because signoff's rebuilt check compares the two.
 
 While you size, the probe bench (`benches/probe.sp`) prints `f_mhz` and `idd_ua` at one code, 10 periods
 in a 70 ns transient at a 10 ps maximum step. No row reads it, so `signoff run` leaves it out. Run it on
@@ -244,11 +244,32 @@ the input's crossing. The period is the sum of every stage's rise and fall.
 |---|---|---|
 | `make characterise` (`monodel characterise`) | the kit's mos_tt, mos_ss, mos_ff, mos_sf and mos_fs at -40, 27 and 125 C and 1.14, 1.2 and 1.26 V | `data/char/mos_*.csv` |
 | `make fit` (`monodel fit`) | `data/char`, and `build/extracted/dco_conv.spice` when signoff has extracted the block | `models/mos_*.json`, `models/wiring_dco_conv.json` |
-| `make predict` | the models, and the sweep tables of the last `signoff run` | `build/model/predicted_*.csv`, the error against the sweep at tt, ss and ff |
+| `make verify` (`monodel verify`) | the models, and the layout just built, which it extracts with `signoff extract` | `build/predicted/dco_conv.{tt,ss,ff}.csv`, committed as `views/predicted/` |
+| `make accuracy` (`monodel verify --run`) | those, and the sweep tables of the last `signoff run` | each corner's share of codes within 10 % and every code that misses, `build/verify/*.compare.csv` |
+| `make accuracy-report` (`monodel.accuracy`) | the same, and the `stages` bench at four codes | `reports/prediction_accuracy.md` and its plot |
 | `make table2` (`monodel.reference`) | the tt model | `reports/reference_table2.md` |
 
-`make dco` reads the committed models and prints the predicted range of the design at every corner point,
-so it never runs the characterisation. `make predict` is a step of `make test`.
+`make dco` reads the committed models, so it never runs the characterisation. `make verify` and
+`make accuracy` are steps of `make test`.
+
+### Verification of the prediction
+
+The specification's row `prediction` asks for at least 90 % of codes whose predicted frequency lies
+within 10 % of the extracted netlist's ngspice frequency, at tt, ss and ff. `monodel verify` predicts
+every code at each corner of the specification with the wiring of the layout's extracted netlist, never
+the estimate, and writes one table a corner (c, f, f_mhz). Its header names the design file and each
+model file with its SHA-256, and the wiring it used. The sweep bench reads the committed table of its
+corner before it simulates, and refuses a table that is missing, garbled, made for another design or
+another version of the design or models, or short of a code. After the sweep it prints
+`predict_within_10pct` and every code that misses, with both frequencies. The error of a code is its
+predicted frequency over the simulated one, less 1, so a model that runs fast has positive errors.
+
+The `stages` bench (`benches/stages.sp`) prints the delay of every stage's rise and fall at one code,
+from the half-supply crossing of its input to that of its output, once round the loop after 10 ns:
+
+    signoff sim signoff/dco.toml stages --corner tt --at c=15 --at f=63
+
+`reports/prediction_accuracy.md` compares those delays with the model's terms edge by edge.
 
 A characterised stage sits in a chain: a shaping inverter, a twin of the stage, the stage, a load stage
 and the load's own load. The twin gives the stage an input edge of its own kind, and ammeters on the

@@ -63,10 +63,12 @@ whose strong N side fights a slow rise more than any characterised stage.
 
 ## Prediction of every code
 
-`make predict` (`python -m monodel.model.predict --run build/signoff/dco-conv`, code and models of 3062d16) predicts every code at
-every corner point with the wiring extracted from the laid-out block (`models/wiring_dco_conv.json`:
-s0 14.9, s1 22.4, s2 30.4 and s3 23.1 fF). It was compared with the per-code tables of the extracted sweep
-of `.ci/run` on a clean clone of commit 59c1adc, whose design and layout are unchanged.
+The prediction command of commit 3062d16 (`python -m monodel.model.predict --run build/signoff/dco-conv`,
+since replaced by `monodel verify`) predicted every code at every corner point with the wiring extracted
+from the laid-out block (`models/wiring_dco_conv.json`: s0 14.9, s1 22.4, s2 30.4 and s3 23.1 fF). It was
+compared with the per-code tables of the extracted sweep of `.ci/run` on a clean clone of commit 59c1adc,
+whose design and layout are unchanged. Its errors are in period, so a short period is a negative error.
+The errors in frequency, which the specification's row judges, are in `reports/prediction_accuracy.md`.
 
 | Corner | Mean error (%) | Worst error (%) | Codes within 10 % | Fine range of a coarse code, model over sweep |
 |---|---|---|---|---|
