@@ -768,7 +768,7 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
        from one stage's modelled delay, such as the fine step, can be wrong where the period is right.
      - medium
      - None yet; see review row M10.
-     - The stages bench in ``reports/prediction_accuracy.md`` (section "Two codes by hand" and the table
+     - The stages bench in ``reports/prediction_accuracy.md`` (section "Two codes, edge by edge" and the table
        of halves).
    * - V6
      - A sweep that found no prediction table would have run for about 40 CPU-minutes before failing.
@@ -776,9 +776,9 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
      - The sweep command reads and checks the table of its corner before it simulates.
      - ``tests/test_verify.py::test_the_sweep_refuses_a_missing_prediction_before_simulating``.
    * - V7
-     - The report's hand calculation could share a swapped edge with the model, because both are worked
-       from the same terms.
+     - The report's edge-by-edge calculation could share a swapped edge with the model, because both are
+       worked from the same terms.
      - medium
-     - The hand calculation pairs each edge with the edge that drives it from its own list, in the order
+     - The calculation pairs each edge with the edge that drives it from its own list, in the order
        the stages bench walks the loop, and the stages bench gives ngspice's delay of each edge.
-     - ``tests/test_predict.py::test_the_edges_worked_by_hand_add_up_to_the_model_period``.
+     - ``tests/test_predict.py::test_the_edges_worked_one_by_one_add_up_to_the_model_period``.

@@ -85,7 +85,7 @@ def edge_terms(model, d, code, wire):
     return rows
 
 
-def by_hand(rows, vdd):
+def worked(rows, vdd):
     """Add each edge's own, slew and total delay, worked from its listed figures; return the period."""
     total = 0.0
     for r in rows:
@@ -179,7 +179,7 @@ def report(d, compared, stages, models, wire, run_label, png_name):
         point = fit.point(models, process, temp, vdd)
         for code in CODES:
             rows = edge_terms(point, d, code, wire)
-            period = by_hand(rows, vdd)
+            period = worked(rows, vdd)
             sim = stages[(corner, *code)]
             cells, differences = [], []
             for nets in HALVES.values():
@@ -222,18 +222,18 @@ def cause(halves):
             "shortfall at the slowest codes, and the error above 2 % is the fine stage's and the AND2's delay term."]
 
 
-def hand_method(vdd, wire):
+def edge_method(vdd, wire):
     return ["", f"Each edge's own time is 1000 x (C_self + C_load) x {vdd / 2:g} V / I in ps (fF, uA), and its slew "
             "term is s x swing_in x own / (swing_in + own), where swing_in is the own time of the edge that drives "
             "it. C_load is the next stage's input and the net's extracted wiring "
             f"({', '.join(f'{n} {wire[n]:.1f} fF' for n in sorted(wire))}), and on s0 the output buffer's input too."]
 
 
-def hand_section(d, models, wire, stages, compared, corner, code):
+def edge_section(d, models, wire, stages, compared, corner, code):
     process, temp, vdd = predict.corners()[corner]
     point = fit.point(models, process, temp, vdd)
     rows = edge_terms(point, d, code, wire)
-    period = by_hand(rows, vdd)
+    period = worked(rows, vdd)
     model_period = ring.period_ps(point, d, *code, wire)
     e, simulated = compared[corner]
     swept = 1e6 / simulated[code]
@@ -285,12 +285,13 @@ def main(argv=None):
         png = report_path.with_suffix(".png")
         plot(compared, png)
         lines = report(d, compared, stages, models, wire, args.run_label, png.name)
-        lines += ["", "## Two codes by hand", "",
-                  "The slowest code and the code of the largest error are worked out from the model's fitted "
-                  "figures below, beside ngspice's delay of each edge from the stages bench."]
-        lines += hand_method(predict.corners()["tt"][2], wire)
+        lines += ["", "## Two codes, edge by edge", "",
+                  "The generator of this report works out the slowest code and the code of the largest error "
+                  "from the model's fitted figures listed below, one formula a column, so that you can check "
+                  "each line. ngspice's delay of each edge from the stages bench stands beside it."]
+        lines += edge_method(predict.corners()["tt"][2], wire)
         for code in (CODES[0], worst_code):
-            lines += hand_section(d, models, wire, stages, compared, "tt", code)
+            lines += edge_section(d, models, wire, stages, compared, "tt", code)
         lines += ["", f"Written by `python -m monodel.accuracy {args.design} --run {args.run}` "
                   "(monodel/accuracy.py), with the plot beside it."]
         report_path.write_text("\n".join(lines) + "\n")

@@ -60,20 +60,20 @@ def test_the_cell_check_covers_both_banks_and_agrees_with_its_own_model(design):
     assert rise["coarse15@small"] < rise["coarse0@small"]
 
 
-def test_the_edges_worked_by_hand_add_up_to_the_model_period(design):
+def test_the_edges_worked_one_by_one_add_up_to_the_model_period(design):
     # The report's table pairs each edge with the one that drives it on its own, so a swapped edge shows here
     model = known_ring()
     wire = wiring.estimated(design)
     for code in ((0, 0), (7, 40), (15, 63)):
         rows = accuracy.edge_terms(model, design, code, wire)
         assert [(r["net"], r["edge"]) for r in rows] == [(n, e) for n, e, _, _ in accuracy.LOOP]
-        assert accuracy.by_hand(rows, model["vdd"]) == pytest.approx(ring.period_ps(model, design, *code, wire), rel=1e-12)
+        assert accuracy.worked(rows, model["vdd"]) == pytest.approx(ring.period_ps(model, design, *code, wire), rel=1e-12)
 
 
-def test_one_edge_by_hand(design):
+def test_one_edge_worked(design):
     model = known_ring()
     rows = accuracy.edge_terms(model, design, (0, 0), wiring.estimated(design))
-    accuracy.by_hand(rows, model["vdd"])
+    accuracy.worked(rows, model["vdd"])
     r = rows[0]
     own = 1000 * (r["c_self"] + r["c_ext"]) * 0.6 / r["i"]
     assert r["own"] == pytest.approx(own)
