@@ -174,11 +174,16 @@ def main(argv=None):
         if args.points:
             print_points(d, args.models, netlist)
         compared = {}
-        run = args.run or args.margins
-        if run and (args.run or (Path(run) / "spec" / "sweep").exists()):
-            out = Path(args.build) / "verify"
-            out.mkdir(parents=True, exist_ok=True)
-            compared = against_run(d, tables, run, out)
+        out = Path(args.build) / "verify"
+        out.mkdir(parents=True, exist_ok=True)
+        if args.run:
+            compared = against_run(d, tables, args.run, out)
+        elif args.margins and (Path(args.margins) / "spec" / "sweep").exists():
+            # The last run may be of an earlier design, which the margins name rather than fail on
+            try:
+                compared = against_run(d, tables, args.margins, out)
+            except predict.PredictError as err:
+                print(f"verify: the run in {args.margins} does not compare with this design: {err}")
         if args.margins:
             print_margins(d, tables, args.margins, compared)
     except (VerifyError, predict.PredictError, fit.FitError, wiring.WiringError, delay.ModelError,

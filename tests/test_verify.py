@@ -245,3 +245,13 @@ def test_the_sweep_figures_of_a_prediction(design):
     assert figures["fmax_mhz"] == pytest.approx(300.0 + 20.0 * 15 + 0.5 * 63)
     assert figures["fine_step_mhz"] == pytest.approx(0.5)
     assert figures["reversals"] == 0
+
+
+def test_a_garbled_values_table_of_the_run_fails(tmp_path):
+    assert verify.run_values(tmp_path / "none") == {}
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfmin,tt,fast,MHz,layout\n")
+    with pytest.raises(verify.VerifyError, match="unread"):
+        verify.run_values(tmp_path)
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfmin,tt,466.1,MHz,layout\n")
+    assert verify.run_values(tmp_path) == {"fmin": [("tt", 466.1)]}
