@@ -62,8 +62,9 @@ build: render layout cosim
 verify: venv
 	$(PY) -m monodel verify $(DESIGN) --build $(BUILD)
 
-# Copy freshly built views over the committed ones
-views: build verify
+# Copy freshly built views over the committed ones; verify runs after the layout, also under make -j
+views: build
+	$(MAKE) --no-print-directory verify
 	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
 	cp $(BUILD)/benches/sweep.sp $(BUILD)/benches/run500.sp $(BUILD)/benches/enable.sp benches/
 	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
