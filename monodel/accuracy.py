@@ -109,6 +109,17 @@ def growth_table(results, nf):
     return lines
 
 
+def growth_text(compared, d):
+    """Return the sentence that says how the error moves along the codes at the first corner."""
+    corner = next(iter(compared))
+    errors = compared[corner][0]["errors"]
+    top_c, top_f = (1 << d.nc) - 1, (1 << d.nf) - 1
+    return [f"At {corner} the error moves from {errors[(0, 0)]:+.1f} to {errors[(top_c, 0)]:+.1f} % over the coarse "
+            f"codes at fine code 0, and over the fine codes from {errors[(0, 0)]:+.1f} to {errors[(0, top_f)]:+.1f} % "
+            f"at coarse code 0 and from {errors[(top_c, 0)]:+.1f} to {errors[(top_c, top_f)]:+.1f} % at coarse code "
+            f"{top_c}. The table gives the error in % at the first and last fine code of every coarse code."]
+
+
 def plot(compared, path):
     import matplotlib
 
@@ -160,8 +171,7 @@ def report(d, compared, stages, models, wire, run_label, png_name):
             + ("" if not misses else " " + ", ".join(f"{c} at {k}" for k, c in misses[:40])), "",
             f"![Predicted against simulated frequency of every code]({png_name})", "",
             "## Where the error grows", "",
-            "The error grows with both codes, so the fastest code has the largest. The table gives the error in % "
-            "at the first and last fine code of every coarse code.", ""]
+            *growth_text(compared, d), ""]
     out += growth_table({k: e for k, (e, _) in compared.items()}, d.nf)
 
     # Halves of the loop, model against the stages bench

@@ -271,6 +271,15 @@ from the half-supply crossing of its input to that of its output, once round the
 
 `reports/prediction_accuracy.md` compares those delays with the model's terms edge by edge.
 
+| Corner | Codes within 10 % | Largest error |
+|---|---|---|
+| tt | 1024 of 1024 | +9.53 % at (15,63) |
+| ss | 1024 of 1024 | +8.90 % at (15,63) |
+| ff | 1024 of 1024 | +9.02 % at (15,63) |
+
+These figures come from the sweep of `.ci/run` on a clean clone of commit c679392. The model runs fast at
+nearly every code, and the fastest code has the least room (review row V4).
+
 A characterised stage sits in a chain: a shaping inverter, a twin of the stage, the stage, a load stage
 and the load's own load. The twin gives the stage an input edge of its own kind, and ammeters on the
 stage's input and output give the input and load capacitance as charge over the supply. The second cycle
