@@ -742,7 +742,7 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
      - ``monodel verify`` always runs ``signoff extract`` on the layout just built and fails when it can't,
        with no fallback to the estimate.
      - ``tests/test_verify.py::test_verify_fails_when_signoff_extract_cannot_run`` and
-       ``::test_verify_fails_without_a_layout``.
+       ``::test_verify_fails_without_a_layout_or_a_schematic``.
    * - V3
      - The first comparison took the error in period. A band of 10 % in period misjudges codes near the
        edge, because a period 9.1 % short is a frequency 10.0 % fast.
@@ -782,3 +782,14 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
      - The calculation pairs each edge with the edge that drives it from its own list, in the order
        the stages bench walks the loop, and the stages bench gives ngspice's delay of each edge.
      - ``tests/test_predict.py::test_the_edges_worked_one_by_one_add_up_to_the_model_period``.
+   * - V8
+     - ``signoff extract`` compares the layout with the committed schematic, so after a change of design
+       ``monodel verify`` refused the new layout until ``make views`` had copied the netlist; the planted
+       fault stop_high, whose build is ``make views``, failed to build in CI (clean clone of commit
+       c94c42a).
+     - high
+     - The schematic folder is a variable of the sign-off configuration (``schematics``, ``cells`` by
+       default), and ``monodel verify`` sets it to the folder just rendered. ``signoff run`` still judges
+       the committed schematic.
+     - ``tests/test_verify.py::test_verify_fails_without_a_layout_or_a_schematic``; the fault stop_high
+       in ``signoff run``.

@@ -22,17 +22,21 @@ class VerifyError(RuntimeError):
 def extract(d, build, config):
     """Extract the layout just built with signoff extract; return the netlist's path."""
     gds = Path(build) / "gds" / f"{d.name}.gds"
-    if not gds.exists():
-        raise VerifyError(f"{gds} does not exist (run make layout)")
+    schematic = Path(build) / "cells" / f"{d.name}.spice"
+    for path, step in ((gds, "layout"), (schematic, "render")):
+        if not path.exists():
+            raise VerifyError(f"{path} does not exist (run make {step})")
     to = Path(build) / "extracted"
     log = Path(build) / "verify" / "extract"
+    # Compare the layout with the schematic rendered beside it, not the committed one, which a new design outdates
     cmd = ["signoff", "extract", str(config), "-D", f"variant={d.ring}", "-D", f"top={d.name}",
-           "--out", str(log), "--to", str(to), d.name]
+           "-D", f"schematics={schematic.parent}", "--out", str(log), "--to", str(to), d.name]
     print("verify: " + " ".join(cmd), flush=True)
     started = time.time()
     result = subprocess.run(cmd, capture_output=True, text=True)
     if result.returncode != 0:
-        raise VerifyError(f"signoff extract exited with {result.returncode}: {result.stderr.strip()[-800:]}")
+        said = (result.stdout + result.stderr).strip()[-800:]
+        raise VerifyError(f"signoff extract exited with {result.returncode}: {said}")
     netlist = to / f"{d.name}.spice"
     if not netlist.exists() or netlist.stat().st_mtime < started - 1:
         raise VerifyError(f"signoff extract did not write {netlist}")

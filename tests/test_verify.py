@@ -152,15 +152,21 @@ def test_the_committed_tables_are_read(design):
 def test_verify_fails_when_signoff_extract_cannot_run(tmp_path, monkeypatch, capsys):
     (tmp_path / "gds").mkdir()
     (tmp_path / "gds" / "dco_conv.gds").write_bytes(b"")
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "dco_conv.spice").write_text("* dco_conv\n")
     monkeypatch.setenv("PATH", str(tmp_path))
     assert verify.main([str(DESIGN), "--build", str(tmp_path)]) == 1
     assert "verify: failed" in capsys.readouterr().err
     assert not (tmp_path / "predicted").exists()
 
 
-def test_verify_fails_without_a_layout(tmp_path, capsys):
+def test_verify_fails_without_a_layout_or_a_schematic(tmp_path, capsys):
     assert verify.main([str(DESIGN), "--build", str(tmp_path)]) == 1
     assert "run make layout" in capsys.readouterr().err
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / "dco_conv.gds").write_bytes(b"")
+    assert verify.main([str(DESIGN), "--build", str(tmp_path)]) == 1
+    assert "run make render" in capsys.readouterr().err
 
 
 def test_verify_against_a_run_fails_on_a_missing_sweep(tmp_path, capsys):
