@@ -793,3 +793,19 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
        the committed schematic.
      - ``tests/test_verify.py::test_verify_fails_without_a_layout_or_a_schematic``; the fault stop_high
        in ``signoff run``.
+   * - V9
+     - ``reports/prediction_accuracy.md`` is written by ``make accuracy-report`` outside ``make test``, so
+       after a re-size its figures can stand for an earlier design. Its first paragraph names the run.
+     - low
+     - None yet. The row itself is judged on every run by the sweep, and ``make accuracy`` prints each
+       corner's figure in ``make test``.
+     - The run named in the report.
+   * - V10
+     - The model turns every fine carry from 31 to 32 into a reversal at tt, ss and ff (16 a corner, the
+       period rising by 1.2 to 2.5 ps), where the extracted sweep finds none and its least step is +0.68 ps
+       (``make dco`` on the predicted tables of this issue; sweep of ``.ci/run`` on a clean clone of commit
+       c679392). The model's step figures therefore can't judge the monotonic rows, although every
+       frequency lies within 10 %.
+     - high
+     - None yet. The sizer must not hold the carries on this model alone (review row M10).
+     - ``make dco`` prints the model's ``monotonic`` and ``monotonic_margin`` beside the run's.
