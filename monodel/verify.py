@@ -47,10 +47,9 @@ def predicted_path(folder, name, corner):
     return Path(folder) / f"{name}.{corner}.csv"
 
 
-def predict_corners(d, design_path, models_dir, netlist, out):
+def predict_corners(d, design_path, models_dir, netlist, out, source):
     """Write the predicted table of every corner of the specification; return {corner: {(c, f): MHz}}."""
     wire = wiring.extracted(Path(netlist).read_text())
-    source = f"extracted by signoff extract from the layout ({predict.shown(netlist)})"
     tables = {}
     for corner, point in predict.corners().items():
         process, temp, vdd = point
@@ -173,8 +172,13 @@ def main(argv=None):
 
     try:
         d = design_mod.load(args.design)
-        netlist = Path(args.extracted) if args.extracted else extract(d, args.build, args.config)
-        tables = predict_corners(d, args.design, args.models, netlist, Path(args.build) / "predicted")
+        if args.extracted:
+            netlist = Path(args.extracted)
+            source = f"read from {predict.shown(netlist)}"
+        else:
+            netlist = extract(d, args.build, args.config)
+            source = f"extracted by signoff extract from the layout ({predict.shown(netlist)})"
+        tables = predict_corners(d, args.design, args.models, netlist, Path(args.build) / "predicted", source)
         if args.points:
             print_points(d, args.models, netlist)
         compared = {}

@@ -96,7 +96,7 @@ def test_verify_writes_a_table_a_corner_with_its_header(written, design):
     text = written.read_text()
     assert "# Written by `monodel verify designs/dco_conv.toml`" in text
     assert "# model: models/mos_tt.json sha256=" in text
-    assert "s2 30.000 fF" in text
+    assert "# wiring: read from tests/cases/verify_extracted.spice: " in text and "s2 30.000 fF" in text
     table = predict.read_table(written, design, DESIGN)
     assert len(table) == 1 << (design.nc + design.nf)
     assert max(table, key=table.get) == (15, 63) and min(table, key=table.get) == (0, 0)
