@@ -55,7 +55,11 @@ def run_stages(config, corners, codes, log):
     Path(log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise AccuracyError(f"signoff sim failed ({result.returncode}); see {log}")
-    return parse_stages(result.stdout)
+    table = parse_stages(result.stdout)
+    missing = [(k, *code) for k in corners for code in codes if (k, *code) not in table]
+    if missing:
+        raise AccuracyError(f"the stages bench printed nothing at {missing[0]}; see {log}")
+    return table
 
 
 def edge_terms(model, d, code, wire):

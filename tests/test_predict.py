@@ -91,3 +91,16 @@ def test_stages_output_is_read_and_a_garbled_line_fails():
         accuracy.parse_stages("stages tt garbled\n")
     with pytest.raises(accuracy.AccuracyError, match="no stages lines"):
         accuracy.parse_stages("")
+
+
+def test_a_code_the_stages_bench_left_out_fails(monkeypatch, tmp_path):
+    names = [f"{n}_{e}_ps" for n, e, _, _ in accuracy.LOOP] + ["period_ps"]
+    line = "stages tt c=0.0 f=0.0: " + ", ".join(f"{n}=100" for n in names) + "\n"
+
+    class Done:
+        returncode, stdout, stderr = 0, line, ""
+
+    monkeypatch.setattr(accuracy.subprocess, "run", lambda *a, **k: Done())
+    assert accuracy.run_stages("c.toml", ["tt"], [(0, 0)], tmp_path / "log")[("tt", 0, 0)]["period_ps"] == 100
+    with pytest.raises(accuracy.AccuracyError, match=r"nothing at \('tt', 15, 63\)"):
+        accuracy.run_stages("c.toml", ["tt"], [(0, 0), (15, 63)], tmp_path / "log")
