@@ -157,8 +157,8 @@ def report(d, compared, stages, models, wire, run_label, png_name):
            "(`models/`) and the wiring of the layout's extracted netlist. The sweep bench compares that prediction "
            "with the extracted sweep and prints the share of codes within 10 % (the specification's row "
            "`prediction`, at least 90 %). The figures below come from the sweep tables of "
-           f"{run_label}, and the stage delays from the `stages` bench (`benches/stages.sp`) run by `make "
-           "accuracy-report` on the same layout.", "",
+           f"{run_label}, and the stage delays from the `stages` bench (`benches/stages.sp`), which this report's "
+           "generator runs with `signoff sim` on the layout it reads.", "",
            "## Figures", "",
            "The error is the predicted frequency over the simulated one, less 1.", "",
            "| Corner | Codes within 10 % | Median error size (%) | 90th percentile (%) | Largest error (%) | At code | "
