@@ -206,15 +206,17 @@ def report(d, compared, stages, models, wire, run_label, png_name):
             coarse = [r for r in rows if r["net"] in ("s1", "s2")]
             slew_share = sum(r["slew_ps"] for r in coarse) / sum(r["delay"] for r in coarse)
             halves.append((corner, code, period - sim["period_ps"], *differences, slew_share, sim["period_ps"]))
-    out += ["", *cause(halves)]
+    gate = max(r["c_self"] for r in edge_terms(point, d, CODES[0], wire) if r["net"] == "s0")
+    out += ["", *cause(halves, gate)]
     return out
 
 
-def cause(halves):
+def cause(halves, gate_c_self):
     """Return the sentences that name the term behind the error, with its figures.
 
     halves holds (corner, code, period error, coarse half's error, fine and gate half's error, coarse slew
-    share, ngspice's period), each error being the model's less ngspice's in ps.
+    share, ngspice's period), each error being the model's less ngspice's in ps. gate_c_self is the AND2's
+    larger self capacitance in fF at the last corner.
     """
     fast = [h for h in halves if h[1] == CODES[-1]]
     slow = [h for h in halves if h[1] == CODES[0]]
@@ -229,7 +231,8 @@ def cause(halves):
             "fastest code. The shortfall comes from the fine stage and the enable gate (s3 and s0), whose two "
             f"edges are {-max(short):.0f} to "
             f"{-min(short):.0f} ps short at every corner and code. Their fitted terms are small against "
-            "ngspice's delays (the table below), and the fitted AND2 has no self capacitance. The coarse stages "
+            f"ngspice's delays (the table below), and the fitted AND2's self capacitance is {gate_c_self:.2f} fF "
+            f"at {halves[-1][0]}. The coarse stages "
             f"are long, by {min(low):.0f} to {max(low):.0f} ps at coarse code 0, where the slew term makes "
             f"{100 * min(share):.0f} to {100 * max(share):.0f} % of their delay, and by {min(high):.0f} to "
             f"{max(high):.0f} ps at coarse code 15. The coarse stages' slew term therefore hides most of the "

@@ -71,7 +71,10 @@ def test_missing_and_garbled_sweep_tables_fail(tmp_path):
     with pytest.raises(predict.PredictError):
         predict.read_sweep(tmp_path / "none.csv")
     (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,2000.0\n0,1,x\n")
-    with pytest.raises(predict.PredictError, match="row 3"):
+    with pytest.raises(predict.PredictError, match="could not convert"):
+        predict.read_sweep(tmp_path / "t.csv")
+    (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,2000.0\n0,1,0\n")
+    with pytest.raises(predict.PredictError, match=r"code \(0, 1\) has a period of 0.0 ps"):
         predict.read_sweep(tmp_path / "t.csv")
     (tmp_path / "t.csv").write_text("c,f,period_ps\n")
     with pytest.raises(predict.PredictError, match="no codes"):

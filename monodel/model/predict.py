@@ -1,12 +1,12 @@
 """Predicted frequency of every code, and its error against a sweep."""
 
-import csv
 import hashlib
 import math
 import statistics
 from pathlib import Path
 
 from monodel import limits
+from monodel.bench import sweep
 from monodel.kits import ihp_sg13g2 as kit
 from monodel.model import fit, ring
 
@@ -112,22 +112,15 @@ def read_table(path, d, design_path):
 
 
 def read_sweep(path):
-    """Read a sweep's per-code table as {(c, f): frequency in MHz}; fail on a missing file or field."""
-    path = Path(path)
+    """Read a sweep's per-code table as {(c, f): frequency in MHz}; fail on a missing, garbled or empty one."""
     try:
-        with path.open() as handle:
-            rows = list(csv.DictReader(handle))
-    except OSError as err:
-        raise PredictError(f"{path}: {err.strerror}") from err
-    table = {}
-    for n, row in enumerate(rows, start=2):
-        try:
-            table[(int(row["c"]), int(row["f"]))] = 1e6 / float(row["period_ps"])
-        except (KeyError, TypeError, ValueError, ZeroDivisionError) as err:
-            raise PredictError(f"{path}: row {n} is unread ({err})") from err
-    if not table:
-        raise PredictError(f"{path}: no codes")
-    return table
+        periods = sweep.read_table(path)
+    except sweep.SweepError as err:
+        raise PredictError(str(err)) from err
+    bad = [code for code, t in periods.items() if t <= 0]
+    if bad:
+        raise PredictError(f"{path}: code {bad[0]} has a period of {periods[bad[0]]} ps")
+    return {code: 1e6 / t for code, t in periods.items()}
 
 
 def percentile(values, share):
