@@ -6,6 +6,34 @@ every corner point of mos_tt, mos_ss, mos_ff, mos_sf and mos_fs (-40, 27 and 125
 stage-level fit is rougher (7 to 10 % RMS), and it puts the fine cell's rising edge up to 39 % short, so
 you should treat its fine step as an estimate until the sizer issue closes that gap.
 
+## Transitions the ring presents
+
+The stages bench prints each ring net's transition from 20 to 80 % of its own swing, from the net's own
+low to its high, because s2 turns before it reaches the rails at coarse code 0. Run:
+`signoff sim signoff/dco.toml stages --corner tt,ss,ff --at c=0,15 --at f=0,63` on the extracted
+dco_conv of commit 72805f5 (design and layout unchanged here), with the bench as committed beside this
+report. Figures in ps, rise/fall; s2's low and high in mV.
+
+| Corner | Code | s0 | s1 | s2 | s3 | s2 low to high |
+|---|---|---|---|---|---|---|
+| tt | (0,0) | 151/97 | 667/353 | 1029/717 | 212/300 | 28 to 1000 |
+| tt | (0,63) | 151/96 | 640/349 | 903/647 | 181/247 | 50 to 940 |
+| tt | (15,0) | 177/105 | 212/122 | 328/211 | 116/153 | -32 to 1146 |
+| tt | (15,63) | 175/104 | 201/120 | 334/224 | 80/87 | -28 to 1103 |
+| ss | (0,0) | 205/139 | 934/564 | 1422/1096 | 327/427 | 46 to 957 |
+| ss | (0,63) | 204/137 | 901/558 | 1241/986 | 281/350 | 67 to 899 |
+| ss | (15,0) | 233/150 | 288/191 | 452/336 | 172/216 | -26 to 1099 |
+| ss | (15,63) | 232/149 | 276/188 | 466/352 | 121/126 | -22 to 1060 |
+| ff | (0,0) | 109/74 | 491/245 | 753/501 | 148/222 | 36 to 1035 |
+| ff | (0,63) | 108/73 | 471/243 | 665/455 | 128/181 | 56 to 977 |
+| ff | (15,0) | 129/81 | 162/85 | 241/155 | 81/116 | -31 to 1184 |
+| ff | (15,63) | 127/80 | 152/83 | 245/158 | 58/64 | -26 to 1136 |
+
+The ring presents edges from 58 ps (s3's rise at ff, (15,63)) to 1422 ps (s2's rise at ss, (0,0)). The
+fine stage sits behind s2, whose edges take 155 to 1422 ps. At coarse code 0, s2 swings over 0.83 to
+0.97 V of the supply, so the fine stage there never sees a full edge; the characterisation's ramps are
+full swings of the supply.
+
 ## Characterisation run
 
 `make characterise` (`monodel characterise --workers 7`) ran the 645 stages of 21 families at 45 corner
