@@ -60,6 +60,16 @@ let s2_fall_ps = (t6 - t5) * 1e12
 let s3_rise_ps = (t7 - t6) * 1e12
 let s0_rise_ps = (t8 - t7) * 1e12
 let period_ps = (t8 - t0) * 1e12
+* Print the delays before the slews, so that a summary's first figures hold them
+echo "s1_fall_ps = $&s1_fall_ps"
+echo "s2_rise_ps = $&s2_rise_ps"
+echo "s3_fall_ps = $&s3_fall_ps"
+echo "s0_fall_ps = $&s0_fall_ps"
+echo "s1_rise_ps = $&s1_rise_ps"
+echo "s2_fall_ps = $&s2_fall_ps"
+echo "s3_rise_ps = $&s3_rise_ps"
+echo "s0_rise_ps = $&s0_rise_ps"
+echo "period_ps = $&period_ps"
 
 * Time each net's edges from 20 to 80 % of its own swing, from the net's previous opposite crossing;
 * a heavily loaded net can turn before it reaches the rails, so its low and high are printed as well
@@ -114,15 +124,6 @@ let s3_rise_slew_ps = (s3r80 - s3r20) * 1e12
 let s3_fall_slew_ps = (s3f20 - s3f80) * 1e12
 let s3_low_mv = s3lo * 1e3
 let s3_high_mv = s3hi * 1e3
-echo "s1_fall_ps = $&s1_fall_ps"
-echo "s2_rise_ps = $&s2_rise_ps"
-echo "s3_fall_ps = $&s3_fall_ps"
-echo "s0_fall_ps = $&s0_fall_ps"
-echo "s1_rise_ps = $&s1_rise_ps"
-echo "s2_fall_ps = $&s2_fall_ps"
-echo "s3_rise_ps = $&s3_rise_ps"
-echo "s0_rise_ps = $&s0_rise_ps"
-echo "period_ps = $&period_ps"
 echo "s0_rise_slew_ps = $&s0_rise_slew_ps"
 echo "s0_fall_slew_ps = $&s0_fall_slew_ps"
 echo "s0_low_mv = $&s0_low_mv"

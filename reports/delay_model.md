@@ -12,7 +12,8 @@ The stages bench prints each ring net's transition from 20 to 80 % of its own sw
 low to its high, because s2 turns before it reaches the rails at coarse code 0. Run:
 `signoff sim signoff/dco.toml stages --corner tt,ss,ff --at c=0,15 --at f=0,63` on the extracted
 dco_conv of commit 72805f5 (design and layout unchanged here), with the bench as committed beside this
-report. Figures in ps, rise/fall; s2's low and high in mV.
+report. The command's summary line stops after 30 figures, so the slews come from each run's log under
+`build/signoff/dco-conv.sim.stages`. Figures in ps, rise/fall; s2's low and high in mV.
 
 | Corner | Code | s0 | s1 | s2 | s3 | s2 low to high |
 |---|---|---|---|---|---|---|
