@@ -155,8 +155,8 @@ cost: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.cost $(BUILD)/signoff/dco-$(RING) \
 	    --benches stop,run500,enable --report reports/bench_cost.md
 
-# Characterisation of unit branches and gates at every corner point into data/char (about 5 CPU-hours;
-# not in make test, and make dco reads the committed models)
+# Characterisation of unit branches and gates at every corner point into data/char (531 CPU-minutes on
+# 8 workers, reports/delay_model.md; not in make test, and make dco reads the committed models)
 characterise: venv
 	$(PY) -m monodel characterise --run $(BUILD)/char
 

@@ -811,3 +811,106 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
      - high
      - None yet. The sizer must not hold the carries on this model alone (review row M10).
      - ``make dco`` prints the model's ``monotonic`` and ``monotonic_margin`` beside the run's.
+
+Fourth review
+-------------
+
+The fourth review ("Findings at the fourth review") read the model, the verify verb and the prediction
+row at commit 72805f5. Rows Q9 and Q11 are the part that the characterisation repairs; Q4, Q5, Q6, Q8 and
+Q10 belong to the model's repair and the sizer, and get their rows there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q9
+     - coarse_overlap is judged at 0 and 60 C, where the model had no fitted point: ``fit.point`` failed at
+       tt 0 C 1.2 V. The pre-layout check ran only the model's binding codes and skipped the sweep's largest
+       fine steps near 500 MHz ((5,0)-(5,1) at tt, (14,1)-(14,2) at ss, (0,31)-(0,32) at ff).
+     - high
+     - The specification's three corners are characterised and fitted at 0 and 60 C too (tt at 1.2 V, ss
+       at 1.14 V, ff at 1.26 V; 51 points in all), and ``monodel fit`` refuses a table without them. The
+       check of every fine step of each coarse code reaching 490 to 510 MHz belongs to the sizer.
+     - ``tests/test_fit.py::test_a_missing_extra_point_fails``; the committed tables and models. Open:
+       ``monodel:size`` for the pre-layout check.
+   * - Q11
+     - No strong stage was characterised behind a slow edge, yet the fine stage sits behind s2, whose edges
+       take 58 to 1422 ps from 20 to 80 % of their swing (stages bench below); dco_conv's fine inverter
+       (5.2/2.6 um) and fine MSB (8.64 um on the N side) lay past the characterised widths, and Table 1's
+       branches (up to 80 um at L = 0.35 um) too.
+     - high
+     - Every family is also driven by ideal ramps of 50, 150, 400, 900 and 1500 ps (20 to 80 %), and every
+       row records its input and output transitions. Widths reach 10/5 um for inverters, 19.2/19.2 um for
+       branches beside the strong reference, 9.6/4.8 um beside the weak one, 40 and 80 um at L = 0.35 um,
+       and 4.8/3.6 um for gates. The reader refuses a row outside the declared ranges of width, length,
+       input transition and load, naming the axis.
+     - ``tests/test_char.py`` (ramp rows in every family, the reader's range cases, a ramp deck within 2 %
+       of its set ramp, an output transition against a hand calculation); the committed tables.
+       Refusal on the P to N ratio and the branch to fixed drive belongs to the model's repair.
+
+Characterisation of what the ring presents
+------------------------------------------
+
+These cases came from building the ramp rows, the transitions and the new widths. Unless a row names
+another run, the figures come from single-point runs of ``monodel characterise`` on this machine while the
+code was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The stages bench timed s2's edges from 20 to 80 % of the supply and found nothing at coarse code 0:
+       s2 turns at 0.83 to 0.97 V of swing there (tt, ss and ff, (0,63)).
+     - medium
+     - The bench times each net from 20 to 80 % of its own swing and prints the net's low and high. The
+       characterisation's ramps are full swings, so a stage behind s2 at coarse code 0 sees an edge that
+       no row holds; the model's repair must take the swing as well as the transition.
+     - The stages run in ``reports/delay_model.md``. Open: ``model:transitions``.
+   * - R2
+     - The stages bench's summary line stops after 30 figures; with the slews printed first, the accuracy
+       report would have found no delays and failed.
+     - low
+     - The bench prints its delays before its slews.
+     - ``monodel.accuracy.parse_stages`` on one stages run at tt (0,0) while this was built.
+   * - R3
+     - A transition counted by crossing number took the next stage's kick back across 80 % for an edge:
+       branch_0.45_1_switch_rail, weak reference with 4.8/2.4 on, heavy load, at tt -40 C 1.2 V gave an
+       input transition of -9.7 ns, then 4.7 ns.
+     - high
+     - Each transition is timed in the window of its own edge (the second cycle's first or second half).
+     - ``tests/test_char.py::test_a_ramp_deck_drives_the_stage_from_an_ideal_ramp_in_the_twin_sense``;
+       the reader's check that no delay leads its input's start.
+   * - R4
+     - A stage behind a slow edge can cross half supply before its input does (-22 ps at tt 27 C for an
+       on 40 um branch at the small load, -394 ps behind a 1500 ps ramp at ss 125 C), and the reader
+       refused every delay under zero.
+     - medium
+     - A delay may lead its input by less than half the input's 0 to 100 % time; the fit reads these rows
+       as they are.
+     - ``tests/test_char.py::test_a_delay_may_lead_its_input_by_less_than_half_the_input_ramp``.
+   * - R5
+     - Table 1's 40 and 80 um branches, off beside the strong reference, load its twin so that the stage's
+       input edge takes 6.3 ns at ss 125 C 1.14 V, and at twice and four times the half period the stage
+       had still not settled.
+     - medium
+     - These widths are driven by their twin only when on, and by the five ramps on and off.
+     - The committed tables (rows ``strong:40/40`` and ``strong:80/80``).
+   * - R6
+     - A deck's cost grows faster than its stage count: 31 strong stages took 26.5 CPU-seconds in one
+       deck and 13.1 in decks of four (tt 27 C), and the first full estimate came to about 880 CPU-minutes
+       against the budget of 600.
+     - medium
+     - Decks hold at most six stages; the ramp rows of a reference alone at the small load are the
+       inverter families' own; beside the weak reference the widest branch is 9.6/4.8 um.
+     - The characterisation run's CPU-minutes in ``reports/delay_model.md``.

@@ -23,19 +23,31 @@ GENERATOR = "monodel characterise"
 
 # Input pulse: first rise at 0.1 ns, half period 2 ns; the second cycle is measured
 HALF_NS = 2.0
-# Long channels into the heavy load take longer to settle
+# Long channels into the heavy load take longer to settle, and so do Table 1's widest branches
 SLOW_HALF_NS = 5.0
 SLOW_L_UM = 0.45
+WIDE_HALF_NS = 8.0
+WIDE_UM = 40.0
 RETRIES = 2
+# Stages a deck: a deck's cost grows faster than its stage count (31 strong stages took 26.5 CPU-s in one deck
+# and 13.1 in decks of four, at tt 27 C)
+DECK_STAGES = 6
 # A 20 ps ceiling with reltol 1e-5 keeps delays within 0.03 ps of a 1 ps step at a third of its cost
 STEP_PS = 20
 OPTIONS = "reltol=1e-5 trtol=1"
 
-# Reference stages: the fixed inverters beside a branch (strong and weak, each with its branch widths), and the loads
+# Reference stages: the fixed inverters beside a branch (strong and weak, each with its branch widths), and the loads.
+# The widest reach past dco_conv's fine MSB (8.64 um) and bound what the sizer may choose: a 0.6 um unit at
+# weight 32 beside a strong inverter, a 1.2/0.6 um unit at weight 8 beside a weak one
 REFERENCES = {
-    "strong": ({"wp": 1.2, "wn": 0.6, "l": 0.13}, ((0.3, 0.3), (0.6, 1.2), (9.6, 4.8))),
-    "weak": ({"wp": 0.6, "wn": 0.3, "l": 0.45}, ((0.6, 0.3), (2.4, 2.4), (4.8, 2.4))),
+    "strong": ({"wp": 1.2, "wn": 0.6, "l": 0.13}, ((0.3, 0.3), (0.6, 1.2), (9.6, 4.8), (19.2, 19.2))),
+    "weak": ({"wp": 0.6, "wn": 0.3, "l": 0.45}, ((0.6, 0.3), (2.4, 2.4), (4.8, 2.4), (9.6, 4.8))),
 }
+# Table 1 of the reference: branches up to 80 um at L = 0.35 um, beside the strong reference. Off, they load
+# its twin so that its edge takes over 6 ns at ss 125 C, so they are driven by the twin only when on and by
+# ramps on and off. Their fall leads the input's crossing (down to -325 ps), which the fit's relative
+# residual can't take, so their twin rows are held back
+WIDE_BRANCHES = {(0.35, 0.35): ((40.0, 40.0), (80.0, 80.0))}
 SHAPER = {"wp": 1.2, "wn": 0.6, "l": 0.13}
 LOADS = {"small": {"wp": 0.6, "wn": 0.3, "l": 0.13}, "large": {"wp": 2.4, "wn": 1.2, "l": 0.13},
          "heavy": {"wp": 9.6, "wn": 4.8, "l": 0.13}}
@@ -45,21 +57,34 @@ SLOW_INPUT = "heavy"
 
 # Menus the sizer chooses from, in um
 INVERTER_L = (0.13, 0.25, 0.35, 0.45, 0.6)
-INVERTER_W = ((0.6, 0.3), (1.2, 0.6), (2.4, 1.2), (5.0, 2.5), (1.2, 1.2), (2.4, 0.6), (1.6, 1.0))
+INVERTER_W = ((0.6, 0.3), (1.2, 0.6), (2.4, 1.2), (5.0, 2.5), (10.0, 5.0), (1.2, 1.2), (2.4, 0.6), (1.6, 1.0))
 INVERTER_HELD = (1.6, 1.0)
 BRANCH_L = ((0.13, 0.13), (0.13, 0.5), (0.13, 1.0), (0.13, 2.0), (0.35, 0.35), (0.45, 1.0))
 ORDERS = ("switch_out", "switch_rail")
 GATES = ("nand2", "and2")
 GATE_L = (0.13, 0.35)
-GATE_W = ((0.6, 0.45), (1.2, 0.9), (2.4, 1.8), (2.5, 1.0), (1.2, 1.2), (1.6, 0.8))
+GATE_W = ((0.6, 0.45), (1.2, 0.9), (2.4, 1.8), (4.8, 3.6), (2.5, 1.0), (1.2, 1.2), (1.6, 0.8))
 GATE_HELD = (1.6, 0.8)
+
+# Ramps of set transition (20 to 80 %, ps), from the ring's fastest edge to its slowest (stages bench at
+# (0,0) and (15,63) at tt, ss and ff: 58 to 1422 ps); a ramp's 0 to 100 % time is its 20 to 80 % over 0.6
+RAMPS_PS = (50, 150, 400, 900, 1500)
+FAST_RAMP_PS = 400
+# Ramp rows of each family: the sizes and loads that span what the ring presents
+RAMP_INVERTERS = (((0.6, 0.3), "small"), ((1.2, 0.6), "heavy"), ((5.0, 2.5), "small"), ((10.0, 5.0), "heavy"))
+RAMP_GATES = (((0.6, 0.45), "small"), ((2.4, 1.8), "heavy"), ((4.8, 3.6), "heavy"))
+
+# Declared ranges of every axis a row may hold; the reader refuses a row outside them
+RANGES = {"width_um": (0.3, 80.0), "length_um": (0.13, 2.0), "tin_ps": (5.0, 4800.0)}
 
 
 COLUMNS = ("process", "temp_c", "vdd", "family", "config", "kind", "held_back", "parts", "load",
            "t_rise_ps", "t_fall_ps", "cin_rise_ff", "cin_fall_ff", "cload_rise_ff", "cload_fall_ff",
-           "cwire_rise_ff", "cwire_fall_ff")
+           "cwire_rise_ff", "cwire_fall_ff", "drive", "tin_rise_ps", "tin_fall_ps", "tout_rise_ps", "tout_fall_ps")
 FIGURES = COLUMNS[9:15]
-WIRE_FIGURES = COLUMNS[15:]
+WIRE_FIGURES = COLUMNS[15:17]
+TRANSITIONS = COLUMNS[18:22]
+DRIVES = ("twin", "ramp")
 
 
 class CharError(RuntimeError):
@@ -95,6 +120,12 @@ class Config:
     held_back: bool = False
     slow: bool = False
     group: str = ""
+    # Set 20 to 80 % transition of an ideal ramp at the input; 0 for the twin stage
+    ramp_ps: float = 0
+
+    @property
+    def drive(self):
+        return "ramp" if self.ramp_ps else "twin"
 
     def parts_text(self):
         return " ".join(_part_text(p) for p in self.parts)
@@ -133,10 +164,16 @@ def parse_parts(text):
     return parts
 
 
-def points(processes=tuple(kit.CORNER_SECTIONS), temps=kit.CHARACTERISED_TEMPS_C, supplies=None):
-    """Return every characterised corner point, process major."""
+def points(processes=tuple(kit.CORNER_SECTIONS), temps=kit.CHARACTERISED_TEMPS_C, supplies=None,
+           extra=kit.CHARACTERISED_EXTRA):
+    """Return every characterised corner point, process major, the extra points among the grid's."""
     supplies = supplies or kit.CHARACTERISED_SUPPLIES
-    return [Point(p, t, v) for p in processes for t in temps for v in supplies]
+    out = []
+    for p in processes:
+        here = {(float(t), float(v)) for t in temps for v in supplies}
+        here |= {(float(t), float(v)) for q, t, v in extra if q == p}
+        out += [Point(p, t, v) for t, v in sorted(here)]
+    return out
 
 
 def branch_family(l, lsw, order):
@@ -151,6 +188,12 @@ def _variants(family, name, kind, parts, group="", held_back=False, slow=True):
     return out
 
 
+def _ramps(family, name, kind, parts, load):
+    """Return a stage driven by each set ramp; fast and slow ramps run in decks of their own."""
+    return [Config(family, f"{name}@{load}:ramp{r}", kind, parts, load, ramp_ps=r,
+                   group="ramp_fast" if r <= FAST_RAMP_PS else "ramp_slow") for r in RAMPS_PS]
+
+
 def configs():
     """Return every stage under test; held_back marks those kept out of the fit."""
     out = []
@@ -161,6 +204,8 @@ def configs():
         for wp, wn in INVERTER_W:
             part = {"role": "fixed", "wp": wp, "wn": wn, "l": l}
             out += _variants(family, f"{_n(wp)}/{_n(wn)}", "inverter", [part], held_back=(wp, wn) == INVERTER_HELD)
+        for (wp, wn), load in RAMP_INVERTERS:
+            out += _ramps(family, f"{_n(wp)}/{_n(wn)}", "inverter", [{"role": "fixed", "wp": wp, "wn": wn, "l": l}], load)
 
     # Branches beside each reference inverter, one at a time off and on, then pairs (held back)
     for l, lsw in BRANCH_L:
@@ -169,12 +214,25 @@ def configs():
             for ref, (size, widths) in REFERENCES.items():
                 fixed = {"role": "fixed", **size}
                 out += _variants(family, ref, "dsc", [fixed], group=ref)
-                for wp, wn in widths:
-                    for state in ("off", "on"):
+                wide = WIDE_BRANCHES.get((l, lsw), ()) if ref == "strong" else ()
+                for wp, wn in widths + wide:
+                    for state in ("on",) if (wp, wn) in wide else ("off", "on"):
                         part = {"role": "branch", "wp": wp, "wn": wn, "l": l, "lsw": lsw, "order": order,
                                 "state": state}
                         out += _variants(family, f"{ref}:{_n(wp)}/{_n(wn)}:{state}", "dsc", [fixed, part],
-                                         group=ref, slow=state == "on")
+                                         group=ref, held_back=(wp, wn) in wide, slow=state == "on")
+
+                # Ramps: the reference alone, and with its widest branch on and off; the reference alone at the
+                # small load is an inverter family's ramp row
+                wp, wn = REFERENCES[ref][1][-1]
+                widest = {"role": "branch", "wp": wp, "wn": wn, "l": l, "lsw": lsw, "order": order}
+                out += _ramps(family, ref, "dsc", [fixed], "heavy")
+                out += _ramps(family, f"{ref}:{_n(wp)}/{_n(wn)}:on", "dsc", [fixed, {**widest, "state": "on"}], "heavy")
+                out += _ramps(family, f"{ref}:{_n(wp)}/{_n(wn)}:off", "dsc", [fixed, {**widest, "state": "off"}], "small")
+                for wp, wn in wide:
+                    part = {"role": "branch", "wp": wp, "wn": wn, "l": l, "lsw": lsw, "order": order}
+                    out += _ramps(family, f"{ref}:{_n(wp)}/{_n(wn)}:on", "dsc", [fixed, {**part, "state": "on"}], "heavy")
+                    out += _ramps(family, f"{ref}:{_n(wp)}/{_n(wn)}:off", "dsc", [fixed, {**part, "state": "off"}], "small")
             fixed = {"role": "fixed", **REFERENCES["strong"][0]}
             for states in (("on", "on"), ("on", "off"), ("off", "off")):
                 pair = [{"role": "branch", "wp": wp, "wn": wn, "l": l, "lsw": lsw, "order": order, "state": s}
@@ -189,6 +247,8 @@ def configs():
             for wp, wn in GATE_W:
                 part = {"role": "gate", "wp": wp, "wn": wn, "l": l}
                 out += _variants(family, f"{_n(wp)}/{_n(wn)}", gate, [part], held_back=(wp, wn) == GATE_HELD)
+            for (wp, wn), load in RAMP_GATES:
+                out += _ramps(family, f"{_n(wp)}/{_n(wn)}", gate, [{"role": "gate", "wp": wp, "wn": wn, "l": l}], load)
     return out
 
 
@@ -230,9 +290,16 @@ def inverting(kind):
 
 
 def half_period_ns(chosen):
-    """Return the input's half period for a family: longer where any channel is long."""
+    """Return the input's half period for a deck: longer where any channel is long, and by the slowest ramp."""
     lengths = [p["l"] for c in chosen for p in c.parts]
-    return SLOW_HALF_NS if max(lengths) >= SLOW_L_UM else HALF_NS
+    widths = [p["wp"] for c in chosen for p in c.parts]
+    base = WIDE_HALF_NS if max(widths) >= WIDE_UM else SLOW_HALF_NS if max(lengths) >= SLOW_L_UM else HALF_NS
+    return base + max(ramp_ns(c.ramp_ps) for c in chosen)
+
+
+def ramp_ns(ramp_ps):
+    """Return a ramp's 0 to 100 % time in ns from its 20 to 80 % time in ps."""
+    return ramp_ps / 0.6 / 1000
 
 
 def deck(point, chosen, half_ns=None):
@@ -247,8 +314,9 @@ def deck(point, chosen, half_ns=None):
            f".options klu {OPTIONS}",
            "",
            "vdd vdd 0 {vdd}",
-           "vss vss 0 0",
-           f"vin in 0 pulse(0 {{vdd}} 0.1n 50p 50p {half_ns - 0.05:g}n {2 * half_ns:g}n)"]
+           "vss vss 0 0"]
+    if any(not c.ramp_ps for c in chosen):
+        out.append(f"vin in 0 pulse(0 {{vdd}} 0.1n 50p 50p {half_ns - 0.05:g}n {2 * half_ns:g}n)")
     for name, size in [("shaper", SHAPER), *[(f"load_{k}", v) for k, v in LOADS.items()]]:
         out += ["",
                 f".subckt {name} in out vdd vss",
@@ -257,9 +325,15 @@ def deck(point, chosen, half_ns=None):
                 f".ends {name}"]
     for k, c in enumerate(chosen):
         out += ["", f"* {k}: {c.family} {c.name}", f".subckt st{k} in out vdd vss", *stage_lines(c), f".ends st{k}"]
-        out += [f"xs{k} in s{k} vdd vss shaper",
-                f"xa{k} s{k} a{k} vdd vss st{k}",
-                f"vm{k} a{k} d{k} 0",
+        if c.ramp_ps:
+            # An ideal ramp in place of the twin, in the twin's sense: an AND's input falls first
+            edge = ramp_ns(c.ramp_ps)
+            low, high = ("0", "{vdd}") if inverting(c.kind) else ("{vdd}", "0")
+            out += [f"vr{k} a{k} 0 pulse({low} {high} 0.1n {edge:g}n {edge:g}n {half_ns - edge:g}n {2 * half_ns:g}n)"]
+        else:
+            out += [f"xs{k} in s{k} vdd vss shaper",
+                    f"xa{k} s{k} a{k} vdd vss st{k}"]
+        out += [f"vm{k} a{k} d{k} 0",
                 f"xd{k} d{k} y{k} vdd vss st{k}",
                 f"vl{k} y{k} l{k} 0",
                 f"xb{k} l{k} z{k} vdd vss load_{c.load}",
@@ -271,12 +345,21 @@ def deck(point, chosen, half_ns=None):
 
     # Measure the second cycle, because an off branch's floating node holds its charge from the first
     t1, t2, t3 = (f"{half_ns * n:g}n" for n in (2, 3, 4))
+    low, high = f"{0.2 * point.vdd:g}", f"{0.8 * point.vdd:g}"
     out += ["", ".control", f"tran {STEP_PS}p {4 * half_ns + 0.1:g}n 0 {STEP_PS}p"]
     for k, c in enumerate(chosen):
         # An inverting stage's output rises on its input's fall, an AND's on its rise
         rise_from, fall_from = ("fall", "rise") if inverting(c.kind) else ("rise", "fall")
+        # The output rises in the second window and falls in the first; so does an AND's input
+        rise_in, fall_in = (t1, t2) if inverting(c.kind) else (t2, t1)
         out += [f"meas tran tr{k} trig v(d{k}) val={half} {rise_from}=2 targ v(y{k}) val={half} rise=2",
                 f"meas tran tf{k} trig v(d{k}) val={half} {fall_from}=2 targ v(y{k}) val={half} fall=2",
+                # Time each transition in its own window, because the next stage's edge can kick a net back
+                # across 80 % just after its own edge
+                f"meas tran ir{k} trig v(d{k}) val={low} td={rise_in} rise=1 targ v(d{k}) val={high} td={rise_in} rise=1",
+                f"meas tran if{k} trig v(d{k}) val={high} td={fall_in} fall=1 targ v(d{k}) val={low} td={fall_in} fall=1",
+                f"meas tran or{k} trig v(y{k}) val={low} td={t2} rise=1 targ v(y{k}) val={high} td={t2} rise=1",
+                f"meas tran of{k} trig v(y{k}) val={high} td={t1} fall=1 targ v(y{k}) val={low} td={t1} fall=1",
                 f"meas tran qa{k} integ i(vm{k}) from={t1} to={t2}",
                 f"meas tran qb{k} integ i(vm{k}) from={t2} to={t3}",
                 f"meas tran la{k} integ i(vl{k}) from={t1} to={t2}",
@@ -290,8 +373,8 @@ def deck(point, chosen, half_ns=None):
     return "\n".join(out) + "\n"
 
 
-MEASURE = re.compile(r"^(tr|tf|qa|qb|la|lb|ya|yb|wa|wb)(\d+)\s*=\s*(\S+)", re.M)
-NAMES = ("tr", "tf", "qa", "qb", "la", "lb", "ya", "yb")
+MEASURE = re.compile(r"^(tr|tf|ir|if|or|of|qa|qb|la|lb|ya|yb|wa|wb)(\d+)\s*=\s*(\S+)", re.M)
+NAMES = ("tr", "tf", "ir", "if", "or", "of", "qa", "qb", "la", "lb", "ya", "yb")
 SETTLED = 0.05
 
 
@@ -309,7 +392,7 @@ def parse(log, point, chosen):
     for k, c in enumerate(chosen):
         where = f"{point.name}: stage {k} ({c.family} {c.name})"
         try:
-            tr, tf, qa, qb, la, lb, ya, yb = (found[(name, k)] for name in NAMES)
+            tr, tf, ir, if_, or_, of, qa, qb, la, lb, ya, yb = (found[(name, k)] for name in NAMES)
         except KeyError as err:
             raise CharError(f"{where} has no figure {err.args[0][0]}") from err
 
@@ -321,8 +404,11 @@ def parse(log, point, chosen):
         q_rise, q_fall = (qa, -qb) if inverting(c.kind) else (qb, -qa)
         figures = [tr * 1e12, tf * 1e12, q_rise / point.vdd * 1e15, q_fall / point.vdd * 1e15,
                    lb / point.vdd * 1e15, -la / point.vdd * 1e15]
-        if not all(0 < x < 5000 for x in figures):
-            raise CharError(f"{where} measured {', '.join(f'{x:.4g}' for x in figures)}")
+        tin_rise, tin_fall = (if_ * 1e12, ir * 1e12) if inverting(c.kind) else (ir * 1e12, if_ * 1e12)
+        if not (all(0 < x < 5000 for x in figures[2:])
+                and _delay_ok(figures[0], tin_rise) and _delay_ok(figures[1], tin_fall)):
+            raise CharError(f"{where} measured {', '.join(f'{x:.4g}' for x in figures)} "
+                            f"behind input transitions {tin_rise:.4g}, {tin_fall:.4g}")
 
         # Charge of the slow variant's input load, on the input's edges
         wires = [0.0, 0.0]
@@ -342,9 +428,20 @@ def parse(log, point, chosen):
             if not all(x > 0 for x in figures[2:4]):
                 raise CharError(f"{where} measured input capacitance {figures[2]:.4g}, {figures[3]:.4g}")
         figures += wires
+
+        # Transitions from 20 to 80 %: the input edge that makes the output rise, then fall, and the output's
+        transitions = [tin_rise, tin_fall, or_ * 1e12, of * 1e12]
+        if not all(0 < x < 5000 for x in transitions):
+            raise CharError(f"{where} measured transitions {', '.join(f'{x:.4g}' for x in transitions)}")
         rows.append([point.process, f"{point.temp_c:g}", f"{point.vdd:.2f}", c.family, c.name, c.kind,
-                     int(c.held_back), c.parts_text(), c.load, *(f"{x:.4f}" for x in figures)])
+                     int(c.held_back), c.parts_text(), c.load, *(f"{x:.4f}" for x in figures), c.drive,
+                     *(f"{x:.4f}" for x in transitions)])
     return rows
+
+
+def _delay_ok(delay_ps, tin_ps):
+    """A stage behind a slow edge may cross half supply before its input, but not before the input starts to move."""
+    return -tin_ps / 0.6 / 2 < delay_ps < 5000
 
 
 def families(chosen):
@@ -356,10 +453,14 @@ def families(chosen):
 
 
 def decks(chosen):
-    """Group configurations into decks: a family, split by reference, in order."""
-    out = {}
+    """Group configurations into decks: a family, split by reference or drive, in runs of DECK_STAGES."""
+    groups = {}
     for c in chosen:
-        out.setdefault((c.family, c.group), []).append(c)
+        groups.setdefault((c.family, c.group), []).append(c)
+    out = {}
+    for (family, group), members in groups.items():
+        for k in range(0, len(members), DECK_STAGES):
+            out[(family, group, k // DECK_STAGES)] = members[k:k + DECK_STAGES]
     return out
 
 
@@ -370,10 +471,16 @@ def simulate(folder, point, chosen, cache=None):
     Rows are kept in the cache folder under the deck's name, so that a run started again skips them.
     """
     digest = hashlib.sha1(deck(point, chosen).encode()).hexdigest()[:12]
-    key = f"{point.process}_{point.temp_c:g}_{point.vdd:.2f}_{chosen[0].family}_{chosen[0].group}_{digest}"
+    key = f"{point.process}_{point.temp_c:g}_{point.vdd:.2f}_{chosen[0].family}_{chosen[0].group or 'twin'}_{digest}"
     if cache and (Path(cache) / f"{key}.csv").exists():
         with (Path(cache) / f"{key}.csv").open() as handle:
-            return [row for row in csv.reader(handle)]
+            rows = [row for row in csv.reader(handle)]
+        # Keep the measured figures; take the labels from the configurations as they are now
+        if [r[4] for r in rows] != [c.name for c in chosen]:
+            raise CharError(f"{key}: the kept rows are not the deck's stages")
+        for r, c in zip(rows, chosen):
+            r[6] = str(int(c.held_back))
+        return rows
     half_ns = half_period_ns(chosen)
     for attempt in range(RETRIES + 1):
         try:
@@ -411,16 +518,31 @@ def _simulate(folder, point, chosen, half_ns):
     bad = sweep_run.ERROR.search(log)
     if bad:
         line = log[bad.start():].splitlines()[0]
+        # An edge that never came within the run is a stage too slow for the half period
+        lines = [log[m.start():].splitlines()[0] for m in sweep_run.ERROR.finditer(log)]
+        if all("out of interval" in e for e in lines):
+            raise Unsettled(f"{point.name} {chosen[0].family}: ngspice printed {line!r}")
         raise CharError(f"{point.name} {chosen[0].family}: ngspice printed {line!r}")
     (folder / "run.raw").unlink(missing_ok=True)
-    return parse(log, point, chosen)
+    rows = parse(log, point, chosen)
+
+    # Keep each deck's analysis time beside the workers' folders, for the cost of each family
+    seconds = sweep_run.TIME.search(log)
+    with (folder.parent / "seconds.csv").open("a") as handle:
+        handle.write(f"{point.name},{chosen[0].family},{chosen[0].group or 'twin'},{len(chosen)},{half_ns:g},"
+                     f"{seconds.group(1) if seconds else ''}\n")
+    return rows
 
 
 def header(points_done):
     """Return the comment lines that open a table."""
     return [f"# Characterised stages, written by `{GENERATOR}` (monodel/char.py); do not edit.",
             f"# Corner points: {points_done}. Delays in ps from half supply to half supply, input and load",
-            "# capacitance in fF as the charge drawn on each edge over the supply."]
+            "# capacitance in fF as the charge drawn on each edge over the supply. Drive twin: the stage's twin",
+            f"# drives it; ramp: an ideal ramp of the 20 to 80 % time in the name ({', '.join(map(str, RAMPS_PS))} ps).",
+            "# Transitions in ps from 20 to 80 % of the supply: tin_rise_ps is the input edge that makes the output",
+            "# rise, tin_fall_ps the one that makes it fall. Declared ranges: "
+            + ", ".join(f"{k} {lo:g} to {hi:g}" for k, (lo, hi) in RANGES.items()) + f", loads {', '.join(LOADS)}."]
 
 
 def write_table(path, rows, processes):
@@ -443,9 +565,15 @@ def typed(record):
         row["temp_c"] = float(row["temp_c"])
         row["vdd"] = float(row["vdd"])
         row["held_back"] = bool(int(row["held_back"]))
-        for name in FIGURES:
+        if row["drive"] not in DRIVES:
+            raise ValueError(f"drive {row['drive']!r}")
+        for name in TRANSITIONS:
             row[name] = float(row[name])
             if not 0 < row[name] < 5000:
+                raise ValueError(f"{name} = {row[name]}")
+        for name, tin in zip(FIGURES, ("tin_rise_ps", "tin_fall_ps", None, None, None, None)):
+            row[name] = float(row[name])
+            if not (_delay_ok(row[name], row[tin]) if tin else 0 < row[name] < 5000):
                 raise ValueError(f"{name} = {row[name]}")
         for name in WIRE_FIGURES:
             row[name] = float(row[name])
@@ -454,7 +582,22 @@ def typed(record):
     except ValueError as err:
         raise CharError(str(err)) from err
     row["parts"] = parse_parts(row["parts"])
+    outside(row)
     return row
+
+
+def outside(row):
+    """Fail on a row whose stage lies outside the declared ranges, naming the axis."""
+    where = f"{row['family']} {row['config']}"
+    if row["load"] not in LOADS:
+        raise CharError(f"{where}: load {row['load']!r} is not one of {', '.join(LOADS)}")
+    axes = [("width_um", p[w]) for p in row["parts"] for w in ("wp", "wn")]
+    axes += [("length_um", p[l]) for p in row["parts"] for l in ("l", "lsw") if l in p]
+    axes += [("tin_ps", row[name]) for name in ("tin_rise_ps", "tin_fall_ps")]
+    for axis, value in axes:
+        lo, hi = RANGES[axis]
+        if not lo <= value <= hi:
+            raise CharError(f"{where}: {axis} {value:g} lies outside {lo:g} to {hi:g}")
 
 
 def read_table(path):
@@ -489,6 +632,7 @@ def main(argv=None):
                         help="temperatures in C, comma separated")
     parser.add_argument("--vdd", default=",".join(f"{v:g}" for v in kit.CHARACTERISED_SUPPLIES),
                         help="supplies in V, comma separated")
+    parser.add_argument("--grid-only", action="store_true", help="leave out the extra points at 0 and 60 C")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
     parser.add_argument("--out", default=str(DATA), help="folder of the tables")
     parser.add_argument("--run", default="build/char", help="folder of the workers' run folders")
@@ -507,7 +651,8 @@ def main(argv=None):
         return 2
     chosen = configs()
     groups = decks(chosen)
-    jobs = [(point, key) for point in points(processes, temps, supplies) for key in groups]
+    extra = () if args.grid_only else kit.CHARACTERISED_EXTRA
+    jobs = [(point, key) for point in points(processes, temps, supplies, extra) for key in groups]
     print(f"characterise: {len(chosen)} stages in {len(families(chosen))} families at {len(jobs) // len(groups)} "
           "corner points, "
           f"{len(jobs)} runs on {args.workers} workers")
@@ -525,6 +670,9 @@ def main(argv=None):
             worker = free.pop()
         try:
             rows = simulate(run / f"worker{worker}", point, groups[key], cache=run / "done")
+        except CharError as err:
+            # Go on with the other decks, so that one run names every failure
+            rows = err
         finally:
             with lock:
                 free.append(worker)
@@ -534,24 +682,35 @@ def main(argv=None):
         return rows
 
     cpu_before = _children_cpu()
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
+        for job, rows in zip(jobs, pool.map(work, jobs)):
+            results[(job[0].name, job[1])] = rows
+    cpu_minutes = (_children_cpu() - cpu_before) / 60
+    print(f"characterise: cpu_minutes = {cpu_minutes:.1f}, wall_minutes = {(time.time() - start) / 60:.1f}")
+    failed = [r for r in results.values() if isinstance(r, CharError)]
+    for err in failed:
+        print(f"characterise: failed: {err}", file=sys.stderr)
+    if failed:
+        return 1
+
+    # Read every row back as the tables' reader will, before any table is written
     try:
-        with ThreadPoolExecutor(max_workers=args.workers) as pool:
-            for job, rows in zip(jobs, pool.map(work, jobs)):
-                results[(job[0].name, job[1])] = rows
+        for rows in results.values():
+            for r in rows:
+                typed(r)
     except CharError as err:
         print(f"characterise: failed: {err}", file=sys.stderr)
         return 1
-    cpu_minutes = (_children_cpu() - cpu_before) / 60
 
     # One table a process, rows in point and family order
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for process in processes:
-        rows = [r for point in points([process], temps, supplies) for key in groups for r in results[(point.name, key)]]
-        where = ", ".join(p.name for p in points([process], temps, supplies))
+        here = points([process], temps, supplies, extra)
+        rows = [r for point in here for key in groups for r in results[(point.name, key)]]
+        where = ", ".join(p.name for p in here)
         write_table(table_path(process, out), rows, where)
         print(f"characterise: wrote {table_path(process, out)} ({len(rows)} rows)")
-    print(f"characterise: cpu_minutes = {cpu_minutes:.1f}, wall_minutes = {(time.time() - start) / 60:.1f}")
     return 0
 
 

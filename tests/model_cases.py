@@ -39,7 +39,8 @@ def rows(model=None, process="tt", temp_c=27.0, vdd=VDD, families=FAMILIES):
         if c.family not in families:
             continue
         r = {"process": process, "temp_c": temp_c, "vdd": vdd, "family": c.family, "config": c.name,
-             "kind": c.kind, "held_back": c.held_back, "parts": [dict(p) for p in c.parts], "load": c.load}
+             "kind": c.kind, "held_back": c.held_back, "parts": [dict(p) for p in c.parts], "load": c.load,
+             "drive": c.drive}
         for edge in delay.EDGES:
             r[f"cin_{edge}_ff"] = delay.stage_input(model, r["parts"], c.kind, edge)
             r[f"cload_{edge}_ff"] = LOAD_FF[c.load]

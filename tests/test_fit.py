@@ -37,7 +37,7 @@ def test_held_back_points_are_not_fitted_and_are_reported():
 def test_a_missing_corner_point_fails():
     rows = [dict(r, temp_c=float(t), vdd=float(v)) for t in (-40, 27) for v in (1.14, 1.2, 1.26)
             for r in model_cases.rows()]
-    with pytest.raises(fit.FitError, match="no characterised stages at 125 C"):
+    with pytest.raises(fit.FitError, match="60 C 1.20 V, 125 C 1.14 V"):
         fit.fit_table(rows, "tt")
 
 
@@ -47,11 +47,27 @@ def test_a_point_of_another_process_fails():
         fit.fit_table(rows, "tt")
 
 
-def test_a_missing_family_fails(monkeypatch):
+def test_a_missing_extra_point_fails():
     rows = [dict(r, temp_c=float(t), vdd=float(v)) for t in (-40, 27, 125) for v in (1.14, 1.2, 1.26)
             for r in model_cases.rows()]
+    with pytest.raises(fit.FitError, match="no characterised stages at 0 C 1.20 V, 60 C 1.20 V"):
+        fit.fit_table(rows, "tt")
+
+
+def test_a_missing_family_fails(monkeypatch):
+    rows = [dict(r, temp_c=p.temp_c, vdd=p.vdd) for p in char.points(["tt"]) for r in model_cases.rows()]
     with pytest.raises(fit.FitError, match="no rows of"):
         fit.fit_table(rows, "tt")
+
+
+def test_the_fit_ignores_ramp_rows():
+    rows = model_cases.rows()
+    ramps = [r for r in rows if r["drive"] == "ramp"]
+    print(f"fit: {len(ramps)} ramp rows of {len(rows)}")
+    assert ramps
+    twins = [r for r in rows if r["drive"] == "twin"]
+    garbled = twins + [dict(r, t_rise_ps=5 * r["t_rise_ps"], t_fall_ps=0.2 * r["t_fall_ps"]) for r in ramps]
+    assert fit.fit_point(garbled, model_cases.VDD) == fit.fit_point(twins, model_cases.VDD)
 
 
 def test_a_branch_without_its_inverter_fails():

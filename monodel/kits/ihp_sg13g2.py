@@ -23,6 +23,8 @@ CORNER_SECTIONS = {
 }
 CHARACTERISED_TEMPS_C = (-40, 27, 125)
 CHARACTERISED_SUPPLIES = (1.14, 1.2, 1.26)
+# The specification's corners also at 0 and 60 C, the temperatures of coarse_overlap between the grid's
+CHARACTERISED_EXTRA = tuple((p, t, v) for p, v in (("tt", 1.2), ("ss", 1.14), ("ff", 1.26)) for t in (0, 60))
 
 # Supply
 VDD_NOMINAL = 1.2

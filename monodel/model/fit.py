@@ -230,10 +230,15 @@ def predicted(model_point, row):
     return [*predicted_delays(model_point, row), *(delay.stage_input(model_point, parts, kind, e) for e in delay.EDGES)]
 
 
+def twin_rows(rows):
+    """Return the rows driven by their twin; this form of the model has no term for a set ramp."""
+    return [r for r in rows if r["drive"] == "twin"]
+
+
 def fit_point(rows, vdd):
     """Fit every family of one corner point; inverters first, because branches sit beside one."""
     by_family = {}
-    for r in rows:
+    for r in twin_rows(rows):
         by_family.setdefault(r["family"], []).append(r)
     families = fit_inverters({n: g for n, g in by_family.items() if g[0]["kind"] == "inverter"}, vdd)
     for name, group in by_family.items():
@@ -253,7 +258,7 @@ def errors(model_point, rows):
     out = {"fit_delay_pct": 0.0, "held_back_delay_pct": 0.0, "fit_cin_pct": 0.0, "held_back_cin_pct": 0.0,
            "held_back": 0, "worst_held_back": ""}
     squares = []
-    for r in rows:
+    for r in twin_rows(rows):
         t_r, t_f, c_r, c_f = predicted(model_point, r)
         d = max(abs(t_r / r["t_rise_ps"] - 1), abs(t_f / r["t_fall_ps"] - 1)) * 100
         c = max(abs(c_r / r["cin_rise_ff"] - 1), abs(c_f / r["cin_fall_ff"] - 1)) * 100
@@ -282,6 +287,7 @@ def fit_table(rows, process, workers=1):
     """Fit one process's table; fail on a missing corner point or family."""
     grouped = points_of(rows)
     want = {(process, float(t), float(v)) for t in kit.CHARACTERISED_TEMPS_C for v in kit.CHARACTERISED_SUPPLIES}
+    want |= {(process, float(t), float(v)) for q, t, v in kit.CHARACTERISED_EXTRA if q == process}
     missing = sorted(want - set(grouped))
     if missing:
         raise FitError(f"{process}: no characterised stages at {', '.join(f'{t:g} C {v:.2f} V' for _, t, v in missing)}")

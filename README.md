@@ -242,7 +242,7 @@ the input's crossing. The period is the sum of every stage's rise and fall.
 
 | Command | Reads | Writes |
 |---|---|---|
-| `make characterise` (`monodel characterise`) | the kit's mos_tt, mos_ss, mos_ff, mos_sf and mos_fs at -40, 27 and 125 C and 1.14, 1.2 and 1.26 V | `data/char/mos_*.csv` |
+| `make characterise` (`monodel characterise`) | the kit's mos_tt, mos_ss, mos_ff, mos_sf and mos_fs at -40, 27 and 125 C and 1.14, 1.2 and 1.26 V, and mos_tt at 1.2 V, mos_ss at 1.14 V and mos_ff at 1.26 V at 0 and 60 C (51 points) | `data/char/mos_*.csv` |
 | `make fit` (`monodel fit`) | `data/char`, and `build/extracted/dco_conv.spice` when signoff has extracted the block | `models/mos_*.json`, `models/wiring_dco_conv.json` |
 | `make verify` (`monodel verify`) | the models, and the layout just built, which it extracts with `signoff extract` | `build/predicted/dco_conv.{tt,ss,ff}.csv`, committed as `views/predicted/` |
 | `make accuracy` (`monodel verify --run`) | those, and the sweep tables of the last `signoff run` | each corner's share of codes within 10 % and every code that misses, `build/verify/*.compare.csv` |
@@ -265,7 +265,9 @@ another version of the design or models, or short of a code. After the sweep it 
 predicted frequency over the simulated one, less 1, so a model that runs fast has positive errors.
 
 The `stages` bench (`benches/stages.sp`) prints the delay of every stage's rise and fall at one code,
-from the half-supply crossing of its input to that of its output, once round the loop after 10 ns:
+from the half-supply crossing of its input to that of its output, once round the loop after 10 ns. It also
+prints each ring net's transition from 20 to 80 % of its own swing, with the net's low and high, because
+s2 does not reach the rails at coarse code 0:
 
     signoff sim signoff/dco.toml stages --corner tt --at c=15 --at f=63
 
@@ -289,11 +291,18 @@ its input too, which slows its input edge. Branches sit beside two reference inv
 L = 0.13 um and 0.6/0.3 um at L = 0.45 um, because branch parameters fitted beside one strong inverter
 predicted a weak cell's delay 35 % long.
 
-| Family | Lengths (um) | Sizes (um) | Held back from the fit |
-|---|---|---|---|
-| fixed inverter | 0.13, 0.25, 0.35, 0.45, 0.6 | seven P/N pairs from 0.6/0.3 to 5/2.5, with ratios from 1 to 4 | 1.6/1.0 |
-| branch (input device, switch), both stack orders | (0.13, 0.13), (0.13, 0.5), (0.13, 1.0), (0.13, 2.0), (0.35, 0.35), (0.45, 1.0) | three widths beside each reference, from 0.3/0.3 to 9.6/4.8, off and on | pairs of branches on together, one on and one off, both off, at a third load |
-| NAND2 and AND2 (the enable gate) | 0.13, 0.35 | six P/N pairs | 1.6/0.8 |
+A subset of each family is also driven by an ideal ramp in place of its twin, at 50, 150, 400, 900 and
+1500 ps from 20 to 80 % of the supply: the ring's edges take 58 to 1422 ps (`reports/delay_model.md`).
+Every row records the transition of the input edge that makes each output edge and the output's own
+transition, both from 20 to 80 %, and its drive (`twin` or `ramp`). The fit reads the twin rows only. The
+reader refuses a row whose stage lies outside the declared ranges: widths 0.3 to 80 um, lengths 0.13 to
+2 um, input transitions 5 to 4800 ps, and the three loads.
+
+| Family | Lengths (um) | Sizes (um) | Ramp rows | Held back from the fit |
+|---|---|---|---|---|
+| fixed inverter | 0.13, 0.25, 0.35, 0.45, 0.6 | eight P/N pairs from 0.6/0.3 to 10/5, with ratios from 1 to 4 | 0.6/0.3 and 5/2.5 at the small load, 1.2/0.6 and 10/5 at the heavy load | 1.6/1.0 |
+| branch (input device, switch), both stack orders | (0.13, 0.13), (0.13, 0.5), (0.13, 1.0), (0.13, 2.0), (0.35, 0.35), (0.45, 1.0) | four widths beside each reference, from 0.3/0.3 to 19.2/19.2 beside the strong one and to 9.6/4.8 beside the weak one, off and on; at (0.35, 0.35) also 40/40 and 80/80 beside the strong one, on | each reference alone at the heavy load, and with its widest branch on at the heavy load and off at the small load; at (0.35, 0.35) also 40/40 and 80/80 so | pairs of branches on together, one on and one off, both off, at a third load |
+| NAND2 and AND2 (the enable gate) | 0.13, 0.35 | seven P/N pairs to 4.8/3.6 | 0.6/0.45 at the small load, 2.4/1.8 and 4.8/3.6 at the heavy load | 1.6/0.8 |
 
 ## Layout
 
