@@ -303,7 +303,8 @@ def ramp_ns(ramp_ps):
 
 
 def deck(point, chosen, half_ns=None):
-    """Return the deck of one corner point and family: one chain a configuration, all on one input."""
+    """Return the deck of one corner point and family: one chain a configuration, the twin-driven ones on one
+    input and each ramp-driven one on its own source."""
     half_ns = half_ns or half_period_ns(chosen)
     half = f"{point.vdd / 2:g}"
     out = [f"* characterise: {chosen[0].family}, {len(chosen)} stages at {point.process}, "

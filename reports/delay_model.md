@@ -41,8 +41,8 @@ full swings of the supply.
 
 `monodel characterise --workers 8 --run build/char` (`make characterise` with eight workers) ran the 1364
 stages of 21 families at 51 corner points, 12546 ngspice runs of at most six stages each, one thread a run
-and one folder a worker, on the 8 cores of an otherwise idle machine: 531.3 CPU-minutes and 66.7 minutes
-of wall time, against a budget of 600. ngspice's own analysis time adds up to 478.5 minutes; the rest is
+and one folder a worker, on the 8 cores of a machine that ran nothing else but unit tests of a few
+CPU-seconds: 531.3 CPU-minutes and 66.7 minutes of wall time, against a budget of 600. ngspice's own analysis time adds up to 478.5 minutes; the rest is
 starting ngspice and loading the models. It wrote `data/char/mos_tt.csv` to `mos_fs.csv` (15004 rows for
 tt, ss and ff, 12276 for sf and fs), committed with the code that wrote them. A second run of the same
 command relabelled the held-back rows from the kept results in 0.0 CPU-minutes.
