@@ -753,7 +753,8 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
        10.01 % not, either sign) and ``::test_equal_errors_of_either_sign_count_alike``.
    * - V4
      - The row is met with little room. Every code lies within the band at tt, ss and ff, but the largest
-       error is +9.5 % at (15,63) at tt, +8.9 % at ss and +9.0 % at ff. The model leaves out most of the
+       error is +9.5 % at (15,63) at tt, +8.9 % at ss and +9.0 % at ff (+9.76, +9.16 and +9.35 % on the
+       models fitted to the tables with ramp rows, ``.ci/run`` on a clean clone of commit 925a1cd). The model leaves out most of the
        fine stage's and the AND2's delay (115 to 641 ps short over their two edges at the four codes of the
        stages bench), and the coarse stages' slew term hides part of it at the slow codes. Two runs of the
        stages bench on two extractions of the same layout differ by up to 1 ps an edge, which moves these

@@ -275,11 +275,12 @@ s2 does not reach the rails at coarse code 0:
 
 | Corner | Codes within 10 % | Largest error |
 |---|---|---|
-| tt | 1024 of 1024 | +9.53 % at (15,63) |
-| ss | 1024 of 1024 | +8.90 % at (15,63) |
-| ff | 1024 of 1024 | +9.02 % at (15,63) |
+| tt | 1024 of 1024 | +9.76 % at (15,63) |
+| ss | 1024 of 1024 | +9.16 % at (15,63) |
+| ff | 1024 of 1024 | +9.35 % at (15,63) |
 
-These figures come from the sweep of `.ci/run` on a clean clone of commit c679392. The model runs fast at
+These figures come from the sweep of `.ci/run` on a clean clone of commit 925a1cd, with the models
+fitted on the tables of this issue. The model runs fast at
 nearly every code, and the fastest code has the least room (review row V4).
 
 A characterised stage sits in a chain: a shaping inverter, a twin of the stage, the stage, a load stage

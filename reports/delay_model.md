@@ -147,8 +147,9 @@ and the fixed inverter is 5.2/2.6 um, a stage whose strong N side fights a slow 
 
 ## Prediction of every code
 
-These figures are of the models of commit 3062d16. The models fitted above move the prediction by at
-most 0.7 % (section Fit), and the row `prediction` of each `signoff run` judges them against the sweep.
+These figures are of the models of commit 3062d16. On the models fitted above, the sweep of `.ci/run` on
+a clean clone of commit 925a1cd puts every code within 10 % in frequency at tt, ss and ff, the largest
+errors +9.76, +9.16 and +9.35 % at (15,63) (`reports/prediction_accuracy.md`).
 
 The prediction command of commit 3062d16 (`python -m monodel.model.predict --run build/signoff/dco-conv`,
 since replaced by `monodel verify`) predicted every code at every corner point with the wiring extracted

@@ -1,6 +1,6 @@
 # Prediction accuracy of dco_conv
 
-`monodel verify` predicts the frequency of every code of `dco_conv` from the per-branch delay model (`models/`) and the wiring of the layout's extracted netlist. The sweep bench compares that prediction with the extracted sweep and prints the share of codes within 10 % (the specification's row `prediction`, at least 90 %). The figures below come from the sweep tables of the signoff run of `.ci/run` on a clean clone of commit c679392, whose design, layout, models and predicted tables are those of this report, and the stage delays from the `stages` bench (`benches/stages.sp`), which this report's generator runs with `signoff sim` on the layout it reads.
+`monodel verify` predicts the frequency of every code of `dco_conv` from the per-branch delay model (`models/`) and the wiring of the layout's extracted netlist. The sweep bench compares that prediction with the extracted sweep and prints the share of codes within 10 % (the specification's row `prediction`, at least 90 %). The figures below come from the sweep tables of the signoff run of .ci/run on a clean clone of commit 925a1cd, and the stage delays from the `stages` bench (`benches/stages.sp`), which this report's generator runs with `signoff sim` on the layout it reads.
 
 ## Figures
 
@@ -8,9 +8,9 @@ The error is the predicted frequency over the simulated one, less 1.
 
 | Corner | Codes within 10 % | Median error size (%) | 90th percentile (%) | Largest error (%) | At code | Sign of the errors |
 |---|---|---|---|---|---|---|
-| tt | 100.0 % of 1024 | 6.38 | 7.94 | +9.53 | (15, 63) | all positive (predicted fast) |
-| ss | 100.0 % of 1024 | 5.62 | 7.23 | +8.90 | (15, 63) | 1000 of 1024 positive |
-| ff | 100.0 % of 1024 | 6.24 | 7.64 | +9.02 | (15, 63) | all positive (predicted fast) |
+| tt | 100.0 % of 1024 | 6.25 | 8.04 | +9.76 | (15, 63) | all positive (predicted fast) |
+| ss | 100.0 % of 1024 | 5.59 | 7.40 | +9.16 | (15, 63) | 992 of 1024 positive |
+| ff | 100.0 % of 1024 | 6.12 | 7.86 | +9.35 | (15, 63) | all positive (predicted fast) |
 
 Codes that miss the 10 % band: 0.
 
@@ -18,26 +18,26 @@ Codes that miss the 10 % band: 0.
 
 ## Where the error grows
 
-At tt the error moves from +3.8 to +6.3 % over the coarse codes at fine code 0, and over the fine codes from +3.8 to +1.1 % at coarse code 0 and from +6.3 to +9.5 % at coarse code 15. The table gives the error in % at the first and last fine code of every coarse code.
+At tt the error moves from +3.1 to +6.1 % over the coarse codes at fine code 0, and over the fine codes from +3.1 to +0.8 % at coarse code 0 and from +6.1 to +9.8 % at coarse code 15. The table gives the error in % at the first and last fine code of every coarse code.
 
 | Coarse code | tt, f = 0 | tt, f = 63 | ss, f = 0 | ss, f = 63 | ff, f = 0 | ff, f = 63 |
 |---|---|---|---|---|---|---|
-| 0 | +3.8 | +1.1 | +2.4 | -0.4 | +3.2 | +0.8 |
-| 1 | +4.7 | +2.7 | +3.7 | +1.5 | +4.1 | +2.3 |
-| 2 | +5.7 | +4.2 | +4.6 | +2.9 | +5.3 | +4.1 |
-| 3 | +5.8 | +5.0 | +5.0 | +3.9 | +5.4 | +4.7 |
-| 4 | +6.4 | +6.0 | +5.3 | +4.6 | +6.3 | +6.0 |
-| 5 | +6.2 | +6.3 | +5.4 | +5.2 | +6.1 | +6.2 |
-| 6 | +6.3 | +6.9 | +5.5 | +5.8 | +6.3 | +6.8 |
-| 7 | +6.2 | +7.1 | +5.5 | +6.2 | +6.1 | +6.9 |
-| 8 | +6.3 | +7.6 | +5.5 | +6.6 | +6.4 | +7.6 |
-| 9 | +6.2 | +7.8 | +5.4 | +6.9 | +6.2 | +7.6 |
-| 10 | +6.2 | +8.2 | +5.5 | +7.3 | +6.3 | +8.0 |
-| 11 | +6.1 | +8.4 | +5.5 | +7.7 | +6.1 | +8.1 |
-| 12 | +6.3 | +8.7 | +5.5 | +7.9 | +6.3 | +8.5 |
-| 13 | +6.2 | +9.0 | +5.5 | +8.2 | +6.2 | +8.6 |
-| 14 | +6.3 | +9.3 | +5.6 | +8.6 | +6.4 | +8.9 |
-| 15 | +6.3 | +9.5 | +5.7 | +8.9 | +6.3 | +9.0 |
+| 0 | +3.1 | +0.8 | +2.0 | -0.6 | +2.5 | +0.5 |
+| 1 | +4.2 | +2.5 | +3.4 | +1.3 | +3.6 | +2.2 |
+| 2 | +5.2 | +4.1 | +4.3 | +2.8 | +4.9 | +4.1 |
+| 3 | +5.4 | +4.9 | +4.7 | +3.8 | +5.0 | +4.8 |
+| 4 | +5.9 | +5.9 | +5.0 | +4.6 | +5.9 | +6.2 |
+| 5 | +5.8 | +6.3 | +5.1 | +5.2 | +5.7 | +6.4 |
+| 6 | +6.0 | +6.9 | +5.3 | +5.8 | +6.0 | +7.1 |
+| 7 | +5.8 | +7.2 | +5.3 | +6.3 | +5.7 | +7.2 |
+| 8 | +6.0 | +7.7 | +5.3 | +6.7 | +6.1 | +7.8 |
+| 9 | +5.9 | +7.9 | +5.3 | +7.1 | +5.8 | +7.9 |
+| 10 | +5.9 | +8.3 | +5.3 | +7.5 | +6.0 | +8.3 |
+| 11 | +5.9 | +8.6 | +5.3 | +7.8 | +5.8 | +8.4 |
+| 12 | +6.0 | +8.9 | +5.3 | +8.1 | +6.0 | +8.8 |
+| 13 | +6.0 | +9.2 | +5.4 | +8.4 | +5.9 | +8.9 |
+| 14 | +6.1 | +9.5 | +5.5 | +8.8 | +6.0 | +9.2 |
+| 15 | +6.1 | +9.8 | +5.6 | +9.2 | +6.0 | +9.4 |
 
 ## Cause
 
@@ -45,20 +45,20 @@ The stages bench times every stage's rise and fall from the half-supply crossing
 
 | Corner | Code | Period, ngspice | Period, model | coarse stages (s1, s2), ngspice | model | slew | fine stage and gate (s3, s0), ngspice | model | slew |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | (0, 0) | 3038 | 2927 | 2019 | 2349 | 1357 | 1019 | 579 | 312 |
-| tt | (0, 63) | 2764 | 2732 | 2076 | 2364 | 1363 | 688 | 369 | 132 |
-| tt | (15, 0) | 1334 | 1254 | 638 | 714 | 464 | 695 | 540 | 272 |
-| tt | (15, 63) | 1184 | 1081 | 650 | 718 | 466 | 534 | 363 | 125 |
-| ss | (0, 0) | 4435 | 4332 | 2954 | 3492 | 2023 | 1481 | 840 | 457 |
-| ss | (0, 63) | 4029 | 4045 | 3010 | 3511 | 2030 | 1019 | 535 | 197 |
-| ss | (15, 0) | 1945 | 1841 | 945 | 1057 | 682 | 1001 | 784 | 400 |
-| ss | (15, 63) | 1729 | 1588 | 957 | 1062 | 684 | 772 | 526 | 186 |
-| ff | (0, 0) | 2147 | 2080 | 1432 | 1673 | 982 | 715 | 408 | 216 |
-| ff | (0, 63) | 1961 | 1945 | 1489 | 1683 | 986 | 472 | 262 | 92 |
-| ff | (15, 0) | 945 | 890 | 449 | 508 | 334 | 497 | 382 | 189 |
-| ff | (15, 63) | 838 | 769 | 458 | 511 | 335 | 380 | 258 | 87 |
+| tt | (0, 0) | 3037 | 2947 | 2018 | 2354 | 1365 | 1020 | 594 | 334 |
+| tt | (0, 63) | 2763 | 2743 | 2074 | 2368 | 1371 | 689 | 375 | 146 |
+| tt | (15, 0) | 1334 | 1257 | 638 | 708 | 473 | 696 | 549 | 288 |
+| tt | (15, 63) | 1184 | 1079 | 649 | 711 | 474 | 535 | 367 | 137 |
+| ss | (0, 0) | 4434 | 4346 | 2953 | 3486 | 2035 | 1481 | 860 | 488 |
+| ss | (0, 63) | 4028 | 4055 | 3008 | 3513 | 2046 | 1020 | 542 | 215 |
+| ss | (15, 0) | 1945 | 1842 | 944 | 1046 | 697 | 1001 | 796 | 422 |
+| ss | (15, 63) | 1729 | 1584 | 957 | 1053 | 700 | 772 | 531 | 201 |
+| ff | (0, 0) | 2146 | 2095 | 1430 | 1676 | 983 | 715 | 419 | 233 |
+| ff | (0, 63) | 1960 | 1952 | 1487 | 1686 | 987 | 473 | 265 | 101 |
+| ff | (15, 0) | 945 | 892 | 448 | 504 | 339 | 497 | 388 | 201 |
+| ff | (15, 63) | 838 | 767 | 458 | 506 | 340 | 380 | 260 | 95 |
 
-At the fastest code the model's period is 69 to 141 ps short of periods of 838 to 1729 ps, and at the slowest 66 to 111 ps short of 2147 to 4435 ps, so the error in % is largest at the fastest code. The shortfall comes from the fine stage and the enable gate (s3 and s0), whose two edges are 115 to 641 ps short at every corner and code. Their fitted terms are small against ngspice's delays (the table below), and the fitted AND2's self capacitance is 0.09 fF at ff. The coarse stages are long, by 194 to 538 ps at coarse code 0, where the slew term makes 58 to 59 % of their delay, and by 52 to 113 ps at coarse code 15. The coarse stages' slew term therefore hides most of the shortfall at the slowest codes, and the error above 2 % is the fine stage's and the AND2's delay term.
+At the fastest code the model's period is 71 to 145 ps short of periods of 838 to 1729 ps, and at the slowest 51 to 90 ps short of 2146 to 4434 ps, so the error in % is largest at the fastest code. The shortfall comes from the fine stage and the enable gate (s3 and s0), whose two edges are 109 to 621 ps short at every corner and code. Their fitted terms are small against ngspice's delays (the table below), and the fitted AND2's self capacitance is 1.61 fF at ff. The coarse stages are long, by 199 to 533 ps at coarse code 0, where the slew term makes 58 to 59 % of their delay, and by 48 to 102 ps at coarse code 15. The coarse stages' slew term therefore hides most of the shortfall at the slowest codes, and the error above 2 % is the fine stage's and the AND2's delay term.
 
 ## Two codes, edge by edge
 
@@ -72,16 +72,16 @@ At tt (tt, 27 C, 1.2 V):
 
 | Edge | C_self (fF) | C_load (fF) | I (uA) | own (ps) | t0 (ps) | s | swing_in (ps) | slew (ps) | delay (ps) | ngspice, stages bench (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s1 fall | 27.10 | 50.51 | 223.3 | 208.5 | 2.4 | 3.322 | 73.8 | 181.1 | 391.9 | 277.6 |
-| s2 rise | 17.42 | 91.30 | 231.2 | 282.2 | 0.9 | 4.999 | 208.5 | 599.3 | 882.4 | 780.5 |
-| s3 fall | 48.82 | 26.15 | 1768.9 | 25.4 | 6.2 | 4.677 | 282.2 | 109.1 | 140.7 | 318.9 |
-| s0 fall | 0.00 | 44.30 | 514.1 | 51.7 | 35.0 | 3.089 | 25.4 | 52.6 | 139.3 | 222.3 |
-| s1 rise | 17.42 | 50.51 | 231.2 | 176.3 | 0.9 | 4.999 | 51.7 | 199.8 | 377.1 | 463.3 |
-| s2 fall | 27.10 | 91.31 | 223.3 | 318.1 | 2.4 | 3.322 | 176.3 | 376.8 | 697.3 | 497.3 |
-| s3 rise | 45.91 | 26.15 | 1824.2 | 23.7 | 5.6 | 4.247 | 318.1 | 93.7 | 123.0 | 238.1 |
-| s0 rise | 0.00 | 44.29 | 360.2 | 73.8 | 45.0 | 3.171 | 23.7 | 56.9 | 175.6 | 240.0 |
+| s1 fall | 27.20 | 50.56 | 227.5 | 205.1 | 2.6 | 3.448 | 75.6 | 190.5 | 398.2 | 277.5 |
+| s2 rise | 17.10 | 91.35 | 233.5 | 278.7 | 6.3 | 4.997 | 205.1 | 590.5 | 875.4 | 779.8 |
+| s3 fall | 49.81 | 26.15 | 1861.6 | 24.5 | 4.5 | 5.000 | 278.7 | 112.5 | 141.5 | 319.1 |
+| s0 fall | 1.20 | 44.35 | 529.3 | 51.6 | 30.7 | 3.274 | 24.5 | 54.4 | 136.7 | 222.2 |
+| s1 rise | 17.10 | 50.56 | 233.5 | 173.9 | 6.3 | 4.997 | 51.6 | 198.9 | 379.1 | 463.5 |
+| s2 fall | 27.20 | 91.39 | 227.5 | 312.8 | 2.6 | 3.448 | 173.9 | 385.4 | 700.9 | 496.8 |
+| s3 rise | 57.40 | 26.15 | 1973.0 | 25.4 | 4.3 | 4.597 | 312.8 | 108.0 | 137.7 | 238.3 |
+| s0 rise | 0.21 | 44.35 | 353.7 | 75.6 | 42.6 | 3.125 | 25.4 | 59.4 | 177.6 | 240.0 |
 
-The eight delays add up to 2927.4 ps (341.6 MHz). The model's own sum (`ring.period_ps`) gives 2927.4 ps, the stages bench 3038.0 ps and the sweep 3037.8 ps (329.18 MHz), so the prediction is +3.8 % in frequency.
+The eight delays add up to 2947.1 ps (339.3 MHz). The model's own sum (`ring.period_ps`) gives 2947.1 ps, the stages bench 3037.1 ps and the sweep 3038.0 ps (329.17 MHz), so the prediction is +3.1 % in frequency.
 
 ### Code (15, 63)
 
@@ -89,15 +89,15 @@ At tt (tt, 27 C, 1.2 V):
 
 | Edge | C_self (fF) | C_load (fF) | I (uA) | own (ps) | t0 (ps) | s | swing_in (ps) | slew (ps) | delay (ps) | ngspice, stages bench (ps) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s1 fall | 17.48 | 51.07 | 851.3 | 48.3 | 5.2 | 4.322 | 74.7 | 126.8 | 180.3 | 129.6 |
-| s2 rise | 12.95 | 93.03 | 956.1 | 66.5 | 4.5 | 4.426 | 48.3 | 123.8 | 194.8 | 216.2 |
-| s3 fall | 36.28 | 26.15 | 4204.1 | 8.9 | 6.2 | 4.677 | 66.5 | 36.8 | 51.8 | 78.2 |
-| s0 fall | 0.00 | 44.85 | 514.1 | 52.3 | 35.0 | 3.089 | 8.9 | 23.5 | 110.9 | 163.4 |
-| s1 rise | 12.95 | 51.05 | 956.1 | 40.2 | 4.5 | 4.426 | 52.3 | 100.6 | 145.2 | 135.7 |
-| s2 fall | 17.48 | 93.05 | 851.3 | 77.9 | 5.2 | 4.322 | 40.2 | 114.5 | 197.6 | 168.1 |
-| s3 rise | 27.16 | 26.15 | 3229.8 | 9.9 | 5.6 | 4.259 | 77.9 | 37.4 | 52.9 | 85.8 |
-| s0 rise | 0.00 | 44.84 | 360.2 | 74.7 | 45.0 | 3.171 | 9.9 | 27.7 | 147.4 | 206.8 |
+| s1 fall | 17.85 | 51.09 | 909.0 | 45.5 | 4.0 | 4.612 | 76.5 | 131.6 | 181.1 | 129.6 |
+| s2 rise | 13.24 | 93.03 | 1012.9 | 62.9 | 4.7 | 4.683 | 45.5 | 123.7 | 191.4 | 215.9 |
+| s3 fall | 32.89 | 26.15 | 4504.5 | 7.9 | 4.5 | 5.000 | 62.9 | 35.0 | 47.3 | 78.4 |
+| s0 fall | 1.20 | 44.87 | 529.3 | 52.2 | 30.7 | 3.274 | 7.9 | 22.4 | 105.3 | 163.4 |
+| s1 rise | 13.24 | 51.08 | 1012.9 | 38.1 | 4.7 | 4.683 | 52.2 | 103.2 | 146.0 | 135.8 |
+| s2 fall | 17.85 | 93.13 | 909.0 | 73.3 | 4.0 | 4.612 | 38.1 | 115.6 | 192.9 | 167.8 |
+| s3 rise | 42.78 | 26.15 | 3484.1 | 11.9 | 4.3 | 4.629 | 73.3 | 47.3 | 63.4 | 86.0 |
+| s0 rise | 0.21 | 44.86 | 353.7 | 76.5 | 42.6 | 3.125 | 11.9 | 32.1 | 151.2 | 206.9 |
 
-The eight delays add up to 1080.9 ps (925.2 MHz). The model's own sum (`ring.period_ps`) gives 1080.9 ps, the stages bench 1183.9 ps and the sweep 1183.9 ps (844.65 MHz), so the prediction is +9.5 % in frequency.
+The eight delays add up to 1078.6 ps (927.1 MHz). The model's own sum (`ring.period_ps`) gives 1078.6 ps, the stages bench 1183.7 ps and the sweep 1183.8 ps (844.73 MHz), so the prediction is +9.8 % in frequency.
 
-Written by `python -m monodel.accuracy designs/dco_conv.toml --run /tmp/ci9/build/signoff/dco-conv` (monodel/accuracy.py), with the plot beside it.
+Written by `python -m monodel.accuracy designs/dco_conv.toml --run build/signoff/dco-conv` (monodel/accuracy.py), with the plot beside it.
