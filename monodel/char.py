@@ -292,7 +292,7 @@ def inverting(kind):
 def half_period_ns(chosen):
     """Return the input's half period for a deck: longer where any channel is long, and by the slowest ramp."""
     lengths = [p["l"] for c in chosen for p in c.parts]
-    widths = [p["wp"] for c in chosen for p in c.parts]
+    widths = [p[w] for c in chosen for p in c.parts for w in ("wp", "wn")]
     base = WIDE_HALF_NS if max(widths) >= WIDE_UM else SLOW_HALF_NS if max(lengths) >= SLOW_L_UM else HALF_NS
     return base + max(ramp_ns(c.ramp_ps) for c in chosen)
 
@@ -442,7 +442,7 @@ def parse(log, point, chosen):
 
 def _delay_ok(delay_ps, tin_ps):
     """A stage behind a slow edge may cross half supply before its input, but not before the input starts to move."""
-    return -tin_ps / 0.6 / 2 < delay_ps < 5000
+    return -ramp_ns(tin_ps) * 1000 / 2 < delay_ps < 5000
 
 
 def families(chosen):
@@ -516,14 +516,11 @@ def _simulate(folder, point, chosen, half_ns):
     log = log_path.read_text() if log_path.exists() else ""
     if status != 0:
         raise CharError(f"{point.name} {chosen[0].family}: ngspice exited with {status} (see {folder})")
-    bad = sweep_run.ERROR.search(log)
-    if bad:
-        line = log[bad.start():].splitlines()[0]
+    lines = [log[m.start():].splitlines()[0] for m in sweep_run.ERROR.finditer(log)]
+    if lines:
         # An edge that never came within the run is a stage too slow for the half period
-        lines = [log[m.start():].splitlines()[0] for m in sweep_run.ERROR.finditer(log)]
-        if all("out of interval" in e for e in lines):
-            raise Unsettled(f"{point.name} {chosen[0].family}: ngspice printed {line!r}")
-        raise CharError(f"{point.name} {chosen[0].family}: ngspice printed {line!r}")
+        error = Unsettled if all("out of interval" in e for e in lines) else CharError
+        raise error(f"{point.name} {chosen[0].family}: ngspice printed {lines[0]!r}")
     (folder / "run.raw").unlink(missing_ok=True)
     rows = parse(log, point, chosen)
 
