@@ -155,8 +155,8 @@ cost: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.cost $(BUILD)/signoff/dco-$(RING) \
 	    --benches stop,run500,enable --report reports/bench_cost.md
 
-# Characterisation of unit branches and gates at every corner point into data/char (531 CPU-minutes on
-# 8 workers, reports/delay_model.md; not in make test, and make dco reads the committed models)
+# Characterisation of unit branches and gates at every corner point into data/char (590 CPU-minutes on
+# 8 workers in two runs, reports/delay_model.md; not in make test, and make dco reads the committed models)
 characterise: venv
 	$(PY) -m monodel characterise --run $(BUILD)/char
 
@@ -164,11 +164,12 @@ characterise: venv
 fit: venv
 	$(PY) -m monodel fit --design $(DESIGN) --extracted $(BUILD)/extracted/$(TOP).spice
 
-# Predicted frequency of every code against the sweep tables of the signoff run just made
+# Predicted frequency and step figures of every code against the sweep tables of the signoff run just made
 accuracy: venv
 	$(PY) -m monodel verify $(DESIGN) --build $(BUILD) --run $(BUILD)/signoff/dco-$(RING)
 
-# Prediction accuracy report from that run, with the stages bench at four codes (a minute; not in make test).
+# Prediction accuracy report from that run, with the stages bench at eight codes a corner (minutes; not in
+# make test).
 # RUN_LABEL names the run in the report.
 RUN_LABEL ?= the signoff run in $(BUILD)/signoff/dco-$(RING)
 accuracy-report: venv

@@ -688,8 +688,11 @@ not kept.
        within its stated error, but such coefficients extrapolate badly (the reference ring's 80 um
        branches, ``reports/reference_table2.md``).
      - medium
-     - None yet.
-     - ``models/mos_*.json``; ``reports/delay_model.md``.
+     - The model's new form has no slew coefficient, and its offsets are bounded at zero, so no offset is
+       negative; the fitted current per um at L = 0.13 um is 0.96 (rise) and 1.36 (fall) times ``make
+       idsat``'s. About twenty coefficients a point still sit at a bound (row S6).
+     - ``models/mos_*.json``; ``reports/delay_model.md``, "Fit" and "Hand checks". Open:
+       ``model:step_targets``.
    * - M12
      - The model does not predict the reversal at this node. At the reference's sizes both rings turn at
        D<1> in the model and in ngspice, but only because Table 1 prints D<1> narrower than D<0>. With 2 um
@@ -817,8 +820,9 @@ Fourth review
 -------------
 
 The fourth review ("Findings at the fourth review") read the model, the verify verb and the prediction
-row at commit 72805f5. Rows Q9 and Q11 are the part that the characterisation repairs; Q4, Q5, Q6, Q8 and
-Q10 belong to the model's repair and the sizer, and get their rows there.
+row at commit 72805f5. Rows Q9 and Q11 are the part that the characterisation repaired; Q4, Q5, Q6, Q8 and
+Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to the sizer stay open under
+``monodel:size``.
 
 .. list-table::
    :header-rows: 1
@@ -854,6 +858,61 @@ Q10 belong to the model's repair and the sizer, and get their rows there.
        of its set ramp, an output transition against a hand calculation); the committed tables.
        Refusal on the P to N ratio and the branch to fixed drive belongs to the model's repair.
 
+   * - Q4
+     - The model predicted periods but not steps: on the sweep of 72805f5 the fine range of a coarse code
+       was 0.72 to 1.35 times the sweep's, the overlap of coarse step 1 -9.4, -6.8 and -14.9 MHz against
+       +2.4, +1.8 and +2.1 MHz at tt, ss and ff, and 16 fine steps a corner had the wrong sign. The slew
+       term s * swing_in * own / (swing_in + own) can't pass s * own.
+     - high
+     - A stage's delay grows without bound with the transition that drives it, its output transition is a
+       figure of its own, a term in the log of the opposing over the driving current moves the threshold
+       with the code, and the ring's transitions are solved to a fixed point; the fit reads the ramp rows.
+       ``make accuracy`` prints every step figure against the sweep. The targets are still missed at
+       every corner (fine range -10.2 to -14.1 %, overlap of step 1 -1.3 to -2.2 MHz against +1.8 to
+       +2.4, fine step -22.9 to +10.3 %, 0, 0 and 13 steps of the wrong sign); four attempts and what
+       limits them are in ``reports/delay_model.md``, "Step figures".
+     - ``tests/test_delay_model.py`` (a strong stage behind a slow input past the old bound, a two-stage
+       loop's fixed point by hand, refusal on each axis), ``tests/test_steps.py``; ``make accuracy`` in
+       ``.ci/run``. Open: ``model:step_targets``.
+   * - Q5
+     - A sizer can't trust a margin smaller than its model's error: with step errors of 30 % of a fine
+       range, a coarse overlap met on the model by 2 MHz says nothing about ngspice.
+     - high
+     - ``make accuracy`` prints the model's error on every step figure at each corner (the worst of each
+       with its code, and every coarse code's fine range and overlap and every carry), and the accuracy
+       report keeps them, so the sizer can take its margins from them. The pre-layout check at the
+       binding codes and its three rounds are the sizer's.
+     - ``reports/prediction_accuracy.md``, "Step figures". Open: ``monodel:size``.
+   * - Q6
+     - ``monodel/char.py`` and ``monodel/bench/lumped.py`` imported the ngspice runner from the sweep
+       command, and ``monodel/model/wiring.py`` the netlist reader from ``monodel/bench/lumped.py``, so char,
+       bench and model imported each other in a circle (with ``bench.sweep_run`` reading
+       ``model.predict``, and ``model.predict`` reading ``bench.sweep``).
+     - medium
+     - ``monodel/spice.py`` runs ngspice and ``monodel/netlist.py`` reads netlists, below char, bench and
+       model; the sweep's table reader moved from ``model.predict`` to ``monodel.verify``.
+     - ``tests/test_layers.py`` (no circle among char, bench and model; spice and netlist import none of
+       them), which named all four sources of the circle on the code before the change.
+   * - Q8
+     - The carries bench was to run a subset of the locked code set chosen by the model, whose carries had
+       the wrong sign.
+     - high
+     - The model's target on each step of the monotonic_mismatch code set (every coarse step at fine codes
+       0 and 63 and every fine carry, 192 codes) is its period decrease within 0.5 ps or 20 % of the
+       sweep's, which ``make accuracy`` judges. The carries bench is not built.
+     - ``tests/test_steps.py`` (the code set's 192 codes, the limit at 0.5 ps and at 20 %, the worst
+       carry in both orders). Open: ``dco:spec:monotonic_mismatch``, ``model:step_targets`` (carry excess
+       2.4 to 5.7 times its allowance).
+   * - Q10
+     - One factor per stage and edge can't correct the model: ngspice over the model for s2's rise ran
+       0.88 at (0,0) and 1.11 at (15,63) at tt.
+     - medium
+     - The accuracy report now gives every stage edge at eight codes a corner beside ngspice (at tt s2's
+       rise 0.81 at (0,0) and 1.03 at (15,63) on the new form), the figures the sizer's correction must fit.
+       The correction loop, the search within the checked design's choices and the three rounds are the
+       sizer's.
+     - ``reports/prediction_accuracy.md``, "Stage edges at eight codes". Open: ``monodel:size``.
+
 Characterisation of what the ring presents
 ------------------------------------------
 
@@ -877,7 +936,8 @@ code was written.
      - The bench times each net from 20 to 80 % of its own swing and prints the net's low and high. The
        characterisation's ramps are full swings, so a stage behind s2 at coarse code 0 sees an edge that
        no row holds; the model's repair must take the swing as well as the transition.
-     - The stages run in ``reports/delay_model.md``. Open: ``model:transitions``.
+     - The stages run in ``reports/delay_model.md``. The model's transitions are still of the supply
+       (a known miss of ``reports/delay_model.md``); open under ``model:step_targets``.
    * - R2
      - The stages bench's summary line stops after 30 figures; with the slews printed first, the accuracy
        report would have found no delays and failed.
@@ -915,3 +975,74 @@ code was written.
      - Decks hold at most six stages; the ramp rows of a reference alone at the small load are the
        inverter families' own; beside the weak reference the widest branch is 9.6/4.8 um.
      - The characterisation run's CPU-minutes in ``reports/delay_model.md``.
+
+Model form and step targets
+---------------------------
+
+These cases came from building the model's new form, its refusal and the step comparison. Unless a row
+names another run, the figures come from fits of tt, ss and ff at the specification's corners compared
+with the sweep of ``make signoff`` on the working tree of commit 4ec1731.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With refusal on load in fF, the model refused dco_conv at every corner: s1 rise, 50.6 fF past
+       inverter_0.45's characterised 20.2 fF. s2 at coarse code 0 drives 91 fF on 0.75 um of NMOS, 122 fF
+       per um against the heavy load's 67.
+     - high
+     - The load axis is the load per um of driving width, and every family holds stages at an extra load
+       of about 80 fF (up to 267 fF per um).
+     - ``tests/test_delay_model.py`` (load per um just past and just inside); ``tests/test_char.py``
+       (the extra load in every family, its decks apart).
+   * - S2
+     - With the first extra-load rows (ramps to 900 ps), the model refused dco_conv at ss: s3 fall,
+       tin_ps = 1669, past the slowest characterised ramp of 1500 ps.
+     - high
+     - The extra-load rows hold a 2400 ps ramp in every family. The axes are checked one at a time, so a
+       strong stage behind a 1669 ps edge passes on the small stages' ramps; a joint check is not built.
+     - ``tests/test_delay_model.py``; ``make accuracy`` at ss.
+   * - S3
+     - The second extra-load set (400 and 2400 ps ramps, the widest branch on as well) took 73.3
+       CPU-minutes, 604.6 with the first run, past the budget of 600.
+     - medium
+     - The widest branch on and the 400 ps ramps were dropped: 58.7 CPU-minutes, 590.0 in all.
+     - ``reports/delay_model.md``, "Characterisation run".
+   * - S4
+     - Without a term for the finger, dco_conv's carries 31 to 32 came out of the wrong sign at every
+       coarse code and corner (-2.7 against +7.6 ps at tt (0,31)), because the trims that level them in
+       ngspice make the MSB's width less than the lower bits' together.
+     - high
+     - A branch's drive is its current per um times its width less e at each finger's edge; the ring's
+       parts carry their finger count. 0 fine steps of the wrong sign at tt and ss, 13 at ff; e sits at
+       its bound of 0.15 um in several families.
+     - ``tests/test_delay_model.py::test_a_branch_adds_current_only_when_on`` (one and two fingers);
+       ``make accuracy``. Open: ``model:step_targets``.
+   * - S5
+     - Fitting the delays and then the transitions apart, with a power of the load on each, cut the
+       stages' delay error from 10.9 to 7.8 % RMS at tt 27 C, but the ring's share of codes within 10 %
+       fell to 55.6 % at tt: the transitions, fitted with the delays' coefficients held, were 14 to 37 %
+       off, and the error grows round the loop.
+     - medium
+     - Not adopted; delays and transitions are fitted together.
+     - Attempt 4 in ``reports/delay_model.md``.
+   * - S6
+     - About twenty fitted coefficients a point sit at a bound (c, e and b most), against the request's
+       "no fitted coefficient at a bound".
+     - medium
+     - None yet; each point's ``errors.at_bound`` names them, and the fit prints their count.
+     - ``tests/test_fit.py::test_a_coefficient_at_a_bound_is_named`` and
+       ``::test_a_recovered_model_has_no_coefficient_at_a_bound``. Open: ``model:step_targets``.
+   * - S7
+     - The test of reused rows keyed a table's rows by stage name, and its helper gave a fast and a slow
+       stage the same name, so one row took the other's place.
+     - low
+     - The test names the slow stage as the tables do (``@heavy:slow``); the tables' names are unique
+       in a family, which ``tests/test_char.py::test_every_family_has_fitted_and_held_back_stages`` holds.
+     - ``tests/test_char.py::test_rows_of_a_table_are_reused_only_for_a_deck_whose_stages_it_holds``.

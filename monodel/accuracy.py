@@ -7,18 +7,17 @@ import sys
 from pathlib import Path
 
 from monodel import design as design_mod
+from monodel import steps, verify
 from monodel.bench import sweep
 from monodel.model import delay, fit, predict, ring, wiring
 
 ROOT = predict.ROOT
-CODES = ((0, 0), (0, 63), (15, 0), (15, 63))
 LINE = re.compile(r"^stages (\w+) c=([0-9.]+) f=([0-9.]+): (.*)$")
 FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 # Each edge of the loop and the edge of the stage before it that starts it, as the stages bench walks them
 LOOP = (("s1", "fall", "s0", "rise"), ("s2", "rise", "s1", "fall"), ("s3", "fall", "s2", "rise"),
         ("s0", "fall", "s3", "fall"), ("s1", "rise", "s0", "fall"), ("s2", "fall", "s1", "rise"),
         ("s3", "rise", "s2", "fall"), ("s0", "rise", "s3", "rise"))
-HALVES = {"coarse stages (s1, s2)": ("s1", "s2"), "fine stage and gate (s3, s0)": ("s3", "s0")}
 
 
 class AccuracyError(RuntimeError):
@@ -45,8 +44,27 @@ def parse_stages(text):
     return table
 
 
-def run_stages(config, corners, codes, log):
-    """Run the stages bench at every corner over the grid of the codes' coarse and fine values."""
+SLEW = re.compile(r"^(s\d_(?:rise|fall)_slew_ps|s\d_(?:low|high)_mv) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def read_slews(sim_dir, corner, code):
+    """Return the slews and swings that a stages run's log prints past the summary line; fail on a missing log."""
+    path = Path(sim_dir) / "spec" / "stages" / f"{corner}_c_{float(code[0]):.1f}_f_{float(code[1]):.1f}" / "run.log"
+    try:
+        found = {k: float(v) for k, v in SLEW.findall(path.read_text())}
+    except (OSError, ValueError) as err:
+        raise AccuracyError(f"{path}: {err}") from err
+    if len(found) != 16:
+        raise AccuracyError(f"{path}: {len(found)} of the 16 slews and swings")
+    return found
+
+
+def run_stages(config, corners, codes, log, sim_dir=None):
+    """Run the stages bench at each corner over the grid of the codes' coarse and fine values.
+
+    With sim_dir, the folder where signoff sim leaves each run's log, each code also takes the slews and
+    swings that its log prints, because the command's summary line stops after 30 figures.
+    """
     cmd = ["signoff", "sim", config, "stages", "--corner", ",".join(corners),
            "--at", "c=" + ",".join(str(c) for c in sorted({c for c, _ in codes})),
            "--at", "f=" + ",".join(str(f) for f in sorted({f for _, f in codes}))]
@@ -59,45 +77,51 @@ def run_stages(config, corners, codes, log):
     missing = [(k, *code) for k in corners for code in codes if (k, *code) not in table]
     if missing:
         raise AccuracyError(f"the stages bench printed nothing at {missing[0]}; see {log}")
+    if sim_dir:
+        for key in table:
+            table[key].update(read_slews(sim_dir, key[0], key[1:]))
     return table
 
 
-def edge_terms(model, d, code, wire):
-    """Return the model's terms of every edge of the loop at a code, in the stages bench's order.
+def eight_codes(d, simulated):
+    """Return the stages bench's eight codes at a corner: the four range corners, and the first, last and
+    middle two fine codes of the coarse code nearest 500 MHz in the sweep."""
+    top_c, top_f = (1 << d.nc) - 1, (1 << d.nf) - 1
+    c500 = min(simulated, key=lambda code: (abs(simulated[code] - 500.0), code))[0]
+    # Where the coarse code nearest 500 MHz is an end of the range, the eight are six
+    return list(dict.fromkeys([(0, 0), (0, top_f), (top_c, 0), (top_c, top_f),
+                               (c500, 0), (c500, top_f // 2), (c500, top_f // 2 + 1), (c500, top_f)]))
 
-    Each edge's load is the next stage's input and the net's wiring; its input swing is the
-    charge-over-current time of the edge before it, into that edge's own load.
+
+def edge_rows(model, d, code, wire, check=True):
+    """Return the model's edges of the loop at a code, in the stages bench's order (LOOP)."""
+    edges = {(e["net"], e["edge"]): e for e in ring.loop_edges(model, ring.conv_stages(d, *code), wire, check)}
+    return [edges[(net, edge)] for net, edge, _, _ in LOOP]
+
+
+EDGE_PCT = 10.0
+EDGE_PS = 10.0
+STAGE_PCT = 5.0
+
+
+def edge_errors(model_rows, bench):
+    """Return each edge's (net, edge, model ps, ngspice ps, met) and each stage's (net, model, ngspice, err %, met).
+
+    An edge meets its target within 10 % or 10 ps of ngspice; a stage's two edges together within 5 %.
     """
-    stages = {net: (parts, kind, extra) for net, parts, kind, extra in ring.conv_stages(d, *code)}
-    order = [net for net, _, _, _ in ring.conv_stages(d, *code)]
-
-    def load(net, edge):
-        nxt = order[(order.index(net) + 1) % len(order)]
-        parts, kind, _ = stages[nxt]
-        extra = sum(delay.stage_input(model, p, k, edge) for p, k in stages[net][2])
-        return delay.stage_input(model, parts, kind, edge) + wire[net] + extra
-
-    rows = []
-    for net, edge, before, before_edge in LOOP:
-        parts, kind, _ = stages[net]
-        t0, slew, c_self, current = delay.stage_terms(model, parts, kind, edge)
-        c_ext = load(net, edge)
-        b_parts, b_kind, _ = stages[before]
-        swing_in = delay.swing_ps(model, b_parts, b_kind, before_edge, load(before, before_edge))
-        rows.append({"net": net, "edge": edge, "c_self": c_self, "c_ext": c_ext, "i": current, "t0": t0,
-                     "slew": slew, "swing_in": swing_in})
-    return rows
-
-
-def worked(rows, vdd):
-    """Add each edge's own, slew and total delay, worked from its listed figures; return the period."""
-    total = 0.0
-    for r in rows:
-        r["own"] = 1000.0 * (r["c_self"] + r["c_ext"]) * (vdd / 2) / r["i"]
-        r["slew_ps"] = r["slew"] * r["swing_in"] * r["own"] / (r["swing_in"] + r["own"])
-        r["delay"] = r["t0"] + r["own"] + r["slew_ps"]
-        total += r["delay"]
-    return total
+    edges = []
+    for r in model_rows:
+        measured = bench[f"{r['net']}_{r['edge']}_ps"]
+        diff = r["delay"] - measured
+        edges.append((r["net"], r["edge"], r["delay"], measured,
+                      abs(diff) <= EDGE_PS or abs(diff) <= EDGE_PCT / 100 * abs(measured)))
+    stages = []
+    for net in dict.fromkeys(n for n, _, _, _, _ in edges):
+        m = sum(e[2] for e in edges if e[0] == net)
+        s = sum(e[3] for e in edges if e[0] == net)
+        err = 100 * (m / s - 1)
+        stages.append((net, m, s, err, abs(err) <= STAGE_PCT))
+    return edges, stages
 
 
 def growth_table(results, nf):
@@ -150,8 +174,79 @@ def plot(compared, path):
     plt.close(fig)
 
 
-def report(d, compared, stages, models, wire, run_label, png_name):
-    corners = list(compared)
+def step_section(steps_by_corner):
+    """Return the step figures against the sweep at each corner, with the plan's targets."""
+    out = ["| Figure | Target | " + " | ".join(steps_by_corner) + " |", "|---|---|" + "---|" * len(steps_by_corner)]
+    rows = [
+        ("fine range of every coarse code, worst", f"within {steps.RANGE_PCT:g} %",
+         lambda e: f"{e['fine_range'][e['worst_range']][2]:+.1f} % at c = {e['worst_range']}", "fine_range"),
+        ("overlap of every coarse step, worst", f"within {steps.OVERLAP_MHZ:g} MHz, same sign",
+         lambda e: (f"{e['overlap'][e['worst_overlap']][0]:+.2f} / {e['overlap'][e['worst_overlap']][1]:+.2f} MHz "
+                    f"at c = {e['worst_overlap']}"), "overlap"),
+        ("fine step figure, model / sweep", f"within {steps.FINE_STEP_PCT:g} %",
+         lambda e: f"{e['fine_step'][0]:.3f} / {e['fine_step'][1]:.3f} MHz ({e['fine_step'][2]:+.1f} %)", "fine_step"),
+        ("steps whose sign differs", "none", lambda e: f"{len(e['signs'])} of {e['steps']}", "signs"),
+        ("monotonic_mismatch steps' decrease, worst", f"within {steps.CARRY_PS:g} ps or {100 * steps.CARRY_SHARE:g} %",
+         lambda e: (f"{e['carries'][e['worst_carry']][0]:.2f} / {e['carries'][e['worst_carry']][1]:.2f} ps at "
+                    f"{steps.pair(*e['worst_carry'])}"), "carries"),
+    ]
+    for name, target, text, key in rows:
+        cells = [f"{text(e)}{'' if e['met'][key] else ' (missed)'}" for e in steps_by_corner.values()]
+        out.append(f"| {name} | {target} | " + " | ".join(cells) + " |")
+    return out
+
+
+def edge_section(d, models, wire, stages, codes_by_corner):
+    """Return the stage edges at the eight codes of each corner, model against the stages bench."""
+    out = ["| Corner | Code | " + " | ".join(f"{n} {e}" for n, e, _, _ in LOOP) + " | Period |",
+           "|---|---|" + "---|" * (len(LOOP) + 1)]
+    missed, stage_missed, total, total_stages = [], [], 0, 0
+    for corner, codes in codes_by_corner.items():
+        process, temp, vdd = predict.corners()[corner]
+        point = fit.point(models, process, temp, vdd)
+        for code in codes:
+            rows = edge_rows(point, d, code, wire)
+            bench = stages[(corner, *code)]
+            edges, by_stage = edge_errors(rows, bench)
+            total += len(edges)
+            total_stages += len(by_stage)
+            missed += [(corner, code, e) for e in edges if not e[4]]
+            stage_missed += [(corner, code, s) for s in by_stage if not s[4]]
+            cells = [f"{e[3]:.0f} / {e[2]:.0f}{'' if e[4] else ' *'}" for e in edges]
+            out.append(f"| {corner} | {code} | " + " | ".join(cells)
+                       + f" | {bench['period_ps']:.0f} / {sum(r['delay'] for r in rows):.0f} |")
+    worst = max(missed, key=lambda m: abs(m[2][2] - m[2][3]), default=None)
+    out += ["", f"Edges within 10 % or 10 ps: {total - len(missed)} of {total}"
+            + ("" if worst is None else f"; the largest miss is {worst[2][0]} {worst[2][1]} at {worst[0]} "
+               f"{worst[1]}, {worst[2][3]:.0f} ps in ngspice and {worst[2][2]:.0f} ps in the model") + ". "
+            f"Stages whose two edges together lie within 5 %: {total_stages - len(stage_missed)} of {total_stages}"
+            + ("" if not stage_missed else "; missed: " + ", ".join(
+                f"{s[0]} at {k} {c} ({s[3]:+.1f} %)" for k, c, s in stage_missed[:12])
+               + (" and more" if len(stage_missed) > 12 else "")) + "."]
+    return out
+
+
+def slew_section(d, models, wire, stages, codes_by_corner):
+    """Return each ring net's output transition, the model's (full swing) against the bench's (own swing)."""
+    nets = ("s0", "s1", "s2", "s3")
+    out = ["| Corner | Code | " + " | ".join(f"{n} rise | {n} fall" for n in nets) + " |",
+           "|---|---|" + "---|---|" * len(nets)]
+    for corner, codes in codes_by_corner.items():
+        process, temp, vdd = predict.corners()[corner]
+        point = fit.point(models, process, temp, vdd)
+        for code in codes[:4]:
+            rows = {(r["net"], r["edge"]): r for r in edge_rows(point, d, code, wire)}
+            bench = stages[(corner, *code)]
+            cells = []
+            for n in nets:
+                for e in delay.EDGES:
+                    measured = bench.get(f"{n}_{e}_slew_ps")
+                    cells.append(f"{'-' if measured is None else f'{measured:.0f}'} / {rows[(n, e)]['tout']:.0f}")
+            out.append(f"| {corner} | {code} | " + " | ".join(cells) + " |")
+    return out
+
+
+def report(d, compared, steps_by_corner, stages, codes_by_corner, models, wire, run_label, png_name):
     out = [f"# Prediction accuracy of {d.name}", "",
            f"`monodel verify` predicts the frequency of every code of `{d.name}` from the per-branch delay model "
            "(`models/`) and the wiring of the layout's extracted netlist. The sweep bench compares that prediction "
@@ -174,101 +269,58 @@ def report(d, compared, stages, models, wire, run_label, png_name):
     out += ["", f"Codes that miss the 10 % band: {len(misses)}."
             + ("" if not misses else " " + ", ".join(f"{c} at {k}" for k, c in misses[:40])), "",
             f"![Predicted against simulated frequency of every code]({png_name})", "",
-            "## Where the error grows", "",
-            *growth_text(compared, d), ""]
+            "## Step figures", "",
+            "The plan's step targets (\"Per-branch delay model\"), the model's figure against the sweep's, at its "
+            "worst code; `make accuracy` prints every coarse code's fine range and overlap and every step of the "
+            "monotonic_mismatch code set.", ""]
+    out += step_section(steps_by_corner)
+    out += ["", "## Where the error grows", "", *growth_text(compared, d), ""]
     out += growth_table({k: e for k, (e, _) in compared.items()}, d.nf)
-
-    # Halves of the loop, model against the stages bench
-    out += ["", "## Cause", "",
-            "The stages bench times every stage's rise and fall from the half-supply crossing of its input to "
-            "that of its output, once round the loop. Summed over the two edges of each half of the loop, "
-            "the model and ngspice compare as follows (ps). The slew column is the model's slew term within "
-            "the model's figure.", "",
-            "| Corner | Code | Period, ngspice | Period, model | " + " | ".join(
-                f"{h}, ngspice | model | slew" for h in HALVES) + " |",
-            "|---|---|---|---|" + "---|---|---|" * len(HALVES)]
-    halves = []
-    for corner in corners:
-        process, temp, vdd = predict.corners()[corner]
-        point = fit.point(models, process, temp, vdd)
-        for code in CODES:
-            rows = edge_terms(point, d, code, wire)
-            period = worked(rows, vdd)
-            sim = stages[(corner, *code)]
-            cells, differences = [], []
-            for nets in HALVES.values():
-                mine = [r for r in rows if r["net"] in nets]
-                measured = sum(sim[f"{r['net']}_{r['edge']}_ps"] for r in mine)
-                differences.append(sum(r["delay"] for r in mine) - measured)
-                cells.append(f"{measured:.0f} | {sum(r['delay'] for r in mine):.0f} | "
-                             f"{sum(r['slew_ps'] for r in mine):.0f}")
-            out.append(f"| {corner} | {code} | {sim['period_ps']:.0f} | {period:.0f} | " + " | ".join(cells) + " |")
-            coarse = [r for r in rows if r["net"] in ("s1", "s2")]
-            slew_share = sum(r["slew_ps"] for r in coarse) / sum(r["delay"] for r in coarse)
-            halves.append((corner, code, period - sim["period_ps"], *differences, slew_share, sim["period_ps"]))
-    gate = max(r["c_self"] for r in edge_terms(point, d, CODES[0], wire) if r["net"] == "s0")
-    out += ["", *cause(halves, gate)]
+    out += ["", "## Stage edges at eight codes", "",
+            "Each cell gives ngspice's delay from the stages bench and the model's, in ps, from the half-supply "
+            "crossing of the stage's input to that of its output; a star marks an edge outside 10 % and 10 ps. "
+            "The codes are the four corners of the range and the first, middle and last fine codes of the coarse "
+            "code nearest 500 MHz in the sweep.", ""]
+    out += edge_section(d, models, wire, stages, codes_by_corner)
+    out += ["", "## Output transitions", "",
+            "Each net's transition from 20 to 80 %, ngspice's over the net's own swing (the bench) and the "
+            "model's over the supply, in ps. Where a net turns before it reaches the rails (s2 at coarse code "
+            "0), the two differ by more than the model's error.", ""]
+    out += slew_section(d, models, wire, stages, codes_by_corner)
     return out
 
 
-def cause(halves, gate_c_self):
-    """Return the sentences that name the term behind the error, with its figures.
-
-    halves holds (corner, code, period error, coarse half's error, fine and gate half's error, coarse slew
-    share, ngspice's period), each error being the model's less ngspice's in ps. gate_c_self is the AND2's
-    larger self capacitance in fF at the last corner.
-    """
-    fast = [h for h in halves if h[1] == CODES[-1]]
-    slow = [h for h in halves if h[1] == CODES[0]]
-    low = [h[3] for h in halves if h[1][0] == 0]
-    high = [h[3] for h in halves if h[1][0] == 15]
-    short = [h[4] for h in halves]
-    share = [h[5] for h in halves if h[1][0] == 0]
-    return [f"At the fastest code the model's period is {-max(h[2] for h in fast):.0f} to {-min(h[2] for h in fast):.0f} "
-            f"ps short of periods of {min(h[6] for h in fast):.0f} to {max(h[6] for h in fast):.0f} ps, and at the "
-            f"slowest {-max(h[2] for h in slow):.0f} to {-min(h[2] for h in slow):.0f} ps short of "
-            f"{min(h[6] for h in slow):.0f} to {max(h[6] for h in slow):.0f} ps, so the error in % is largest at the "
-            "fastest code. The shortfall comes from the fine stage and the enable gate (s3 and s0), whose two "
-            f"edges are {-max(short):.0f} to "
-            f"{-min(short):.0f} ps short at every corner and code. Their fitted terms are small against "
-            f"ngspice's delays (the table below), and the fitted AND2's self capacitance is {gate_c_self:.2f} fF "
-            f"at {halves[-1][0]}. The coarse stages "
-            f"are long, by {min(low):.0f} to {max(low):.0f} ps at coarse code 0, where the slew term makes "
-            f"{100 * min(share):.0f} to {100 * max(share):.0f} % of their delay, and by {min(high):.0f} to "
-            f"{max(high):.0f} ps at coarse code 15. The coarse stages' slew term therefore hides most of the "
-            "shortfall at the slowest codes, and the error above 2 % is the fine stage's and the AND2's delay term."]
-
-
 def edge_method(vdd, wire):
-    return ["", f"Each edge's own time is 1000 x (C_self + C_load) x {vdd / 2:g} V / I in ps (fF, uA), and its slew "
-            "term is s x swing_in x own / (swing_in + own), where swing_in is the own time of the edge that drives "
-            "it. C_load is the next stage's input and the net's extracted wiring "
+    return ["", f"Each edge's own time is 1000 x (C_self + C_load) x {vdd / 2:g} V / I in ps (fF, uA), and its delay "
+            "is t0 + sqrt(own^2 + b own tin) + (k + m ln r) tin, where tin is the output transition of the edge "
+            "that drives it, solved round the loop, and r the opposing current over the driving one. C_load is "
+            "the next stage's input and the net's extracted wiring "
             f"({', '.join(f'{n} {wire[n]:.1f} fF' for n in sorted(wire))}), and on s0 the output buffer's input too."]
 
 
-def edge_section(d, models, wire, stages, compared, corner, code):
+def worked_section(d, models, wire, stages, compared, corner, code):
     process, temp, vdd = predict.corners()[corner]
     point = fit.point(models, process, temp, vdd)
-    rows = edge_terms(point, d, code, wire)
-    period = worked(rows, vdd)
-    model_period = ring.period_ps(point, d, *code, wire)
+    rows = edge_rows(point, d, code, wire)
+    period = sum(r["delay"] for r in rows)
     e, simulated = compared[corner]
     swept = 1e6 / simulated[code]
     sim = stages[(corner, *code)]
     out = ["", f"### Code {code}", "",
            f"At {corner} ({process}, {temp:g} C, {vdd:g} V):", "",
-           "| Edge | C_self (fF) | C_load (fF) | I (uA) | own (ps) | t0 (ps) | s | swing_in (ps) | slew (ps) | "
-           "delay (ps) | ngspice, stages bench (ps) |",
-           "|---|---|---|---|---|---|---|---|---|---|---|"]
+           "| Edge | C_self (fF) | C_load (fF) | I (uA) | own (ps) | tin (ps) | t0 (ps) | b | k + m ln r | "
+           "delay (ps) | tout (ps) | ngspice delay (ps) | ngspice slew (ps) |",
+           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
-        out.append(f"| {r['net']} {r['edge']} | {r['c_self']:.2f} | {r['c_ext']:.2f} | {r['i']:.1f} | "
-                   f"{r['own']:.1f} | {r['t0']:.1f} | {r['slew']:.3f} | {r['swing_in']:.1f} | {r['slew_ps']:.1f} | "
-                   f"{r['delay']:.1f} | {sim[r['net'] + '_' + r['edge'] + '_ps']:.1f} |")
+        slew = sim.get(f"{r['net']}_{r['edge']}_slew_ps")
+        out.append(f"| {r['net']} {r['edge']} | {r['c_self']:.2f} | {r['load']:.2f} | {r['i']:.1f} | "
+                   f"{r['own']:.1f} | {r['tin']:.1f} | {r['t0']:.1f} | {r['b']:.3f} | "
+                   f"{r['k'] + r['m'] * r['ln_ratio']:+.4f} | {r['delay']:.1f} | {r['tout']:.1f} | "
+                   f"{sim[r['net'] + '_' + r['edge'] + '_ps']:.1f} | {'-' if slew is None else f'{slew:.1f}'} |")
     out += ["",
-            f"The eight delays add up to {period:.1f} ps ({1e6 / period:.1f} MHz). The model's own sum "
-            f"(`ring.period_ps`) gives {model_period:.1f} ps, the stages bench {sim['period_ps']:.1f} ps and "
-            f"the sweep {swept:.1f} ps ({simulated[code]:.2f} MHz), so the prediction is "
-            f"{100 * (swept / period - 1):+.1f} % in frequency."]
+            f"The eight delays add up to {period:.1f} ps ({1e6 / period:.1f} MHz). The stages bench gives "
+            f"{sim['period_ps']:.1f} ps and the sweep {swept:.1f} ps ({simulated[code]:.2f} MHz), so the "
+            f"prediction is {100 * (swept / period - 1):+.1f} % in frequency."]
     return out
 
 
@@ -281,40 +333,49 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/dco.toml")
     parser.add_argument("--models", default=str(ROOT / "models"))
     parser.add_argument("--report", default="reports/prediction_accuracy.md")
+    parser.add_argument("--sim-dir", default="build/signoff/dco-conv.sim.stages",
+                        help="folder where signoff sim leaves the stages runs' logs")
     args = parser.parse_args(argv)
 
     try:
         d = design_mod.load(args.design)
         wire = wiring.extracted((Path(args.build) / "extracted" / f"{d.name}.spice").read_text())
         corners = list(predict.corners())
-        compared = {}
+        compared, steps_by_corner = {}, {}
         for corner in corners:
             predicted = predict.read_table(Path(args.build) / "predicted" / f"{d.name}.{corner}.csv", d, args.design)
-            simulated = predict.read_sweep(Path(args.run) / "spec" / "sweep" / corner / sweep.TABLE)
+            simulated = verify.read_sweep(Path(args.run) / "spec" / "sweep" / corner / sweep.TABLE)
             compared[corner] = (predict.compare(predicted, simulated), simulated)
+            steps_by_corner[corner] = steps.compare(predicted, simulated, d.nc, d.nf)
         out = Path(args.build) / "accuracy"
         out.mkdir(parents=True, exist_ok=True)
-        worst = max(compared, key=lambda k: abs(compared[k][0]["worst_err_pct"]))
-        worst_code = compared[worst][0]["worst_code"]
-        stages = run_stages(args.config, corners, [*CODES, worst_code], out / "stages.txt")
+        codes_by_corner = {corner: eight_codes(d, compared[corner][1]) for corner in corners}
+        stages = {}
+        for corner, codes in codes_by_corner.items():
+            # Two grids a corner, so that the bench runs the eight codes and no others
+            for chosen in (codes[:4], codes[4:]):
+                stages.update(run_stages(args.config, [corner], chosen, out / f"stages_{corner}.txt", args.sim_dir))
         models = predict.load_models(args.models, tuple({p for p, _, _ in predict.corners().values()}))
         report_path = Path(args.report)
         png = report_path.with_suffix(".png")
         plot(compared, png)
-        lines = report(d, compared, stages, models, wire, args.run_label, png.name)
+        lines = report(d, compared, steps_by_corner, stages, codes_by_corner, models, wire, args.run_label, png.name)
+        worst = max(compared, key=lambda k: abs(compared[k][0]["worst_err_pct"]))
+        worst_code = compared[worst][0]["worst_code"]
+        shown = [(0, 0)] + ([worst_code] if worst_code in codes_by_corner["tt"] else [codes_by_corner["tt"][4]])
         lines += ["", "## Two codes, edge by edge", "",
-                  "The generator of this report works out the slowest code and the code of the largest error "
-                  "from the model's fitted figures listed below, one formula a column, so that you can check "
-                  "each line. ngspice's delay of each edge from the stages bench stands beside it."]
+                  "The generator of this report works out the slowest code and one code near 500 MHz from the "
+                  "model's fitted figures listed below, one formula a column, so that you can check each line. "
+                  "ngspice's delay and slew of each edge from the stages bench stand beside it."]
         lines += edge_method(predict.corners()["tt"][2], wire)
-        for code in (CODES[0], worst_code):
-            lines += edge_section(d, models, wire, stages, compared, "tt", code)
+        for code in shown:
+            lines += worked_section(d, models, wire, stages, compared, "tt", code)
         lines += ["", f"Written by `python -m monodel.accuracy {args.design} --run {args.run}` "
                   "(monodel/accuracy.py), with the plot beside it."]
         report_path.write_text("\n".join(lines) + "\n")
         print(f"accuracy: wrote {report_path} and {png}")
     except (AccuracyError, predict.PredictError, fit.FitError, wiring.WiringError, delay.ModelError,
-            design_mod.DesignError, OSError) as err:
+            steps.StepError, design_mod.DesignError, OSError) as err:
         print(f"accuracy: failed: {err}", file=sys.stderr)
         return 1
     return 0

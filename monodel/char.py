@@ -52,6 +52,12 @@ SHAPER = {"wp": 1.2, "wn": 0.6, "l": 0.13}
 LOADS = {"small": {"wp": 0.6, "wn": 0.3, "l": 0.13}, "large": {"wp": 2.4, "wn": 1.2, "l": 0.13},
          "heavy": {"wp": 9.6, "wn": 4.8, "l": 0.13}}
 FIT_LOADS = ("small", "heavy")
+# The ring's own loads reach past the heavy one: s2 drives the fine stage with 91 fF on 0.75 um of NMOS at
+# coarse code 0 (122 fF/um, against 67 at the heavy load) and the AND2 drives 44 fF. An extra load of four
+# times the heavy one covers them; it is drawn only in the decks that use it, so that the others keep their text
+EXTRA_LOADS = {"xheavy": {"wp": 38.4, "wn": 19.2, "l": 0.13}}
+ALL_LOADS = {**LOADS, **EXTRA_LOADS}
+XHEAVY = "xheavy"
 # A slow variant hangs the heavy load on the stage's input as well, so that its input ramps slower
 SLOW_INPUT = "heavy"
 
@@ -73,6 +79,14 @@ FAST_RAMP_PS = 400
 # Ramp rows of each family: the sizes and loads that span what the ring presents
 RAMP_INVERTERS = (((0.6, 0.3), "small"), ((1.2, 0.6), "heavy"), ((5.0, 2.5), "small"), ((10.0, 5.0), "heavy"))
 RAMP_GATES = (((0.6, 0.45), "small"), ((2.4, 1.8), "heavy"), ((4.8, 3.6), "heavy"))
+# Stages at the extra load, in decks of their own: inverters and gates of the smaller sizes driven by
+# their twin and the smallest by a ramp as slow as the ring's slowest edge at ss (s2's 1669 ps in the
+# model); each branch family's weak reference alone, with its narrowest branch off and on and with its
+# widest off (the coarse stage at code 0 holds 9/4.5 um of branches off). A subset, so that the
+# characterisation keeps within its budget of 600 CPU-minutes
+XHEAVY_INVERTERS = ((0.6, 0.3), (1.2, 0.6), (2.4, 1.2), (1.2, 1.2), (2.4, 0.6))
+XHEAVY_GATES = ((0.6, 0.45), (1.2, 0.9), (2.4, 1.8), (4.8, 3.6))
+XHEAVY_RAMPS_PS = (2400,)
 
 # Declared ranges of every axis a row may hold; the reader refuses a row outside them
 RANGES = {"width_um": (0.3, 80.0), "length_um": (0.13, 2.0), "tin_ps": (5.0, 4800.0)}
@@ -194,6 +208,44 @@ def _ramps(family, name, kind, parts, load):
                    group="ramp_fast" if r <= FAST_RAMP_PS else "ramp_slow") for r in RAMPS_PS]
 
 
+def _xheavy(family, name, kind, parts, held_back=False, slow=False, ramps=()):
+    """Return a stage at the extra load, with a slow input and driven by ramps where asked."""
+    out = [Config(family, f"{name}@{XHEAVY}", kind, parts, XHEAVY, held_back, group=XHEAVY)]
+    if slow:
+        out.append(Config(family, f"{name}@{XHEAVY}:slow", kind, parts, XHEAVY, held_back, slow=True, group=XHEAVY))
+    out += [Config(family, f"{name}@{XHEAVY}:ramp{r}", kind, parts, XHEAVY, ramp_ps=r, group=f"{XHEAVY}_ramp")
+            for r in ramps]
+    return out
+
+
+def xheavy_configs():
+    """Return the stages at the extra load (see EXTRA_LOADS)."""
+    out = []
+    for l in INVERTER_L:
+        family = f"inverter_{_n(l)}"
+        for k, (wp, wn) in enumerate(XHEAVY_INVERTERS):
+            part = {"role": "fixed", "wp": wp, "wn": wn, "l": l}
+            out += _xheavy(family, f"{_n(wp)}/{_n(wn)}", "inverter", [part], slow=k == 0,
+                           ramps=XHEAVY_RAMPS_PS if k == 0 else ())
+    for l, lsw in BRANCH_L:
+        for order in ORDERS:
+            family = branch_family(l, lsw, order)
+            size, widths = REFERENCES["weak"]
+            fixed = {"role": "fixed", **size}
+            out += _xheavy(family, "weak", "dsc", [fixed])
+            for (wp, wn), state in ((widths[0], "off"), (widths[0], "on"), (widths[-1], "off")):
+                part = {"role": "branch", "wp": wp, "wn": wn, "l": l, "lsw": lsw, "order": order, "state": state}
+                ramps = XHEAVY_RAMPS_PS if (wp, wn) == widths[-1] else ()
+                out += _xheavy(family, f"weak:{_n(wp)}/{_n(wn)}:{state}", "dsc", [fixed, part], ramps=ramps)
+    for gate in GATES:
+        for l in GATE_L:
+            family = f"{gate}_{_n(l)}"
+            for k, (wp, wn) in enumerate(XHEAVY_GATES):
+                part = {"role": "gate", "wp": wp, "wn": wn, "l": l}
+                out += _xheavy(family, f"{_n(wp)}/{_n(wn)}", gate, [part], ramps=XHEAVY_RAMPS_PS if k == 1 else ())
+    return out
+
+
 def configs():
     """Return every stage under test; held_back marks those kept out of the fit."""
     out = []
@@ -249,7 +301,7 @@ def configs():
                 out += _variants(family, f"{_n(wp)}/{_n(wn)}", gate, [part], held_back=(wp, wn) == GATE_HELD)
             for (wp, wn), load in RAMP_GATES:
                 out += _ramps(family, f"{_n(wp)}/{_n(wn)}", gate, [{"role": "gate", "wp": wp, "wn": wn, "l": l}], load)
-    return out
+    return out + xheavy_configs()
 
 
 # Netlist of one stage under test
@@ -318,7 +370,9 @@ def deck(point, chosen, half_ns=None):
            "vss vss 0 0"]
     if any(not c.ramp_ps for c in chosen):
         out.append(f"vin in 0 pulse(0 {{vdd}} 0.1n 50p 50p {half_ns - 0.05:g}n {2 * half_ns:g}n)")
-    for name, size in [("shaper", SHAPER), *[(f"load_{k}", v) for k, v in LOADS.items()]]:
+    used = {c.load for c in chosen}
+    loads = [*LOADS.items(), *((k, v) for k, v in EXTRA_LOADS.items() if k in used)]
+    for name, size in [("shaper", SHAPER), *[(f"load_{k}", v) for k, v in loads]]:
         out += ["",
                 f".subckt {name} in out vdd vss",
                 _mos("xp", "p", "out", "in", "vdd", size["wp"], size["l"]),
@@ -465,14 +519,46 @@ def decks(chosen):
     return out
 
 
+def deck_key(point, chosen):
+    """Name a deck's kept rows: its point, family and group, and a digest of its text."""
+    digest = hashlib.sha1(deck(point, chosen).encode()).hexdigest()[:12]
+    return f"{point.process}_{point.temp_c:g}_{point.vdd:.2f}_{chosen[0].family}_{chosen[0].group or 'twin'}_{digest}"
+
+
+def reuse(tables, cache, pts, groups):
+    """Keep the rows of every deck whose stages a table already holds at its point; return the count of decks.
+
+    A deck's rows are kept under its key, whose digest covers the deck's whole text, so a deck changed
+    since the table was written runs again.
+    """
+    kept = 0
+    Path(cache).mkdir(parents=True, exist_ok=True)
+    for process in sorted({p.process for p in pts}):
+        path = table_path(process, tables)
+        if not path.exists():
+            continue
+        with path.open() as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+        by = {}
+        for r in csv.reader(lines[1:]):
+            by[(r[0], float(r[1]), float(r[2]), r[4], r[3])] = r
+        for point in (p for p in pts if p.process == process):
+            for chosen in groups.values():
+                rows = [by.get((point.process, point.temp_c, point.vdd, c.name, c.family)) for c in chosen]
+                if all(rows):
+                    with (Path(cache) / f"{deck_key(point, chosen)}.csv").open("w") as handle:
+                        csv.writer(handle, lineterminator="\n").writerows(rows)
+                    kept += 1
+    return kept
+
+
 def simulate(folder, point, chosen, cache=None):
     """Run one deck in a worker's folder through spicelib and return its rows.
 
     A deck whose slowest stage has not settled runs again at twice the half period, at most RETRIES times.
     Rows are kept in the cache folder under the deck's name, so that a run started again skips them.
     """
-    digest = hashlib.sha1(deck(point, chosen).encode()).hexdigest()[:12]
-    key = f"{point.process}_{point.temp_c:g}_{point.vdd:.2f}_{chosen[0].family}_{chosen[0].group or 'twin'}_{digest}"
+    key = deck_key(point, chosen)
     if cache and (Path(cache) / f"{key}.csv").exists():
         with (Path(cache) / f"{key}.csv").open() as handle:
             rows = [row for row in csv.reader(handle)]
@@ -501,12 +587,12 @@ def simulate(folder, point, chosen, cache=None):
 def _simulate(folder, point, chosen, half_ns):
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
-    from monodel.bench import sweep_run
+    from monodel import spice
 
     NGspiceSimulator.set_compatibility_mode(None)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(sweep_run.spiceinit())
+    (folder / ".spiceinit").write_text(spice.spiceinit())
     netlist = folder / "run.sp"
     netlist.write_text(deck(point, chosen, half_ns))
     for old in (folder / "run.log", folder / "run.raw"):
@@ -516,7 +602,7 @@ def _simulate(folder, point, chosen, half_ns):
     log = log_path.read_text() if log_path.exists() else ""
     if status != 0:
         raise CharError(f"{point.name} {chosen[0].family}: ngspice exited with {status} (see {folder})")
-    lines = [log[m.start():].splitlines()[0] for m in sweep_run.ERROR.finditer(log)]
+    lines = [log[m.start():].splitlines()[0] for m in spice.ERROR.finditer(log)]
     if lines:
         # An edge that never came within the run is a stage too slow for the half period
         error = Unsettled if all("out of interval" in e for e in lines) else CharError
@@ -525,7 +611,7 @@ def _simulate(folder, point, chosen, half_ns):
     rows = parse(log, point, chosen)
 
     # Keep each deck's analysis time beside the workers' folders, for the cost of each family
-    seconds = sweep_run.TIME.search(log)
+    seconds = spice.TIME.search(log)
     with (folder.parent / "seconds.csv").open("a") as handle:
         handle.write(f"{point.name},{chosen[0].family},{chosen[0].group or 'twin'},{len(chosen)},{half_ns:g},"
                      f"{seconds.group(1) if seconds else ''}\n")
@@ -537,10 +623,11 @@ def header(points_done):
     return [f"# Characterised stages, written by `{GENERATOR}` (monodel/char.py); do not edit.",
             f"# Corner points: {points_done}. Delays in ps from half supply to half supply, input and load",
             "# capacitance in fF as the charge drawn on each edge over the supply. Drive twin: the stage's twin",
-            f"# drives it; ramp: an ideal ramp of the 20 to 80 % time in the name ({', '.join(map(str, RAMPS_PS))} ps).",
+            f"# drives it; ramp: an ideal ramp of the 20 to 80 % time in the name ({', '.join(map(str, RAMPS_PS))} ps,",
+            f"# and {' and '.join(map(str, XHEAVY_RAMPS_PS))} ps at the {XHEAVY} load).",
             "# Transitions in ps from 20 to 80 % of the supply: tin_rise_ps is the input edge that makes the output",
             "# rise, tin_fall_ps the one that makes it fall. Declared ranges: "
-            + ", ".join(f"{k} {lo:g} to {hi:g}" for k, (lo, hi) in RANGES.items()) + f", loads {', '.join(LOADS)}."]
+            + ", ".join(f"{k} {lo:g} to {hi:g}" for k, (lo, hi) in RANGES.items()) + f", loads {', '.join(ALL_LOADS)}."]
 
 
 def write_table(path, rows, processes):
@@ -587,8 +674,8 @@ def typed(record):
 def outside(row):
     """Fail on a row whose stage lies outside the declared ranges, naming the axis."""
     where = f"{row['family']} {row['config']}"
-    if row["load"] not in LOADS:
-        raise CharError(f"{where}: load {row['load']!r} is not one of {', '.join(LOADS)}")
+    if row["load"] not in ALL_LOADS:
+        raise CharError(f"{where}: load {row['load']!r} is not one of {', '.join(ALL_LOADS)}")
     axes = [("width_um", p[w]) for p in row["parts"] for w in ("wp", "wn")]
     axes += [("length_um", p[l]) for p in row["parts"] for l in ("l", "lsw") if l in p]
     axes += [("tin_ps", row[name]) for name in ("tin_rise_ps", "tin_fall_ps")]
@@ -634,6 +721,8 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
     parser.add_argument("--out", default=str(DATA), help="folder of the tables")
     parser.add_argument("--run", default="build/char", help="folder of the workers' run folders")
+    parser.add_argument("--reuse", default=None, metavar="FOLDER",
+                        help="keep the rows of every deck that the tables in FOLDER already hold, unchanged")
     args = parser.parse_args(argv)
 
     processes = args.process.split(",")
@@ -657,6 +746,9 @@ def main(argv=None):
 
     # One run folder a worker; a worker takes the next job when it is free
     run = Path(args.run).resolve()
+    if args.reuse:
+        kept = reuse(args.reuse, run / "done", points(processes, temps, supplies, extra), groups)
+        print(f"characterise: kept the rows of {kept} runs from the tables in {args.reuse}")
     free = list(range(args.workers))
     lock = threading.Lock()
     results, done = {}, [0]

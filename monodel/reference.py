@@ -9,8 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from monodel import design as design_mod
-from monodel import render
-from monodel.bench import sweep_run
+from monodel import render, spice
 from monodel.kits import ihp_sg13g2 as kit
 from monodel.model import delay, fit, ring
 
@@ -118,7 +117,7 @@ def simulate(folder, which, code, step, stop_ns, sizes=SIZES):
         return float(kept.read_text())
     kept.unlink(missing_ok=True)
     (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text(sweep_run.spiceinit())
+    (folder / ".spiceinit").write_text(spice.spiceinit())
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
@@ -147,16 +146,30 @@ def stages(which, code, sizes=SIZES):
     return [("s1", parts, "dsc", []), ("s2", gate_parts, "nand2", []), ("out", gate_parts, "nand2", [])]
 
 
-def model_periods(model_point, which, sizes=SIZES):
-    return [ring.loop_period(model_point, stages(which, code, sizes), {}) for code in CODES]
+def model_periods(model_point, which, sizes=SIZES, check=True):
+    """Return the model's period of each code, or None where it refuses the ring, and the refusals' reasons."""
+    periods, reasons = [], []
+    for code in CODES:
+        try:
+            periods.append(ring.loop_period(model_point, stages(which, code, sizes), {}, check))
+            reasons.append("")
+        except delay.ModelError as err:
+            if not check:
+                raise
+            periods.append(None)
+            reasons.append(str(err))
+    return periods, reasons
 
 
 def frequencies(periods):
-    return [1e6 / p for p in periods]
+    return [None if p is None else 1e6 / p for p in periods]
 
 
 def reversal_text(freqs, resolution_mhz=0.0):
-    """Describe the reversals of a single-bit table in frequency, or say there is none."""
+    """Describe the reversals of a single-bit table in frequency, or say there is none or that codes are refused."""
+    refused = [CODES[k] for k, f in enumerate(freqs) if f is None]
+    if refused:
+        return f"not judged: the model refuses {', '.join(_code_name(c) for c in refused)}"
     found = ring.reversals(list(freqs), resolution_mhz)
     if not found:
         return "none"
@@ -193,11 +206,17 @@ def run(out, workers, model):
 
 
 def model_table(models="models"):
-    """Return the model's period of every code: {(set, ring): [period in ps by code]}."""
+    """Return the model's period of every code, None where it refuses the ring, and the refusals' reasons.
+
+    Returns ({(set, ring): [period in ps or None by code]}, {(set, ring): [reason or "" by code]}, and the
+    same periods taken without the range check, which only size the transients).
+    """
     doc = fit.load(POINT[0], models)
     model_point = fit.point({POINT[0]: doc}, *POINT)
-    return {(label, which): model_periods(model_point, which, sizes)
-            for label, sizes in SIZE_SETS.items() for which in ("conv", "reduced")}
+    keys = [(label, which) for label in SIZE_SETS for which in ("conv", "reduced")]
+    checked = {k: model_periods(model_point, k[1], SIZE_SETS[k[0]]) for k in keys}
+    sizing = {k: model_periods(model_point, k[1], SIZE_SETS[k[0]], check=False)[0] for k in keys}
+    return {k: v[0] for k, v in checked.items()}, {k: v[1] for k, v in checked.items()}, sizing
 
 
 def resolution_ps(periods, label, which):
@@ -209,7 +228,7 @@ def _mhz_step(freqs, resolution):
     return resolution * max(freqs) ** 2 / 1e6
 
 
-def ring_section(periods, model, label, which, title, reference=True, level="###"):
+def ring_section(periods, model, reasons, label, which, title, reference=True, level="###"):
     """Return the lines of one ring's table: each code by model and ngspice, then its reversals."""
     sim = [periods[(label, which, c, STEP)] for c in CODES]
     check = [periods[(label, which, c, CHECK_STEP)] for c in CODES]
@@ -223,18 +242,21 @@ def ring_section(periods, model, label, which, title, reference=True, level="###
            rule + "|---|---|---|---|---|"]
     for k, code in enumerate(CODES):
         ref = f"| {TABLE2[which][k]:g} " if reference else ""
-        out.append(f"| {_code_name(code)} {ref}| {f_model[k]:.3f} | {f_sim[k]:.3f} | {f_check[k]:.3f} | "
-                   f"{100 * (f_model[k] / f_sim[k] - 1):+.1f} | {sim[k]:.2f} |")
+        fm, err = ("refused", "-") if f_model[k] is None else (f"{f_model[k]:.3f}", f"{100 * (f_model[k] / f_sim[k] - 1):+.1f}")
+        out.append(f"| {_code_name(code)} {ref}| {fm} | {f_sim[k]:.3f} | {f_check[k]:.3f} | {err} | {sim[k]:.2f} |")
     out += ["", "| Column | Reversals among the single-bit codes |", "|---|---|"]
     if reference:
         out.append(f"| Reference | {reversal_text(TABLE2[which])} |")
+    refusals = [(c, r) for c, r in zip(CODES, reasons[(label, which)]) if r]
     out += [f"| Model | {reversal_text(f_model)} |",
             f"| ngspice, 1 ps | {reversal_text(f_sim, res_mhz)} |", "",
             f"The 1 ps and 2 ps runs differ by at most {res:.3f} ps in period ({res_mhz:.4f} MHz at the fastest "
             "code). That is the resolution of the ngspice column, and a turn smaller than it is not counted. "
             f"A step of 0.9 MHz, the size of the reference's turn, is {0.9e6 / max(f_sim) ** 2:.2f} ps of period at "
-            "the fastest code here.", ""]
-    return out
+            "the fastest code here."]
+    if refusals:
+        out += ["", "The model refuses " + "; ".join(f"{_code_name(c)} ({r})" for c, r in refusals) + "."]
+    return out + [""]
 
 
 def sizes_table(sizes):
@@ -248,7 +270,7 @@ def sizes_table(sizes):
             f"L = {sizes['gate'].get('l', sizes['l']):g} um |", ""]
 
 
-def report(periods, model, where):
+def report(periods, model, reasons, where):
     """Return the report: sizes, both rings' codes with model and ngspice, the reversals and the resolution."""
     out = ["# Table 2 at this node", "",
            "This report rebuilds \"Low Power CMOS Digitally Controlled Oscillator\", Section IV, Table 2 on IHP "
@@ -280,8 +302,8 @@ def report(periods, model, where):
            "the reduced ring | Section III |", "",
            "Table 1 prints D<1> at 1 um, narrower than D<0> at 2.5 um, so its weights are not binary. The "
            "widths are used as printed.", ""]
-    out += ring_section(periods, model, "reference", "conv", "Conventional ring")
-    out += ring_section(periods, model, "reference", "reduced", "Reduced ring (DCO-I)")
+    out += ring_section(periods, model, reasons, "reference", "conv", "Conventional ring")
+    out += ring_section(periods, model, reasons, "reference", "reduced", "Reduced ring (DCO-I)")
     out += ["## Sizes at which a reversal appears", "",
             "With Table 1's widths as printed, any turn among the single-bit codes comes from D<1> being "
             "narrower than D<0>, which is not the reference's mechanism. The reference's kind of reversal needs "
@@ -291,30 +313,40 @@ def report(periods, model, where):
             "among a few scalings of the fixed inverter, the unit width, the switch length and the gate.", "",
             "### Where the model finds a turn", ""]
     out += sizes_table(MODEL_TURN)
-    out += ring_section(periods, model, "model_turn", "conv", "Conventional ring", reference=False, level="####")
-    out += ring_section(periods, model, "model_turn", "reduced", "Reduced ring", reference=False, level="####")
+    out += ring_section(periods, model, reasons, "model_turn", "conv", "Conventional ring", reference=False, level="####")
+    out += ring_section(periods, model, reasons, "model_turn", "reduced", "Reduced ring", reference=False, level="####")
     out += ["### Where ngspice finds a turn", ""]
     out += sizes_table(NGSPICE_TURN)
-    out += ring_section(periods, model, "ngspice_turn", "conv", "Conventional ring", reference=False, level="####")
-    out += ring_section(periods, model, "ngspice_turn", "reduced", "Reduced ring", reference=False, level="####")
+    out += ring_section(periods, model, reasons, "ngspice_turn", "conv", "Conventional ring", reference=False, level="####")
+    out += ring_section(periods, model, reasons, "ngspice_turn", "reduced", "Reduced ring", reference=False, level="####")
     out += ["## Summary", "",
             "Each line gives the turns that the model and ngspice find among the single-bit codes.", ""]
+    verdicts = []
     for label, title in (("reference", "the reference's sizes"), ("model_turn", "the model's sizes"),
                          ("ngspice_turn", "the ngspice sizes")):
         for which in ("conv", "reduced"):
             sim = frequencies([periods[(label, which, c, STEP)] for c in CODES])
             res = _mhz_step(sim, resolution_ps(periods, label, which))
             found = ring.reversals(sim, res)
-            predicted = ring.reversals(frequencies(model[(label, which)]))
-            verdict = ("they agree" if [k for k, _ in found] == [k for k, _ in predicted] else "they disagree")
+            f_model = frequencies(model[(label, which)])
+            if None in f_model:
+                verdict = "the model refuses part of the ring"
+            else:
+                predicted = ring.reversals(f_model)
+                verdict = "they agree" if [k for k, _ in found] == [k for k, _ in predicted] else "they disagree"
+            verdicts.append(verdict)
             out.append(f"- {title.capitalize()}, {'conventional' if which == 'conv' else 'reduced'} ring: model "
                        f"{reversal_text(frequencies(model[(label, which)]))}; ngspice {reversal_text(sim, res)}; "
                        f"{verdict}.")
-    out += ["", "With the reference's sizes both rings turn at D<1> in the model and in ngspice alike, from the "
-            "printed width, and the reference's own kind of reversal does not appear at this node, because every "
-            "branch adds more drive than load at 1.2 V. Where ngspice finds that kind of turn the model misses "
-            "it, and where the model finds one ngspice does not, so the model does not yet predict the "
-            "reversal (review row M12).", ""]
+    within = [abs(fm / fs - 1) <= 0.1 for which in ("conv", "reduced")
+              for fm, fs in zip(frequencies(model[("reference", which)]),
+                                frequencies([periods[("reference", which, c, STEP)] for c in CODES])) if fm is not None]
+    refused = sum(f is None for k in model for f in model[k])
+    out += ["", f"At the reference's sizes {sum(within)} of {2 * len(CODES)} codes lie within 10 % of ngspice"
+            + (f", and the model refuses {sum(f is None for w in ('conv', 'reduced') for f in model[('reference', w)])}"
+               if any(f is None for w in ("conv", "reduced") for f in model[("reference", w)]) else "")
+            + f". Over the three size sets the model refuses {refused} of {len(model) * len(CODES)} codes, and of "
+            f"the six rings it finds ngspice's turns exactly in {verdicts.count('they agree')} (review row M12).", ""]
     return "\n".join(out).rstrip() + "\n"
 
 
@@ -325,8 +357,8 @@ def main(argv=None):
     parser.add_argument("--report", default=None, help="write the report here")
     args = parser.parse_args(argv)
     try:
-        model = model_table()
-        periods = run(args.out, args.workers, model)
+        model, reasons, sizing = model_table()
+        periods = run(args.out, args.workers, sizing)
     except (ReferenceError, fit.FitError, delay.ModelError) as err:
         print(f"table2: failed: {err}", file=sys.stderr)
         return 1
@@ -338,7 +370,7 @@ def main(argv=None):
     if args.report:
         from monodel.bench import commit
 
-        Path(args.report).write_text(report(periods, model, commit()))
+        Path(args.report).write_text(report(periods, model, reasons, commit()))
         print(f"table2: wrote {args.report}")
     return 0
 

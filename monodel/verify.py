@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from monodel import design as design_mod
-from monodel import limits
+from monodel import limits, steps
 from monodel.bench import sweep
 from monodel.model import delay, fit, predict, wiring
 
@@ -41,6 +41,18 @@ def extract(d, build, config):
     if not netlist.exists() or netlist.stat().st_mtime < started - 1:
         raise VerifyError(f"signoff extract did not write {netlist}")
     return netlist
+
+
+def read_sweep(path):
+    """Read a sweep's per-code table as {(c, f): frequency in MHz}; fail on a missing, garbled or empty one."""
+    try:
+        periods = sweep.read_table(path)
+    except sweep.SweepError as err:
+        raise predict.PredictError(str(err)) from err
+    bad = [code for code, t in periods.items() if t <= 0]
+    if bad:
+        raise predict.PredictError(f"{path}: code {bad[0]} has a period of {periods[bad[0]]} ps")
+    return {code: 1e6 / t for code, t in periods.items()}
 
 
 def predicted_path(folder, name, corner):
@@ -77,7 +89,7 @@ def against_run(d, tables, run, out):
     """Compare each corner's prediction with the run's sweep; print the figure and every code that misses."""
     results = {}
     for corner, predicted in tables.items():
-        simulated = predict.read_sweep(Path(run) / "spec" / "sweep" / corner / sweep.TABLE)
+        simulated = read_sweep(Path(run) / "spec" / "sweep" / corner / sweep.TABLE)
         e = predict.compare(predicted, simulated)
         results[corner] = (e, simulated)
         path = Path(out) / f"{d.name}.{corner}.compare.csv"
@@ -93,6 +105,22 @@ def against_run(d, tables, run, out):
         for code in e["misses"]:
             print(f"verify: {corner}: miss at ({code[0]},{code[1]}): predicted {predicted[code]:.3f} MHz, "
                   f"simulated {simulated[code]:.3f} MHz, {e['errors'][code]:+.2f} %")
+    return results
+
+
+def step_figures(d, tables, compared, out):
+    """Print the model's step figures against the sweep's at each corner, and each figure's table; return them."""
+    results = {}
+    for corner, predicted in tables.items():
+        e = steps.compare(predicted, compared[corner][1], d.nc, d.nf)
+        results[corner] = e
+        path = Path(out) / f"{d.name}.{corner}.steps.txt"
+        path.write_text("\n".join(steps.lines(e)) + "\n")
+        print(f"verify: {corner}: steps: {steps.summary(e)}")
+        for line in steps.lines(e):
+            print(f"verify: {corner}:   {line}")
+        missed = [name for name, met in e["met"].items() if not met]
+        print(f"verify: {corner}: step targets missed: {', '.join(missed) if missed else 'none'}")
     return results
 
 
@@ -186,6 +214,7 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         if args.run:
             compared = against_run(d, tables, args.run, out)
+            step_figures(d, tables, compared, out)
         elif args.margins and (Path(args.margins) / "spec" / "sweep").exists():
             # The last run may be of an earlier design, which the margins name rather than fail on
             try:
@@ -195,7 +224,7 @@ def main(argv=None):
         if args.margins:
             print_margins(d, tables, args.margins, compared)
     except (VerifyError, predict.PredictError, fit.FitError, wiring.WiringError, delay.ModelError,
-            limits.LimitsError, sweep.SweepError, design_mod.DesignError, OSError) as err:
+            limits.LimitsError, sweep.SweepError, steps.StepError, design_mod.DesignError, OSError) as err:
         print(f"verify: failed: {err}", file=sys.stderr)
         return 1
     return 0

@@ -100,10 +100,11 @@ def test_the_ramp_rows_span_the_ring_in_every_family():
     chosen = char.configs()
     for name, group in char.families(chosen).items():
         ramps = {c.ramp_ps for c in group if c.drive == "ramp"}
-        assert ramps == set(char.RAMPS_PS), name
-        assert {c.load for c in group if c.drive == "ramp"} == {"small", "heavy"}, name
-    # The slowest ring edge of the stages bench (1422 ps at ss) lies inside the ramps
-    assert min(char.RAMPS_PS) <= 57 and max(char.RAMPS_PS) >= 1422
+        assert ramps == set(char.RAMPS_PS) | set(char.XHEAVY_RAMPS_PS), name
+        assert {c.load for c in group if c.drive == "ramp"} == {"small", "heavy", char.XHEAVY}, name
+    # The slowest ring edge of the stages bench (1422 ps at ss over its own swing, 1669 ps over the supply
+    # in the model) lies inside the ramps
+    assert min(char.RAMPS_PS) <= 57 and max(char.RAMPS_PS + char.XHEAVY_RAMPS_PS) >= 1669
 
 
 @pytest.mark.parametrize("change, message", [
@@ -283,3 +284,45 @@ def test_the_specification_corners_are_characterised_at_0_and_60_c():
     tt = [(p.temp_c, p.vdd) for p in char.points(["tt"])]
     assert tt == sorted(tt) and len(tt) == 11
     assert len(char.points(["tt"], extra=())) == 9
+
+
+def test_the_extra_load_covers_the_rings_heaviest_net():
+    # s2 drives the fine stage: 91.4 fF on 0.75 um of NMOS at coarse code 0 (122 fF/um); the extra load on the
+    # 0.3 um NMOS of the weak reference reaches past it, and the decks without it keep their text
+    extra = char.xheavy_configs()
+    print(f"char: {len(extra)} stages at the extra load")
+    assert {c.load for c in extra} == {char.XHEAVY}
+    assert {c.group for c in extra} == {char.XHEAVY, f"{char.XHEAVY}_ramp"}
+    assert {c.family for c in extra} == set(char.families(char.configs()))
+    assert any(c.ramp_ps for c in extra) and any(c.slow for c in extra)
+    plain = char.deck(POINT, [stage()])
+    assert "load_xheavy" not in plain
+    heavy = char.Config("inverter_0.13", "0.6/0.3@xheavy", "inverter", [{"role": "fixed", "wp": 0.6, "wn": 0.3,
+                                                                          "l": 0.13}], char.XHEAVY)
+    text = char.deck(POINT, [heavy])
+    assert ".subckt load_xheavy in out vdd vss" in text and "w=19.2u" in text
+
+
+def test_rows_of_a_table_are_reused_only_for_a_deck_whose_stages_it_holds(monkeypatch, tmp_path):
+    monkeypatch.setattr(char, "_simulate", lambda folder, point, chosen, half_ns: char.parse(log(chosen), point, chosen))
+    slow = stage(slow=True)
+    slow.name = "1.2/0.6@heavy:slow"
+    held = [stage(), slow]
+    rows = char.simulate(tmp_path / "w", POINT, held)
+    (tmp_path / "tables").mkdir()
+    char.write_table(char.table_path("tt", tmp_path / "tables"), rows, POINT.name)
+    fresh = [stage("and2")]
+    groups = {("a", "", 0): held, ("b", "", 0): fresh}
+    assert char.reuse(tmp_path / "tables", tmp_path / "done", [POINT], groups) == 1
+    kept = list((tmp_path / "done").glob("*.csv"))
+    assert [k.name for k in kept] == [f"{char.deck_key(POINT, held)}.csv"]
+    # The kept rows read back as the run wrote them, and the other deck runs
+    assert char.simulate(tmp_path / "w", POINT, held, cache=tmp_path / "done") == [
+        [str(x) for x in r] for r in rows]
+    calls = []
+    monkeypatch.setattr(char, "_simulate", lambda folder, point, chosen, half_ns: calls.append(chosen) or
+                        char.parse(log(chosen), point, chosen))
+    char.simulate(tmp_path / "w", POINT, fresh, cache=tmp_path / "done")
+    assert calls == [fresh]
+    # No table of the process: nothing kept
+    assert char.reuse(tmp_path / "none", tmp_path / "done2", [POINT], groups) == 0

@@ -31,7 +31,10 @@ def test_held_back_points_are_not_fitted_and_are_reported():
     point = {"vdd": model_cases.VDD, "families": fit.fit_point(spoilt, model_cases.VDD)}
     e = fit.errors(point, spoilt)
     assert e["fit_delay_pct"] < 0.1
-    assert e["held_back_delay_pct"] == pytest.approx(100 * (1 - 1 / 1.2), rel=1e-2)
+    # A delay's error is taken over its size, a tenth of its input transition and 5 ps
+    want = max(100 * 0.2 * r["t_rise_ps"] / (1.2 * r["t_rise_ps"] + 0.1 * r["tin_rise_ps"] + 5.0)
+               for r in rows if r["held_back"])
+    assert e["held_back_delay_pct"] == pytest.approx(want, rel=1e-2)
 
 
 def test_a_missing_corner_point_fails():
@@ -60,14 +63,28 @@ def test_a_missing_family_fails(monkeypatch):
         fit.fit_table(rows, "tt")
 
 
-def test_the_fit_ignores_ramp_rows():
+def test_the_fit_reads_ramp_rows_and_output_transitions():
     rows = model_cases.rows()
     ramps = [r for r in rows if r["drive"] == "ramp"]
     print(f"fit: {len(ramps)} ramp rows of {len(rows)}")
     assert ramps
     twins = [r for r in rows if r["drive"] == "twin"]
-    garbled = twins + [dict(r, t_rise_ps=5 * r["t_rise_ps"], t_fall_ps=0.2 * r["t_fall_ps"]) for r in ramps]
-    assert fit.fit_point(garbled, model_cases.VDD) == fit.fit_point(twins, model_cases.VDD)
+    slow = twins + [dict(r, t_rise_ps=1.3 * r["t_rise_ps"]) for r in ramps]
+    assert fit.fit_point(slow, model_cases.VDD) != fit.fit_point(rows, model_cases.VDD)
+    late = [dict(r, tout_fall_ps=1.3 * r["tout_fall_ps"]) for r in rows]
+    assert fit.fit_point(late, model_cases.VDD) != fit.fit_point(rows, model_cases.VDD)
+
+
+def test_a_coefficient_at_a_bound_is_named():
+    bounds = ([0.0, -1.0, 0.0], [10.0, 1.0, 5.0])
+    assert fit._at_bound([0.0, 0.5, 5.0], bounds, ["a", "b", "c"]) == ["a", "c"]
+    assert fit._at_bound([1e-4, -0.999, 4.999], bounds, ["a", "b", "c"]) == []
+
+
+def test_a_recovered_model_has_no_coefficient_at_a_bound():
+    rows = model_cases.rows()
+    point = {"vdd": model_cases.VDD, "families": fit.fit_point(rows, model_cases.VDD)}
+    assert fit.errors(point, rows)["at_bound"] == []
 
 
 def test_a_branch_without_its_inverter_fails():

@@ -16,7 +16,7 @@ def known_ring():
 
 def test_every_code_of_dco_conv_is_predicted_and_the_top_code_is_fastest(design):
     model = known_ring()
-    table = ring.table(model, design, wiring.estimated(design))
+    table = ring.table(model, design, wiring.estimated(design), check=False)
     assert len(table) == 1 << (design.nc + design.nf)
     assert min(table, key=table.get) == ((1 << design.nc) - 1, (1 << design.nf) - 1)
     assert max(table, key=table.get) == (0, 0)
@@ -51,6 +51,7 @@ def test_the_cell_check_covers_both_banks_and_agrees_with_its_own_model(design):
              "cload_rise_ff": 20.0, "cload_fall_ff": 20.0, "cwire_rise_ff": 0.0, "cwire_fall_ff": 0.0}
         for edge in ("rise", "fall"):
             r[f"cin_{edge}_ff"] = 30.0
+            r[f"tin_{edge}_ps"] = 100.0
         r["t_rise_ps"], r["t_fall_ps"] = 100.0, 100.0
         rows.append(r)
     got = cells.compare(model, rows)
@@ -60,24 +61,39 @@ def test_the_cell_check_covers_both_banks_and_agrees_with_its_own_model(design):
     assert rise["coarse15@small"] < rise["coarse0@small"]
 
 
-def test_the_edges_worked_one_by_one_add_up_to_the_model_period(design):
-    # The report's table pairs each edge with the one that drives it on its own, so a swapped edge shows here
+def test_the_edges_in_the_benchs_order_add_up_to_the_model_period(design):
+    # The report's table pairs each edge with the bench's own, so a swapped edge shows here
     model = known_ring()
     wire = wiring.estimated(design)
     for code in ((0, 0), (7, 40), (15, 63)):
-        rows = accuracy.edge_terms(model, design, code, wire)
+        rows = accuracy.edge_rows(model, design, code, wire, check=False)
         assert [(r["net"], r["edge"]) for r in rows] == [(n, e) for n, e, _, _ in accuracy.LOOP]
-        assert accuracy.worked(rows, model["vdd"]) == pytest.approx(ring.period_ps(model, design, *code, wire), rel=1e-12)
+        assert sum(r["delay"] for r in rows) == pytest.approx(ring.period_ps(model, design, *code, wire, check=False),
+                                                             rel=1e-12)
 
 
-def test_one_edge_worked(design):
+def test_each_edge_sees_the_transition_of_the_edge_before_it(design):
     model = known_ring()
-    rows = accuracy.edge_terms(model, design, (0, 0), wiring.estimated(design))
-    accuracy.worked(rows, model["vdd"])
-    r = rows[0]
-    own = 1000 * (r["c_self"] + r["c_ext"]) * 0.6 / r["i"]
-    assert r["own"] == pytest.approx(own)
-    assert r["delay"] == pytest.approx(r["t0"] + own + r["slew"] * r["swing_in"] * own / (r["swing_in"] + own))
+    rows = {(r["net"], r["edge"]): r for r in accuracy.edge_rows(model, design, (0, 0), wiring.estimated(design), check=False)}
+    for net, edge, before, before_edge in accuracy.LOOP:
+        assert rows[(net, edge)]["tin"] == pytest.approx(rows[(before, before_edge)]["tout"], abs=2e-3)
+
+
+def test_an_edge_meets_its_target_within_ten_percent_or_ten_ps():
+    rows = [{"net": "s1", "edge": "fall", "delay": 109.9}, {"net": "s1", "edge": "rise", "delay": 45.0},
+            {"net": "s2", "edge": "rise", "delay": 221.0}, {"net": "s2", "edge": "fall", "delay": 200.0}]
+    bench = {"s1_fall_ps": 100.0, "s1_rise_ps": 55.1, "s2_rise_ps": 200.0, "s2_fall_ps": 200.0}
+    edges, stages = accuracy.edge_errors(rows, bench)
+    assert [e[4] for e in edges] == [True, False, False, True]
+    # s1: 154.9 against 155.1 ps; s2: 421 against 400 ps (+5.25 %)
+    assert [(s[0], s[4]) for s in stages] == [("s1", True), ("s2", False)]
+
+
+def test_the_eight_codes_follow_the_coarse_code_nearest_500_mhz(design):
+    simulated = {(c, f): 300.0 + 20 * c + 0.3 * f for c in range(16) for f in range(64)}
+    # 500 MHz lies nearest (9, 67 / 3 = 22): 480 + 6.6 = 486.6 ... (10, 0) = 500 exactly
+    assert accuracy.eight_codes(design, simulated) == [(0, 0), (0, 63), (15, 0), (15, 63), (10, 0), (10, 31),
+                                                      (10, 32), (10, 63)]
 
 
 def test_stages_output_is_read_and_a_garbled_line_fails():
@@ -104,3 +120,24 @@ def test_a_code_the_stages_bench_left_out_fails(monkeypatch, tmp_path):
     assert accuracy.run_stages("c.toml", ["tt"], [(0, 0)], tmp_path / "log")[("tt", 0, 0)]["period_ps"] == 100
     with pytest.raises(accuracy.AccuracyError, match=r"nothing at \('tt', 15, 63\)"):
         accuracy.run_stages("c.toml", ["tt"], [(0, 0), (15, 63)], tmp_path / "log")
+
+
+def test_the_slews_are_read_from_each_runs_log_and_a_missing_or_short_log_fails(tmp_path):
+    folder = tmp_path / "spec" / "stages" / "tt_c_4.0_f_31.0"
+    folder.mkdir(parents=True)
+    names = [f"s{n}_{e}_slew_ps" for n in range(4) for e in ("rise", "fall")]
+    names += [f"s{n}_{s}_mv" for n in range(4) for s in ("low", "high")]
+    text = "\n".join(f"{name} = {k + 0.5}" for k, name in enumerate(names)) + "\n"
+    (folder / "run.log").write_text("noise\n" + text)
+    got = accuracy.read_slews(tmp_path, "tt", (4, 31))
+    assert got["s0_rise_slew_ps"] == 0.5 and len(got) == 16
+    with pytest.raises(accuracy.AccuracyError, match="run.log"):
+        accuracy.read_slews(tmp_path, "tt", (4, 32))
+    (folder / "run.log").write_text(text.replace("s3_high_mv = 15.5", "s3_high_mv = garbled"))
+    with pytest.raises(accuracy.AccuracyError, match="15 of the 16"):
+        accuracy.read_slews(tmp_path, "tt", (4, 31))
+
+
+def test_the_eight_codes_are_six_where_500_mhz_lies_at_an_end_of_the_range(design):
+    simulated = {(c, f): 500.0 + 20 * c + 0.3 * f for c in range(16) for f in range(64)}
+    assert accuracy.eight_codes(design, simulated) == [(0, 0), (0, 63), (15, 0), (15, 63), (0, 31), (0, 32)]

@@ -66,7 +66,8 @@ def test_the_report_puts_model_ngspice_and_the_reference_side_by_side():
             for k, code in enumerate(reference.CODES):
                 periods[(label, which, code, reference.STEP)] = base[k]
                 periods[(label, which, code, reference.CHECK_STEP)] = base[k] + 0.01
-    text = reference.report(periods, model, "commit abc1234")
+    reasons = {k: [""] * len(reference.CODES) for k in model}
+    text = reference.report(periods, model, reasons, "commit abc1234")
     print(text[:400])
     assert text.startswith("# Table 2 at this node")
     assert "Table 2 shows no reversal for the conventional ring" in text
@@ -76,3 +77,22 @@ def test_the_report_puts_model_ngspice_and_the_reference_side_by_side():
     assert "| ngspice, 1 ps | D<0> to D<1> by -5.076 MHz |" in text
     assert "differ by at most 0.010 ps" in text
     assert "| 000000 | 32.444 | 952.381 | 1000.000 |" in text
+
+
+def test_a_code_the_model_refuses_is_named_and_its_reversals_are_not_judged():
+    periods, model, reasons = {}, {}, {}
+    for label in reference.SIZE_SETS:
+        for which in ("conv", "reduced"):
+            base = [1000.0, 990.0, 995.0, 980.0, 970.0, 960.0, 950.0]
+            model[(label, which)] = [p * 1.05 for p in base]
+            reasons[(label, which)] = [""] * len(base)
+            for k, code in enumerate(reference.CODES):
+                periods[(label, which, code, reference.STEP)] = base[k]
+                periods[(label, which, code, reference.CHECK_STEP)] = base[k] + 0.01
+    model[("reference", "conv")][0] = None
+    reasons[("reference", "conv")][0] = "s1 rise: tin_ps = 3976 lies outside inverter_0.35's characterised 27.88 to 2400"
+    text = reference.report(periods, model, reasons, "commit abc1234")
+    assert "| 000000 | 32.444 | refused | 1000.000 |" in text
+    assert "| Model | not judged: the model refuses 000000 |" in text
+    assert "The model refuses 000000 (s1 rise: tin_ps = 3976" in text
+    assert "the model refuses 1 of 42 codes" in text

@@ -69,18 +69,18 @@ def test_the_median_and_90th_percentile_of_the_sizes():
 
 def test_missing_and_garbled_sweep_tables_fail(tmp_path):
     with pytest.raises(predict.PredictError):
-        predict.read_sweep(tmp_path / "none.csv")
+        verify.read_sweep(tmp_path / "none.csv")
     (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,2000.0\n0,1,x\n")
     with pytest.raises(predict.PredictError, match="could not convert"):
-        predict.read_sweep(tmp_path / "t.csv")
+        verify.read_sweep(tmp_path / "t.csv")
     (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,2000.0\n0,1,0\n")
     with pytest.raises(predict.PredictError, match=r"code \(0, 1\) has a period of 0.0 ps"):
-        predict.read_sweep(tmp_path / "t.csv")
+        verify.read_sweep(tmp_path / "t.csv")
     (tmp_path / "t.csv").write_text("c,f,period_ps\n")
     with pytest.raises(predict.PredictError, match="no codes"):
-        predict.read_sweep(tmp_path / "t.csv")
+        verify.read_sweep(tmp_path / "t.csv")
     (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,2000.0\n1,0,1900.0\n")
-    assert predict.read_sweep(tmp_path / "t.csv") == pytest.approx({(0, 0): 500.0, (1, 0): 1e6 / 1900})
+    assert verify.read_sweep(tmp_path / "t.csv") == pytest.approx({(0, 0): 500.0, (1, 0): 1e6 / 1900})
 
 
 # Predicted tables

@@ -4,26 +4,18 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from monodel import design as design_mod
 from monodel.bench import sweep
-from monodel.kits import ihp_sg13g2 as kit
 from monodel.model import predict
+from monodel.spice import TIME, RunError, simulate, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 DECK = ROOT / "benches" / "sweep.sp"
 SLICES = 8
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
-ERROR = re.compile(r"^(error|fatal)\b|\berror:", re.I | re.M)
-TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
-
-
-class RunError(RuntimeError):
-    """A slice that did not simulate or whose deck can't be written."""
 
 
 def slices(first, last, count=SLICES):
@@ -58,28 +50,6 @@ def deck(body, header, netlist, params):
     if missing:
         raise RunError(f"the sweep bench sets no .param {', '.join(sorted(missing))}")
     return "\n".join(out) + "\n"
-
-
-def spiceinit():
-    """Return the .spiceinit of a slice: one thread and the kit's compiled models."""
-    models = kit.kit_dir() / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi {models / name}" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(folder):
-    """Run one slice's deck; return its log, or fail on an exit code or an error line."""
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0:
-        raise RunError(f"{folder.name}: ngspice exited with {result.returncode}")
-    bad = ERROR.search(log)
-    if bad:
-        line = log[bad.start():].splitlines()[0]
-        raise RunError(f"{folder.name}: ngspice printed {line!r}")
-    return log
 
 
 def merge(parts, nf):

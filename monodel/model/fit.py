@@ -18,25 +18,24 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 MODELS = ROOT / "models"
 GENERATOR = "monodel fit"
 
-# Starting values and bounds: current in uA/um, capacitance in fF/um, offset in ps, slew coefficient
-GATE_KEYS = ("i", "cp", "cn", "t0", "k")
-GATE_START = (200.0, 1.0, 1.0, 0.0, 0.3)
-GATE_BOUNDS = ([1.0, 0.0, 0.0, -500.0, 0.0], [1e4, 50.0, 50.0, 500.0, 5.0])
-INVERTER_START = (200.0, 400.0, 1.0, 1.0, 0.0, 0.0, 0.3, 0.3)
-INVERTER_BOUNDS = ([1.0, 1.0, 0.0, 0.0, -500.0, -500.0, 0.0, 0.0], [1e4, 1e4, 50.0, 50.0, 500.0, 500.0, 5.0, 5.0])
-RATIO_START = (0.1, 0.1)
-RATIO_BOUNDS = ([0.0, 0.0], [2.0, 2.0])
-BRANCH_KEYS = ("i", "con_p", "con_n", "coff_p", "coff_n")
-BRANCH_START = (200.0, 1.0, 1.0, 1.0, 1.0)
-BRANCH_BOUNDS = ([1.0, -50.0, -50.0, -50.0, -50.0], [1e4, 50.0, 50.0, 50.0, 50.0])
+# Starting values and bounds: current in uA/um, capacitance in fF/um, offset in ps, the others dimensionless
+EDGE_KEYS = ("i", "t0", "b", "k", "m", "a", "c", "p", "q")
+EDGE_START = (200.0, 5.0, 1.0, 0.0, 0.0, 2.0, 1.0, 0.0, 0.0)
+EDGE_BOUNDS = ([1.0, 0.0, 0.0, -2.0, -2.0, 0.1, 0.0, -2.0, -2.0], [1e4, 500.0, 100.0, 2.0, 2.0, 10.0, 100.0, 2.0, 2.0])
+SHARED_KEYS = ("cp", "cn")
+SHARED_START = (1.0, 1.0)
+SHARED_BOUNDS = ([0.0, 0.0], [50.0, 50.0])
+BRANCH_KEYS = ("i", "e", "con_p", "con_n", "coff_p", "coff_n")
+BRANCH_START = (200.0, 0.0, 1.0, 1.0, 1.0, 1.0)
+BRANCH_BOUNDS = ([1.0, -0.15, -50.0, -50.0, -50.0, -50.0], [1e4, 0.15, 50.0, 50.0, 50.0, 50.0])
+# A delay's residual is its error over its size plus a tenth of its input transition and 5 ps, so that a
+# short or negative delay behind a slow ramp (a threshold below half the supply) weighs as its edge does
+TIN_SHARE = 0.1
+FLOOR_PS = 5.0
 
 
 class FitError(ValueError):
     """A table or model that can't be fitted or read."""
-
-
-def _delay_figure(edge):
-    return f"t_{edge}_ps"
 
 
 def _cin_figure(edge):
@@ -47,121 +46,105 @@ def _load_figure(edge):
     return f"cload_{edge}_ff"
 
 
-def predicted_delays(model_point, row):
-    """Return the model's (t_rise, t_fall) of a characterised stage, driven by its twin into its measured load.
+def predicted_edges(model_point, row):
+    """Return the model's (t_rise, t_fall, tout_rise, tout_fall) of a characterised stage.
 
-    The twin has the stage's own parts and drives the stage's measured input capacitance, so its swing
-    is the input swing of the stage.
+    The stage sees its measured input transition and its measured load, whatever drove it (its twin or
+    a ramp).
     """
     parts, kind = row["parts"], row["kind"]
-    out = []
+    delays, touts = [], []
     for edge in delay.EDGES:
-        edge_in = delay.input_edge(kind, edge)
-        swing_in = delay.swing_ps(model_point, parts, kind, edge_in,
-                                  row[_cin_figure(edge_in)] + row[f"cwire_{edge_in}_ff"])
-        out.append(delay.stage_delay(model_point, parts, kind, edge, row[_load_figure(edge)], swing_in))
-    return out
+        d, t = delay.stage_edge(model_point, parts, kind, edge, row[_load_figure(edge)], row[f"tin_{edge}_ps"])
+        delays.append(d)
+        touts.append(t)
+    return [*delays, *touts]
 
 
-def _unpack(x, keys):
-    n = len(keys)
-    return {edge: dict(zip(keys, x[k * n:(k + 1) * n])) for k, edge in enumerate(delay.EDGES)}
+def predicted_delays(model_point, row):
+    """Return the model's (t_rise, t_fall) of a characterised stage."""
+    return predicted_edges(model_point, row)[:2]
+
+
+def scale(row, edge):
+    return abs(row[f"t_{edge}_ps"]) + TIN_SHARE * row[f"tin_{edge}_ps"] + FLOOR_PS
+
+
+def row_residuals(model_point, row):
+    """Return a row's four residuals: each delay over its scale, each output transition relative."""
+    t_rise, t_fall, o_rise, o_fall = predicted_edges(model_point, row)
+    return [(t_rise - row["t_rise_ps"]) / scale(row, "rise"), (t_fall - row["t_fall_ps"]) / scale(row, "fall"),
+            o_rise / row["tout_rise_ps"] - 1, o_fall / row["tout_fall_ps"] - 1]
 
 
 def _residuals(rows, point, name, make):
-    """Return a residual function of x: each stage's delays against the measured ones, relative."""
+    """Return a residual function of x: each stage's delays and transitions against the measured ones."""
     def residual(x):
         families = dict(point["families"])
         families[name] = make(x)
         trial = {"vdd": point["vdd"], "families": families}
         out = []
         for r in rows:
-            t_rise, t_fall = predicted_delays(trial, r)
-            out += [t_rise / r["t_rise_ps"] - 1, t_fall / r["t_fall_ps"] - 1]
+            try:
+                out += row_residuals(trial, r)
+            except delay.ModelError:
+                # Steer the solver away from a trial that leaves a stage no load or no drive
+                out += [10.0] * 4
         return out
     return residual
 
 
-def fit_gate(rows, vdd):
-    """Fit a gate family: per edge current, output capacitance, offset and slew coefficient.
+def _own_widths(r):
+    return {"gp": r["parts"][0]["wp"], "gn": r["parts"][0]["wn"]}
 
-    A gate's inner stage sets its trip point, so it takes no ratio term.
+
+def fit_fixed(rows, vdd, ratio=True):
+    """Fit an inverter or gate family: per edge its current and coefficients, and a self capacitance per um.
+
+    A gate's inner stage sets its trip point, so a gate takes no ratio terms (m and q).
     """
     name = rows[0]["family"]
     train = [r for r in rows if not r["held_back"]]
-    if 2 * len(train) < 2 * len(GATE_KEYS):
-        raise FitError(f"{name}: {len(train)} stages to fit {2 * len(GATE_KEYS)} coefficients")
-    family = {"kind": rows[0]["kind"], "cin": {}}
+    n_coeff = 2 * len(EDGE_KEYS) + len(SHARED_KEYS)
+    if 4 * len(train) < 2 * n_coeff:
+        raise FitError(f"{name}: {len(train)} stages to fit {n_coeff} coefficients")
+    family = {"kind": rows[0]["kind"], "cin": {}, "ranges": delay.ranges(rows)}
     for edge in delay.EDGES:
-        family["cin"][edge] = _linear_input(
-            train, edge, lambda r: {"gp": r["parts"][0]["wp"], "gn": r["parts"][0]["wn"]}, name)
-    point = {"vdd": vdd, "families": {}}
+        family["cin"][edge] = _linear_input([r for r in train if r["drive"] == "twin"], edge, _own_widths, name)
+    keys = [k for k in EDGE_KEYS if ratio or k not in ("m", "q")]
+    per = len(keys)
+    start = [EDGE_START[EDGE_KEYS.index(k)] for k in keys] * 2 + list(SHARED_START)
+    low = [EDGE_BOUNDS[0][EDGE_KEYS.index(k)] for k in keys] * 2 + SHARED_BOUNDS[0]
+    high = [EDGE_BOUNDS[1][EDGE_KEYS.index(k)] for k in keys] * 2 + SHARED_BOUNDS[1]
 
     def make(x):
-        out = {**family, **_unpack(x, GATE_KEYS)}
-        for edge in delay.EDGES:
-            out[edge]["m"] = 0.0
+        out = dict(family)
+        shared = dict(zip(SHARED_KEYS, x[2 * per:]))
+        for k, edge in enumerate(delay.EDGES):
+            out[edge] = {"m": 0.0, "q": 0.0, **dict(zip(keys, x[k * per:(k + 1) * per])), **shared}
         return out
 
-    residual = _residuals(train, point, name, make)
-    return make(_solve(residual, list(GATE_START) * 2, (GATE_BOUNDS[0] * 2, GATE_BOUNDS[1] * 2), name))
-
-
-def fit_inverters(groups, vdd):
-    """Fit every fixed inverter family at once.
-
-    Each family has a current, an offset and a slew coefficient per edge, and an output capacitance per
-    um that both edges share. One ratio term per edge is shared by every inverter.
-    """
-    names = list(groups)
-    train = {n: [r for r in groups[n] if not r["held_back"]] for n in names}
-    cins = {}
-    for n in names:
-        if 2 * len(train[n]) < len(INVERTER_START):
-            raise FitError(f"{n}: {len(train[n])} stages to fit {len(INVERTER_START)} coefficients")
-        cins[n] = {edge: _linear_input(train[n], edge, lambda r: {"gp": r["parts"][0]["wp"], "gn": r["parts"][0]["wn"]}, n)
-                   for edge in delay.EDGES}
-    per = len(INVERTER_START)
-
-    def make(x):
-        ratio = x[-2:]
-        out = {}
-        for j, n in enumerate(names):
-            i_rise, i_fall, cp, cn, t0_rise, t0_fall, k_rise, k_fall = x[j * per:(j + 1) * per]
-            fam = {"rise": {"i": i_rise, "cp": cp, "cn": cn, "t0": t0_rise, "k": k_rise, "m": ratio[0]},
-                   "fall": {"i": i_fall, "cp": cp, "cn": cn, "t0": t0_fall, "k": k_fall, "m": ratio[1]}}
-            out[n] = {"kind": "inverter", "cin": cins[n], **fam}
-        return out
-
-    def residual(x):
-        trial = {"vdd": vdd, "families": make(x)}
-        out = []
-        for n in names:
-            for r in train[n]:
-                t_rise, t_fall = predicted_delays(trial, r)
-                out += [t_rise / r["t_rise_ps"] - 1, t_fall / r["t_fall_ps"] - 1]
-        return out
-
-    start = list(INVERTER_START) * len(names) + list(RATIO_START)
-    low = INVERTER_BOUNDS[0] * len(names) + RATIO_BOUNDS[0]
-    high = INVERTER_BOUNDS[1] * len(names) + RATIO_BOUNDS[1]
-    if not names:
-        raise FitError("no fixed inverter family")
-    return make(_solve(residual, start, (low, high), "inverters"))
+    residual = _residuals(train, {"vdd": vdd, "families": {}}, name, make)
+    x = _solve(residual, start, (low, high), name)
+    out = make(x)
+    out["at_bound"] = _at_bound(x, (low, high), [f"{e}.{k}" for e in delay.EDGES for k in keys] + list(SHARED_KEYS))
+    return out
 
 
 def fit_branch(rows, vdd, families, own):
     """Fit a branch family beside its reference inverters, whose fitted families are held.
 
-    A branch takes its offset and slew coefficient from the inverter of its input device's length (own).
+    A branch takes its coefficients from the inverter of its input device's length (own), and fits its
+    current and its on and off capacitance per um.
     """
     name = rows[0]["family"]
     train = [r for r in rows if not r["held_back"]]
-    reference = {(char._part_text(r["parts"][0]), r["load"]): r for r in train if len(r["parts"]) == 1}
+    reference = {(char._part_text(r["parts"][0]), r["load"]): r for r in train
+                 if len(r["parts"]) == 1 and r["drive"] == "twin"}
     if not reference:
         raise FitError(f"{name}: no reference stage")
     singles = [r for r in train if len(r["parts"]) > 1]
-    if 2 * len(singles) < 2 * len(BRANCH_KEYS):
+    if 4 * len(singles) < 2 * len(BRANCH_KEYS):
         raise FitError(f"{name}: {len(singles)} stages to fit {2 * len(BRANCH_KEYS)} coefficients")
     held = {}
     for r in rows:
@@ -169,7 +152,7 @@ def fit_branch(rows, vdd, families, own):
         if fixed_name not in families:
             raise FitError(f"{name}: its reference inverter family {fixed_name} is not characterised")
         held[fixed_name] = families[fixed_name]
-    family = {"kind": "branch", "cin": {}}
+    family = {"kind": "branch", "cin": {}, "ranges": delay.ranges(rows)}
 
     # Input capacitance of the branches over the reference stage's own at the same load
     def columns(r):
@@ -186,19 +169,45 @@ def fit_branch(rows, vdd, families, own):
         except KeyError as err:
             raise FitError(f"{name}: no reference stage for {r['config']}") from err
 
+    twins = [r for r in singles if r["drive"] == "twin"]
     for edge in delay.EDGES:
-        family["cin"][edge] = _linear_input(singles, edge, columns, name, base=base)
+        family["cin"][edge] = _linear_input(twins, edge, columns, name, base=base)
+
+    # The branch's coefficients start at its input inverter's (own) and are fitted beside its current
+    keys = list(BRANCH_KEYS) + [k for k in EDGE_KEYS if k != "i"]
+    start, low, high = [], [], []
+    for edge in delay.EDGES:
+        start += list(BRANCH_START) + [own[edge][k] for k in EDGE_KEYS if k != "i"]
+        low += BRANCH_BOUNDS[0] + [EDGE_BOUNDS[0][EDGE_KEYS.index(k)] for k in EDGE_KEYS if k != "i"]
+        high += BRANCH_BOUNDS[1] + [EDGE_BOUNDS[1][EDGE_KEYS.index(k)] for k in EDGE_KEYS if k != "i"]
+    start = [min(max(s, lo + 1e-3 * (hi - lo)), hi - 1e-3 * (hi - lo)) for s, lo, hi in zip(start, low, high)]
 
     def make(x):
-        out = {**family, **_unpack(x, BRANCH_KEYS)}
-        for edge in delay.EDGES:
-            out[edge].update(t0=own[edge]["t0"], k=own[edge]["k"], m=own[edge]["m"])
-        return out
+        return {**family, **_unpack(x, keys)}
 
     point = {"vdd": vdd, "families": held}
     residual = _residuals(singles, point, name, make)
-    x = _solve(residual, list(BRANCH_START) * 2, (BRANCH_BOUNDS[0] * 2, BRANCH_BOUNDS[1] * 2), name)
-    return make(x)
+    x = _solve(residual, start, (low, high), name)
+    out = make(x)
+    out["at_bound"] = _at_bound(x, (low, high), [f"{e}.{k}" for e in delay.EDGES for k in keys])
+    return out
+
+
+def _unpack(x, keys):
+    n = len(keys)
+    return {edge: dict(zip(keys, x[k * n:(k + 1) * n])) for k, edge in enumerate(delay.EDGES)}
+
+
+def _at_bound(x, bounds, names, skip=()):
+    """Name each fitted coefficient that sits at a bound (within 1e-6 of the bounds' span)."""
+    out = []
+    for value, low, high, name in zip(x, bounds[0], bounds[1], names):
+        if name in skip:
+            continue
+        tol = 1e-6 * (high - low)
+        if value <= low + tol or value >= high - tol:
+            out.append(name)
+    return out
 
 
 def _solve(residual, start, bounds, name):
@@ -230,20 +239,20 @@ def predicted(model_point, row):
     return [*predicted_delays(model_point, row), *(delay.stage_input(model_point, parts, kind, e) for e in delay.EDGES)]
 
 
-def twin_rows(rows):
-    """Return the rows driven by their twin; this form of the model has no term for a set ramp."""
-    return [r for r in rows if r["drive"] == "twin"]
-
-
 def fit_point(rows, vdd):
     """Fit every family of one corner point; inverters first, because branches sit beside one."""
     by_family = {}
-    for r in twin_rows(rows):
+    for r in rows:
         by_family.setdefault(r["family"], []).append(r)
-    families = fit_inverters({n: g for n, g in by_family.items() if g[0]["kind"] == "inverter"}, vdd)
+    families = {}
+    for name, group in by_family.items():
+        if group[0]["kind"] == "inverter":
+            families[name] = fit_fixed(group, vdd)
+    if not families:
+        raise FitError("no fixed inverter family")
     for name, group in by_family.items():
         if group[0]["kind"] in ("nand2", "and2"):
-            families[name] = fit_gate(group, vdd)
+            families[name] = fit_fixed(group, vdd, ratio=False)
     for name, group in by_family.items():
         if group[0]["kind"] == "dsc":
             own_name = delay.family_name({"role": "fixed", "l": group[-1]["parts"][-1]["l"]}, "inverter")
@@ -254,24 +263,32 @@ def fit_point(rows, vdd):
 
 
 def errors(model_point, rows):
-    """Return the largest relative errors in % of delay and input capacitance, fitted and held back."""
-    out = {"fit_delay_pct": 0.0, "held_back_delay_pct": 0.0, "fit_cin_pct": 0.0, "held_back_cin_pct": 0.0,
-           "held_back": 0, "worst_held_back": ""}
+    """Return the error figures in % of delay, output transition and input capacitance, fitted and held back.
+
+    A delay's error is taken over its scale (its size, a tenth of its input transition and 5 ps), as
+    the fit weighs it; an output transition's and an input capacitance's over their size.
+    """
+    out = {"fit_delay_pct": 0.0, "held_back_delay_pct": 0.0, "fit_tout_pct": 0.0, "held_back_tout_pct": 0.0,
+           "fit_cin_pct": 0.0, "held_back_cin_pct": 0.0, "held_back": 0, "worst_fit": "", "worst_held_back": ""}
     squares = []
-    for r in twin_rows(rows):
-        t_r, t_f, c_r, c_f = predicted(model_point, r)
-        d = max(abs(t_r / r["t_rise_ps"] - 1), abs(t_f / r["t_fall_ps"] - 1)) * 100
-        c = max(abs(c_r / r["cin_rise_ff"] - 1), abs(c_f / r["cin_fall_ff"] - 1)) * 100
+    for r in rows:
+        res = row_residuals(model_point, r)
+        c_r, c_f = (delay.stage_input(model_point, r["parts"], r["kind"], e) for e in delay.EDGES)
+        d = max(abs(res[0]), abs(res[1])) * 100
+        t = max(abs(res[2]), abs(res[3])) * 100
+        c = max(abs(c_r / r["cin_rise_ff"] - 1), abs(c_f / r["cin_fall_ff"] - 1)) * 100 if r["drive"] == "twin" else 0.0
         tag = "held_back" if r["held_back"] else "fit"
-        if tag == "held_back":
-            out["held_back"] += 1
-            if d > out["held_back_delay_pct"]:
-                out["worst_held_back"] = f"{r['family']} {r['config']}"
+        out["held_back"] += tag == "held_back"
+        if d > out[f"{tag}_delay_pct"]:
+            out[f"worst_{tag}"] = f"{r['family']} {r['config']}"
         out[f"{tag}_delay_pct"] = max(out[f"{tag}_delay_pct"], d)
+        out[f"{tag}_tout_pct"] = max(out[f"{tag}_tout_pct"], t)
         out[f"{tag}_cin_pct"] = max(out[f"{tag}_cin_pct"], c)
         if tag == "fit":
-            squares += [(t_r / r["t_rise_ps"] - 1) ** 2, (t_f / r["t_fall_ps"] - 1) ** 2]
+            squares += [res[0] ** 2, res[1] ** 2]
     out["fit_rms_pct"] = 100 * (sum(squares) / len(squares)) ** 0.5 if squares else 0.0
+    out["at_bound"] = sorted(f"{name}.{c}" for name, fam in model_point["families"].items()
+                             for c in fam.get("at_bound", []))
     return out
 
 
@@ -366,8 +383,10 @@ def main(argv=None):
                 e = p["errors"]
                 print(f"fit: {process} {p['temp_c']:g} C {p['vdd']:.2f} V: fit_rms_pct = {e['fit_rms_pct']:.2f}, "
                       f"fit_delay_pct = {e['fit_delay_pct']:.2f}, "
+                      f"fit_tout_pct = {e['fit_tout_pct']:.2f}, "
                       f"held_back_delay_pct = {e['held_back_delay_pct']:.2f}, "
-                      f"held_back_cin_pct = {e['held_back_cin_pct']:.2f}")
+                      f"held_back_cin_pct = {e['held_back_cin_pct']:.2f}, at_bound = {len(e['at_bound'])}"
+                      + (f" ({', '.join(e['at_bound'][:6])})" if e["at_bound"] else ""))
             write_model(model_path(process, out), process, points, table.relative_to(ROOT) if table.is_relative_to(ROOT) else table)
             print(f"fit: wrote {model_path(process, out)}")
         wire = wiring.wiring(args.design, args.extracted)

@@ -6,7 +6,6 @@ import statistics
 from pathlib import Path
 
 from monodel import limits
-from monodel.bench import sweep
 from monodel.kits import ihp_sg13g2 as kit
 from monodel.model import fit, ring
 
@@ -109,18 +108,6 @@ def read_table(path, d, design_path):
     if extra:
         raise PredictError(f"{path}: code {extra[0]} is not a code of {d.name}")
     return table
-
-
-def read_sweep(path):
-    """Read a sweep's per-code table as {(c, f): frequency in MHz}; fail on a missing, garbled or empty one."""
-    try:
-        periods = sweep.read_table(path)
-    except sweep.SweepError as err:
-        raise PredictError(str(err)) from err
-    bad = [code for code, t in periods.items() if t <= 0]
-    if bad:
-        raise PredictError(f"{path}: code {bad[0]} has a period of {periods[bad[0]]} ps")
-    return {code: 1e6 / t for code, t in periods.items()}
 
 
 def percentile(values, share):

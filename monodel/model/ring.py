@@ -1,4 +1,4 @@
-"""Predicted period of a ring at every code, from the per-branch delay model."""
+"""Predicted period of a ring at every code, from the per-branch delay model, its transitions solved round the loop."""
 
 from monodel.model import delay
 
@@ -12,7 +12,7 @@ def cell_parts(cell, code):
     parts = [fixed_part(cell)]
     for b in cell.branches:
         parts.append({"role": "branch", "wp": b.wp, "wn": b.wn, "l": b.l, "lsw": b.lsw, "order": cell.order,
-                      "state": "on" if code >> b.bit & 1 else "off"})
+                      "fingers": b.fingers, "state": "on" if code >> b.bit & 1 else "off"})
     return parts
 
 
@@ -31,38 +31,70 @@ def conv_stages(d, c, f):
     ]
 
 
-def loop_period(model, stages, wire):
-    """Return the period in ps of a loop of stages, each driving the next stage's input and its wiring.
+# Transitions round a loop settle to this change in ps, within this many passes
+SETTLE_PS = 1e-3
+PASSES = 200
 
-    A stage's delay takes the swing of the edge that drives it from the stage before.
+
+def loop_edges(model, stages, wire, check=True):
+    """Return every edge of a loop of stages, each driving the next stage's input and its wiring.
+
+    A stage's edge sees the output transition of the edge before it that makes it, and hands on its own;
+    the transitions are solved round the loop to a fixed point. With check, a stage edge outside what was
+    characterised fails, naming the stage, the axis and the range. Each edge is a dict of net, edge, load,
+    tin, delay, tout and own, in loop order.
     """
     n = len(stages)
-    swing = []
+    terms, loads = [], []
     for k, (net, parts, kind, extra) in enumerate(stages):
         _, next_parts, next_kind, _ = stages[(k + 1) % n]
-        by_edge = {}
+        loads.append({})
+        terms.append({})
         for edge in delay.EDGES:
             load = delay.stage_input(model, next_parts, next_kind, edge) + wire.get(net, 0.0)
             load += sum(delay.stage_input(model, p, kind_x, edge) for p, kind_x in extra)
-            by_edge[edge] = (load, delay.swing_ps(model, parts, kind, edge, load))
-        swing.append(by_edge)
-    total = 0.0
-    for k, (net, parts, kind, extra) in enumerate(stages):
+            loads[k][edge] = load
+            terms[k][edge] = delay.stage_terms(model, parts, kind, edge)
+    vdd = model["vdd"]
+    tout = [{e: delay.own_ps(terms[k][e]["c_self"] + loads[k][e], terms[k][e]["i"], vdd) for e in delay.EDGES}
+            for k in range(n)]
+    for _ in range(PASSES):
+        change = 0.0
+        for k, (_, _, kind, _) in enumerate(stages):
+            for edge in delay.EDGES:
+                tin = tout[k - 1][delay.input_edge(kind, edge)]
+                _, t, _ = delay.edge_figures(terms[k][edge], loads[k][edge], tin, vdd)
+                change = max(change, abs(t - tout[k][edge]))
+                tout[k][edge] = t
+        if change < SETTLE_PS:
+            break
+    else:
+        raise delay.ModelError(f"the loop's transitions did not settle within {PASSES} passes")
+    out = []
+    for k, (net, parts, kind, _) in enumerate(stages):
         for edge in delay.EDGES:
-            load, _ = swing[k][edge]
-            _, swing_in = swing[k - 1][delay.input_edge(kind, edge)]
-            total += delay.stage_delay(model, parts, kind, edge, load, swing_in)
-    return total
+            tin = tout[k - 1][delay.input_edge(kind, edge)]
+            if check:
+                delay.check(model, parts, kind, edge, loads[k][edge], tin, net)
+            d, t, own = delay.edge_figures(terms[k][edge], loads[k][edge], tin, vdd)
+            out.append({"net": net, "edge": edge, "load": loads[k][edge], "tin": tin, "delay": d, "tout": t,
+                        "own": own, **terms[k][edge]})
+    return out
 
 
-def period_ps(model, d, c, f, wire):
+def loop_period(model, stages, wire, check=True):
+    """Return the period in ps of a loop of stages: the sum of its stages' rise and fall delays."""
+    return sum(e["delay"] for e in loop_edges(model, stages, wire, check))
+
+
+def period_ps(model, d, c, f, wire, check=True):
     """Return the predicted period of dco_conv at code (c, f)."""
-    return loop_period(model, conv_stages(d, c, f), wire)
+    return loop_period(model, conv_stages(d, c, f), wire, check)
 
 
-def table(model, d, wire):
+def table(model, d, wire, check=True):
     """Return {(c, f): period in ps} for every code of a conventional ring."""
-    return {(c, f): period_ps(model, d, c, f, wire) for c in range(1 << d.nc) for f in range(1 << d.nf)}
+    return {(c, f): period_ps(model, d, c, f, wire, check) for c in range(1 << d.nc) for f in range(1 << d.nf)}
 
 
 def reversals(periods, resolution_ps=0.0):

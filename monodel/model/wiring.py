@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from monodel import design as design_mod
-from monodel.bench import lumped
+from monodel import netlist
 
 # Estimate before a layout exists: wiring per transistor terminal on a net. The first layout of dco_conv
 # extracted 0.93 to 1.05 fF per terminal on s0 to s3 (signoff extract at commit 59c1adc).
@@ -40,8 +40,8 @@ def estimated(d):
 def extracted(text, nets=RING_NETS):
     """Return the wiring capacitance in fF on each named net of a flat extracted netlist."""
     try:
-        groups, _, caps = lumped.extracted(text)
-    except lumped.LumpedError as err:
+        groups, _, caps = netlist.extracted(text)
+    except netlist.NetlistError as err:
         raise WiringError(str(err)) from err
     out = {}
     for net in nets:

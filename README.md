@@ -227,26 +227,33 @@ schematic's devices take their drain and source areas from the kit's defaults, n
 
 ## Delay model
 
-Monodel predicts the period of a ring from a per-branch delay model. Each stage's rise and fall delays are
-charge over current, summed over the stage's parts (the fixed inverter and each branch, on or off), with
-an offset and a term for the edge that drives the stage:
+Monodel predicts the period of a ring from a per-branch delay model. Each stage's rise and fall are
+charge over current, summed over the stage's parts (the fixed inverter and each branch, on or off), and
+grow with the transition of the edge that drives the stage:
 
-    t = t0 + own + s * swing_in * own / (swing_in + own)
-    own = (C_fixed + sum C_branch + C_wire + C_in,next) * (VDD / 2) / (I_fixed + sum I_branch,on)
+    own   = (C_fixed + sum C_branch + C_wire + C_in,next) * (VDD / 2) / (I_fixed + sum I_branch,on)
+    delay = t0 + sqrt(own^2 + b * own * tin) + (k + m * ln r) * tin
+    tout  = sqrt((a * own)^2 + c * own * tin) + (p + q * ln r) * tin
 
-Here C and I are per um of width, fitted per branch family, edge and corner point, and C_in,next is the
-input capacitance of the next stage at its code. `swing_in` is the `own` time of the stage before, and
-`s` is a slew coefficient that grows with the log of the opposing side's current over the driving side's.
-The slew term is bounded by both times, because a stage that switches much faster than its input follows
-the input's crossing. The period is the sum of every stage's rise and fall.
+C and I are per um of width, fitted per family, edge and corner point; a branch's drive is its current
+per um times its width less e on each finger's edge. `tin` is the 20 to 80 % transition of the edge that
+drives the stage and `tout` the one it hands on; round the ring the transitions are solved to a fixed
+point. `r` is the opposing side's current over the driving side's, so the term in `ln r` moves the
+switching threshold with the code's P to N drive. The coefficients of a stage are its conducting parts'
+own, weighted by their current. The period is the sum of every stage's rise and fall.
+
+The model refuses a stage outside what was characterised, on every axis it reads: each part's width
+against its family's, and the stage's input transition, load per um of drive, P to N ratio and branch to
+fixed drive against the ranges of its families' rows. The error names the stage, the edge, the axis and
+the range (`s3 fall: tin_ps = 1669 lies outside inverter_0.13's characterised 17.64 to 1500`).
 
 | Command | Reads | Writes |
 |---|---|---|
 | `make characterise` (`monodel characterise`) | the kit's mos_tt, mos_ss, mos_ff, mos_sf and mos_fs at -40, 27 and 125 C and 1.14, 1.2 and 1.26 V, and mos_tt at 1.2 V, mos_ss at 1.14 V and mos_ff at 1.26 V at 0 and 60 C (51 points) | `data/char/mos_*.csv` |
 | `make fit` (`monodel fit`) | `data/char`, and `build/extracted/dco_conv.spice` when signoff has extracted the block | `models/mos_*.json`, `models/wiring_dco_conv.json` |
 | `make verify` (`monodel verify`) | the models, and the layout just built, which it extracts with `signoff extract` | `build/predicted/dco_conv.{tt,ss,ff}.csv`, committed as `views/predicted/` |
-| `make accuracy` (`monodel verify --run`) | those, and the sweep tables of the last `signoff run` | each corner's share of codes within 10 % and every code that misses, `build/verify/*.compare.csv` |
-| `make accuracy-report` (`monodel.accuracy`) | the same, and the `stages` bench at four codes | `reports/prediction_accuracy.md` and its plot |
+| `make accuracy` (`monodel verify --run`) | those, and the sweep tables of the last `signoff run` | each corner's share of codes within 10 % and every code that misses; the step figures against the sweep's (every coarse code's fine range and overlap, the fine_step figure, the steps whose sign differs, every step of the monotonic_mismatch code set) with the worst code of each; `build/verify/*.compare.csv` and `*.steps.txt` |
+| `make accuracy-report` (`monodel.accuracy`) | the same, and the `stages` bench at eight codes a corner | `reports/prediction_accuracy.md` and its plot |
 | `make table2` (`monodel.reference`) | the tt model | `reports/reference_table2.md` |
 
 `make dco` reads the committed models, so it never runs the characterisation. `make verify` and
@@ -271,39 +278,46 @@ s2 does not reach the rails at coarse code 0:
 
     signoff sim signoff/dco.toml stages --corner tt --at c=15 --at f=63
 
-`reports/prediction_accuracy.md` compares those delays with the model's terms edge by edge.
+`reports/prediction_accuracy.md` compares those delays and slews with the model's edges at eight codes a
+corner, and `make accuracy` prints the model's step figures against the sweep's (the fine range of every
+coarse code, every coarse overlap, the fine_step figure, the steps whose sign differs and every step of
+the monotonic_mismatch code set), each with its worst code.
 
-| Corner | Codes within 10 % | Largest error |
-|---|---|---|
-| tt | 1024 of 1024 | +9.76 % at (15,63) |
-| ss | 1024 of 1024 | +9.16 % at (15,63) |
-| ff | 1024 of 1024 | +9.35 % at (15,63) |
+| Corner | Codes within 10 % | Largest error | Worst fine range | Worst overlap, model / sweep | fine_step, model / sweep |
+|---|---|---|---|---|---|
+| tt | 1024 of 1024 | -9.13 % at (0,17) | -10.2 % at c = 0 | -2.18 / +2.42 MHz at c = 1 | 1.350 / 1.750 MHz |
+| ss | 1024 of 1024 | -9.04 % at (0,17) | -11.2 % at c = 0 | -1.98 / +1.82 MHz at c = 1 | 1.557 / 1.778 MHz |
+| ff | 1024 of 1024 | -9.58 % at (0,33) | -14.1 % at c = 0 | -1.33 / +2.08 MHz at c = 1 | 1.112 / 1.009 MHz |
 
-These figures come from the sweep of `.ci/run` on a clean clone of commit 925a1cd, with the models
-fitted on the tables of this issue. The model runs fast at
-nearly every code, and the fastest code has the least room (review row V4).
+These figures come from `make accuracy` on the sweep of `make signoff` on the working tree of commit
+4ec1731 (design, layout and benches as committed), with the models fitted on the tables of this change.
+The model runs slow at the low coarse codes and meets the prediction row at every code, but it misses the
+step targets of the plan (within 5 % on a fine range, 2 MHz and the same sign on an overlap, 10 % on the
+fine step); `reports/delay_model.md`, "Step figures", records four attempts, and the row
+`model:step_targets` stays open.
 
 A characterised stage sits in a chain: a shaping inverter, a twin of the stage, the stage, a load stage
 and the load's own load. The twin gives the stage an input edge of its own kind, and ammeters on the
 stage's input and output give the input and load capacitance as charge over the supply. The second cycle
 is measured, because an off branch's floating inner node keeps charge from the first. Every stage runs at
 two loads (a 0.6/0.3 um and a 9.6/4.8 um inverter), and at the heavy load once more with the heavy load on
-its input too, which slows its input edge. Branches sit beside two reference inverters, 1.2/0.6 um at
+its input too, which slows its input edge. A subset runs at an extra load (a 38.4/19.2 um inverter, about
+80 fF), because s2 drives 122 fF per um of NMOS at coarse code 0. Branches sit beside two reference inverters, 1.2/0.6 um at
 L = 0.13 um and 0.6/0.3 um at L = 0.45 um, because branch parameters fitted beside one strong inverter
 predicted a weak cell's delay 35 % long.
 
 A subset of each family is also driven by an ideal ramp in place of its twin, at 50, 150, 400, 900 and
 1500 ps from 20 to 80 % of the supply: the ring's edges take 58 to 1422 ps (`reports/delay_model.md`).
 Every row records the transition of the input edge that makes each output edge and the output's own
-transition, both from 20 to 80 %, and its drive (`twin` or `ramp`). The fit reads the twin rows only. The
+transition, both from 20 to 80 %, and its drive (`twin` or `ramp`). The fit reads every row. The
 reader refuses a row whose stage lies outside the declared ranges: widths 0.3 to 80 um, lengths 0.13 to
-2 um, input transitions 5 to 4800 ps, and the three loads.
+2 um, input transitions 5 to 4800 ps, and the four loads.
 
 | Family | Lengths (um) | Sizes (um) | Ramp rows | Held back from the fit |
 |---|---|---|---|---|
-| fixed inverter | 0.13, 0.25, 0.35, 0.45, 0.6 | eight P/N pairs from 0.6/0.3 to 10/5, with ratios from 1 to 4 | 0.6/0.3 and 5/2.5 at the small load, 1.2/0.6 and 10/5 at the heavy load | 1.6/1.0 |
-| branch (input device, switch), both stack orders | (0.13, 0.13), (0.13, 0.5), (0.13, 1.0), (0.13, 2.0), (0.35, 0.35), (0.45, 1.0) | four widths beside each reference, from 0.3/0.3 to 19.2/19.2 beside the strong one and to 9.6/4.8 beside the weak one, off and on; at (0.35, 0.35) also 40/40 and 80/80 beside the strong one, on | each reference alone at the heavy load, and with its widest branch on at the heavy load and off at the small load; at (0.35, 0.35) also 40/40 and 80/80 so | pairs of branches on together, one on and one off, both off, at a third load |
-| NAND2 and AND2 (the enable gate) | 0.13, 0.35 | seven P/N pairs to 4.8/3.6 | 0.6/0.45 at the small load, 2.4/1.8 and 4.8/3.6 at the heavy load | 1.6/0.8 |
+| fixed inverter | 0.13, 0.25, 0.35, 0.45, 0.6 | eight P/N pairs from 0.6/0.3 to 10/5, with ratios from 1 to 4; five of them at the extra load | 0.6/0.3 and 5/2.5 at the small load, 1.2/0.6 and 10/5 at the heavy load, 0.6/0.3 at the extra load (2400 ps) | 1.6/1.0 |
+| branch (input device, switch), both stack orders | (0.13, 0.13), (0.13, 0.5), (0.13, 1.0), (0.13, 2.0), (0.35, 0.35), (0.45, 1.0) | four widths beside each reference, from 0.3/0.3 to 19.2/19.2 beside the strong one and to 9.6/4.8 beside the weak one, off and on; at (0.35, 0.35) also 40/40 and 80/80 beside the strong one, on | each reference alone at the heavy load, and with its widest branch on at the heavy load and off at the small load; at (0.35, 0.35) also 40/40 and 80/80 so; the weak reference with its widest branch off at the extra load (2400 ps) | pairs of branches on together, one on and one off, both off, at a third load |
+| NAND2 and AND2 (the enable gate) | 0.13, 0.35 | seven P/N pairs to 4.8/3.6; four of them at the extra load | 0.6/0.45 at the small load, 2.4/1.8 and 4.8/3.6 at the heavy load, 1.2/0.9 at the extra load (2400 ps) | 1.6/0.8 |
 
 ## Layout
 
