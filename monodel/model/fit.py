@@ -134,8 +134,8 @@ def fit_fixed(rows, vdd, ratio=True):
 def fit_branch(rows, vdd, families, own):
     """Fit a branch family beside its reference inverters, whose fitted families are held.
 
-    A branch takes its coefficients from the inverter of its input device's length (own), and fits its
-    current and its on and off capacitance per um.
+    A branch fits its current, the width e lost at each finger's edge, its on and off capacitance per um
+    and its own coefficients, which start from those of the inverter of its input device's length (own).
     """
     name = rows[0]["family"]
     train = [r for r in rows if not r["held_back"]]
@@ -333,7 +333,7 @@ def model_path(process, folder=MODELS):
 
 def write_model(path, process, points, source):
     doc = {"generator": f"Written by `{GENERATOR}` (monodel/model/fit.py) from {source}; do not edit.",
-           "process": process, "units": "i uA/um, c and g fF/um, t0 ps, vdd V", "points": points}
+           "process": process, "units": "i uA/um, e um, cp, cn, con, coff and cin fF/um, t0 ps, the other coefficients none, vdd V", "points": points}
     Path(path).write_text(json.dumps(doc, indent=1, sort_keys=False) + "\n")
 
 
