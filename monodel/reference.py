@@ -33,7 +33,7 @@ SIZES = {
 }
 FINGER_MAX_UM = 10.0
 
-# Sizes at which the model finds a turn among the single-bit codes of the reduced ring: binary widths from
+# Sizes at which the model's first form found a turn among the single-bit codes of the reduced ring: binary widths from
 # 0.5 um and a fixed inverter four times the reference's
 MODEL_TURN = {**SIZES, "fixed": {"wp": 10.0, "wn": 4.0}, "bits": (0.5, 1.0, 2.0, 4.0, 8.0, 16.0)}
 
@@ -309,9 +309,10 @@ def report(periods, model, reasons, where):
             "narrower than D<0>, which is not the reference's mechanism. The reference's kind of reversal needs "
             "a stage in which a branch's own load, its inner node and switch joined to the output, nearly "
             "balances its drive, so that the frequency turns with the weight. Two further size sets were run: "
-            "one at which the model finds such a turn, and one at which ngspice finds one. Both were chosen "
+            "one at which the model's first form (a slew term bounded by the stage's own time) found such a "
+            "turn, and one at which ngspice finds one. Both were chosen "
             "among a few scalings of the fixed inverter, the unit width, the switch length and the gate.", "",
-            "### Where the model finds a turn", ""]
+            "### Where the model's first form found a turn", ""]
     out += sizes_table(MODEL_TURN)
     out += ring_section(periods, model, reasons, "model_turn", "conv", "Conventional ring", reference=False, level="####")
     out += ring_section(periods, model, reasons, "model_turn", "reduced", "Reduced ring", reference=False, level="####")
@@ -342,11 +343,12 @@ def report(periods, model, reasons, where):
               for fm, fs in zip(frequencies(model[("reference", which)]),
                                 frequencies([periods[("reference", which, c, STEP)] for c in CODES])) if fm is not None]
     refused = sum(f is None for k in model for f in model[k])
-    out += ["", f"At the reference's sizes {sum(within)} of {2 * len(CODES)} codes lie within 10 % of ngspice"
-            + (f", and the model refuses {sum(f is None for w in ('conv', 'reduced') for f in model[('reference', w)])}"
-               if any(f is None for w in ("conv", "reduced") for f in model[("reference", w)]) else "")
-            + f". Over the three size sets the model refuses {refused} of {len(model) * len(CODES)} codes, and of "
-            f"the six rings it finds ngspice's turns exactly in {verdicts.count('they agree')} (review row M12).", ""]
+    out += ["", f"At the reference's sizes the model refuses {2 * len(CODES) - len(within)} of {2 * len(CODES)} "
+            f"codes, and {sum(within)} of the {len(within)} it accepts lie within 10 % of ngspice. Over the three "
+            f"size sets it refuses {refused} of {len(model) * len(CODES)} codes, and of the six rings it finds "
+            f"ngspice's turns exactly in {verdicts.count('they agree')} (review row M12). A refused code names "
+            "the stage and the axis past what was characterised: edges slower than the 2400 ps ramp, loads past "
+            "the extra load, and P to N ratios and branch widths beyond the branch families' rows.", ""]
     return "\n".join(out).rstrip() + "\n"
 
 

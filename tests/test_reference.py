@@ -95,4 +95,5 @@ def test_a_code_the_model_refuses_is_named_and_its_reversals_are_not_judged():
     assert "| 000000 | 32.444 | refused | 1000.000 |" in text
     assert "| Model | not judged: the model refuses 000000 |" in text
     assert "The model refuses 000000 (s1 rise: tin_ps = 3976" in text
-    assert "the model refuses 1 of 42 codes" in text
+    assert "At the reference's sizes the model refuses 1 of 14 codes, and 13 of the 13 it accepts" in text
+    assert "it refuses 1 of 42 codes" in text
