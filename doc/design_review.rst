@@ -700,8 +700,11 @@ not kept.
        reduced ring (the frequency falls by 3.5 MHz over D<0> and D<1>, then rises), which the model misses;
        with a fixed inverter four times the reference's, the model finds a turn that ngspice does not.
      - high
-     - None yet. The model's error grows with the branch width past the characterised 9.6 um (-54 % at the
-       reference's D<5>, 80 um), which is where the turns lie.
+     - None yet. On the model's new form (``make table2`` at commit 6015792) the model refuses 35 of the 42
+       codes of the report's size sets and all 14 at the reference's sizes: their edges take 2.5 to 6.7 ns,
+       past the slowest characterised ramp of 2400 ps, their stages' P to N ratios of 2.2 to 2.5 lie past
+       the branch families' 1 to 2, their gates' loads reach 251 fF/um, past the gate families', and one
+       branch drives 32 times its fixed inverter, past 16. Characterising that far is not built.
      - ``make table2`` (``reports/reference_table2.md``). Open: ``reports:reference_table2``.
    * - M13
      - The test that refits one corner point of the committed table compared coefficients within 0.01 %,
