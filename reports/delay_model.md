@@ -260,4 +260,4 @@ Before the layout, `monodel fit` estimates the wiring at 0.95 fF a transistor te
 | The fine cell's edges are up to 26.4 % long and the coarse cell's up to 27.8 % short | the cells table | review row M10 |
 | At coarse code 0, s2 swings over 0.83 to 0.97 V only; the model's transitions are of the supply | the stages table | review row R1 |
 | The extra load holds the small sizes only, and the 2400 ps ramp one stage a family; a strong stage behind a 1669 ps edge is checked against each axis alone | the ramp rows | review row S2 |
-| The model refuses most of Table 2's conventional ring at the reference's sizes (edges past 2400 ps) | `reports/reference_table2.md` | `reports:reference_table2` |
+| The model refuses 35 of the 42 codes of Table 2's size sets, all 14 at the reference's sizes (edges of 2.5 to 6.7 ns past the 2400 ps ramp, P to N ratios past the branch families') | `reports/reference_table2.md` | `reports:reference_table2`; review row M12 |
