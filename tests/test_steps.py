@@ -148,3 +148,14 @@ def test_a_missing_or_garbled_sweep_table_fails(tmp_path):
     (tmp_path / "t.csv").write_text("c,f,period_ps\n0,0,abc\n")
     with pytest.raises(predict.PredictError):
         verify.read_sweep(tmp_path / "t.csv")
+
+
+def test_the_fine_step_figure_is_the_largest_step_near_500_mhz_in_both_orders():
+    sweep = table()
+    for first, second, want in (((0, 6), (1, 2), ((1, 1), (1, 2))), ((1, 2), (0, 6), ((0, 5), (0, 6)))):
+        freqs = dict(sweep)
+        freqs[first] += 0.5
+        freqs[second] += 1.0
+        step = steps.figures(freqs, NC, NF)["fine_step"]
+        print(f"steps: fine step {step}")
+        assert (step[1], step[2]) == want
