@@ -178,6 +178,8 @@ def step_section(steps_by_corner):
     """Return the step figures against the sweep at each corner, with the plan's targets."""
     out = ["| Figure | Target | " + " | ".join(steps_by_corner) + " |", "|---|---|" + "---|" * len(steps_by_corner)]
     rows = [
+        ("frequency of every code, worst", f"within {steps.FREQUENCY_PCT:g} %",
+         lambda e: f"{e['frequency'][1]:+.2f} % at {e['frequency'][0]}", "frequency"),
         ("fine range of every coarse code, worst", f"within {steps.RANGE_PCT:g} %",
          lambda e: f"{e['fine_range'][e['worst_range']][2]:+.1f} % at c = {e['worst_range']}", "fine_range"),
         ("overlap of every coarse step, worst", f"within {steps.OVERLAP_MHZ:g} MHz, same sign",

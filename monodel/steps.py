@@ -2,6 +2,7 @@
 
 WINDOW_MHZ = (490.0, 510.0)
 # Targets of the plan's step table ("Per-branch delay model")
+FREQUENCY_PCT = 4.0
 RANGE_PCT = 5.0
 OVERLAP_MHZ = 2.0
 FINE_STEP_PCT = 10.0
@@ -85,6 +86,8 @@ def compare(model, sweep, nc, nf):
     m, s = figures(model, nc, nf), figures(sweep, nc, nf)
     if s["fine_step"] is None:
         raise StepError(f"the sweep has no fine step with an end within {WINDOW_MHZ[0]:g} to {WINDOW_MHZ[1]:g} MHz")
+    errors = {code: 100 * (model[code] / sweep[code] - 1) for code in sweep}
+    c_freq = worst(errors, abs)
     ranges = {c: (m["fine_range"][c], s["fine_range"][c], 100 * (m["fine_range"][c] / s["fine_range"][c] - 1))
               for c in s["fine_range"]}
     overlaps = {c: (m["overlap"][c], s["overlap"][c], m["overlap"][c] - s["overlap"][c]) for c in s["overlap"]}
@@ -99,8 +102,10 @@ def compare(model, sweep, nc, nf):
     return {
         "fine_range": ranges, "overlap": overlaps, "carries": carries, "signs": signs, "steps": len(s["decreases"]),
         "fine_step": (model_step, s["fine_step"][0], step_err, m["fine_step"], s["fine_step"]),
+        "frequency": (c_freq, errors[c_freq]),
         "worst_range": c_range, "worst_overlap": c_overlap, "worst_carry": c_carry,
         "met": {
+            "frequency": abs(errors[c_freq]) <= FREQUENCY_PCT,
             "fine_range": abs(ranges[c_range][2]) <= RANGE_PCT,
             "overlap": all(abs(v[2]) <= OVERLAP_MHZ and (v[0] > 0) == (v[1] > 0) for v in overlaps.values()),
             "fine_step": abs(step_err) <= FINE_STEP_PCT,
@@ -120,7 +125,9 @@ def summary(e):
     o, (mo, so, eo) = e["worst_overlap"], e["overlap"][e["worst_overlap"]]
     k, (mk, sk, xk) = e["worst_carry"], e["carries"][e["worst_carry"]]
     ms, ss, es, _, at = e["fine_step"]
-    return (f"fine_range_err_pct = {er:+.1f} at c={c} ({mr:.2f} / {sr:.2f} MHz), "
+    code, ef = e["frequency"]
+    return (f"frequency_err_pct = {ef:+.2f} at ({code[0]},{code[1]}), "
+            f"fine_range_err_pct = {er:+.1f} at c={c} ({mr:.2f} / {sr:.2f} MHz), "
             f"overlap_err_mhz = {eo:+.2f} at c={o} ({mo:+.2f} / {so:+.2f} MHz), "
             f"fine_step_err_pct = {es:+.1f} ({ms:.3f} / {ss:.3f} MHz, sweep's at {pair(at[1], at[2])}), "
             f"sign_diffs = {len(e['signs'])}, "

@@ -159,3 +159,22 @@ def test_the_fine_step_figure_is_the_largest_step_near_500_mhz_in_both_orders():
         step = steps.figures(freqs, NC, NF)["fine_step"]
         print(f"steps: fine step {step}")
         assert (step[1], step[2]) == want
+
+
+@pytest.mark.parametrize("error_pct, met", [(3.99, True), (4.01, False), (-3.99, True), (-4.01, False)])
+def test_a_code_just_past_four_percent_misses_the_frequency_target(error_pct, met):
+    sweep = table()
+    model = dict(sweep)
+    model[(2, 3)] *= 1 + error_pct / 100
+    e = steps.compare(model, sweep, NC, NF)
+    assert e["frequency"][0] == (2, 3)
+    assert e["met"]["frequency"] is met
+
+
+def test_the_worst_frequency_error_is_picked_in_both_orders():
+    sweep = table()
+    for first, second in (((0, 1), (3, 6)), ((3, 6), (0, 1))):
+        model = dict(sweep)
+        model[first] *= 1.01
+        model[second] *= 0.98
+        assert steps.compare(model, sweep, NC, NF)["frequency"][0] == second

@@ -292,8 +292,8 @@ the monotonic_mismatch code set), each with its worst code.
 These figures come from `make accuracy` on the sweep of `make signoff` on the working tree of commit
 4ec1731 (design, layout and benches as committed), with the models fitted on the tables of this change.
 The model runs slow at the low coarse codes and meets the prediction row at every code, but it misses the
-step targets of the plan (within 5 % on a fine range, 2 MHz and the same sign on an overlap, 10 % on the
-fine step); `reports/delay_model.md`, "Step figures", records four attempts, and the row
+step targets of the plan (within 4 % on every code's frequency, 5 % on a fine range, 2 MHz and the same
+sign on an overlap, 10 % on the fine step); `reports/delay_model.md`, "Step figures", records four attempts, and the row
 `model:step_targets` stays open.
 
 A characterised stage sits in a chain: a shaping inverter, a twin of the stage, the stage, a load stage

@@ -179,6 +179,7 @@ benches are committed (the sweep tables of `build/signoff/dco-conv`).
 
 | Figure | Target | tt | ss | ff |
 |---|---|---|---|---|
+| frequency of every code, worst | within 4 % | -9.13 % at (0,17) | -9.04 % at (0,17) | -9.58 % at (0,33) |
 | fine range of every coarse code, worst | within 5 % | -10.2 % at c = 0 | -11.2 % at c = 0 | -14.1 % at c = 0 |
 | overlap of every coarse step, worst | within 2 MHz, same sign | -2.18 against +2.42 MHz at c = 1 | -1.98 against +1.82 MHz at c = 1 | -1.33 against +2.08 MHz at c = 1 |
 | fine_step figure | within 10 % | 1.350 against 1.750 MHz (-22.9 %) | 1.557 against 1.778 MHz (-12.4 %) | 1.112 against 1.009 MHz (+10.3 %) |
