@@ -362,9 +362,8 @@ def main(argv=None):
         png = report_path.with_suffix(".png")
         plot(compared, png)
         lines = report(d, compared, steps_by_corner, stages, codes_by_corner, models, wire, args.run_label, png.name)
-        worst = max(compared, key=lambda k: abs(compared[k][0]["worst_err_pct"]))
-        worst_code = compared[worst][0]["worst_code"]
-        shown = [(0, 0)] + ([worst_code] if worst_code in codes_by_corner["tt"] else [codes_by_corner["tt"][4]])
+        # The slowest code and the first code of the coarse code nearest 500 MHz, both run by the stages bench
+        shown = [(0, 0), codes_by_corner["tt"][4]]
         lines += ["", "## Two codes, edge by edge", "",
                   "The generator of this report works out the slowest code and one code near 500 MHz from the "
                   "model's fitted figures listed below, one formula a column, so that you can check each line. "

@@ -144,8 +144,10 @@ def fit_branch(rows, vdd, families, own):
     if not reference:
         raise FitError(f"{name}: no reference stage")
     singles = [r for r in train if len(r["parts"]) > 1]
-    if 4 * len(singles) < 2 * len(BRANCH_KEYS):
-        raise FitError(f"{name}: {len(singles)} stages to fit {2 * len(BRANCH_KEYS)} coefficients")
+    # The branch's coefficients start at its input inverter's (own) and are fitted beside its current
+    keys = list(BRANCH_KEYS) + [k for k in EDGE_KEYS if k != "i"]
+    if 4 * len(singles) < 2 * len(keys):
+        raise FitError(f"{name}: {len(singles)} stages to fit {2 * len(keys)} coefficients")
     held = {}
     for r in rows:
         fixed_name = delay.family_name(r["parts"][0], "inverter")
@@ -173,8 +175,6 @@ def fit_branch(rows, vdd, families, own):
     for edge in delay.EDGES:
         family["cin"][edge] = _linear_input(twins, edge, columns, name, base=base)
 
-    # The branch's coefficients start at its input inverter's (own) and are fitted beside its current
-    keys = list(BRANCH_KEYS) + [k for k in EDGE_KEYS if k != "i"]
     start, low, high = [], [], []
     for edge in delay.EDGES:
         start += list(BRANCH_START) + [own[edge][k] for k in EDGE_KEYS if k != "i"]
@@ -198,12 +198,10 @@ def _unpack(x, keys):
     return {edge: dict(zip(keys, x[k * n:(k + 1) * n])) for k, edge in enumerate(delay.EDGES)}
 
 
-def _at_bound(x, bounds, names, skip=()):
+def _at_bound(x, bounds, names):
     """Name each fitted coefficient that sits at a bound (within 1e-6 of the bounds' span)."""
     out = []
     for value, low, high, name in zip(x, bounds[0], bounds[1], names):
-        if name in skip:
-            continue
         tol = 1e-6 * (high - low)
         if value <= low + tol or value >= high - tol:
             out.append(name)
@@ -234,9 +232,9 @@ def _linear_input(rows, edge, columns, name, base=None):
 
 
 def predicted(model_point, row):
-    """Return the model's (t_rise, t_fall, cin_rise, cin_fall) of one characterised stage."""
+    """Return the model's delays, output transitions and input capacitances (rise, fall) of one characterised stage."""
     parts, kind = row["parts"], row["kind"]
-    return [*predicted_delays(model_point, row), *(delay.stage_input(model_point, parts, kind, e) for e in delay.EDGES)]
+    return [*predicted_edges(model_point, row), *(delay.stage_input(model_point, parts, kind, e) for e in delay.EDGES)]
 
 
 def fit_point(rows, vdd):
