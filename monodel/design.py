@@ -228,6 +228,11 @@ def load(path):
         data = tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise DesignError(f"{path}: {err}") from err
+    return parse(data, path)
+
+
+def parse(data, path):
+    """Return the Design of a design file's tables; path names it in errors and in the netlists' headers."""
     try:
         head = data["design"]
         name, ring, nc, nf = head["name"], head["ring"], int(head["nc"]), int(head["nf"])

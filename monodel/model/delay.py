@@ -51,8 +51,11 @@ def conducts(part):
 
 
 def branch_current(p, part, edge):
-    """Return an on-branch's drive in uA: i per um of its width less e on each finger's edge."""
-    return p["i"] * (drive_width(part, edge) - part.get("fingers", 1) * p.get("e", 0.0))
+    """Return an on-branch's drive in uA: i per um of its width less e on each finger's edge.
+
+    A part's drive_rise or drive_fall scales that edge's drive (a mismatch sample of the sizer).
+    """
+    return p["i"] * (drive_width(part, edge) - part.get("fingers", 1) * p.get("e", 0.0)) * part.get(f"drive_{edge}", 1.0)
 
 
 def part_terms(family, part, edge):

@@ -1,0 +1,505 @@
+"""Sizer of the conventional ring."""
+
+import argparse
+import math
+import os
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from monodel import design as design_mod
+from monodel import limits, steps
+from monodel.kits import ihp_sg13g2 as kit
+from monodel.model import delay, fit, ring, wiring
+
+ROOT = Path(__file__).resolve().parent.parent
+GRID_UM = 0.05
+WINDOW_MHZ = steps.WINDOW_MHZ
+# Relative drive step of a branch for the period's sensitivity to its mismatch
+DRIVE_STEP = 0.01
+# Load on OUT in the benches
+OUT_LOAD_FF = 10.0
+# Layout width of the hand-sized dco_conv less its device columns, and its height (draw at commit f7cff3a)
+AREA_X0_UM = 63.30
+AREA_HEIGHT_UM = 29.58
+CONSTRAINTS = ("design", "ranges", "fmin", "fmax", "overlap", "fine_step", "carries", "supply_current", "area",
+               "devices")
+# Size of one unit of violation of each constraint, for the sampler
+SCALES = {"fmin": 10.0, "fmax": 10.0, "overlap": 5.0, "fine_step": 0.5, "carries": 1.0, "supply_current": 50.0,
+          "area": 500.0, "devices": 10.0}
+UNITS = {"fmin": "MHz", "fmax": "MHz", "overlap": "MHz", "fine_step": "MHz", "carries": "ps", "supply_current": "uA",
+         "area": "um2", "devices": "devices"}
+BANKS = ("coarse", "fine")
+BANK_KEYS = ("order", "fixed_l", "fixed_wn", "fixed_ratio", "unit_l", "unit_wn", "unit_ratio", "two_fingers_from")
+MARGIN_KEYS = ("fmin_pct", "fmax_pct", "overlap_mhz", "fine_step_pct", "carry_ratio", "resolution_ps", "resolutions",
+               "sigmas", "idd_pct", "area_pct")
+
+
+class SizeError(ValueError):
+    """A target, model or search that can't size a design."""
+
+
+def load_target(path):
+    """Read a target file; fail on a missing or garbled file or a missing key."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise SizeError(f"{path}: {err}") from err
+    need = {"target": ("name", "ring", "kit", "target_mhz", "trials", "seed", "design", "models", "mismatch",
+                       "mismatch_point"),
+            "choices": ("nc", "nf", "max_finger_um", *BANKS), "margins": MARGIN_KEYS, "budgets": ("devices",),
+            "and2": ("wp", "wn", "l")}
+    for table, keys in need.items():
+        if table not in data:
+            raise SizeError(f"{path}: missing table [{table}]")
+        for key in keys:
+            if key not in data[table]:
+                raise SizeError(f"{path}: [{table}] has no key {key!r}")
+    for bank in BANKS:
+        for key in BANK_KEYS + (("trim",) if bank == "fine" else ()):
+            if key not in data["choices"][bank]:
+                raise SizeError(f"{path}: [choices.{bank}] has no key {key!r}")
+    if "buffer" not in data:
+        raise SizeError(f"{path}: missing [[buffer]]")
+    target = data["target"]
+    if not (isinstance(target["trials"], int) and target["trials"] > 0 and isinstance(target["seed"], int)):
+        raise SizeError(f"{path}: trials must be a positive count and seed an integer")
+    if target["ring"] != "conv":
+        raise SizeError(f"{path}: ring {target['ring']!r} is not built yet; only 'conv' is")
+    data["path"] = str(path)
+    return data
+
+
+def snap(value, grid=GRID_UM):
+    return round(round(value / grid) * grid, 6)
+
+
+def suggest(trial, target):
+    """Return one trial's choices: a list is a choice among its items, a pair [low, high] a range on the grid."""
+    choices = target["choices"]
+    params = {"nc": trial.suggest_categorical("nc", choices["nc"]), "nf": trial.suggest_categorical("nf", choices["nf"])}
+    for bank in BANKS:
+        table = choices[bank]
+        for key in BANK_KEYS:
+            name = f"{bank}.{key}"
+            values = table[key]
+            if key in ("order", "fixed_l", "two_fingers_from"):
+                params[name] = trial.suggest_categorical(name, values)
+            elif key == "unit_l":
+                params[name] = values[trial.suggest_categorical(name, list(range(len(values))))]
+            elif values[0] == values[1]:
+                params[name] = values[0]
+            else:
+                params[name] = trial.suggest_float(name, values[0], values[1], step=GRID_UM)
+    low, high = choices["fine"]["trim"]
+    for bit in range(2, 6):
+        params[f"fine.trim{bit}"] = trial.suggest_float(f"fine.trim{bit}", low, high, step=0.01)
+    return params
+
+
+def tables(params, target):
+    """Return the tables of a design file for one trial's choices."""
+    out = {"design": {"name": target["target"]["name"], "ring": target["target"]["ring"],
+                      "kit": target["target"]["kit"], "nc": params["nc"], "nf": params["nf"],
+                      "max_finger_um": target["choices"]["max_finger_um"]}}
+    for bank in BANKS:
+        get = lambda key: params[f"{bank}.{key}"]
+        fixed_wn = snap(get("fixed_wn"))
+        unit_wn = snap(get("unit_wn"))
+        l, lsw = get("unit_l")
+        out[bank] = {
+            "order": get("order"),
+            "fixed": {"wp": snap(fixed_wn * get("fixed_ratio")), "wn": fixed_wn, "l": get("fixed_l")},
+            "unit": {"wp": snap(unit_wn * get("unit_ratio")), "wn": unit_wn, "l": l, "lsw": lsw},
+            "two_fingers_from": get("two_fingers_from"),
+        }
+    bits = params["nf"]
+    out["fine"]["trim"] = [1.0, 1.0] + [round(params.get(f"fine.trim{b}", 1.0), 2) for b in range(2, bits)]
+    out["and2"] = dict(target["and2"])
+    out["buffer"] = [dict(b) for b in target["buffer"]]
+    return out
+
+
+def build(data, where="trial"):
+    return design_mod.parse(data, where)
+
+
+# Worker state: the models of every characterised point, set once a process
+_POINTS = []
+
+
+def _init(models_dir, processes):
+    global _POINTS
+    _POINTS = [p for process in processes for p in fit.load(process, models_dir)["points"]]
+
+
+def points(models_dir, processes=tuple(kit.CORNER_SECTIONS)):
+    """Return every characterised point of every process as (process, temp, vdd)."""
+    return [(p["process"], p["temp_c"], p["vdd"]) for process in processes
+            for p in fit.load(process, models_dir)["points"]]
+
+
+def node_capacitance(edges):
+    """Return the capacitance in fF that each ring net switches: its stage's own and its load, rise and fall averaged."""
+    out = {}
+    for e in edges:
+        out.setdefault(e["net"], []).append(e["c_self"] + e["load"])
+    return {net: sum(v) / len(v) for net, v in out.items()}
+
+
+def supply_current_ua(model, d, code, wire, f_mhz):
+    """Return the supply current at f_mhz of a code: every switched node's charge once a period (C V f)."""
+    edges = ring.loop_edges(model, ring.conv_stages(d, *code), wire)
+    c_ring = sum(node_capacitance(edges).values())
+    first = [{"role": "fixed", "wp": d.buffer[0].wp, "wn": d.buffer[0].wn, "l": d.buffer[0].l}]
+    second = [{"role": "fixed", "wp": d.buffer[1].wp, "wn": d.buffer[1].wn, "l": d.buffer[1].l}]
+    own = lambda parts: sum(delay.stage_terms(model, parts, "inverter", e)["c_self"] for e in delay.EDGES) / 2
+    c_buffer = own(first) + delay.stage_input(model, second, "inverter", "rise") + own(second) + OUT_LOAD_FF
+    return f_mhz * model["vdd"] * (c_ring + c_buffer) * 1e-3
+
+
+def point_figures(model, d, wire, target_mhz=500.0, window=WINDOW_MHZ):
+    """Return the figures of one characterised point: range, overlaps, fine step near the target, supply current.
+
+    fine_step is the largest change of one fine step among the coarse codes whose range reaches the window,
+    or None where none does (500 MHz out of range or in a gap, which fmin, fmax and overlap judge).
+    """
+    top = (1 << d.nf) - 1
+    coarse = range(1 << d.nc)
+    freq = {}
+
+    def f(c, fine):
+        if (c, fine) not in freq:
+            freq[(c, fine)] = 1e6 / ring.period_ps(model, d, c, fine, wire)
+        return freq[(c, fine)]
+
+    low = {c: f(c, 0) for c in coarse}
+    high = {c: f(c, top) for c in coarse}
+    overlaps = {c: high[c] - low[c + 1] for c in coarse if c + 1 in low}
+    near = [c for c in coarse if low[c] <= window[1] and high[c] >= window[0]]
+    step = None
+    for c in near:
+        for k in range(top):
+            a, b = f(c, k), f(c, k + 1)
+            if window[0] <= a <= window[1] or window[0] <= b <= window[1]:
+                size = abs(b - a)
+                if step is None or size > step[0]:
+                    step = (size, (c, k))
+    ends = {code: freq[code] for code in freq if code[1] in (0, top)}
+    nearest = min(ends, key=lambda code: (abs(ends[code] - target_mhz), code))
+    return {"fmin": low[0], "fmax": high[max(coarse)], "overlaps": overlaps, "fine_step": step,
+            "idd": supply_current_ua(model, d, nearest, wire, target_mhz)}
+
+
+def switching_bits(a, b):
+    return [bit for bit in range(max(a, b).bit_length()) if (a ^ b) >> bit & 1]
+
+
+def branch_sigmas(table, cell):
+    """Return each branch's relative drive sigma (p, n) from the unit branch sweep."""
+    from monodel import mismatch
+
+    out = []
+    for b in cell.branches:
+        out.append(tuple(mismatch.branch_sigma_rel(table, stack, cell.order, w / b.fingers, b.fingers, b.l, b.lsw)
+                         for stack, w in (("p", b.wp), ("n", b.wn))))
+    return out
+
+
+def sensitivity_ps(model, d, code, wire, stage, bit, edge, base_ps):
+    """Return the period's change in ps a unit of relative drive of one branch brings on one edge."""
+    stages = ring.conv_stages(d, *code)
+    net, parts, kind, extra = stages[stage]
+    parts = [dict(p) for p in parts]
+    parts[1 + bit][f"drive_{edge}"] = 1 + DRIVE_STEP
+    stages[stage] = (net, parts, kind, extra)
+    return (ring.loop_period(model, stages, wire) - base_ps) / DRIVE_STEP
+
+
+def carry_figures(model, d, wire, sigma_table):
+    """Return every step of the monotonic_mismatch code set with its predicted decrease and mismatch sigma in ps.
+
+    The sigma is the root sum of the switching branches': each branch's drive sigma, p for the rise and
+    n for the fall, times the period's sensitivity to that drive, in each cell the branch sits in.
+    """
+    sigmas = {"coarse": branch_sigmas(sigma_table, d.coarse), "fine": branch_sigmas(sigma_table, d.fine)}
+    period = {}
+
+    def t(code):
+        if code not in period:
+            period[code] = ring.period_ps(model, d, *code, wire)
+        return period[code]
+
+    out = []
+    for a, b in steps.carry_steps(d.nc, d.nf):
+        bank, cells, index = ("coarse", (0, 1), 0) if a[0] != b[0] else ("fine", (2,), 1)
+        variance = 0.0
+        for bit in switching_bits(a[index], b[index]):
+            on = a if a[index] >> bit & 1 else b
+            for stage in cells:
+                for edge, sigma in zip(delay.EDGES, sigmas[bank][bit]):
+                    variance += (sensitivity_ps(model, d, on, wire, stage, bit, edge, t(on)) * sigma) ** 2
+        out.append({"step": (a, b), "decrease_ps": t(a) - t(b), "sigma_ps": math.sqrt(variance)})
+    return out
+
+
+def estimated_area(d):
+    """Return the layout's area in um2: device columns side by side, each as wide as its lengths."""
+    def columns(cell):
+        width = cell.fixed["l"] * math.ceil(max(cell.fixed["wp"], cell.fixed["wn"]) / 4.8 - 1e-9)
+        return width + sum(b.fingers * (b.l + b.lsw) for b in cell.branches)
+
+    x = AREA_X0_UM + 2 * columns(d.coarse) + columns(d.fine)
+    return x * AREA_HEIGHT_UM
+
+
+def _figures_at(args):
+    data, index, wire = args
+    d = build(data)
+    model = _POINTS[index]
+    try:
+        return {"ok": True, **point_figures(model, d, wire)}
+    except delay.ModelError as err:
+        return {"ok": False, "error": f"{model['process']} {model['temp_c']:g} C {model['vdd']:g} V: {err}"}
+
+
+def _carries_at(args):
+    data, index, wire, sigma_path = args
+    from monodel import mismatch
+
+    d = build(data)
+    try:
+        return {"ok": True, "carries": carry_figures(_POINTS[index], d, wire, mismatch.load(sigma_path))}
+    except delay.ModelError as err:
+        return {"ok": False, "error": f"carries: {err}"}
+
+
+def worst(values, key):
+    """Return the item of least key; of equal keys, the first in sorted order of the items' names."""
+    if not values:
+        raise SizeError("no values to pick the worst of")
+    return min(sorted(values), key=lambda name: key(values[name]))
+
+
+def margins(figures, carries, d, target, rows, names):
+    """Return each constraint's margin in its unit (met where at least 0) and where it is least.
+
+    figures holds each point's figures by name, carries the steps at the mismatch point; each margin
+    already takes off the model's measured error on its figure (the target's [margins]).
+    """
+    m = target["margins"]
+    fmin_limit = rows["fmin"]["max"] * (1 - m["fmin_pct"] / 100)
+    fmax_limit = rows["fmax"]["min"] * (1 + m["fmax_pct"] / 100)
+    step_limit = rows["fine_step"]["max"] * (1 - m["fine_step_pct"] / 100)
+    idd_limit = rows["supply_current"]["max"] * (1 - m["idd_pct"] / 100)
+    area_limit = rows["area"]["max"] * (1 - m["area_pct"] / 100)
+    out = {}
+    at = worst(figures, lambda v: -v["fmin"])
+    out["fmin"] = (fmin_limit - figures[at]["fmin"], at)
+    at = worst(figures, lambda v: v["fmax"])
+    out["fmax"] = (figures[at]["fmax"] - fmax_limit, at)
+    overlaps = {(name, c): v for name, fig in figures.items() for c, v in fig["overlaps"].items()}
+    at = worst(overlaps, lambda v: v)
+    out["overlap"] = (overlaps[at] - m["overlap_mhz"], f"{at[0]}, coarse step {at[1]}")
+    judged = {name: fig["fine_step"] for name, fig in figures.items() if fig["fine_step"] is not None}
+    if judged:
+        at = worst(judged, lambda v: -v[0])
+        out["fine_step"] = (step_limit - judged[at][0], f"{at}, code {judged[at][1]}")
+    else:
+        out["fine_step"] = (-math.inf, "no point has a fine step near the target")
+    floor = m["resolutions"] * m["resolution_ps"]
+    by_step = {c["step"]: c for c in carries}
+    at = worst(by_step, lambda c: c["decrease_ps"] / m["carry_ratio"] - m["sigmas"] * c["sigma_ps"] - floor)
+    c = by_step[at]
+    out["carries"] = (c["decrease_ps"] / m["carry_ratio"] - m["sigmas"] * c["sigma_ps"] - floor,
+                      f"{at[0]} to {at[1]}: {c['decrease_ps']:.2f} ps, sigma {c['sigma_ps']:.2f} ps")
+    at = worst(figures, lambda v: -v["idd"])
+    out["supply_current"] = (idd_limit - figures[at]["idd"], at)
+    out["area"] = (area_limit - estimated_area(d), "estimate")
+    out["devices"] = (target["budgets"]["devices"] - d.transistors, f"{d.transistors} transistors")
+    return out
+
+
+class Evaluator:
+    """Evaluates one design at every characterised point, the points side by side on worker processes."""
+
+    def __init__(self, target, workers=1):
+        t = target["target"]
+        self.target = target
+        self.rows = limits.load()
+        self.models = str(ROOT / t["models"]) if not Path(t["models"]).is_absolute() else t["models"]
+        self.sigma_path = str(ROOT / t["mismatch"]) if not Path(t["mismatch"]).is_absolute() else t["mismatch"]
+        processes = tuple(kit.CORNER_SECTIONS)
+        self.names = [f"{p} {temp:g} C {vdd:g} V" for p, temp, vdd in points(self.models, processes)]
+        mp = t["mismatch_point"]
+        self.mismatch_index = self.names.index(f"{mp['process']} {float(mp['temp']):g} C {float(mp['vdd']):g} V")
+        _init(self.models, processes)
+        self.pool = ProcessPoolExecutor(workers, initializer=_init, initargs=(self.models, processes)) if workers > 1 else None
+
+    def close(self):
+        if self.pool:
+            self.pool.shutdown()
+
+    def _map(self, fn, jobs):
+        return list(self.pool.map(fn, jobs)) if self.pool else [fn(j) for j in jobs]
+
+    def __call__(self, data):
+        """Return (objective, margins, error) of a design's tables; error names why it can't be judged."""
+        try:
+            d = build(data)
+        except design_mod.DesignError as err:
+            return math.inf, {}, f"design: {err}"
+        wire = wiring.estimated(d)
+        jobs = [(data, i, wire) for i in range(len(self.names))]
+        results = self._map(_figures_at, jobs)
+        results += self._map(_carries_at, [(data, self.mismatch_index, wire, self.sigma_path)])
+        failed = [r["error"] for r in results if not r["ok"]]
+        if failed:
+            return math.inf, {}, f"ranges: {failed[0]}"
+        figures = {name: r for name, r in zip(self.names, results)}
+        m = margins(figures, results[-1]["carries"], d, self.target, self.rows, self.names)
+        return max(r["idd"] for r in results[:-1]), m, None
+
+
+def violations(margin, error):
+    """Return the sampler's constraint values: at most 0 where met, else the violation in units of its scale."""
+    if error:
+        return [100.0] * len(SCALES)
+    return [-margin[name][0] / SCALES[name] for name in SCALES]
+
+
+def search(target, evaluate, trials=None, seed=None, log=print):
+    """Run the TPE search; return (study, best trial or None)."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    trials = trials or target["target"]["trials"]
+    seed = target["target"]["seed"] if seed is None else seed
+    sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=min(40, max(1, trials // 5)), multivariate=True)
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    best = None
+    begin = time.process_time()
+
+    def objective(trial):
+        nonlocal best
+        data = tables(suggest(trial, target), target)
+        value, margin, error = evaluate(data)
+        for name, violation in zip(SCALES, violations(margin, error)):
+            trial.set_constraint(name, violation)
+        trial.set_user_attr("margins", {k: [v[0], str(v[1])] for k, v in margin.items()})
+        trial.set_user_attr("error", error)
+        trial.set_user_attr("tables", data)
+        feasible = error is None and all(v[0] >= 0 for v in margin.values())
+        if feasible and (best is None or value < best[0]):
+            best = (value, trial.number)
+        if trial.number % 10 == 0 or trial.number == trials - 1:
+            state = f"best feasible {best[0]:.1f} uA at trial {best[1]}" if best else "none feasible yet"
+            log(f"size: trial {trial.number + 1} of {trials}: {state}")
+        return value if math.isfinite(value) else 1e6
+
+    study.optimize(objective, n_trials=trials)
+    log(f"size: {trials} trials in {time.process_time() - begin:.0f} CPU-s of the search process")
+    chosen = study.trials[best[1]] if best else None
+    return study, chosen
+
+
+def unmet(study):
+    """Return each constraint's best margin over every trial, and the constraints that no trial met."""
+    best = {}
+    for t in study.trials:
+        for name, (value, where) in t.user_attrs.get("margins", {}).items():
+            if name not in best or value > best[name][0]:
+                best[name] = (value, where)
+    errors = [t.user_attrs["error"] for t in study.trials if t.user_attrs.get("error")]
+    if not best:
+        return {}, ["every trial: " + (errors[0] if errors else "no figures")]
+    return best, sorted(name for name, (value, _) in best.items() if value < 0)
+
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+def design_text(data, target, trial, command, margin):
+    """Return a design file for a chosen trial, with a header naming its generator."""
+    t = target["target"]
+    lines = [f"# {t['name']}: sized by `{command}` (monodel/size.py); do not edit.",
+             f"# Trial {trial} of {t['trials']}, seed {t['seed']}; reports/sizing.md gives each constraint's margin.",
+             "", "[design]"]
+    for key in ("name", "ring", "kit"):
+        lines.append(f'{key} = "{data["design"][key]}"')
+    lines += [f"nc = {data['design']['nc']}", f"nf = {data['design']['nf']}",
+              f"max_finger_um = {fmt(data['design']['max_finger_um'])}", ""]
+    for bank, label in (("coarse", "Stages 1 and 2, coarse code C and CB"), ("fine", "Stage 3, fine code F and FB")):
+        b = data[bank]
+        lines += [f"# {label}", f"[{bank}]", f'order = "{b["order"]}"',
+                  "fixed = { " + ", ".join(f"{k} = {fmt(b['fixed'][k])}" for k in ("wp", "wn", "l")) + " }",
+                  "unit = { " + ", ".join(f"{k} = {fmt(b['unit'][k])}" for k in ("wp", "wn", "l", "lsw")) + " }",
+                  f"two_fingers_from = {b['two_fingers_from']}"]
+        if "trim" in b:
+            lines.append("trim = [" + ", ".join(fmt(x) for x in b["trim"]) + "]")
+        lines.append("")
+    lines += ["# Enable gate, NAND2 and inverter", "[and2]"]
+    lines += [f"{k} = {fmt(data['and2'][k])}" for k in ("wp", "wn", "l")]
+    lines += ["", "# Output buffer, two inverters from the enable gate's output"]
+    for b in data["buffer"]:
+        lines += ["[[buffer]]"] + [f"{k} = {fmt(b[k])}" for k in ("wp", "wn", "l")] + [""]
+    lines += ["[notes]", 'text = """', f"Predicted margins of trial {trial} (model less its measured error):"]
+    lines += [f"- {name}: {margin[name][0]:+.3f} {UNITS[name]} at {margin[name][1]}" for name in SCALES]
+    lines += ['"""', ""]
+    return "\n".join(lines)
+
+
+def margin_lines(margin):
+    return [f"size: {name:15s} margin {value:+10.3f} {UNITS[name]:7s} at {where}"
+            for name, (value, where) in ((n, margin[n]) for n in SCALES)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="monodel size", description="Size a ring over every characterised point")
+    parser.add_argument("target", help="target file, e.g. specs/dco_conv.toml")
+    parser.add_argument("--trials", type=int, default=None, help="trials instead of the target's count")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="points evaluated side by side")
+    parser.add_argument("--out", default=None, help="design file to write instead of the target's")
+    args = parser.parse_args(argv)
+    try:
+        target = load_target(args.target)
+    except SizeError as err:
+        print(f"monodel size: {err}", file=sys.stderr)
+        return 2
+    trials = args.trials or target["target"]["trials"]
+    command = f"monodel size {args.target}" + (f" --trials {trials}" if args.trials else "")
+    print(f"size: {target['target']['name']} from {args.target}: {trials} trials, seed {target['target']['seed']}, "
+          f"{args.workers} workers")
+    evaluate = Evaluator(target, args.workers)
+    print(f"size: {len(evaluate.names)} characterised points; carries at {evaluate.names[evaluate.mismatch_index]}")
+    try:
+        study, chosen = search(target, evaluate, trials)
+    except (SizeError, delay.ModelError) as err:
+        print(f"monodel size: {err}", file=sys.stderr)
+        return 1
+    finally:
+        evaluate.close()
+    if chosen is None:
+        best, missed = unmet(study)
+        print("size: no trial met every constraint; the best margin of each over all trials:")
+        for name, (value, where) in sorted(best.items()):
+            print(f"size: {name:15s} best margin {value:+10.3f} at {where}")
+        print(f"size: FAILED: no trial met {', '.join(missed) if missed else 'every constraint at once'}")
+        return 1
+    margin = {k: tuple(v) for k, v in chosen.user_attrs["margins"].items()}
+    print(f"size: chose trial {chosen.number}: worst supply current {chosen.value:.1f} uA at 500 MHz")
+    for line in margin_lines(margin):
+        print(line)
+    out = Path(args.out or target["target"]["design"])
+    out.write_text(design_text(chosen.user_attrs["tables"], target, chosen.number, command, margin))
+    build(tomllib.loads(out.read_text()), out)
+    print(f"size: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

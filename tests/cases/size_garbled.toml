@@ -1,0 +1,3 @@
+# Test input: a garbled sizing target
+[target
+name = "dco_conv"
