@@ -1,0 +1,316 @@
+"""Pre-layout frequency check of a sized design."""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from monodel import design as design_mod
+from monodel import render, spice
+from monodel.model import wiring
+
+# Codes in one deck at most, and fewer where a worker would otherwise sit idle
+CHUNK_CODES = 24
+# Load on OUT, as in the benches and the sizer's supply current
+OUT_LOAD_FF = 10.0
+# Rises of s3 around the timed periods; the periods before them settle after EN rises
+FIRST_RISE = 3
+LAST_RISE = 5
+# A code's run first halts here and never goes past the ceiling
+FIRST_CHECK_NS = 2
+CEILING_NS = 200
+WATCH = "xdut.s3"
+FIGURE = re.compile(r"^f_mhz_c(\d+)_f(\d+)\s*=(.*)$", re.M)
+STARTED = re.compile(r"^precheck: code \((\d+),(\d+)\)\s*$", re.M)
+
+
+class PrecheckError(ValueError):
+    """A job that can't be run, or a run that gives no frequency for a code."""
+
+
+def _number(value):
+    return f"{value:g}"
+
+
+def deck_name(process, temp_c, vdd, part):
+    return f"{process}_{_number(temp_c)}C_{vdd:.2f}V_{part}"
+
+
+def code_tag(code):
+    return f"c{code[0]}_f{code[1]}"
+
+
+def check_job(d, job):
+    """Return a job as (process, temp, vdd, codes) with numbers and code pairs; fail on one that can't be run."""
+    try:
+        process, temp_c, vdd, codes = job
+        temp_c, vdd = float(temp_c), float(vdd)
+        codes = [(int(c), int(f)) for c, f in codes]
+    except (TypeError, ValueError) as err:
+        raise PrecheckError(f"job {job!r} is not (process, temp_c, vdd, [(c, f), ...])") from err
+    where = f"{process} {_number(temp_c)} C {vdd:.2f} V"
+    if process not in d.kit.CORNER_SECTIONS:
+        raise PrecheckError(f"{where}: process {process!r} is not one of {', '.join(d.kit.CORNER_SECTIONS)}")
+    if not (math.isfinite(temp_c) and math.isfinite(vdd) and vdd > 0):
+        raise PrecheckError(f"{where}: not a temperature and supply to simulate")
+    if not codes:
+        raise PrecheckError(f"{where}: no codes")
+    for c, f in codes:
+        if not (0 <= c < 1 << d.nc and 0 <= f < 1 << d.nf):
+            raise PrecheckError(f"{where}: code ({c},{f}) is outside {d.name}'s {d.nc} coarse and {d.nf} fine bits")
+    return process, temp_c, vdd, list(dict.fromkeys(codes))
+
+
+def chunks(jobs, workers):
+    """Return the decks of checked jobs as (name, process, temp, vdd, codes), at most CHUNK_CODES codes each."""
+    total = sum(len(job[3]) for job in jobs)
+    size = max(1, min(CHUNK_CODES, math.ceil(total / max(1, workers))))
+    out = []
+    used = {}
+    for process, temp_c, vdd, codes in jobs:
+        parts = math.ceil(len(codes) / size)
+        bounds = [round(k * len(codes) / parts) for k in range(parts + 1)]
+        for k in range(parts):
+            # A point given twice numbers its decks on
+            number = used.get((process, temp_c, vdd), 0)
+            used[(process, temp_c, vdd)] = number + 1
+            name = deck_name(process, temp_c, vdd, number)
+            out.append((name, process, temp_c, vdd, codes[bounds[k]:bounds[k + 1]]))
+    return out
+
+
+def _code_lines(d, code, vdd):
+    """Return the control lines of one code: its sources, the run from a stopped ring and its figure."""
+    c, f = code
+    tag = code_tag(code)
+    half = _number(vdd / 2)
+    levels = [(f"C{i}", f"CB{i}", c >> i & 1) for i in reversed(range(d.nc))]
+    levels += [(f"F{i}", f"FB{i}", f >> i & 1) for i in reversed(range(d.nf))]
+    out = ["", f"* Code ({c},{f})", f"echo \"precheck: code ({c},{f})\""]
+    for pin, bar, bit in levels:
+        out += [f"alter v{pin.lower()} dc = {_number(bit * vdd)}",
+                f"alter v{bar.lower()} dc = {_number((1 - bit) * vdd)}"]
+    # Halt the run where the next rises are due, so that a slow code needs no second run
+    out += ["destroy all",
+            "delete all",
+            "let rises = 0",
+            "let t_end = 0",
+            f"let t_check = {FIRST_CHECK_NS}n",
+            f"stop when time > {FIRST_CHECK_NS}n",
+            f"tran {render.STEP} {CEILING_NS}n 0 {render.STEP}",
+            f"while rises < {LAST_RISE}",
+            "  * Count the rises so far",
+            f"  let y = v({WATCH})",
+            "  let n = length(y)",
+            f"  let above = y gt {half}",
+            "  let rises = floor(mean(above[1,n-1] * (1 - above[0,n-2])) * (n - 1) + 0.5)",
+            "  let t_end = time[n-1]",
+            f"  if rises >= {LAST_RISE}",
+            "    break",
+            "  end",
+            f"  if t_end >= {CEILING_NS * 0.999:g}n",
+            "    break",
+            "  end",
+            "  * Halt next at twice the time, or a quarter period past the last rise due",
+            "  if rises < 2",
+            "    let t_check = 2 * t_end",
+            "  else",
+            "    let before = rises - 1",
+            f"    meas tran t_before when v({WATCH})={half} rise=$&before",
+            f"    meas tran t_rise when v({WATCH})={half} rise=$&rises",
+            f"    let t_check = t_rise + ({LAST_RISE} - rises + 0.25) * (t_rise - t_before)",
+            "  end",
+            "  if t_check < t_end + 0.1n",
+            "    let t_check = t_end + 0.1n",
+            "  end",
+            "  delete all",
+            "  stop when time > $&t_check",
+            "  resume",
+            "end",
+            f"if rises >= {LAST_RISE}",
+            f"  meas tran t_first when v({WATCH})={half} rise={FIRST_RISE}",
+            f"  meas tran t_last when v({WATCH})={half} rise={LAST_RISE}",
+            f"  let f_mhz = {LAST_RISE - FIRST_RISE}e-6 / (t_last - t_first)",
+            f"  echo \"f_mhz_{tag} = $&f_mhz\"",
+            "else",
+            f"  echo \"precheck: code ({c},{f}): s3 rose $&rises times in $&t_end s, fewer than {LAST_RISE}\"",
+            "end"]
+    return out
+
+
+def deck(d, process, temp_c, vdd, codes, wire=None):
+    """Return the deck of one corner point and its codes: the schematic with wiring on the ring nets."""
+    wire = wiring.estimated(d) if wire is None else wire
+    try:
+        lib = d.kit.corner_include(process)
+    except KeyError:
+        raise PrecheckError(f"process {process!r} is not one of {', '.join(d.kit.CORNER_SECTIONS)}") from None
+    except RuntimeError as err:
+        raise PrecheckError(str(err)) from err
+    pins = [p for p in d.ports if p.startswith(("C", "F"))]
+    out = [f"* precheck: {d.name} schematic with estimated wiring at {process}, {_number(temp_c)} C, {vdd:.2f} V, "
+           f"{len(codes)} codes",
+           lib,
+           f".temp {_number(temp_c)}",
+           ".options klu",
+           "",
+           f"vdd VDD 0 {_number(vdd)}",
+           "vss VSS 0 0",
+           f"ven EN 0 pwl 0 0 0.2n 0 0.3n {_number(vdd)}",
+           *(f"v{pin.lower()} {pin} 0 0" for pin in pins),
+           "",
+           render.netlist(d).rstrip(),
+           "",
+           f"xdut {' '.join(d.ports)} {d.name}",
+           f"cload OUT 0 {_number(OUT_LOAD_FF)}f",
+           "",
+           "* Wiring on the ring nets"]
+    out += [f"cw{k} xdut.{net} 0 {_number(wire[net])}f" for k, net in enumerate(wiring.RING_NETS)]
+    out += ["", ".control"]
+    for code in codes:
+        out += _code_lines(d, code, vdd)
+    out += ["", "rusage time", ".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def read(log, name, codes):
+    """Return {(c, f): f_mhz} of a deck's log; fail naming the deck and the code on a missing or bad figure."""
+    found = {}
+    for m in FIGURE.finditer(log):
+        code = (int(m.group(1)), int(m.group(2)))
+        text = m.group(3).strip()
+        if code not in codes:
+            raise PrecheckError(f"{name}: code ({code[0]},{code[1]}) has a figure but is not run by the deck")
+        if code in found:
+            raise PrecheckError(f"{name}: code ({code[0]},{code[1]}) has two figures")
+        try:
+            value = float(text)
+        except ValueError:
+            raise PrecheckError(f"{name}: code ({code[0]},{code[1]}): garbled figure {text!r}") from None
+        if not (math.isfinite(value) and value > 0):
+            raise PrecheckError(f"{name}: code ({code[0]},{code[1]}): figure {text!r} is not a positive frequency")
+        found[code] = value
+    for c, f in codes:
+        if (c, f) not in found:
+            why = re.search(rf"^precheck: code \({c},{f}\): (.*)$", log, re.M)
+            raise PrecheckError(f"{name}: code ({c},{f}) printed no figure" + (f" ({why.group(1)})" if why else ""))
+    return found
+
+
+def _run(folder, text, name, codes):
+    """Write and simulate one deck in its own folder and read its figures."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spice.spiceinit())
+        (folder / "run.sp").write_text(text)
+        (folder / "run.log").unlink(missing_ok=True)
+    except OSError as err:
+        raise PrecheckError(f"{name}: code ({codes[0][0]},{codes[0][1]}): {err}") from err
+    try:
+        log = spice.simulate(folder)
+    except spice.RunError as err:
+        # Name the code that was running, or the first where ngspice stopped before any
+        path = folder / "run.log"
+        started = STARTED.findall(path.read_text()) if path.exists() else []
+        c, f = started[-1] if started else codes[0]
+        reason = str(err).removeprefix(f"{folder.name}: ")
+        raise PrecheckError(f"{name}: code ({c},{f}): {reason} (see {path})") from err
+    return read(log, name, codes)
+
+
+def frequencies(d, jobs, run_dir, workers=1, log=print):
+    """Return {(process, temp, vdd, (c, f)): f_mhz} of a design's schematic with its estimated wiring.
+
+    jobs holds (process, temp_c, vdd, [(c, f), ...]); every deck runs in its own folder under run_dir,
+    at most workers side by side with one ngspice thread each.
+    """
+    checked = [check_job(d, job) for job in jobs]
+    decks = chunks(checked, workers)
+    wire = wiring.estimated(d)
+    run_dir = Path(run_dir).resolve()
+    texts = [deck(d, process, temp_c, vdd, codes, wire) for _, process, temp_c, vdd, codes in decks]
+    log(f"precheck: {d.name}, {sum(len(c) for *_, c in decks)} codes at {len(checked)} points in {len(decks)} decks "
+        f"on {workers} workers")
+
+    def work(item):
+        (name, process, temp_c, vdd, codes), text = item
+        try:
+            table = _run(run_dir / name, text, name, codes)
+        except PrecheckError as err:
+            log(f"precheck: {name} failed")
+            return err
+        log(f"precheck: {name} done, {len(codes)} codes")
+        return {(process, temp_c, vdd, code): value for code, value in table.items()}
+
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        results = list(pool.map(work, zip(decks, texts)))
+
+    # Every failed deck named at once
+    failed = [str(r) for r in results if isinstance(r, PrecheckError)]
+    if failed:
+        raise PrecheckError("; ".join(failed))
+    return {key: value for r in results for key, value in r.items()}
+
+
+def parse_point(text):
+    """Read a point given as process,temp_c,vdd."""
+    parts = text.split(",")
+    try:
+        if len(parts) != 3:
+            raise ValueError(text)
+        return parts[0], float(parts[1]), float(parts[2])
+    except ValueError:
+        raise PrecheckError(f"point {text!r} is not process,temp_c,vdd") from None
+
+
+def parse_code(text):
+    """Read a code given as c,f."""
+    try:
+        c, f = (int(x) for x in text.split(","))
+    except ValueError:
+        raise PrecheckError(f"code {text!r} is not c,f") from None
+    return c, f
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m monodel.bench.precheck",
+                                     description="Simulate a design's schematic with estimated wiring at some codes")
+    parser.add_argument("design", help="design file, e.g. designs/dco_conv.toml")
+    parser.add_argument("--point", action="append", required=True, help="process,temp_c,vdd, e.g. tt,27,1.2")
+    parser.add_argument("--codes", nargs="+", required=True, help="codes as c,f, e.g. 0,0 15,63")
+    parser.add_argument("--run", default="build/precheck", help="folder of the decks' run folders")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
+    args = parser.parse_args(argv)
+    try:
+        d = design_mod.load(args.design)
+        codes = [parse_code(text) for text in args.codes]
+        jobs = [(*parse_point(text), codes) for text in args.point]
+        for job in jobs:
+            check_job(d, job)
+    except (design_mod.DesignError, PrecheckError) as err:
+        print(f"precheck: {err}", file=sys.stderr)
+        return 2
+
+    # ngspice runs as child processes, so their CPU time comes from the OS
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.time()
+    try:
+        table = frequencies(d, jobs, args.run, args.workers)
+    except PrecheckError as err:
+        print(f"precheck: failed: {err}", file=sys.stderr)
+        return 1
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    for (process, temp_c, vdd, (c, f)), value in table.items():
+        print(f"{process} {_number(temp_c)} C {vdd:.2f} V ({c},{f}): f_mhz = {value:.3f}")
+    print(f"precheck: cpu_s = {cpu:.1f}, cpu_s_per_code = {cpu / len(table):.2f}, wall_s = {time.time() - start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
