@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from monodel.kits import ihp_sg13g2
 from tests.conftest import ROOT
 
 CONFIG = ROOT / "signoff" / "dco.toml"
@@ -96,3 +97,32 @@ def test_msb_quarter_draws_the_top_fine_pull_down_at_a_quarter(tmp_path):
         assert [float(w) for w in widths(faulted, device)] == [float(w) / 4 for w in widths(clean, device)]
     assert widths(faulted, "xps5") == widths(clean, "xps5")
     assert widths(faulted, "xns4") == widths(clean, "xns4")
+
+
+def test_coarse_gap_doubles_the_coarse_branches_and_narrows_the_fine_ones(tmp_path):
+    # Patch a copy of the package and render it, because a patch that applies can still change nothing
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not installed")
+    for part in ("monodel", "templates", "designs"):
+        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/coarse_gap.patch")], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rendered = subprocess.run([sys.executable, "-m", "monodel", "render", "designs/dco_conv.toml", "--build", "out"],
+                              cwd=tmp_path, capture_output=True, text=True)
+    assert rendered.returncode == 0, rendered.stderr
+
+    def widths(text, cell):
+        body = text.split(f".subckt dco_conv_dsc_{cell}", 1)[1].split(".ends", 1)[0]
+        return dict(re.findall(r"^(x[pn][si]\d_\d) \S+ \S+ \S+ \S+ \S+ w=([0-9.]+)u", body, re.M))
+
+    clean = (ROOT / "cells" / "dco_conv.spice").read_text()
+    faulted = (tmp_path / "out" / "cells" / "dco_conv.spice").read_text()
+    coarse_clean, coarse_faulted = widths(clean, "coarse"), widths(faulted, "coarse")
+    fine_faulted = widths(faulted, "fine")
+    print("coarse branch widths, clean and faulted:", coarse_clean, coarse_faulted)
+    print("fine branch widths, faulted:", fine_faulted)
+    assert coarse_clean and coarse_clean.keys() == coarse_faulted.keys()
+    for device, width in coarse_clean.items():
+        assert float(coarse_faulted[device]) == pytest.approx(2 * float(width))
+    assert fine_faulted and {float(w) for w in fine_faulted.values()} == {ihp_sg13g2.W_MIN_UM}
