@@ -16,16 +16,32 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost characterise fit verify accuracy accuracy-report table2 idsat clean
+.PHONY: dco size mismatch precheck test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost characterise fit verify accuracy accuracy-report table2 idsat clean
 
-# Main job: the default target from its design file, every code predicted from the committed models and
-# its extracted layout, and every row's margin beside the last signoff run's
-dco: build
+# Main job: the design sized from its target over every characterised point (the committed models and
+# mismatch table), built, every code predicted from its extracted layout, and every row's margin beside the
+# last signoff run's
+TARGET ?= specs/$(TOP).toml
+dco: venv
+	@mkdir -p $(BUILD)/size
+	$(PY) -m monodel size $(TARGET) --trials-log $(BUILD)/size/trials.jsonl
+	$(MAKE) --no-print-directory build
 	$(PY) -m monodel verify $(DESIGN) --build $(BUILD) --points --margins $(BUILD)/signoff/dco-$(RING)
 	@echo "dco: $(TOP) built under $(BUILD)/"
 	@grep -h "^layout: area_um2" $(BUILD)/layout.txt
 	@echo "dco: rows not met or not built yet (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
+
+# Sizing alone, into the design file (CPU-minutes; make dco runs it)
+size: venv
+	@mkdir -p $(BUILD)/size
+	$(PY) -m monodel size $(TARGET) --trials-log $(BUILD)/size/trials.jsonl
+
+# Mismatch of unit branch stacks and input devices at tt into data/mismatch, then its Pelgrom hand check
+# (about 4.5 CPU-minutes on 8 workers; not in make test)
+mismatch: venv
+	$(PY) -m monodel.mismatch --run $(BUILD)/mismatch --out data/mismatch/unit_tt.csv
+	$(PY) -m monodel.mismatch --check --run $(BUILD)/mismatch --out data/mismatch/unit_tt.csv
 
 # Environment
 venv: $(VENV)/.installed
@@ -66,7 +82,7 @@ verify: venv
 views: build
 	$(MAKE) --no-print-directory verify
 	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
-	cp $(BUILD)/benches/sweep.sp $(BUILD)/benches/run500.sp $(BUILD)/benches/enable.sp benches/
+	cp $(BUILD)/benches/sweep.sp $(BUILD)/benches/run500.sp $(BUILD)/benches/enable.sp $(BUILD)/benches/overlap.sp benches/
 	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
 	mkdir -p views/predicted && cp $(BUILD)/predicted/$(TOP).*.csv views/predicted/
 
@@ -107,6 +123,10 @@ layout-faults: venv
 	    if [ $$status -eq 1 ]; then echo "layout-faults: $$1 caught by $$2"; \
 	    else echo "layout-faults: $$1 NOT caught by $$2 (exit $$status, see $$copy/check.txt)"; exit 1; fi; \
 	done
+
+# Schematic with estimated wiring at both ends of the code range, tt 27 C 1.2 V (seconds)
+precheck: venv
+	$(PY) -m monodel.bench.precheck $(DESIGN) --point tt,27,1.2 --codes 0,0 15,63 --run $(BUILD)/precheck
 
 # Fine steps near 500 MHz from the probe bench on the extracted netlist (minutes; not in make test)
 probe-steps: venv
@@ -153,7 +173,7 @@ methods: venv
 # (minutes; not in make test, run it on an otherwise idle machine)
 cost: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.cost $(BUILD)/signoff/dco-$(RING) \
-	    --benches stop,run500,enable --report reports/bench_cost.md
+	    --benches stop,run500,enable,overlap --report reports/bench_cost.md
 
 # Characterisation of unit branches and gates at every corner point into data/char (590 CPU-minutes on
 # 8 workers in two runs, reports/delay_model.md; not in make test, and make dco reads the committed models)

@@ -6,7 +6,6 @@ import sys
 from monodel import design as design_mod
 
 PENDING = {
-    "size": "the sizer",
     "handover": "the hand-over views",
     "report": "the power comparison and Table 2 reports",
 }
@@ -40,7 +39,7 @@ def cmd_pending(args):
 
 
 # Verbs with their own argument parsers
-OWN = {"characterise": "monodel.char", "fit": "monodel.model.fit", "verify": "monodel.verify"}
+OWN = {"characterise": "monodel.char", "fit": "monodel.model.fit", "size": "monodel.size", "verify": "monodel.verify"}
 
 
 def main(argv=None):
@@ -56,6 +55,7 @@ def main(argv=None):
     # Listed for the help only; main hands them to their own parsers above
     verbs.add_parser("characterise", help="characterise unit branches and gates into data/char")
     verbs.add_parser("fit", help="fit the per-branch delay model into models/")
+    verbs.add_parser("size", help="size a ring from a target file over every characterised point")
     verbs.add_parser("verify", help="predict every code from the extracted layout and compare it with a sweep")
 
     p = verbs.add_parser("render", help="write the netlists of a design under build/")

@@ -25,7 +25,11 @@ GENERATOR = "python -m monodel.mismatch"
 SAMPLES = 200
 WIDTHS_UM = (0.3, 0.6, 1.2, 2.4, 4.8)
 STACKS = ("n", "p")
-ORDERS = design.ORDERS
+# "input" is the input device alone with its source at the rail: during an edge the branch's inner node
+# holds its charge at the rail, so the input device sets the pull and the switch barely shares in it
+INPUT = "input"
+ORDERS = (*design.ORDERS, INPUT)
+INPUT_L = tuple(sorted({l for l, _ in BRANCH_L}))
 PROCESS = "tt"
 SECTION = "mos_tt_mismatch"
 NOMINAL_SECTION = "mos_tt"
@@ -36,7 +40,7 @@ VDD = 1.2
 SEED = 101
 
 # Declared ranges of a row; the reader refuses a row outside them
-RANGES = {"w_um": (0.15, 80.0), "l_um": (0.13, 2.0), "lsw_um": (0.13, 2.0), "samples": (2, 100000),
+RANGES = {"w_um": (0.15, 80.0), "l_um": (0.13, 2.0), "lsw_um": (0.0, 2.0), "samples": (2, 100000),
           "nominal_ua": (0.01, 10000.0), "mean_ua": (0.01, 10000.0), "sigma_ua": (0.0001, 5000.0),
           "sigma_rel_pct": (0.001, 50.0)}
 COLUMNS = ("stack", "order", "w_um", "l_um", "lsw_um", "samples", "nominal_ua", "mean_ua", "sigma_ua",
@@ -68,7 +72,8 @@ def _n(x):
 
 def seeds():
     """Return the seed of every deck of the grid by its key (stack, order, l, lsw)."""
-    keys = [(stack, order, l, lsw) for stack in STACKS for order in ORDERS for l, lsw in BRANCH_L]
+    keys = [(stack, order, l, lsw) for stack in STACKS for order in design.ORDERS for l, lsw in BRANCH_L]
+    keys += [(stack, INPUT, l, 0.0) for stack in STACKS for l in INPUT_L]
     return {key: SEED + k for k, key in enumerate(keys)}
 
 
@@ -79,6 +84,9 @@ def stack_lines(stack, order, w, l, lsw, tag):
     body = "vdd" if stack == "p" else "vss"
     model = kit.PMOS if stack == "p" else kit.NMOS
     lines = []
+    if order == INPUT:
+        rail = "vdd" if stack == "p" else "vss"
+        return [f"xi{stack}{tag} o{tag} in {rail} {body} {model} w={_n(w)}u l={_n(l)}u ng=1 pre_layout=0"]
     for dev in design.branch_devices(branch, order):
         if dev.kind != stack:
             continue
@@ -216,7 +224,8 @@ def header(command, seed_of, samples):
              f"# Section {SECTION} of {kit.CORNER_FILE} at {_n(TEMP_C)} C and {VDD:.2f} V, {samples} samples a "
              f"geometry; nominal_ua from {NOMINAL_SECTION}.",
              "# One finger of a branch, both devices of its stack at width w_um, switch on, input at full drive,",
-             "# output held at half supply and bulk at its rail. Currents in uA; sigma_ua is the sample sigma",
+             "# output held at half supply and bulk at its rail. Rows of order input hold the input device alone,",
+             "# its source at the rail (lsw_um 0). Currents in uA; sigma_ua is the sample sigma",
              "# and sigma_rel_pct is sigma_ua over mean_ua.",
              "# Seeds (.option seed) by deck stack/order/l/lsw:"]
     words = seed_text.split(", ")

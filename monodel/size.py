@@ -1,6 +1,7 @@
 """Sizer of the conventional ring."""
 
 import argparse
+import json
 import math
 import os
 import sys
@@ -26,6 +27,8 @@ AREA_X0_UM = 63.30
 AREA_HEIGHT_UM = 29.58
 CONSTRAINTS = ("design", "ranges", "fmin", "fmax", "overlap", "fine_step", "carries", "supply_current", "area",
                "devices")
+# An infeasible trial scores this much plus its violations, so the sampler first seeks feasibility
+PENALTY = 1000.0
 # Size of one unit of violation of each constraint, for the sampler
 SCALES = {"fmin": 10.0, "fmax": 10.0, "overlap": 5.0, "fine_step": 0.5, "carries": 1.0, "supply_current": 50.0,
           "area": 500.0, "devices": 10.0}
@@ -33,8 +36,8 @@ UNITS = {"fmin": "MHz", "fmax": "MHz", "overlap": "MHz", "fine_step": "MHz", "ca
          "area": "um2", "devices": "devices"}
 BANKS = ("coarse", "fine")
 BANK_KEYS = ("order", "fixed_l", "fixed_wn", "fixed_ratio", "unit_l", "unit_wn", "unit_ratio", "two_fingers_from")
-MARGIN_KEYS = ("fmin_pct", "fmax_pct", "overlap_mhz", "fine_step_pct", "carry_ratio", "resolution_ps", "resolutions",
-               "sigmas", "idd_pct", "area_pct")
+MARGIN_KEYS = ("fmin_pct", "fmax_pct", "overlap_mhz", "fine_step_pct", "carry_ratio", "sigma_ratio", "resolution_ps",
+               "resolutions", "sigmas", "idd_pct", "area_pct")
 
 
 class SizeError(ValueError):
@@ -95,8 +98,27 @@ def suggest(trial, target):
             else:
                 params[name] = trial.suggest_float(name, values[0], values[1], step=GRID_UM)
     low, high = choices["fine"]["trim"]
-    for bit in range(2, 6):
+    for bit in range(2, params["nf"]):
         params[f"fine.trim{bit}"] = trial.suggest_float(f"fine.trim{bit}", low, high, step=0.01)
+    return params
+
+
+def params_of(data, target):
+    """Return the choices that give a design file's sizes, for a first trial; None where one lies off the choices."""
+    params = {"nc": data["design"]["nc"], "nf": data["design"]["nf"]}
+    for bank in BANKS:
+        b, table = data[bank], target["choices"][bank]
+        unit_l = [b["unit"]["l"], b["unit"]["lsw"]]
+        if unit_l not in table["unit_l"] or b["fixed"]["l"] not in table["fixed_l"]:
+            return None
+        values = {"order": b["order"], "fixed_l": b["fixed"]["l"], "unit_l": table["unit_l"].index(unit_l),
+                  "two_fingers_from": b["two_fingers_from"], "fixed_wn": b["fixed"]["wn"], "unit_wn": b["unit"]["wn"],
+                  "fixed_ratio": b["fixed"]["wp"] / b["fixed"]["wn"], "unit_ratio": b["unit"]["wp"] / b["unit"]["wn"]}
+        for key, value in values.items():
+            if table[key][0] != table[key][-1] or key in ("order", "fixed_l", "unit_l", "two_fingers_from"):
+                params[f"{bank}.{key}"] = value
+    for bit in range(2, data["design"]["nf"]):
+        params[f"fine.trim{bit}"] = data["fine"].get("trim", [1.0] * data["design"]["nf"])[bit]
     return params
 
 
@@ -161,8 +183,11 @@ def supply_current_ua(model, d, code, wire, f_mhz):
     return f_mhz * model["vdd"] * (c_ring + c_buffer) * 1e-3
 
 
-def point_figures(model, d, wire, target_mhz=500.0, window=WINDOW_MHZ):
+def point_figures(model, d, wire, target_mhz=500.0, window=WINDOW_MHZ, overlap_pct=None):
     """Return the figures of one characterised point: range, overlaps, fine step near the target, supply current.
+
+    overlaps holds every coarse step's, or with overlap_pct only those of the steps with an end within that
+    share of the target.
 
     fine_step is the largest change of one fine step among the coarse codes whose range reaches the window,
     or None where none does (500 MHz out of range or in a gap, which fmin, fmax and overlap judge).
@@ -179,6 +204,10 @@ def point_figures(model, d, wire, target_mhz=500.0, window=WINDOW_MHZ):
     low = {c: f(c, 0) for c in coarse}
     high = {c: f(c, top) for c in coarse}
     overlaps = {c: high[c] - low[c + 1] for c in coarse if c + 1 in low}
+    if overlap_pct is not None:
+        band = (target_mhz * (1 - overlap_pct / 100), target_mhz * (1 + overlap_pct / 100))
+        overlaps = {c: v for c, v in overlaps.items()
+                    if any(band[0] <= x <= band[1] for x in (high[c], low[c + 1]))}
     near = [c for c in coarse if low[c] <= window[1] and high[c] >= window[0]]
     step = None
     for c in near:
@@ -199,12 +228,16 @@ def switching_bits(a, b):
 
 
 def branch_sigmas(table, cell):
-    """Return each branch's relative drive sigma (p, n) from the unit branch sweep."""
+    """Return each branch's relative drive sigma (p, n): its input devices' from the unit sweep.
+
+    During an edge the inner node holds its charge at the rail, so the input device alone sets the pull;
+    the stack's sigma at DC, which the switch shares, came out a third of the probe bench's at a carry.
+    """
     from monodel import mismatch
 
     out = []
     for b in cell.branches:
-        out.append(tuple(mismatch.branch_sigma_rel(table, stack, cell.order, w / b.fingers, b.fingers, b.l, b.lsw)
+        out.append(tuple(mismatch.branch_sigma_rel(table, stack, mismatch.INPUT, w / b.fingers, b.fingers, b.l, 0.0)
                          for stack, w in (("p", b.wp), ("n", b.wn))))
     return out
 
@@ -257,11 +290,11 @@ def estimated_area(d):
 
 
 def _figures_at(args):
-    data, index, wire = args
+    data, index, wire, overlap_pct = args
     d = build(data)
     model = _POINTS[index]
     try:
-        return {"ok": True, **point_figures(model, d, wire)}
+        return {"ok": True, **point_figures(model, d, wire, overlap_pct=overlap_pct)}
     except delay.ModelError as err:
         return {"ok": False, "error": f"{model['process']} {model['temp_c']:g} C {model['vdd']:g} V: {err}"}
 
@@ -302,8 +335,11 @@ def margins(figures, carries, d, target, rows, names):
     at = worst(figures, lambda v: v["fmax"])
     out["fmax"] = (figures[at]["fmax"] - fmax_limit, at)
     overlaps = {(name, c): v for name, fig in figures.items() for c, v in fig["overlaps"].items()}
-    at = worst(overlaps, lambda v: v)
-    out["overlap"] = (overlaps[at] - m["overlap_mhz"], f"{at[0]}, coarse step {at[1]}")
+    if overlaps:
+        at = worst(overlaps, lambda v: v)
+        out["overlap"] = (overlaps[at] - m["overlap_mhz"], f"{at[0]}, coarse step {at[1]}")
+    else:
+        out["overlap"] = (-math.inf, "no coarse step to judge")
     judged = {name: fig["fine_step"] for name, fig in figures.items() if fig["fine_step"] is not None}
     if judged:
         at = worst(judged, lambda v: -v[0])
@@ -312,10 +348,10 @@ def margins(figures, carries, d, target, rows, names):
         out["fine_step"] = (-math.inf, "no point has a fine step near the target")
     floor = m["resolutions"] * m["resolution_ps"]
     by_step = {c["step"]: c for c in carries}
-    at = worst(by_step, lambda c: c["decrease_ps"] / m["carry_ratio"] - m["sigmas"] * c["sigma_ps"] - floor)
+    carry = lambda c: c["decrease_ps"] / m["carry_ratio"] - m["sigmas"] * m["sigma_ratio"] * c["sigma_ps"] - floor
+    at = worst(by_step, carry)
     c = by_step[at]
-    out["carries"] = (c["decrease_ps"] / m["carry_ratio"] - m["sigmas"] * c["sigma_ps"] - floor,
-                      f"{at[0]} to {at[1]}: {c['decrease_ps']:.2f} ps, sigma {c['sigma_ps']:.2f} ps")
+    out["carries"] = (carry(c), f"{at[0]} to {at[1]}: {c['decrease_ps']:.2f} ps, sigma {c['sigma_ps']:.2f} ps")
     at = worst(figures, lambda v: -v["idd"])
     out["supply_current"] = (idd_limit - figures[at]["idd"], at)
     out["area"] = (area_limit - estimated_area(d), "estimate")
@@ -353,7 +389,7 @@ class Evaluator:
         except design_mod.DesignError as err:
             return math.inf, {}, f"design: {err}"
         wire = wiring.estimated(d)
-        jobs = [(data, i, wire) for i in range(len(self.names))]
+        jobs = [(data, i, wire, self.target["target"].get("overlap_pct")) for i in range(len(self.names))]
         results = self._map(_figures_at, jobs)
         results += self._map(_carries_at, [(data, self.mismatch_index, wire, self.sigma_path)])
         failed = [r["error"] for r in results if not r["ok"]]
@@ -365,13 +401,13 @@ class Evaluator:
 
 
 def violations(margin, error):
-    """Return the sampler's constraint values: at most 0 where met, else the violation in units of its scale."""
+    """Return each constraint's violation in units of its scale, at most 0 where met; a design not judged scores 100 each."""
     if error:
         return [100.0] * len(SCALES)
     return [-margin[name][0] / SCALES[name] for name in SCALES]
 
 
-def search(target, evaluate, trials=None, seed=None, log=print):
+def search(target, evaluate, trials=None, seed=None, log=print, start=None):
     """Run the TPE search; return (study, best trial or None)."""
     import optuna
 
@@ -380,6 +416,8 @@ def search(target, evaluate, trials=None, seed=None, log=print):
     seed = target["target"]["seed"] if seed is None else seed
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=min(40, max(1, trials // 5)), multivariate=True)
     study = optuna.create_study(direction="minimize", sampler=sampler)
+    if start:
+        study.enqueue_trial(start, skip_if_exists=True)
     best = None
     begin = time.process_time()
 
@@ -387,8 +425,7 @@ def search(target, evaluate, trials=None, seed=None, log=print):
         nonlocal best
         data = tables(suggest(trial, target), target)
         value, margin, error = evaluate(data)
-        for name, violation in zip(SCALES, violations(margin, error)):
-            trial.set_constraint(name, violation)
+        excess = sum(min(max(0.0, v), 100.0) for v in violations(margin, error))
         trial.set_user_attr("margins", {k: [v[0], str(v[1])] for k, v in margin.items()})
         trial.set_user_attr("error", error)
         trial.set_user_attr("tables", data)
@@ -398,7 +435,7 @@ def search(target, evaluate, trials=None, seed=None, log=print):
         if trial.number % 10 == 0 or trial.number == trials - 1:
             state = f"best feasible {best[0]:.1f} uA at trial {best[1]}" if best else "none feasible yet"
             log(f"size: trial {trial.number + 1} of {trials}: {state}")
-        return value if math.isfinite(value) else 1e6
+        return value if feasible else PENALTY + excess
 
     study.optimize(objective, n_trials=trials)
     log(f"size: {trials} trials in {time.process_time() - begin:.0f} CPU-s of the search process")
@@ -417,6 +454,14 @@ def unmet(study):
     if not best:
         return {}, ["every trial: " + (errors[0] if errors else "no figures")]
     return best, sorted(name for name, (value, _) in best.items() if value < 0)
+
+
+def write_trials(study, path):
+    """Write one JSON line a trial: number, objective, error, margins and the design's tables."""
+    with Path(path).open("w") as out:
+        for t in study.trials:
+            out.write(json.dumps({"trial": t.number, "value": t.value, "error": t.user_attrs.get("error"),
+                                  "margins": t.user_attrs.get("margins"), "tables": t.user_attrs.get("tables")}) + "\n")
 
 
 def fmt(value):
@@ -464,6 +509,8 @@ def main(argv=None):
     parser.add_argument("--trials", type=int, default=None, help="trials instead of the target's count")
     parser.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="points evaluated side by side")
     parser.add_argument("--out", default=None, help="design file to write instead of the target's")
+    parser.add_argument("--trials-log", default=None, help="JSON lines of every trial's choices and margins")
+    parser.add_argument("--start", default=None, help="design file whose sizes are the first trial")
     args = parser.parse_args(argv)
     try:
         target = load_target(args.target)
@@ -471,23 +518,41 @@ def main(argv=None):
         print(f"monodel size: {err}", file=sys.stderr)
         return 2
     trials = args.trials or target["target"]["trials"]
-    command = f"monodel size {args.target}" + (f" --trials {trials}" if args.trials else "")
+    start = None
+    if args.start:
+        try:
+            start = params_of(tomllib.loads(Path(args.start).read_text()), target)
+        except (OSError, tomllib.TOMLDecodeError, KeyError) as err:
+            print(f"monodel size: {args.start}: {err}", file=sys.stderr)
+            return 2
+        if start is None:
+            print(f"monodel size: {args.start} lies off the target's choices", file=sys.stderr)
+            return 2
+    command = f"monodel size {args.target}" + (f" --trials {trials}" if args.trials else "") + \
+        (f" --start {args.start}" if args.start else "")
     print(f"size: {target['target']['name']} from {args.target}: {trials} trials, seed {target['target']['seed']}, "
           f"{args.workers} workers")
     evaluate = Evaluator(target, args.workers)
     print(f"size: {len(evaluate.names)} characterised points; carries at {evaluate.names[evaluate.mismatch_index]}")
     try:
-        study, chosen = search(target, evaluate, trials)
+        study, chosen = search(target, evaluate, trials, start=start)
     except (SizeError, delay.ModelError) as err:
         print(f"monodel size: {err}", file=sys.stderr)
         return 1
     finally:
         evaluate.close()
+    if args.trials_log:
+        write_trials(study, args.trials_log)
     if chosen is None:
         best, missed = unmet(study)
         print("size: no trial met every constraint; the best margin of each over all trials:")
         for name, (value, where) in sorted(best.items()):
             print(f"size: {name:15s} best margin {value:+10.3f} at {where}")
+        nearest = min((t for t in study.trials if t.user_attrs.get("margins")), key=lambda t: t.value, default=None)
+        if nearest is not None:
+            print(f"size: nearest to every constraint at once, trial {nearest.number}:")
+            for line in margin_lines({k: tuple(v) for k, v in nearest.user_attrs["margins"].items()}):
+                print(line)
         print(f"size: FAILED: no trial met {', '.join(missed) if missed else 'every constraint at once'}")
         return 1
     margin = {k: tuple(v) for k, v in chosen.user_attrs["margins"].items()}

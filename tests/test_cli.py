@@ -6,10 +6,15 @@ from monodel import cli
 from tests.conftest import CASES
 
 
-@pytest.mark.parametrize("verb", ["size", "handover", "report"])
+@pytest.mark.parametrize("verb", ["handover", "report"])
 def test_verbs_not_built_yet_fail(verb, capsys):
     assert cli.main([verb]) == 1
     assert "not built yet" in capsys.readouterr().err
+
+
+def test_size_of_a_missing_target_fails(tmp_path, capsys):
+    assert cli.main(["size", str(tmp_path / "none.toml")]) == 2
+    assert "none.toml" in capsys.readouterr().err
 
 
 def test_render_of_a_garbled_design_fails(tmp_path, capsys):

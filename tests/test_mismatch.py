@@ -102,7 +102,7 @@ LIMITS = [
     ("w_um", {"w_um": 80.0}, {"w_um": 80.01}),
     ("l_um", {"l_um": 0.13}, {"l_um": 0.1299}),
     ("l_um", {"l_um": 2.0}, {"l_um": 2.001}),
-    ("lsw_um", {"lsw_um": 0.13}, {"lsw_um": 0.1299}),
+    ("lsw_um", {"lsw_um": 0.0}, {"lsw_um": -0.0001}),
     ("lsw_um", {"lsw_um": 2.0}, {"lsw_um": 2.001}),
     ("samples", {"samples": 2}, {"samples": 1}),
     ("samples", {"samples": 100000}, {"samples": 100001}),
@@ -210,7 +210,7 @@ def test_a_deck_draws_each_stack_as_the_delay_cell_does():
 
 def test_every_deck_has_its_own_fixed_seed():
     seeds = mismatch.seeds()
-    assert len(seeds) == 2 * 2 * len(BRANCH_L) == len(set(seeds.values()))
+    assert len(seeds) == 2 * 2 * len(BRANCH_L) + 2 * len(mismatch.INPUT_L) == len(set(seeds.values()))
     assert seeds == mismatch.seeds()
 
 
@@ -300,6 +300,23 @@ def test_the_hand_check_fails_far_off_and_where_it_has_no_row(tmp_path, capsys):
     assert status == 1 and "stack 'p' not swept" in capsys.readouterr().err
 
 
+def test_an_input_device_deck_holds_the_device_alone_at_its_rail():
+    text = mismatch.deck("n", mismatch.INPUT, 0.45, 0.0, widths=(0.3,), samples=2)
+    lines = [line for line in text.splitlines() if line.startswith("x")]
+    assert lines == ["xin0_0 o0_0 in vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 pre_layout=0",
+                     "xin0_1 o0_1 in vss vss sg13_lv_nmos w=0.3u l=0.45u ng=1 pre_layout=0"]
+
+
+def test_the_input_device_spreads_more_than_its_stack():
+    # The switch shares the stack's pull at DC, so the input device alone spreads more
+    rows = mismatch.load(mismatch.DATA)
+    for stack in mismatch.STACKS:
+        alone = mismatch.sigma_rel(rows, stack, mismatch.INPUT, 0.3, 0.13, 0.0)
+        stacked = mismatch.sigma_rel(rows, stack, "switch_rail", 0.3, 0.13, 1.0)
+        print(f"mismatch: {stack} 0.3 x 0.13 um: input alone {100 * alone:.2f} %, stack {100 * stacked:.2f} %")
+        assert alone > stacked
+
+
 # Committed data
 def test_the_committed_table_holds_every_geometry_of_the_grid():
     rows = mismatch.load(mismatch.DATA)
@@ -309,8 +326,10 @@ def test_the_committed_table_holds_every_geometry_of_the_grid():
     assert "mos_tt_mismatch" in text and "27 C" in text and "1.20 V" in text and "200 samples" in text
     assert all(f"{seed}" in text for seed in mismatch.seeds().values())
     have = {(r["stack"], r["order"], r["w_um"], r["l_um"], r["lsw_um"]) for r in rows}
-    grid = {(s, o, w, l, lsw) for s in mismatch.STACKS for o in mismatch.ORDERS for l, lsw in BRANCH_L
+    grid = {(s, o, w, l, lsw) for s in mismatch.STACKS for o in mismatch.ORDERS[:2] for l, lsw in BRANCH_L
             for w in mismatch.WIDTHS_UM}
+    grid |= {(s, mismatch.INPUT, w, l, 0.0) for s in mismatch.STACKS for l in mismatch.INPUT_L
+             for w in mismatch.WIDTHS_UM}
     assert have == grid
     assert all(r["samples"] == mismatch.SAMPLES for r in rows)
     assert all(abs(r["mean_ua"] / r["nominal_ua"] - 1) < 0.02 for r in rows)

@@ -142,8 +142,8 @@ def test_each_margin_is_worked_by_hand_at_one_point():
     # overlap 10 - 2.5; fine step 2 (1 - 0.23) - 1 = 0.54 MHz
     assert m["overlap"][0] == pytest.approx(7.5)
     assert m["fine_step"][0] == pytest.approx(0.54)
-    # carry: 4 / 1.35 - 4.5 * 0.2 - 4 * 0.073 = 1.7711 ps
-    assert m["carries"][0] == pytest.approx(4 / 1.35 - 0.9 - 0.292)
+    # carry: 4 / 1.35 - 4.5 * 1.8 * 0.2 - 4 * 0.073 = 1.0511 ps
+    assert m["carries"][0] == pytest.approx(4 / 1.35 - 1.62 - 0.292)
     # supply current: 400 (1 - 0.245) - 200 = 102 uA
     assert m["supply_current"][0] == pytest.approx(102.0)
     print("margins: " + ", ".join(f"{k} {v[0]:+.3f}" for k, v in m.items()))
