@@ -24,7 +24,7 @@ export OMP_NUM_THREADS := 1
 TARGET ?= specs/$(TOP).toml
 dco: venv
 	@mkdir -p $(BUILD)/size
-	$(PY) -m monodel size $(TARGET) --trials-log $(BUILD)/size/trials.jsonl
+	$(PY) -m monodel size $(TARGET) --start $(DESIGN) --trials-log $(BUILD)/size/trials.jsonl
 	$(MAKE) --no-print-directory build
 	$(PY) -m monodel verify $(DESIGN) --build $(BUILD) --points --margins $(BUILD)/signoff/dco-$(RING)
 	@echo "dco: $(TOP) built under $(BUILD)/"
@@ -35,7 +35,7 @@ dco: venv
 # Sizing alone, into the design file (CPU-minutes; make dco runs it)
 size: venv
 	@mkdir -p $(BUILD)/size
-	$(PY) -m monodel size $(TARGET) --trials-log $(BUILD)/size/trials.jsonl
+	$(PY) -m monodel size $(TARGET) --start $(DESIGN) --trials-log $(BUILD)/size/trials.jsonl
 
 # Mismatch of unit branch stacks and input devices at tt into data/mismatch, then its Pelgrom hand check
 # (about 4.5 CPU-minutes on 8 workers; not in make test)

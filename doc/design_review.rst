@@ -88,7 +88,8 @@ First review
        resolution, which a 2 ps rerun measures.
      - Partly. The conventional ring is the one laid out and signed off here (``signoff run``), and
        ``reports/sweep_resolution.md`` measures the resolution with a 2 ps rerun and with four periods a
-       code (row W1). Open: ``monodel:size``.
+       code (row W1). The sizer holds every carry above four times that resolution (``monodel size``);
+       no trial meets its target yet. Open: ``size:dco_conv``.
    * - L3
      - The fault patches targeted one ring's generated files, so a re-size broke them and the other ring
        was untouched.
@@ -679,8 +680,8 @@ not kept.
      - None yet. The fine cell's 0.3/0.3 um units and 5.2/2.6 um inverter make a stage whose N side fights
        a slow rise more than any characterised stage; the sizer issue must characterise or correct such
        stages before it sizes the fine step on the model.
-     - ``python -m monodel.model.cells`` and ``make accuracy`` (``reports/delay_model.md``). Open in the
-       sizer issue, ``monodel:size``.
+     - ``python -m monodel.model.cells`` and ``make accuracy`` (``reports/delay_model.md``). The sizer takes
+       the fine step's measured error (23 %) as its margin. Open: ``model:step_targets``, ``size:dco_conv``.
    * - M11
      - Several fitted coefficients are not physical: slew coefficients at their bound of 5, currents 1.7
        times the drain current of ``make idsat``, and the NAND2 family at L = 0.35 um with a negative
@@ -819,13 +820,65 @@ Unless a row names another run, the figures come from ``make accuracy-report`` o
      - None yet. The sizer must not hold the carries on this model alone (review row M10).
      - ``make dco`` prints the model's ``monotonic`` and ``monotonic_margin`` beside the run's.
 
+Third review
+------------
+
+The third review ("Findings at the third review") read the hand-sized block of commit 9bafb73. These rows
+came with the sizer, the mismatch table and the coarse_overlap row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - Q1
+     - Coarse codes 0 and 1 do not overlap at any corner, and at the fast process a temperature between
+       -40 and 27 C puts 500 MHz in that gap. The overlap bench finds the hand-sized design -12.42,
+       -15.34 and -17.06 MHz short at ff at -40, 0 and 27 C (step 0), and -6.73 and -10.73 MHz at 60 and
+       125 C (step 1), while tt and ss hold at least 9.27 MHz (``signoff sim`` at commit 22a7292).
+     - high
+     - The row coarse_overlap holds the least overlap of the coarse steps with an end within 10 % of
+       500 MHz at each corner at -40, 0, 27, 60 and 125 C; the planted fault coarse_gap must fail it. The
+       sizer holds every coarse step to overlap at every characterised point with a margin of 2.5 MHz.
+       No trial of the sizer's target meets its constraints together, so the hand-sized design and its
+       gap remain.
+     - ``tests/test_overlap.py`` (an overlap just under and just over 0 MHz, the least in both orders, a
+       step outside the window, no step in it), the fault coarse_gap in ``signoff run``,
+       ``tests/test_size.py`` (an overlap just inside its margin fails). Open:
+       ``dco:spec:coarse_overlap``, ``size:dco_conv``.
+   * - Q2
+     - The major carries hold little margin against mismatch: over 30 mismatch samples at tt on the
+       extracted netlist the carry (15,31) to (15,32) lowers the period by 3.12 ps with a sigma of
+       1.22 ps, 2.55 sigma against the plan's 4.5 (probe bench, ``signoff sim`` seeds 1 to 30).
+     - high
+     - ``data/mismatch/unit_tt.csv`` holds the drive sigma of every branch stack and of the input device
+       alone over width and length. The sizer's carry sigma is the root sum over the switching branches
+       of the period's sensitivity to each branch's drive times its input devices' sigma; against the
+       probe bench it came out 0.70 against 1.22 ps, so the constraint takes 1.8 times it. The stacks'
+       DC sigma gave 0.37 ps, 3.3 times low, because the switch shares the pull at DC but not during an
+       edge. No trial of the sizer's target meets the carries.
+     - ``tests/test_mismatch.py``, ``tests/test_size.py`` (the root sum worked by hand, a sensitivity
+       against the period change of removing the branch, the least carry in both orders);
+       ``reports/sizing.md``, "Second methods". Open: ``size:dco_conv``, ``dco:spec:monotonic_mismatch``.
+   * - Q3
+     - CPU time read on a busy machine overstated the sweep's cost (65 against 40.5 CPU-minutes).
+     - medium
+     - Budget figures come from ``.ci/run`` on a clean clone on an otherwise idle machine and name their
+       run; the CPU-minutes of the coarse_overlap row and the coarse_gap fault are read from such a run.
+       The sizer's own run (24.7 CPU-minutes) ran beside other work and is named so.
+     - ``reports/bench_cost.md``; ``budget:measured``.
+
 Fourth review
 -------------
 
 The fourth review ("Findings at the fourth review") read the model, the verify verb and the prediction
 row at commit 72805f5. Rows Q9 and Q11 are the part that the characterisation repaired; Q4, Q5, Q6, Q8 and
 Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to the sizer stay open under
-``monodel:size``.
+``size:precheck_rounds``.
 
 .. list-table::
    :header-rows: 1
@@ -845,7 +898,7 @@ Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to
        at 1.14 V, ff at 1.26 V; 51 points in all), and ``monodel fit`` refuses a table without them. The
        check of every fine step of each coarse code reaching 490 to 510 MHz belongs to the sizer.
      - ``tests/test_fit.py::test_a_missing_extra_point_fails``; the committed tables and models. Open:
-       ``monodel:size`` for the pre-layout check.
+       ``size:precheck_rounds`` for the pre-layout check.
    * - Q11
      - No strong stage was characterised behind a slow edge, yet the fine stage sits behind s2, whose edges
        take 58 to 1422 ps from 20 to 80 % of their swing (stages bench below); dco_conv's fine inverter
@@ -885,7 +938,7 @@ Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to
        with its code, and every coarse code's fine range and overlap and every carry), and the accuracy
        report keeps them, so the sizer can take its margins from them. The pre-layout check at the
        binding codes and its three rounds are the sizer's.
-     - ``reports/prediction_accuracy.md``, "Step figures". Open: ``monodel:size``.
+     - ``reports/prediction_accuracy.md``, "Step figures". Open: ``size:precheck_rounds``.
    * - Q6
      - ``monodel/char.py`` and ``monodel/bench/lumped.py`` imported the ngspice runner from the sweep
        command, and ``monodel/model/wiring.py`` the netlist reader from ``monodel/bench/lumped.py``, so char,
@@ -914,7 +967,7 @@ Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to
        rise 0.81 at (0,0) and 1.03 at (15,63) on the new form), the figures the sizer's correction must fit.
        The correction loop, the search within the checked design's choices and the three rounds are the
        sizer's.
-     - ``reports/prediction_accuracy.md``, "Stage edges at eight codes". Open: ``monodel:size``.
+     - ``reports/prediction_accuracy.md``, "Stage edges at eight codes". Open: ``size:precheck_rounds``.
 
 Characterisation of what the ring presents
 ------------------------------------------

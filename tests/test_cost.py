@@ -7,13 +7,24 @@ from monodel.bench import cost
 LOG = "sweep: codes 0 to 1023 at tt\nsweep: slices simulated, {} CPU-seconds in all (999.0 s of ngspice analysis time)\n"
 
 
-def write_run(root, times, fault_times=None):
-    """Write the sweep command's log of each corner, in the run and in the msb_quarter fault."""
+OVERLAP_LOG = "coarse_overlap_mhz = 3.2\nTotal analysis time (seconds) = {}\n"
+TEMPS = (-40, 0, 27, 60, 125)
+
+
+def write_run(root, times, fault_times=None, overlap=12.0):
+    """Write the sweep command's log of each corner, in the run and in the msb_quarter fault, and the overlap
+    bench's log at each temperature, in the run and in the coarse_gap fault."""
     for base, table in ((root / "spec", times), (root / "faults" / "msb_quarter" / "run" / "spec", fault_times or times)):
         for corner, value in table.items():
             log = base / "sweep" / corner / "command.log"
             log.parent.mkdir(parents=True, exist_ok=True)
             log.write_text(LOG.format(value))
+    for base in (root / "spec", root / "faults" / "coarse_gap" / "run" / "spec"):
+        for corner in cost.CORNERS:
+            for temp in TEMPS:
+                log = base / "overlap" / f"{corner}_temp_{temp}" / "run.log"
+                log.parent.mkdir(parents=True, exist_ok=True)
+                log.write_text(OVERLAP_LOG.format(overlap))
 
 
 def test_minutes_of_every_corner_and_the_fault(tmp_path):
@@ -96,3 +107,33 @@ def test_report_holds_the_other_benches(tmp_path):
     print(text)
     assert "| run500 | 0.5 | 1.0 | 0.3 | 1.8 |  |" in text
     assert "1.8 CPU-minutes in all" in text and "a second test run" in text
+
+
+def test_overlap_minutes_sum_a_corners_temperatures(tmp_path):
+    write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300}, overlap=24.0)
+    figures = cost.measure(tmp_path)
+    # Five runs of 24 s at each corner: 2 minutes
+    assert figures["coarse_overlap"] == pytest.approx({c: 2.0 for c in cost.CORNERS})
+    assert figures["coarse_gap"] == pytest.approx({c: 2.0 for c in cost.CORNERS})
+
+
+def test_a_missing_overlap_temperature_fails(tmp_path):
+    write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300})
+    (tmp_path / "spec" / "overlap" / "ss_temp_60" / "run.log").unlink()
+    with pytest.raises(cost.CostError, match="not 5 overlap runs at ss"):
+        cost.measure(tmp_path)
+
+
+def test_an_overlap_log_without_its_analysis_time_fails(tmp_path):
+    write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300})
+    (tmp_path / "spec" / "overlap" / "ff_temp_0" / "run.log").write_text("coarse_overlap_mhz = 3.2\n")
+    with pytest.raises(cost.CostError, match="0 analysis times"):
+        cost.measure(tmp_path)
+
+
+def test_a_missing_coarse_gap_fault_run_fails(tmp_path):
+    write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300})
+    import shutil
+    shutil.rmtree(tmp_path / "faults" / "coarse_gap")
+    with pytest.raises(cost.CostError, match="no coarse_gap fault run"):
+        cost.measure(tmp_path)

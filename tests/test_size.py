@@ -249,3 +249,47 @@ def test_the_written_design_reads_back_with_its_sizes(tmp_path):
     assert back["coarse"]["fixed"] == data["coarse"]["fixed"] and back["fine"]["unit"] == data["fine"]["unit"]
     assert path.read_text().startswith("# dco_conv: sized by `monodel size specs/dco_conv.toml`")
     assert d.transistors > 0
+
+
+def test_an_overlap_window_keeps_only_the_steps_near_the_target(tt):
+    d = hand_design()
+    wire = {"s0": 15.0, "s1": 22.0, "s2": 30.0, "s3": 21.0}
+    every = size.point_figures(tt, d, wire)
+    near = size.point_figures(tt, d, wire, overlap_pct=10)
+    kept = set(near["overlaps"])
+    print(f"overlap: steps {sorted(kept)} of {len(every['overlaps'])} have an end within 450 to 550 MHz")
+    assert kept and kept < set(every["overlaps"])
+    for c in every["overlaps"]:
+        ends = (1e6 / ring.period_ps(tt, d, c, 63, wire), 1e6 / ring.period_ps(tt, d, c + 1, 0, wire))
+        assert (c in kept) == any(450 <= f <= 550 for f in ends)
+
+
+class Replay:
+    """Answers a search's questions from fixed choices."""
+
+    def __init__(self, params):
+        self.params = params
+
+    def suggest_categorical(self, name, values):
+        return self.params[name]
+
+    def suggest_float(self, name, low, high, step=None):
+        return self.params[name]
+
+
+def test_a_design_file_on_the_choices_is_its_own_first_trial():
+    t = target()
+    data = tomllib.loads((ROOT / "tests" / "cases" / "size_design.toml").read_text())
+    params = size.params_of(data, t)
+    back = size.tables(size.suggest(Replay(params), t), t)
+    for bank in size.BANKS:
+        assert back[bank]["fixed"] == data[bank]["fixed"]
+        assert back[bank]["unit"] == data[bank]["unit"]
+    assert back["fine"]["trim"] == data["fine"]["trim"]
+
+
+def test_a_design_file_off_the_choices_has_no_first_trial():
+    t = target()
+    data = tomllib.loads((ROOT / "tests" / "cases" / "size_design.toml").read_text())
+    data["coarse"]["fixed"]["l"] = 0.2
+    assert size.params_of(data, t) is None

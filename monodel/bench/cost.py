@@ -1,4 +1,4 @@
-"""CPU time of the benches: the sweep from a signoff run's logs, the others from signoff sim."""
+"""CPU time of the benches: the sweep and the overlap bench from a signoff run's logs, the others from signoff sim."""
 
 import argparse
 import re
@@ -11,9 +11,14 @@ from monodel.bench import commit
 
 CPU = re.compile(r"^sweep: slices simulated, ([0-9.eE+-]+) CPU-seconds in all", re.M)
 CORNERS = ("tt", "ss", "ff")
+# ngspice's own figure, printed once a run
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+# Temperatures of the coarse_overlap row at each corner
+OVERLAP_POINTS = 5
 
 # Plan's budget table, CPU-minutes for three corners
-BUDGET = {"sweep": "41 (measured)", "msb_quarter": "41 (measured)", "others": "3 for run500, enable and supply"}
+BUDGET = {"sweep": "41 (measured)", "msb_quarter": "41 (measured)", "others": "3 for run500, enable and supply",
+          "coarse_overlap": "at most 10", "coarse_gap": "none in the plan"}
 
 
 class CostError(ValueError):
@@ -40,8 +45,30 @@ def sweep_logs(folder):
     return {c: logs[c] for c in CORNERS}
 
 
+def overlap_minutes(folder):
+    """Return {corner: minutes} of the overlap bench's runs under a folder, from ngspice's analysis time.
+
+    Every corner must hold one run at each of the row's temperatures, and each log one analysis time.
+    """
+    minutes = {c: 0.0 for c in CORNERS}
+    count = {c: 0 for c in CORNERS}
+    for log in sorted(Path(folder).glob("**/overlap/*/run.log")):
+        corner = log.parent.name.split("_")[0]
+        if corner not in minutes:
+            raise CostError(f"{log}: run of no corner of {', '.join(CORNERS)}")
+        found = ANALYSIS.findall(log.read_text(errors="replace"))
+        if len(found) != 1:
+            raise CostError(f"{log}: {len(found)} analysis times, not one")
+        minutes[corner] += float(found[0]) / 60
+        count[corner] += 1
+    short = [f"{c} ({count[c]})" for c in CORNERS if count[c] != OVERLAP_POINTS]
+    if short:
+        raise CostError(f"{folder}: not {OVERLAP_POINTS} overlap runs at {', '.join(short)}")
+    return minutes
+
+
 def measure(run):
-    """Return {'main': {corner: minutes}, 'msb_quarter': {corner: minutes}} for a signoff run folder."""
+    """Return the minutes of each corner of the sweep, the overlap bench and their faults in a signoff run folder."""
     run = Path(run)
     spec = run / "spec"
     if not (spec / "sweep").is_dir():
@@ -51,6 +78,11 @@ def measure(run):
     if not fault.is_dir():
         raise CostError(f"{run}: no msb_quarter fault run")
     out["msb_quarter"] = {c: seconds(log) / 60 for c, log in sweep_logs(fault).items()}
+    out["coarse_overlap"] = overlap_minutes(spec)
+    gap = run / "faults" / "coarse_gap"
+    if not gap.is_dir():
+        raise CostError(f"{run}: no coarse_gap fault run")
+    out["coarse_gap"] = overlap_minutes(gap)
     return out
 
 
@@ -101,6 +133,16 @@ def report(figures, ci_seconds, where, benches=None, bench_where=None):
         _row("msb_quarter fault", fault, BUDGET["msb_quarter"]),
         "",
         "All figures are CPU-minutes.",
+        "",
+        "## Coarse overlap",
+        "",
+        f"The overlap bench runs at {OVERLAP_POINTS} temperatures at each corner. Each figure is the sum of",
+        "ngspice's analysis time over a corner's runs in the same signoff run, without the extraction.",
+        "",
+        "| Run | tt | ss | ff | Three corners | Plan's budget |",
+        "|---|---|---|---|---|---|",
+        _row("coarse_overlap", figures["coarse_overlap"], BUDGET["coarse_overlap"]),
+        _row("coarse_gap fault", figures["coarse_gap"], BUDGET["coarse_gap"]),
     ]
     if ci_seconds is not None:
         lines += ["", f"`make test` took {ci_seconds / 60:.1f} minutes of wall time in that run."]

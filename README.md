@@ -9,7 +9,7 @@ clock platform group's limits.
 
 | Command | What it does |
 |---|---|
-| `make dco` | Renders the netlist and draws the layout of the default design (`designs/dco_conv.toml`) under `build/`, runs `monodel verify` on it, which predicts every code at every characterised corner point from the committed models (`models/`) and the extracted layout, and prints the margin of every row of the specification: the model's figure where the model gives one, and the last `signoff run`'s (`build/signoff/dco-conv`), with the prediction row worked out against that run's sweep. Last it prints the area and the rows that are still open. |
+| `make dco` | Sizes the default design from its target (`monodel size specs/dco_conv.toml`, from the committed models and mismatch table, with the design file as its first trial), then renders its netlist and draws its layout under `build/`, runs `monodel verify` on it, which predicts every code at every characterised corner point from the committed models (`models/`) and the extracted layout, and prints the margin of every row of the specification: the model's figure where the model gives one, and the last `signoff run`'s (`build/signoff/dco-conv`), with the prediction row worked out against that run's sweep. Last it prints the area and the rows that are still open. It stops at its first step while no trial meets the target (see "Sizing"). |
 | `make test` | Builds every netlist and layout from source, checks the layout's symmetry (`make symmetry`), runs the project's own layout checks (`make checks`) and the kit's KLayout LVS deck (`make klayout-lvs`), plants the layout faults (`make layout-faults`), then runs pytest and `signoff run` on what it has just built, then the second methods on that run (`make methods`), and last the prediction of every code against that run's sweep (`make accuracy`). It fails when any of these fails or signoff says FAIL or ERROR. |
 
 `make views` copies the freshly built netlist, benches, LEF and predicted tables over the committed ones
@@ -318,6 +318,96 @@ reader refuses a row whose stage lies outside the declared ranges: widths 0.3 to
 | fixed inverter | 0.13, 0.25, 0.35, 0.45, 0.6 | eight P/N pairs from 0.6/0.3 to 10/5, with ratios from 1 to 4; five of them at the extra load | 0.6/0.3 and 5/2.5 at the small load, 1.2/0.6 and 10/5 at the heavy load, 0.6/0.3 at the extra load (2400 ps) | 1.6/1.0 |
 | branch (input device, switch), both stack orders | (0.13, 0.13), (0.13, 0.5), (0.13, 1.0), (0.13, 2.0), (0.35, 0.35), (0.45, 1.0) | four widths beside each reference, from 0.3/0.3 to 19.2/19.2 beside the strong one and to 9.6/4.8 beside the weak one, off and on; at (0.35, 0.35) also 40/40 and 80/80 beside the strong one, on | each reference alone at the heavy load, and with its widest branch on at the heavy load and off at the small load; at (0.35, 0.35) also 40/40 and 80/80 so; the weak reference with its widest branch off at the extra load (2400 ps) | pairs of branches on together, one on and one off, both off, at a third load |
 | NAND2 and AND2 (the enable gate) | 0.13, 0.35 | seven P/N pairs to 4.8/3.6; four of them at the extra load | 0.6/0.45 at the small load, 2.4/1.8 and 4.8/3.6 at the heavy load, 1.2/0.9 at the extra load (2400 ps) | 1.6/0.8 |
+
+## Sizing
+
+`monodel size specs/dco_conv.toml` (`make size`, the first step of `make dco`) sizes the conventional ring
+from the per-branch model at every characterised point: five processes at -40, 27 and 125 C and 1.14, 1.2
+and 1.26 V, and tt, ss and ff at 0 and 60 C (51 points). The target file holds the target frequency, the
+trial count, the seed, the choices and the margins. The limits come from `signoff/dco.limits.toml`. The
+search is optuna's TPE sampler with the target's seed and trial count. A trial that misses a constraint
+scores 1000 plus its violations, each in units of the constraint's scale, so the search looks for a design
+that meets every constraint before it lowers the supply current.
+
+| Choice | Range in `specs/dco_conv.toml` |
+|---|---|
+| Bits | 4 coarse and 6 fine |
+| Stack order of each bank | switch at the rail or at the output |
+| Fixed inverter of each bank | L of 0.13 to 0.6 um, NMOS width on a 0.05 um grid, P to N ratio 1 to 2 |
+| Branch unit of each bank | one of the six characterised (L, switch L) pairs, NMOS width, P to N ratio |
+| Fingers | the bit from which a branch is two fingers, at most 4.8 um each |
+| Fine trims | weights 4 to 32, 0.85 to 1.0 |
+
+| Constraint | Where | Met on the model when |
+|---|---|---|
+| fmin | every point | the slowest code lies at least 9.6 % under 500 MHz |
+| fmax | every point | the fastest code lies at least 1.3 % over 500 MHz |
+| overlap | every coarse step at every point | f(c,63) - f(c+1,0) is at least 2.5 MHz |
+| fine_step | every point, the coarse codes whose range meets 490 to 510 MHz | no fine step with an end there is over 1.54 MHz |
+| carries | the monotonic_mismatch code set at tt, 27 C, 1.2 V | the decrease over 1.35 is at least 4.5 times 1.8 sigma plus 0.29 ps |
+| supply_current | every point, the coarse end nearest 500 MHz | the C V f estimate at 500 MHz is at most 302 uA |
+| area | estimate from the device columns | at most 5000 um2 |
+| devices | the schematic | at most 110 transistors |
+
+Each margin is the model's measured error on that figure, taken on the side that would fail the limit,
+and the target file names the run that measured it. The fmin margin is 9.6 % because the model predicts
+the slow codes up to 9.58 % low. The sigma of a step is the root sum over the branches that switch of the
+period's sensitivity to each branch's drive, rise and fall apart, times the drive sigma of its input
+devices from the mismatch table. A coarse branch counts in both coarse cells. That sigma came out 1.74
+times low against the probe bench over 30 mismatch samples at one major carry, hence the factor 1.8.
+
+The sizer writes the design file with a header that names its command, and prints every constraint's
+margin with its point. When no trial meets every constraint it writes nothing, prints the best margin of
+each constraint over all trials and the margins of the trial nearest to meeting them all, names the
+constraints that no trial met and exits with 1. `--trials-log FILE` keeps every trial's choices and
+margins, and `--start DESIGN` makes a design file the first trial.
+
+No trial meets the committed target (400 trials, seed 16, 24.7 CPU-minutes on 8 workers at commit
+21efc23). No trial meets the carries, and the trial nearest to every constraint misses the overlap at ff
+125 C by 8.5 MHz and the fine step at ss 60 C by 1.1 MHz. `designs/dco_conv.toml` therefore stays
+hand-sized. The three recorded attempts and why they fail are in `reports/dco_conv_attempts.md`, "Sizer
+over every characterised point", and the sizer's checks against second methods in `reports/sizing.md`.
+
+`make mismatch` (`python -m monodel.mismatch`) writes `data/mismatch/unit_tt.csv`: 200 mismatch samples
+(`mos_tt_mismatch`, 27 C, 1.2 V, fixed seeds) of one finger of every branch stack (n and p, both orders, the
+six (L, switch L) pairs, 0.3 to 4.8 um) and of the input device alone with its source at the rail, each
+at full drive into half the supply. The sizer reads the input device's rows. During an edge the inner
+node of a branch holds its charge at the rail, so the input device sets the pull, while at DC the switch
+shares it (2.86 against 5.28 % for the 0.3 by 0.13 um NMOS). `--check` compares the stack rows with a
+Pelgrom estimate from the kit's mismatch parameters.
+
+`make precheck` simulates the design's schematic, with the estimated wiring on s0 to s3, at codes (0,0)
+and (15,63) at tt, and prints each code's `f_mhz`. Each code runs from a stopped ring and is timed from
+the 3rd to the 5th rise of s3. `python -m monodel.bench.precheck DESIGN --point ss,-40,1.14 --codes 0,0
+7,31` runs other codes and points. A code costs about 1.6 CPU-seconds at tt. The schematic runs up to 12 %
+slower than the extracted layout, because its devices carry full drain and source areas. The sizer does
+not call it yet (`size:precheck_rounds`).
+
+## Coarse overlap
+
+The coarse_overlap row is the project's own, in `signoff/dco.toml`. The code nearest 500 MHz moves across
+coarse boundaries as the temperature changes, so the row holds at -40, 0, 27, 60 and 125 C at each corner,
+15 points in all. The overlap bench (`benches/overlap.sp`, from `templates/bench/overlap.sp.j2`) times both
+ends of every coarse step, f(c,63) and f(c+1,0). Each code is set on static sources with `alter`, the ring
+starts from a stopped state and its second period of OUT is timed. Among the steps with either end within
+450 to 550 MHz, the bench prints the least overlap as `coarse_overlap_mhz` and its step as
+`coarse_overlap_step`. It prints no figure when no step has an end in that window or a code does not run
+three periods, and the row then fails. You can run it alone:
+
+    signoff sim signoff/dco.toml overlap --corner tt,ss,ff
+
+`signoff sim` at commit 22a7292 measured on the extracted netlist (MHz, least step in parentheses):
+
+| Corner | -40 C | 0 C | 27 C | 60 C | 125 C |
+|---|---|---|---|---|---|
+| tt | 12.20 (2) | 9.27 (2) | 16.11 (3) | 13.42 (3) | 11.88 (4) |
+| ss | 23.41 (5) | 26.05 (6) | 28.76 (7) | 27.96 (7) | 32.76 (9) |
+| ff | -12.42 (0) | -15.34 (0) | -17.06 (0) | -6.73 (1) | -10.73 (1) |
+
+The hand-sized design misses the row at ff at every temperature (`dco:spec:coarse_overlap`). At ff -40 C
+step 0 leaves a gap from 510.2 to 522.7 MHz, so the nearest row still passes there while this row fails.
+The planted fault coarse_gap (`tests/faults/coarse_gap.patch`) draws the coarse branches at twice their
+width and the fine branches at the narrowest finger, and gave -28.2 to -100.0 MHz at all 15 points.
 
 ## Layout
 
