@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import resource
 import sys
 import time
 import tomllib
@@ -464,6 +465,111 @@ def write_trials(study, path):
                                   "margins": t.user_attrs.get("margins"), "tables": t.user_attrs.get("tables")}) + "\n")
 
 
+def point_of(name):
+    """Return (process, temp, vdd) of a point named as the sizer names it ("tt 27 C 1.2 V")."""
+    try:
+        process, temp, unit_c, vdd, unit_v = name.split()
+        if (unit_c, unit_v) != ("C", "V"):
+            raise ValueError(name)
+        return process, float(temp), float(vdd)
+    except ValueError as err:
+        raise SizeError(f"no point in {name!r}") from err
+
+
+def check_jobs(d, margin, model_at, wire, target_mhz=500.0, window=WINDOW_MHZ):
+    """Return {constraint: (point, codes)}: the codes each constraint binds at, where the model puts its least margin.
+
+    The fine step takes every code of each coarse code whose predicted range meets the window, and of the
+    coarse codes on either side, because the schematic may put 500 MHz one coarse code over.
+    """
+    top, last = (1 << d.nf) - 1, (1 << d.nc) - 1
+    where = {name: margin[name][1].split(", ")[0] for name in ("fmin", "fmax", "overlap", "fine_step")}
+    jobs = {"fmin": (where["fmin"], [(0, 0)]), "fmax": (where["fmax"], [(last, top)]),
+            "overlap": (where["overlap"], [code for c in range(last) for code in ((c, top), (c + 1, 0))])}
+    model = model_at(where["fine_step"])
+    near = [c for c in range(last + 1)
+            if 1e6 / ring.period_ps(model, d, c, 0, wire) <= window[1]
+            and 1e6 / ring.period_ps(model, d, c, top, wire) >= window[0]]
+    if near:
+        coarse = range(max(0, min(near) - 1), min(last, max(near) + 1) + 1)
+        jobs["fine_step"] = (where["fine_step"], [(c, f) for c in coarse for f in range(top + 1)])
+    return jobs
+
+
+def simulated_margins(d, jobs, freqs, carries, target):
+    """Return each checked constraint's margin in ngspice against its limit, with no model error taken off.
+
+    freqs holds {(point, code): MHz}; carries the sizer's steps with their sigma at the mismatch point.
+    """
+    rows, m = limits.load(), target["margins"]
+    top = (1 << d.nf) - 1
+    f = lambda point, code: freqs[(point, code)]
+    out = {}
+    point = jobs["fmin"][0]
+    out["fmin"] = rows["fmin"]["max"] - f(point, (0, 0))
+    point = jobs["fmax"][0]
+    out["fmax"] = f(point, jobs["fmax"][1][0]) - rows["fmax"]["min"]
+    point = jobs["overlap"][0]
+    steps = range((1 << d.nc) - 1)
+    overlaps = {c: f(point, (c, top)) - f(point, (c + 1, 0)) for c in steps}
+    pct = target["target"].get("overlap_pct")
+    if pct is not None:
+        low, high = 500.0 * (1 - pct / 100), 500.0 * (1 + pct / 100)
+        overlaps = {c: v for c, v in overlaps.items()
+                    if any(low <= f(point, x) <= high for x in ((c, top), (c + 1, 0)))}
+    out["overlap"] = min(overlaps.values()) if overlaps else -math.inf
+    if "fine_step" in jobs:
+        point, codes = jobs["fine_step"]
+        held = set(codes)
+        sizes = [abs(f(point, (c, k + 1)) - f(point, (c, k))) for c, k in codes if (c, k + 1) in held
+                 if any(WINDOW_MHZ[0] <= f(point, x) <= WINDOW_MHZ[1] for x in ((c, k), (c, k + 1)))]
+        out["fine_step"] = rows["fine_step"]["max"] - max(sizes) if sizes else -math.inf
+    if "carries" in jobs:
+        point = jobs["carries"][0]
+        floor = m["resolutions"] * m["resolution_ps"]
+        out["carries"] = min(1e6 / f(point, c["step"][0]) - 1e6 / f(point, c["step"][1])
+                             - m["sigmas"] * m["sigma_ratio"] * c["sigma_ps"] - floor for c in carries)
+    return out
+
+
+def check(target, design_path, run_dir, workers, log=print):
+    """Simulate a design's schematic at the codes each constraint binds at; return (predicted, simulated) margins."""
+    from monodel import mismatch
+    from monodel.bench import precheck
+
+    data = tomllib.loads(Path(design_path).read_text())
+    d = design_mod.load(design_path)
+    evaluate = Evaluator(target, workers)
+    try:
+        _, margin, error = evaluate({k: data[k] for k in ("design", "coarse", "fine", "and2", "buffer")})
+    finally:
+        evaluate.close()
+    if error:
+        raise SizeError(f"{design_path}: the model can't judge it: {error}")
+    wire = wiring.estimated(d)
+    models = {process: fit.load(process, evaluate.models) for process in {p["process"] for p in _POINTS}}
+    model_at = lambda name: fit.point(models, *point_of(name))
+    jobs = check_jobs(d, margin, model_at, wire)
+    mismatch_point = evaluate.names[evaluate.mismatch_index]
+    carries = carry_figures(model_at(mismatch_point), d, wire, mismatch.load(evaluate.sigma_path))
+    jobs["carries"] = (mismatch_point, sorted({code for c in carries for code in c["step"]}))
+    merged = {}
+    for point, codes in jobs.values():
+        merged.setdefault(point, set()).update(codes)
+    total = sum(len(codes) for codes in merged.values())
+    log(f"check: {total} codes at {len(merged)} points on {workers} workers")
+    before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.time()
+    found = precheck.frequencies(d, [(*point_of(p), sorted(codes)) for p, codes in merged.items()], run_dir,
+                                 workers, log=log)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    log(f"check: cpu_minutes = {cpu / 60:.1f}, wall_minutes = {(time.time() - start) / 60:.1f}")
+    freqs = {}
+    for (process, temp, vdd, code), mhz in found.items():
+        freqs[(f"{process} {temp:g} C {vdd:g} V", code)] = mhz
+    return margin, simulated_margins(d, jobs, freqs, carries, target)
+
+
 def fmt(value):
     return f"{value:.6g}"
 
@@ -511,12 +617,27 @@ def main(argv=None):
     parser.add_argument("--out", default=None, help="design file to write instead of the target's")
     parser.add_argument("--trials-log", default=None, help="JSON lines of every trial's choices and margins")
     parser.add_argument("--start", default=None, help="design file whose sizes are the first trial")
+    parser.add_argument("--check", default=None, metavar="DESIGN",
+                        help="simulate a design's schematic where each constraint binds, and search nothing")
+    parser.add_argument("--run", default="build/size/check", help="run folder of the check")
     args = parser.parse_args(argv)
     try:
         target = load_target(args.target)
     except SizeError as err:
         print(f"monodel size: {err}", file=sys.stderr)
         return 2
+    if args.check:
+        try:
+            predicted, simulated = check(target, args.check, args.run, args.workers)
+        except (SizeError, design_mod.DesignError, delay.ModelError, ValueError) as err:
+            print(f"monodel size: check failed: {err}", file=sys.stderr)
+            return 1
+        for name in simulated:
+            print(f"check: {name:15s} predicted margin {predicted[name][0]:+10.3f}, simulated {simulated[name]:+10.3f} "
+                  f"{UNITS[name]} at {predicted[name][1]}")
+        short = [name for name, value in simulated.items() if value < 0]
+        print(f"check: {'short: ' + ', '.join(short) if short else 'every simulated margin is met'}")
+        return 1 if short else 0
     trials = args.trials or target["target"]["trials"]
     start = None
     if args.start:

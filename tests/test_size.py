@@ -293,3 +293,44 @@ def test_a_design_file_off_the_choices_has_no_first_trial():
     data = tomllib.loads((ROOT / "tests" / "cases" / "size_design.toml").read_text())
     data["coarse"]["fixed"]["l"] = 0.2
     assert size.params_of(data, t) is None
+
+
+# Pre-layout check
+
+def test_a_point_name_reads_back():
+    assert size.point_of("ff -40 C 1.26 V") == ("ff", -40.0, 1.26)
+    with pytest.raises(size.SizeError):
+        size.point_of("ff -40 1.26")
+
+
+def fake_freqs(d, point, base=480.0, coarse=20.0, fine=0.5):
+    return {(point, (c, f)): base + coarse * c + fine * f for c in range(1 << d.nc) for f in range(1 << d.nf)}
+
+
+def test_simulated_margins_are_worked_by_hand():
+    t, d = target(), hand_design()
+    point = "tt 27 C 1.2 V"
+    jobs = {"fmin": (point, [(0, 0)]), "fmax": (point, [(15, 63)]),
+            "overlap": (point, [code for c in range(15) for code in ((c, 63), (c + 1, 0))]),
+            "fine_step": (point, [(c, f) for c in range(16) for f in range(64)]),
+            "carries": (point, [(0, 31), (0, 32)])}
+    freqs = fake_freqs(d, point)
+    steps = [{"step": ((0, 31), (0, 32)), "decrease_ps": 2.0, "sigma_ps": 0.1}]
+    m = size.simulated_margins(d, jobs, freqs, steps, t)
+    # fmin 500 - 480; fmax 480 + 300 + 31.5 - 500; overlap 31.5 - 20; fine step 2 - 0.5
+    assert m["fmin"] == pytest.approx(20.0)
+    assert m["fmax"] == pytest.approx(311.5)
+    assert m["overlap"] == pytest.approx(11.5)
+    assert m["fine_step"] == pytest.approx(1.5)
+    # carry: 1e6/495.5 - 1e6/496 ps less 4.5 * 1.8 * 0.1 and 4 * 0.073
+    assert m["carries"] == pytest.approx(1e6 / 495.5 - 1e6 / 496 - 0.81 - 0.292)
+
+
+def test_a_simulated_gap_is_a_negative_overlap():
+    t, d = target(), hand_design()
+    point = "ff -40 C 1.26 V"
+    freqs = fake_freqs(d, point, coarse=40.0)
+    jobs = {"fmin": (point, [(0, 0)]), "fmax": (point, [(15, 63)]),
+            "overlap": (point, [code for c in range(15) for code in ((c, 63), (c + 1, 0))])}
+    m = size.simulated_margins(d, jobs, freqs, [], t)
+    assert m["overlap"] == pytest.approx(31.5 - 40.0)

@@ -360,7 +360,10 @@ The sizer writes the design file with a header that names its command, and print
 margin with its point. When no trial meets every constraint it writes nothing, prints the best margin of
 each constraint over all trials and the margins of the trial nearest to meeting them all, names the
 constraints that no trial met and exits with 1. `--trials-log FILE` keeps every trial's choices and
-margins, and `--start DESIGN` makes a design file the first trial.
+margins, and `--start DESIGN` makes a design file the first trial. `--check DESIGN` searches nothing: it
+simulates the design's schematic, with the estimated wiring, at the codes where each constraint binds and
+at the point where the model puts its least margin, and prints each constraint's predicted and simulated
+margin (about 16 CPU-minutes for dco_conv).
 
 No trial meets the committed target (400 trials, seed 16, 24.7 CPU-minutes on 8 workers at commit
 21efc23). No trial meets the carries, and the trial nearest to every constraint misses the overlap at ff
@@ -380,8 +383,8 @@ Pelgrom estimate from the kit's mismatch parameters.
 and (15,63) at tt, and prints each code's `f_mhz`. Each code runs from a stopped ring and is timed from
 the 3rd to the 5th rise of s3. `python -m monodel.bench.precheck DESIGN --point ss,-40,1.14 --codes 0,0
 7,31` runs other codes and points. A code costs about 1.6 CPU-seconds at tt. The schematic runs up to 12 %
-slower than the extracted layout, because its devices carry full drain and source areas. The sizer does
-not call it yet (`size:precheck_rounds`).
+slower than the extracted layout, because its devices carry full drain and source areas. `monodel size
+--check` runs it; the correction rounds are not built (`size:precheck_rounds`).
 
 ## Coarse overlap
 

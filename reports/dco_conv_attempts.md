@@ -123,3 +123,68 @@ extracted netlist holds 96 transistors: 92 of the schematic and the four row-end
 The 70 ns probe at tt code (6,4) took 14.04 CPU-seconds with KLU and 30.53 with the default solver, with the
 same figures (490.842 MHz and 184.54 uA). Both ran ngspice directly on the deck that `signoff sim` wrote,
 one thread each, at the same time on an otherwise idle 8-core machine.
+
+## Sizer over every characterised point
+
+`monodel size` (README, "Sizing") was run on three targets, each with 400 trials, seed 16 and 8 workers,
+at commit 21efc23 with other work running on the machine. Every run is `monodel size TARGET --workers 8
+--trials-log FILE`, with `--start designs/dco_conv.toml` in attempts 1 and 2, whose choices hold the
+hand-sized design. No attempt found a trial that meets every constraint, so `designs/dco_conv.toml` stays
+hand-sized and the rows `size:dco_conv` and `dco:spec:coarse_overlap` stay open. The margins below are in
+MHz, and in ps for the carries, with the model's measured error already taken off; a negative margin is
+a miss.
+
+| Attempt | Target | CPU-minutes | Constraint no trial met | Nearest trial | fmin | fmax | overlap | fine_step | carries |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | `specs/dco_conv.toml`: every coarse step at every point | 24.7 | carries (best -1.05) | 371 | +9.46 | -0.40 | -8.50 (ff 125 C 1.26 V, step 0) | -1.10 (ss 60 C 1.14 V) | -1.95 |
+| 2 | `specs/attempts/dco_conv_near.toml`: only the coarse steps with an end within 10 % of 500 MHz, as coarse_overlap | 21.8 | carries (best -2.52) | 355 | +51.34 | +9.50 | -17.77 (ff 0 C 1.26 V, step 1) | -0.62 (ss -40 C 1.14 V) | -3.09 |
+| 3 | `specs/attempts/dco_conv_5_5.toml`: 5 coarse and 5 fine bits, overlap as in attempt 2 | 22.1 | carries (best -2.49) | 392 | -1.52 | -90.89 | -11.71 (ff -40 C 1.26 V, step 0) | +0.15 (sf 125 C 1.26 V) | -2.96 |
+
+The nearest trial is the one with the least sum of violations. Attempt 1's is coarse 1.2/2.4 um at
+L 0.6 um with 0.3/0.5 um units, fine 3.0/5.55 um at L 0.25 um with 0.3 um units at L 0.13 um. Attempt 2's
+is coarse 0.7/1.3 um at L 0.45 um, fine 4.3/8.6 um at L 0.13 um.
+
+### Why no trial meets the target
+
+Two constraints pull the fine range apart, and the model's errors leave no room between them.
+
+- The overlap is least at coarse step 0 or 1 at the fast points (ff at 0 to 125 C, 1.26 V), where 500 MHz
+  lies at the slowest coarse codes. There the coarse step is at its largest, because each coarse code adds
+  the same current to a small total. The fine range must exceed it by the 2.5 MHz margin.
+- The fine step is largest at the slow points (ss and sf at -40 to 60 C, 1.14 V), where 500 MHz lies at
+  the fastest coarse codes. A fine step in period is about twice as long at ss 125 C as at ff -40 C, and
+  the first step of a coarse code is about 1.5 times the mean. The fine range must stay small enough that
+  no step near 500 MHz passes 1.54 MHz (2 MHz less the model's 23 % error).
+- The range must reach 9.6 % under 500 MHz at the fastest point, because the model predicts the slow
+  codes up to 9.58 % low, which widens every coarse step.
+
+The trade is seen in one line of the search space. With the coarse bank at 2.0/4.0 um (L 0.45 um) and
+0.6/1.2 um units, fine units of 0.3 um at L 0.45 um, no trims, and the fine inverter's NMOS width w
+(PMOS 2w, L 0.13 um), `size.Evaluator` on the target of attempt 2 gives:
+
+| w (um) | overlap | fine_step | fmax | carries | supply_current (uA) |
+|---|---|---|---|---|---|
+| 3.0 | +18.74 | -1.86 | -17.44 | +1.28 | -76.5 |
+| 3.5 | +12.81 | -1.52 | -15.68 | +1.05 | -79.2 |
+| 4.0 | +8.00 | -1.13 | -14.26 | +0.89 | -87.5 |
+| 4.5 | +4.01 | -0.87 | -13.12 | +0.78 | -89.2 |
+| 5.0 | +0.63 | -0.64 | -12.20 | +0.69 | -84.4 |
+
+At 5.5 um and wider the fine inverter's PMOS passes the characterised 10 um. As w grows the overlap falls
+by about 4.5 MHz for each 0.5 um while the fine step gains about 0.25 MHz, so the overlap reaches its
+margin while the fine step is still 0.6 MHz short. With every margin set to zero (the model taken as
+exact, `build/size/zero.toml`, an analysis and not a target) the same line gives an overlap of +3.13 MHz
+and a fine step 0.18 MHz short at 5.0 um, and a search of 400 trials (`--start designs/dco_conv.toml`)
+came no nearer than a fine step 0.33 MHz and the carries 0.11 ps short. The wall therefore lies close to
+the model's own figures, and the model's errors (9.6 % on frequency, 2.5 MHz on overlap, 23 % on the fine
+step) put the target past it.
+
+The carries meet their constraint with fine units at L 0.45 um (the line above, +0.69 to +1.28 ps), whose
+input devices spread about half as much as at L 0.13 um at 0.3 um and a fifth as much at 4.8 um. The trials that come nearest to the other
+constraints keep 0.13 um units, and no trial holds both.
+
+### What would close it
+
+- A smaller model error on the fine step and the slow codes (`model:step_targets`), which is what the
+  pre-layout check's rounds are for (`size:precheck_rounds`).
+- A wider characterised fine inverter, whose PMOS the model holds to 10 um.

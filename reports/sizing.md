@@ -60,6 +60,33 @@ The coarse_overlap row (15 points, overlap bench at commit 22a7292) gives -17.06
 worst, where the sizer's overlap at every point gives -24.73 MHz at ff 125 C 1.26 V with its 2.5 MHz
 margin taken off.
 
+## Pre-layout check of the hand-sized design
+
+`monodel size specs/dco_conv.toml --check designs/dco_conv.toml` simulates the schematic with the
+estimated wiring at the codes where each constraint binds, at the point where the model puts its least
+margin: the slowest and the fastest code, both ends of every coarse step, every fine code of the coarse
+codes whose range meets 490 to 510 MHz and of their neighbours, and the 192 codes of the monotonic_mismatch
+code set at tt (608 codes at 5 points, 15.8 CPU-minutes and 2.2 minutes of wall time on 8 workers, at the
+commit that adds this section). The predicted margin has the model's error taken off; the simulated one
+is the ngspice figure against the limit alone, and the carries take the sizer's sigma.
+
+| Constraint | Point | Predicted margin | Simulated margin |
+|---|---|---|---|
+| fmin | ff -40 C 1.26 V, code (0,0) | +26.73 MHz | +78.33 MHz |
+| fmax | ss 125 C 1.14 V, code (15,63) | +75.82 MHz | +21.39 MHz |
+| overlap | ff 125 C 1.26 V, every coarse step | -24.73 MHz (step 0) | -19.38 MHz |
+| fine_step | ss -40 C 1.14 V | -0.567 MHz at (8,15) | -0.720 MHz |
+| carries | tt 27 C 1.2 V, 192 codes | -8.50 ps at (0,31) to (0,32) | -1.30 ps |
+
+The schematic runs about 10 % slower than the extracted layout (the fine point's f(0,0) is 421.7 MHz
+against the sweep's 465.9 MHz at ff), because the schematic's devices carry full drain and source areas,
+so it flatters fmin and understates fmax. Two findings hold beyond that.
+
+- The hand-sized design's fine step at ss -40 C 1.14 V is 2.72 MHz on the schematic, past the 2 MHz of
+  the fine_step row, a point that the locked corners don't sample (`reports:crossings`).
+- The carries fall short on the schematic too (-1.30 ps against 4.5 times 1.8 sigma), though by less
+  than the model says (-8.50 ps), because the model's carry decreases are low.
+
 ## Second methods
 
 Each of the sizer's own estimates was compared once with a second method.
@@ -79,7 +106,7 @@ carries err on the safe side there.
 
 ## What is not done
 
-- The pre-layout check: the runner (`monodel/bench/precheck.py`) exists, but no design has passed the
-  sizer for it to check, and the comparison of simulated with predicted margins and its three rounds are
-  not built (`size:precheck_rounds`).
+- The pre-layout check's rounds: `--check` compares simulated with predicted margins, but the rounds in
+  which the stages bench's edges join the fit and the search runs again are not built, and no design has
+  passed the sizer for them to start from (`size:precheck_rounds`).
 - Jitter is not a constraint yet, because `monodel.noise` is not built (`dco:spec:jitter`).
