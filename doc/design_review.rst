@@ -868,9 +868,10 @@ came with the sizer, the mismatch table and the coarse_overlap row.
      - CPU time read on a busy machine overstated the sweep's cost (65 against 40.5 CPU-minutes).
      - medium
      - Budget figures come from ``.ci/run`` on a clean clone on an otherwise idle machine and name their
-       run; the CPU-minutes of the coarse_overlap row and the coarse_gap fault are read from such a run.
-       The sizer's own run (24.7 CPU-minutes) ran beside other work and is named so.
-     - ``reports/bench_cost.md``; ``budget:measured``.
+       run. The coarse_overlap row took 10.7 CPU-minutes alone (``signoff sim`` one corner at a time,
+       idle machine, commit 1bc6895) and 18.0 inside ``.ci/run``, where it shares the cores, so the report
+       gives both. The sizer's own run (24.7 CPU-minutes) ran beside other work and is named so.
+     - ``reports/bench_cost.md`` (``tests/test_cost.py``); ``budget:measured``, ``budget:coarse_overlap``.
 
 Fourth review
 -------------

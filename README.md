@@ -411,6 +411,9 @@ The hand-sized design misses the row at ff at every temperature (`dco:spec:coars
 step 0 leaves a gap from 510.2 to 522.7 MHz, so the nearest row still passes there while this row fails.
 The planted fault coarse_gap (`tests/faults/coarse_gap.patch`) draws the coarse branches at twice their
 width and the fine branches at the narrowest finger, and gave -28.2 to -100.0 MHz at all 15 points.
+While the row fails without the fault, signoff can't judge the fault (`dco-conv:faults:coarse_gap`). The
+row's 15 points take 10.7 CPU-minutes alone on an idle machine, past the plan's 10
+(`budget:coarse_overlap`).
 
 ## Layout
 

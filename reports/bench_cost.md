@@ -4,27 +4,38 @@
 
 The sweep holds each of the 1024 codes for two periods on the extracted netlist, with KLU at a 10 ps
 maximum step, in eight slices of one ngspice thread each. Each figure is the CPU time (user and
-system) of a corner's slices, as the sweep command reads it from the OS, from `.ci/run` on a clean clone of commit d2cffe1, 8 cores, with nothing else running and pytest beside signoff as `make test` runs them.
+system) of a corner's slices, as the sweep command reads it from the OS, from .ci/run on a clean clone of commit 1bc6895, 8 cores, with nothing else running and pytest beside signoff as make test runs them.
 
 | Run | tt | ss | ff | Three corners | Plan's budget |
 |---|---|---|---|---|---|
-| sweep | 15.3 | 20.9 | 11.8 | 47.9 | 41 (measured) |
-| msb_quarter fault | 16.3 | 22.0 | 11.9 | 50.1 | 41 (measured) |
+| sweep | 14.9 | 20.3 | 11.5 | 46.7 | 41 (measured) |
+| msb_quarter fault | 14.4 | 18.9 | 10.7 | 44.1 | 41 (measured) |
 
 All figures are CPU-minutes.
 
-`make test` took 17.9 minutes of wall time in that run.
+## Coarse overlap
+
+The overlap bench runs at 5 temperatures at each corner. Each figure is the sum of
+ngspice's analysis time over a corner's runs in the same signoff run, without the extraction. These
+runs share the cores with the sweep's slices and pytest, so they read higher than the bench alone.
+
+| Run | tt | ss | ff | Three corners | Plan's budget |
+|---|---|---|---|---|---|
+| coarse_overlap | 9.1 | 6.1 | 2.8 | 18.0 | at most 10 |
+| coarse_gap fault | 3.5 | 4.2 | 2.4 | 10.0 | none in the plan |
+
+`make test` took 20.4 minutes of wall time in that run.
 
 ## The other benches
 
 Each figure is the CPU time of one `signoff sim` of the bench at one corner on the extracted netlist,
 the simulation and one extraction of the layout together, read from the OS one run at a time,
-from signoff sim at commit d2cffe1 with uncommitted changes.
+from signoff sim at commit 1bc6895, one run at a time on an otherwise idle machine.
 
 | Bench | tt | ss | ff | Three corners | Plan's budget |
 |---|---|---|---|---|---|
 | stop | 0.1 | 0.1 | 0.1 | 0.3 |  |
-| run500 | 0.8 | 1.6 | 0.8 | 3.2 |  |
-| enable | 1.0 | 1.8 | 0.8 | 3.6 |  |
+| run500 | 0.7 | 1.4 | 0.7 | 2.9 |  |
+| enable | 0.7 | 1.5 | 0.7 | 3.0 |  |
 
-They take 7.0 CPU-minutes in all, against the plan's 3 for run500, enable and supply.
+They take 6.1 CPU-minutes in all, against the plan's 3 for run500, enable and supply.
