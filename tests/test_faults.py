@@ -73,18 +73,22 @@ def test_patch_touches_shared_generator_code_only(patch):
     assert touched and all(t.startswith(("b/monodel/", "b/templates/")) for t in touched)
 
 
-def test_msb_quarter_draws_the_top_fine_pull_down_at_a_quarter(tmp_path):
-    # Patch a copy of the package and render it, because a patch that applies can still change nothing
+def render_patched(tmp_path, name):
+    """Patch a copy of the package with a fault and render it, because a patch that applies can still change nothing."""
     if shutil.which("patch") is None:
         pytest.fail("patch is not installed")
     for part in ("monodel", "templates", "designs"):
         shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/msb_quarter.patch")], cwd=tmp_path,
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")], cwd=tmp_path,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     rendered = subprocess.run([sys.executable, "-m", "monodel", "render", "designs/dco_conv.toml", "--build", "out"],
                               cwd=tmp_path, capture_output=True, text=True)
     assert rendered.returncode == 0, rendered.stderr
+
+
+def test_msb_quarter_draws_the_top_fine_pull_down_at_a_quarter(tmp_path):
+    render_patched(tmp_path, "msb_quarter")
 
     def widths(text, device):
         cell = text.split(".subckt dco_conv_dsc_fine", 1)[1].split(".ends", 1)[0]
@@ -100,17 +104,7 @@ def test_msb_quarter_draws_the_top_fine_pull_down_at_a_quarter(tmp_path):
 
 
 def test_coarse_gap_doubles_the_coarse_branches_and_narrows_the_fine_ones(tmp_path):
-    # Patch a copy of the package and render it, because a patch that applies can still change nothing
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not installed")
-    for part in ("monodel", "templates", "designs"):
-        shutil.copytree(ROOT / part, tmp_path / part, ignore=shutil.ignore_patterns("__pycache__"))
-    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/coarse_gap.patch")], cwd=tmp_path,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    rendered = subprocess.run([sys.executable, "-m", "monodel", "render", "designs/dco_conv.toml", "--build", "out"],
-                              cwd=tmp_path, capture_output=True, text=True)
-    assert rendered.returncode == 0, rendered.stderr
+    render_patched(tmp_path, "coarse_gap")
 
     def widths(text, cell):
         body = text.split(f".subckt dco_conv_dsc_{cell}", 1)[1].split(".ends", 1)[0]
