@@ -283,7 +283,7 @@ def carry_figures(model, d, wire, sigma_table):
 def estimated_area(d):
     """Return the layout's area in um2: device columns side by side, each as wide as its lengths."""
     def columns(cell):
-        width = cell.fixed["l"] * math.ceil(max(cell.fixed["wp"], cell.fixed["wn"]) / 4.8 - 1e-9)
+        width = cell.fixed["l"] * math.ceil(max(cell.fixed["wp"], cell.fixed["wn"]) / d.max_finger - 1e-9)
         return width + sum(b.fingers * (b.l + b.lsw) for b in cell.branches)
 
     x = AREA_X0_UM + 2 * columns(d.coarse) + columns(d.fine)
@@ -318,7 +318,7 @@ def worst(values, key):
     return min(sorted(values), key=lambda name: key(values[name]))
 
 
-def margins(figures, carries, d, target, rows, names):
+def margins(figures, carries, d, target, rows):
     """Return each constraint's margin in its unit (met where at least 0) and where it is least.
 
     figures holds each point's figures by name, carries the steps at the mismatch point; each margin
@@ -397,7 +397,7 @@ class Evaluator:
         if failed:
             return math.inf, {}, f"ranges: {failed[0]}"
         figures = {name: r for name, r in zip(self.names, results)}
-        m = margins(figures, results[-1]["carries"], d, self.target, self.rows, self.names)
+        m = margins(figures, results[-1]["carries"], d, self.target, self.rows)
         return max(r["idd"] for r in results[:-1]), m, None
 
 

@@ -135,7 +135,7 @@ def hand_design():
 
 def test_each_margin_is_worked_by_hand_at_one_point():
     t, rows, d = target(), limits.load(), hand_design()
-    m = size.margins({"p": point()}, carries(), d, t, rows, ["p"])
+    m = size.margins({"p": point()}, carries(), d, t, rows)
     # fmin: 500 (1 - 0.096) - 400 = 52 MHz; fmax: 600 - 500 (1 + 0.013) = 93.5 MHz
     assert m["fmin"][0] == pytest.approx(52.0)
     assert m["fmax"][0] == pytest.approx(93.5)
@@ -155,7 +155,7 @@ def test_the_worst_point_is_picked_in_both_orders(names):
     values = {"a": point(fmin=440.0, fmax=560.0, idd=150.0, overlaps={0: 3.0, 1: 9.0}),
               "b": point(fmin=420.0, fmax=580.0, idd=250.0, overlaps={0: 8.0, 1: 2.9})}
     figures = {name: values[name] for name in names}
-    m = size.margins(figures, carries(), d, t, rows, list(names))
+    m = size.margins(figures, carries(), d, t, rows)
     assert m["fmin"][1] == "a"
     assert m["fmax"][1] == "a"
     assert m["supply_current"][1] == "b"
@@ -168,20 +168,20 @@ def test_the_least_carry_margin_is_picked_in_both_orders(order):
     t, rows, d = target(), limits.load(), hand_design()
     steps = [{"step": ((0, 15), (0, 16)), "decrease_ps": 5.0, "sigma_ps": 0.3},
              {"step": ((0, 31), (0, 32)), "decrease_ps": 5.0, "sigma_ps": 0.5}][::order]
-    m = size.margins({"p": point()}, steps, d, t, rows, ["p"])
+    m = size.margins({"p": point()}, steps, d, t, rows)
     assert m["carries"][1].startswith("(0, 31) to (0, 32)")
 
 
 @pytest.mark.parametrize("overlap, met", [(2.49, False), (2.51, True)])
 def test_an_overlap_just_inside_its_margin_fails(overlap, met):
     t, rows, d = target(), limits.load(), hand_design()
-    m = size.margins({"p": point(overlaps={0: overlap})}, carries(), d, t, rows, ["p"])
+    m = size.margins({"p": point(overlaps={0: overlap})}, carries(), d, t, rows)
     assert (m["overlap"][0] >= 0) == met
 
 
 def test_no_fine_step_near_the_target_fails_the_constraint():
     t, rows, d = target(), limits.load(), hand_design()
-    m = size.margins({"p": point(step=None)}, carries(), d, t, rows, ["p"])
+    m = size.margins({"p": point(step=None)}, carries(), d, t, rows)
     assert m["fine_step"][0] == -math.inf
 
 
