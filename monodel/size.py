@@ -13,6 +13,7 @@ from pathlib import Path
 
 from monodel import design as design_mod
 from monodel import limits, steps
+from monodel.bench import precheck
 from monodel.kits import ihp_sg13g2 as kit
 from monodel.model import delay, fit, ring, wiring
 
@@ -21,8 +22,6 @@ GRID_UM = 0.05
 WINDOW_MHZ = steps.WINDOW_MHZ
 # Relative drive step of a branch for the period's sensitivity to its mismatch
 DRIVE_STEP = 0.01
-# Load on OUT in the benches
-OUT_LOAD_FF = 10.0
 # Layout width of the hand-sized dco_conv less its device columns, and its height (draw at commit f7cff3a)
 AREA_X0_UM = 63.30
 AREA_HEIGHT_UM = 29.58
@@ -180,7 +179,7 @@ def supply_current_ua(model, d, code, wire, f_mhz):
     first = [{"role": "fixed", "wp": d.buffer[0].wp, "wn": d.buffer[0].wn, "l": d.buffer[0].l}]
     second = [{"role": "fixed", "wp": d.buffer[1].wp, "wn": d.buffer[1].wn, "l": d.buffer[1].l}]
     own = lambda parts: sum(delay.stage_terms(model, parts, "inverter", e)["c_self"] for e in delay.EDGES) / 2
-    c_buffer = own(first) + delay.stage_input(model, second, "inverter", "rise") + own(second) + OUT_LOAD_FF
+    c_buffer = own(first) + delay.stage_input(model, second, "inverter", "rise") + own(second) + precheck.OUT_LOAD_FF
     return f_mhz * model["vdd"] * (c_ring + c_buffer) * 1e-3
 
 
@@ -291,11 +290,11 @@ def estimated_area(d):
 
 
 def _figures_at(args):
-    data, index, wire, overlap_pct = args
+    data, index, wire, target_mhz, overlap_pct = args
     d = build(data)
     model = _POINTS[index]
     try:
-        return {"ok": True, **point_figures(model, d, wire, overlap_pct=overlap_pct)}
+        return {"ok": True, **point_figures(model, d, wire, target_mhz, overlap_pct=overlap_pct)}
     except delay.ModelError as err:
         return {"ok": False, "error": f"{model['process']} {model['temp_c']:g} C {model['vdd']:g} V: {err}"}
 
@@ -390,7 +389,8 @@ class Evaluator:
         except design_mod.DesignError as err:
             return math.inf, {}, f"design: {err}"
         wire = wiring.estimated(d)
-        jobs = [(data, i, wire, self.target["target"].get("overlap_pct")) for i in range(len(self.names))]
+        t = self.target["target"]
+        jobs = [(data, i, wire, float(t["target_mhz"]), t.get("overlap_pct")) for i in range(len(self.names))]
         results = self._map(_figures_at, jobs)
         results += self._map(_carries_at, [(data, self.mismatch_index, wire, self.sigma_path)])
         failed = [r["error"] for r in results if not r["ok"]]
@@ -476,7 +476,7 @@ def point_of(name):
         raise SizeError(f"no point in {name!r}") from err
 
 
-def check_jobs(d, margin, model_at, wire, target_mhz=500.0, window=WINDOW_MHZ):
+def check_jobs(d, margin, model_at, wire, window=WINDOW_MHZ):
     """Return {constraint: (point, codes)}: the codes each constraint binds at, where the model puts its least margin.
 
     The fine step takes every code of each coarse code whose predicted range meets the window, and of the
@@ -514,7 +514,8 @@ def simulated_margins(d, jobs, freqs, carries, target):
     overlaps = {c: f(point, (c, top)) - f(point, (c + 1, 0)) for c in steps}
     pct = target["target"].get("overlap_pct")
     if pct is not None:
-        low, high = 500.0 * (1 - pct / 100), 500.0 * (1 + pct / 100)
+        target_mhz = float(target["target"]["target_mhz"])
+        low, high = target_mhz * (1 - pct / 100), target_mhz * (1 + pct / 100)
         overlaps = {c: v for c, v in overlaps.items()
                     if any(low <= f(point, x) <= high for x in ((c, top), (c + 1, 0)))}
     out["overlap"] = min(overlaps.values()) if overlaps else -math.inf
@@ -535,7 +536,6 @@ def simulated_margins(d, jobs, freqs, carries, target):
 def check(target, design_path, run_dir, workers, log=print):
     """Simulate a design's schematic at the codes each constraint binds at; return (predicted, simulated) margins."""
     from monodel import mismatch
-    from monodel.bench import precheck
 
     data = tomllib.loads(Path(design_path).read_text())
     d = design_mod.load(design_path)
@@ -677,7 +677,8 @@ def main(argv=None):
         print(f"size: FAILED: no trial met {', '.join(missed) if missed else 'every constraint at once'}")
         return 1
     margin = {k: tuple(v) for k, v in chosen.user_attrs["margins"].items()}
-    print(f"size: chose trial {chosen.number}: worst supply current {chosen.value:.1f} uA at 500 MHz")
+    print(f"size: chose trial {chosen.number}: worst supply current {chosen.value:.1f} uA at "
+          f"{target['target']['target_mhz']:g} MHz")
     for line in margin_lines(margin):
         print(line)
     out = Path(args.out or target["target"]["design"])

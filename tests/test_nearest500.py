@@ -116,16 +116,19 @@ def runs(tmp_path_factory):
         yield futures
 
 
-def figures(runs, bench, case):
-    """Return the run's name = value figures and its log, failing on an error or an unfinished deck."""
-    result = runs[bench, case].result()
+def read_run(result, label):
+    """Return a run's name = value figures and its log, failing on an error or an unfinished deck."""
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-3000:]
     assert not re.search(r"^\s*error", log, re.M | re.I), log[-3000:]
     assert "Total analysis time" in log, f"the deck stopped before its end\n{log[-3000:]}"
     found = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    print(f"{bench} {case}: {found}")
+    print(f"{label}: {found}")
     return found, log
+
+
+def figures(runs, bench, case):
+    return read_run(runs[bench, case].result(), f"{bench} {case}")
 
 
 def test_oscillators_set_up_each_case():

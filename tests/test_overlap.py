@@ -10,7 +10,7 @@ import pytest
 from monodel import design as design_module
 from monodel import render
 from tests.conftest import CASES, DESIGN
-from tests.test_nearest500 import FIGURE, FINE_CODES, Oscillator, deck, simulate
+from tests.test_nearest500 import FINE_CODES, Oscillator, deck, read_run, simulate
 
 TOP = FINE_CODES - 1
 STEPS = 15
@@ -68,15 +68,7 @@ def runs(tmp_path_factory):
 
 
 def figures(runs, case):
-    """Return the run's name = value figures and its log, failing on an error or an unfinished deck."""
-    result = runs[case].result()
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-3000:]
-    assert not re.search(r"^\s*error", log, re.M | re.I), log[-3000:]
-    assert "Total analysis time" in log, f"the deck stopped before its end\n{log[-3000:]}"
-    found = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    print(f"overlap {case}: {found}")
-    return found, log
+    return read_run(runs[case].result(), f"overlap {case}")
 
 
 def test_oscillators_set_up_each_case():

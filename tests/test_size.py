@@ -334,3 +334,12 @@ def test_a_simulated_gap_is_a_negative_overlap():
             "overlap": (point, [code for c in range(15) for code in ((c, 63), (c + 1, 0))])}
     m = size.simulated_margins(d, jobs, freqs, [], t)
     assert m["overlap"] == pytest.approx(31.5 - 40.0)
+
+
+def test_the_overlap_window_follows_the_target_frequency(tt):
+    d = hand_design()
+    wire = {"s0": 15.0, "s1": 22.0, "s2": 30.0, "s3": 21.0}
+    at_500 = set(size.point_figures(tt, d, wire, 500.0, overlap_pct=10)["overlaps"])
+    at_400 = set(size.point_figures(tt, d, wire, 400.0, overlap_pct=10)["overlaps"])
+    print(f"overlap: steps near 500 MHz {sorted(at_500)}, near 400 MHz {sorted(at_400)}")
+    assert at_400 and min(at_400) < min(at_500)
