@@ -82,7 +82,7 @@ verify: venv
 views: build
 	$(MAKE) --no-print-directory verify
 	cp $(BUILD)/cells/$(TOP).spice cells/$(TOP).spice
-	cp $(BUILD)/benches/sweep.sp $(BUILD)/benches/run500.sp $(BUILD)/benches/enable.sp $(BUILD)/benches/overlap.sp benches/
+	cp $(BUILD)/benches/sweep.sp $(BUILD)/benches/run500.sp $(BUILD)/benches/enable.sp $(BUILD)/benches/supply.sp $(BUILD)/benches/overlap.sp benches/
 	cp $(BUILD)/lef/$(TOP).lef views/lef/$(TOP).lef
 	mkdir -p views/predicted && cp $(BUILD)/predicted/$(TOP).*.csv views/predicted/
 

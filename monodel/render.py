@@ -7,7 +7,7 @@ import jinja2
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 TITLES = {"conv": "conventional digitally controlled ring oscillator"}
-BENCHES = ("sweep", "run500", "enable", "overlap")
+BENCHES = ("sweep", "run500", "enable", "supply", "overlap")
 
 # Searches for the code nearest 500 MHz: maximum step, first stop time of a trial, runs of a trial
 STEP = "10p"

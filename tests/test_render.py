@@ -130,4 +130,4 @@ def test_render_writes_every_bench(design, tmp_path):
     render.write(design, tmp_path)
     names = sorted(p.name for p in (tmp_path / "benches").iterdir())
     print(names)
-    assert names == ["enable.sp", "overlap.sp", "run500.sp", "sweep.sp"]
+    assert names == ["enable.sp", "overlap.sp", "run500.sp", "supply.sp", "sweep.sp"]
