@@ -16,7 +16,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
-.PHONY: dco size mismatch precheck test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods cost characterise fit verify accuracy accuracy-report table2 idsat clean
+.PHONY: dco size mismatch precheck test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods pnoise-study cost characterise fit verify accuracy accuracy-report table2 idsat clean
 
 # Main job: the design sized from its target over every characterised point (the committed models and
 # mismatch table), built, every code predicted from its extracted layout, and every row's margin beside the
@@ -164,16 +164,26 @@ idsat:
 	@grep '_ua_per_um = ' $(BUILD)/idsat/tt.log || { echo "idsat: no figures"; exit 1; }
 
 # Second methods on the signoff run just made: the sweep's period against the probe bench, run500's idd
-# against the lumped schematic, run500's code against the sweep's nearest (about 2 CPU-minutes)
+# against the lumped schematic, run500's code against the sweep's nearest, and at tt the period jitter
+# that pnoise's white phase noise gives against the jitter bench's (about 2 CPU-minutes)
 methods: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.methods --run $(BUILD)/signoff/dco-$(RING) \
 	    --design $(DESIGN) --out $(BUILD)/methods
 
+# Phase noise of that run's pnoise bench against a long noisy transient by Welch's method and against the
+# white FM of the jitter bench's period jitter, at tt (about 45 CPU-minutes on 4 workers; not in make test)
+pnoise-study: venv
+	$(PY) -m monodel.bench.pnoise --study $(BUILD)/pnoise-study \
+	    --isf-run $(BUILD)/signoff/dco-$(RING)/spec/pnoise/tt \
+	    --jitter-log $(BUILD)/signoff/dco-$(RING)/spec/jitter/tt/command.log
+
 # CPU time of every bench: the sweep from the signoff run's logs, the others by signoff sim one at a time
 # (minutes; not in make test, run it on an otherwise idle machine)
+# COST_ARGS passes the run's names and wall times (--where, --ci-seconds, --two-cores-seconds, --two-cores-where)
+COST_ARGS ?=
 cost: venv
 	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel.bench.cost $(BUILD)/signoff/dco-$(RING) \
-	    --benches stop,run500,enable,overlap --report reports/bench_cost.md
+	    --benches stop,run500,enable,supply@tt,jitter,pnoise@tt,overlap --report reports/bench_cost.md $(COST_ARGS)
 
 # Characterisation of unit branches and gates at every corner point into data/char (590 CPU-minutes on
 # 8 workers in two runs, reports/delay_model.md; not in make test, and make dco reads the committed models)

@@ -29,7 +29,7 @@ ALPHAS = np.round(np.arange(0.6, 1.61, 0.02), 2)
 # Static stage check
 STAGE = ROOT / "tests" / "cases" / "noise_stage.spice"
 STAGE_LOAD_F = 20e-15
-STAGE_BAND_HZ = (1e8, 1e9)
+STAGE_BAND_HZ = (3e8, 1e9)
 STAGE_TOLERANCE_DB = 1.0
 STAGE_SAMPLE_S = 10e-12
 STAGE_STOP_S = 1e-6

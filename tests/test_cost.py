@@ -137,3 +137,38 @@ def test_a_missing_coarse_gap_fault_run_fails(tmp_path):
     shutil.rmtree(tmp_path / "faults" / "coarse_gap")
     with pytest.raises(cost.CostError, match="no coarse_gap fault run"):
         cost.measure(tmp_path)
+
+
+def test_a_bench_named_at_one_corner_runs_there_only():
+    seen = []
+
+    def run(config, bench, corner):
+        seen.append((bench, corner))
+        return 60.0
+
+    figures = cost.bench_minutes(["supply@tt", "jitter"], run=run)
+    print(figures)
+    assert seen == [("supply", "tt"), ("jitter", "tt"), ("jitter", "ss"), ("jitter", "ff")]
+    assert figures["supply"] == {"tt": 1.0}
+
+
+@pytest.mark.parametrize("spec", ["pnoise@xx", "@tt", "supply@tt+sf"])
+def test_a_garbled_bench_item_fails(spec):
+    with pytest.raises(cost.CostError):
+        cost.bench_corners(spec)
+
+
+def test_report_sets_each_bench_against_its_budget_line(tmp_path):
+    write_run(tmp_path, {"tt": 600, "ss": 900, "ff": 300})
+    benches = {"run500": {"tt": 0.5, "ss": 1.0, "ff": 0.5}, "enable": {"tt": 0.5, "ss": 1.0, "ff": 0.5},
+               "supply": {"tt": 1.1}, "jitter": {"tt": 2.5, "ss": 3.0, "ff": 2.0}, "pnoise": {"tt": 3.5}}
+    text = cost.report(cost.measure(tmp_path), None, "a test run", benches, "a second test run",
+                       (4500.0, "a two-core test run"))
+    print(text)
+    # run500, enable and supply: 2.0 + 2.0 + 1.1 = 5.1 against 3; jitter 7.5 against 6; pnoise 3.5 against 3
+    assert "run500, enable, supply take 5.1 CPU-minutes against the plan's 3." in text
+    assert "jitter takes 7.5 CPU-minutes against the plan's 6." in text
+    assert "pnoise takes 3.5 CPU-minutes against the plan's 3." in text
+    assert "| supply | 1.1 | not run | not run | 1.1 |  |" in text
+    assert "| jitter | 2.5 | 3.0 | 2.0 | 7.5 | 6 |" in text
+    assert "75.0 minutes of wall time on two cores, from a two-core test run" in text

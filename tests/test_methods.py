@@ -117,3 +117,43 @@ def test_report_names_its_run():
     text = methods.report(rows, "make methods at commit abc1234")
     print(text)
     assert "commit abc1234" in text and "| tt | (4,25) | (4,25) |" in text
+
+
+def test_jitter_from_white_phase_noise_by_hand():
+    # L(1 MHz) = -100 dBc/Hz = 1e-10 at f0 = 500 MHz: sigma_T^2 = 1e-10 * 1e12 / 1.25e26 = 8e-25 s^2, 0.894427 ps
+    sigma = methods.white_fm_jitter_ps(-100.0, 500.0)
+    print(sigma)
+    assert sigma == pytest.approx(0.894427, rel=1e-6)
+    with pytest.raises(methods.MethodsError):
+        methods.white_fm_jitter_ps(-100.0, 0.0)
+
+
+# 0.894427 ps from phase noise lies 30 % above a jitter bench figure of 0.688021 ps, 30 % below 1.277753 ps
+@pytest.mark.parametrize("period_jitter_ps, met", [(0.6890, True), (0.6870, False), (1.2770, True), (1.2785, False)])
+def test_jitter_difference_just_inside_and_past_its_limit(period_jitter_ps, met):
+    row = methods.judge_jitter({"pn_jitter_ps": methods.white_fm_jitter_ps(-100.0, 500.0),
+                                "period_jitter_ps": period_jitter_ps})
+    print(row["jitter_pct"])
+    assert row["jitter_met"] is met
+
+
+def test_jitter_row_read_from_the_run(tmp_path):
+    for bench, text in (("pnoise", "pnoise: code 281\nf_mhz = 500\npn_white_1mhz_dbc = -100\n"),
+                        ("jitter", "jitter: code 281\nperiod_jitter_ps = 0.8\n")):
+        log = tmp_path / "spec" / bench / "tt" / "command.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+    row = methods.judge_jitter(methods.jitter_row(tmp_path))
+    print(row)
+    assert row["pn_jitter_ps"] == pytest.approx(0.894427, rel=1e-6)
+    assert row["jitter_pct"] == pytest.approx(11.8034, rel=1e-4)
+    text = methods.report([], "a test run", row)
+    assert "| tt | 500.00 | -100.00 | 0.8944 | 0.8000 | +11.8 % |" in text
+
+
+def test_missing_jitter_log_fails(tmp_path):
+    log = tmp_path / "spec" / "pnoise" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("f_mhz = 500\npn_white_1mhz_dbc = -100\n")
+    with pytest.raises(methods.MethodsError):
+        methods.jitter_row(tmp_path)

@@ -19,6 +19,10 @@ OVERLAP_POINTS = 5
 # Plan's budget table, CPU-minutes for three corners
 BUDGET = {"sweep": "41 (measured)", "msb_quarter": "41 (measured)", "others": "3 for run500, enable and supply",
           "coarse_overlap": "at most 10", "coarse_gap": "none in the plan"}
+# Benches the plan budgets apart, CPU-minutes at the corners they run at; run500, enable and supply share one line
+BENCH_BUDGET = {"jitter": 6.0, "pnoise": 3.0}
+SHARED = ("run500", "enable", "supply")
+SHARED_BUDGET = 3.0
 
 
 class CostError(ValueError):
@@ -96,13 +100,27 @@ def simulated_seconds(config, bench, corner):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
+def bench_corners(spec):
+    """Return (bench, corners) of a --benches item: NAME at every corner, or NAME@tt+ss at those named."""
+    name, _, named = spec.partition("@")
+    corners = tuple(named.split("+")) if named else CORNERS
+    unknown = [c for c in corners if c not in CORNERS]
+    if not name or unknown:
+        raise CostError(f"bench {spec!r}: no name, or corners outside {', '.join(CORNERS)}")
+    return name, corners
+
+
 def bench_minutes(benches, corners=CORNERS, run=None, config="signoff/dco.toml"):
-    """Return {bench: {corner: minutes}}, one `signoff sim` at a time; run(config, bench, corner) gives seconds."""
+    """Return {bench: {corner: minutes}}, one `signoff sim` at a time; run(config, bench, corner) gives seconds.
+
+    A bench given as NAME@tt runs at the corners named only.
+    """
     run = run or simulated_seconds
     out = {}
-    for bench in benches:
+    for spec in benches:
+        bench, named = bench_corners(spec)
         out[bench] = {}
-        for corner in corners:
+        for corner in (named if "@" in spec else corners):
             seconds = run(config, bench, corner)
             if not seconds > 0:
                 raise CostError(f"{bench} at {corner}: {seconds} CPU-seconds")
@@ -112,11 +130,24 @@ def bench_minutes(benches, corners=CORNERS, run=None, config="signoff/dco.toml")
 
 
 def _row(name, per_corner, budget):
-    cells = " | ".join(f"{per_corner[c]:.1f}" for c in CORNERS)
+    cells = " | ".join(f"{per_corner[c]:.1f}" if c in per_corner else "not run" for c in CORNERS)
     return f"| {name} | {cells} | {sum(per_corner.values()):.1f} | {budget} |"
 
 
-def report(figures, ci_seconds, where, benches=None, bench_where=None):
+def budget_lines(benches):
+    """Return a sentence for each budget line of the plan that the benches fill."""
+    lines = []
+    shared = [b for b in SHARED if b in benches]
+    if shared:
+        total = sum(sum(benches[b].values()) for b in shared)
+        lines.append(f"{', '.join(shared)} take {total:.1f} CPU-minutes against the plan's {SHARED_BUDGET:g}.")
+    for name, budget in BENCH_BUDGET.items():
+        if name in benches:
+            lines.append(f"{name} takes {sum(benches[name].values()):.1f} CPU-minutes against the plan's {budget:g}.")
+    return lines
+
+
+def report(figures, ci_seconds, where, benches=None, bench_where=None, two_cores=None):
     main, fault = figures["main"], figures["msb_quarter"]
     lines = [
         "# Bench cost",
@@ -160,8 +191,13 @@ def report(figures, ci_seconds, where, benches=None, bench_where=None):
             "| Bench | tt | ss | ff | Three corners | Plan's budget |",
             "|---|---|---|---|---|---|",
         ]
-        lines += [_row(name, per_corner, "") for name, per_corner in benches.items()]
-        lines += ["", f"They take {total:.1f} CPU-minutes in all, against the plan's {BUDGET['others']}."]
+        lines += [_row(name, per_corner, f"{BENCH_BUDGET[name]:g}" if name in BENCH_BUDGET else "")
+                  for name, per_corner in benches.items()]
+        lines += ["", f"They take {total:.1f} CPU-minutes in all. " + " ".join(budget_lines(benches))]
+    if two_cores:
+        seconds, run = two_cores
+        lines += ["", "## Two cores", "",
+                  f"`.ci/run` took {seconds / 60:.1f} minutes of wall time on two cores, from {run}."]
     return "\n".join(lines) + "\n"
 
 
@@ -173,6 +209,8 @@ def main(argv=None):
     parser.add_argument("--report", help="write a Markdown report here")
     parser.add_argument("--benches", help="deck benches to time with signoff sim, comma-separated (minutes)")
     parser.add_argument("--config", default="signoff/dco.toml")
+    parser.add_argument("--two-cores-seconds", type=float, help="wall time of .ci/run pinned to two cores")
+    parser.add_argument("--two-cores-where", help="that run, for the report")
     args = parser.parse_args(argv)
     try:
         figures = measure(args.run)
@@ -184,8 +222,11 @@ def main(argv=None):
         text = ", ".join(f"{c} {m:.2f}" for c, m in per_corner.items())
         print(f"cost: {name}: {text} CPU-minutes, {sum(per_corner.values()):.2f} in all")
     if args.report:
+        two_cores = None
+        if args.two_cores_seconds:
+            two_cores = (args.two_cores_seconds, args.two_cores_where or "an unnamed run")
         Path(args.report).write_text(report(figures, args.ci_seconds, args.where or f"make test at {commit()}",
-                                            benches, f"signoff sim at {commit()}"))
+                                            benches, f"signoff sim at {commit()}", two_cores))
         print(f"cost: wrote {args.report}")
     return 0
 

@@ -16,14 +16,14 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 SEARCH = ROOT / "benches" / "run500.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
-SAMPLE_S = 20e-12
+SAMPLE_S = 50e-12
 STEP_S = 10e-12
 SETTLE_PERIODS = 20
 PERIODS = 160
 MIN_PERIODS = 150
 FLOOR_RATIO = 0.1
-# Keep the sources' breakpoints in the floor run: amplitudes this small add no jitter a run can see
-FLOOR_SCALE = 1e-9
+# Zero sources still break the time step at every sample, so the floor run keeps the noisy run's grid
+FLOOR_SCALE = 0.0
 WORKERS = 4
 
 

@@ -1,6 +1,7 @@
-"""Second methods for the run500 figures and the sweep's period."""
+"""Second methods for the run500 figures, the sweep's period and the period jitter."""
 
 import argparse
+import math
 import re
 import sys
 from pathlib import Path
@@ -10,6 +11,8 @@ from monodel.bench import commit, crosscheck, probe, sweep
 CORNERS = ("tt", "ss", "ff")
 PERIOD_PCT = 0.1
 IDD_PCT = 25.0
+JITTER_PCT = 30.0
+OFFSET_HZ = 1e6
 TARGET_MHZ = 500.0
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
@@ -73,6 +76,31 @@ def compare_code(table, code, tie_mhz):
     return best, least, distance, code == best or distance - least <= tie_mhz
 
 
+def white_fm_jitter_ps(pn_dbc, f_mhz, offset_hz=OFFSET_HZ):
+    """Return the RMS period jitter in ps of white FM noise of L(f) = f0^3 sigma_T^2 / f^2, from L at an offset."""
+    if f_mhz <= 0 or offset_hz <= 0:
+        raise MethodsError(f"carrier {f_mhz} MHz or offset {offset_hz} Hz is not positive")
+    f0 = f_mhz * 1e6
+    return math.sqrt(10 ** (pn_dbc / 10) * offset_hz ** 2 / f0 ** 3) * 1e12
+
+
+def jitter_row(run, corner="tt"):
+    """Return the pnoise bench's white phase noise as a period jitter beside the jitter bench's figure."""
+    spec = Path(run) / "spec"
+    pn = figures(spec / "pnoise" / corner / "command.log", ("pn_white_1mhz_dbc", "f_mhz"))
+    jitter = figures(spec / "jitter" / corner / "command.log", ("period_jitter_ps",))
+    return {"corner": corner, "pn_white_dbc": pn["pn_white_1mhz_dbc"], "f_mhz": pn["f_mhz"],
+            "pn_jitter_ps": white_fm_jitter_ps(pn["pn_white_1mhz_dbc"], pn["f_mhz"]),
+            "period_jitter_ps": jitter["period_jitter_ps"]}
+
+
+def judge_jitter(row, pct=JITTER_PCT):
+    """Add the difference of the jitter from phase noise against the jitter bench's, and its verdict."""
+    row["jitter_pct"] = difference_pct(row["pn_jitter_ps"], row["period_jitter_ps"])
+    row["jitter_met"] = abs(row["jitter_pct"]) <= pct
+    return row
+
+
 def corner_rows(run, corner):
     """Return the run500 figures and the sweep table of one corner of a signoff run folder."""
     spec = Path(run) / "spec"
@@ -104,7 +132,7 @@ def _pair(code):
     return f"({code[0]},{code[1]})"
 
 
-def report(rows, where):
+def report(rows, where, jitter=None):
     lines = [
         "# Second methods for run500 and the sweep",
         "",
@@ -130,6 +158,22 @@ def report(rows, where):
         f"The limits are {PERIOD_PCT} % for the period, {IDD_PCT:g} % for idd, and the sweep's nearest code for",
         f"run500's code (another code only as a tie within {TARGET_MHZ * PERIOD_PCT / 100:g} MHz of the least distance).",
     ]
+    if jitter:
+        lines += [
+            "",
+            "## Period jitter",
+            "",
+            "The pnoise bench's white phase noise at 1 MHz is taken as white FM noise, L(f) = f0^3 sigma_T^2 / f^2,",
+            "and the period jitter sigma_T it gives is compared with the jitter bench's RMS period jitter from the",
+            "same run. The difference is the figure from phase noise less the jitter bench's, over the latter's.",
+            "",
+            "| Corner | f0 (MHz) | White L(1 MHz) (dBc/Hz) | sigma_T from L (ps) | Jitter bench (ps) | Difference |",
+            "|---|---|---|---|---|---|",
+            f"| {jitter['corner']} | {jitter['f_mhz']:.2f} | {jitter['pn_white_dbc']:.2f} | "
+            f"{jitter['pn_jitter_ps']:.4f} | {jitter['period_jitter_ps']:.4f} | {jitter['jitter_pct']:+.1f} % |",
+            "",
+            f"The limit is {JITTER_PCT:g} %.",
+        ]
     return "\n".join(lines) + "\n"
 
 
@@ -175,6 +219,9 @@ def main(argv=None):
                          "sweep_ps": table[code]})
             print(f"methods: {corner}: run500 code {_pair(code)}, idd_ua {run500['idd_ua']:.2f}", flush=True)
 
+        # Period jitter from the phase noise, which the run holds at tt only
+        jitter = judge_jitter(jitter_row(args.run)) if "tt" in corners else None
+
         # One corner at a time, because signoff sim keeps one run folder a bench
         for row in rows:
             sims = simulate(args.config, row["corner"], row["code"], out)
@@ -195,8 +242,14 @@ def main(argv=None):
                 failed.append(f"{what} at {r['corner']}")
     print(f"methods: largest period difference {worst_period['period_pct']:+.3f} % at {worst_period['corner']}, "
           f"largest idd difference {worst_idd['idd_pct']:+.1f} % at {worst_idd['corner']}")
+    if jitter:
+        print(f"methods: tt period jitter {jitter['pn_jitter_ps']:.4f} ps from white phase noise "
+              f"{jitter['pn_white_dbc']:.2f} dBc/Hz at 1 MHz, jitter bench {jitter['period_jitter_ps']:.4f} ps, "
+              f"{jitter['jitter_pct']:+.1f} %")
+        if not jitter["jitter_met"]:
+            failed.append("jitter at tt")
     path = out / "second_methods.md"
-    path.write_text(report(rows, args.where or f"make methods at {commit()}"))
+    path.write_text(report(rows, args.where or f"make methods at {commit()}", jitter))
     print(f"methods: wrote {path}")
     if failed:
         print(f"methods: FAIL: {', '.join(failed)}", file=sys.stderr)

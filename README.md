@@ -415,6 +415,45 @@ While the row fails without the fault, signoff can't judge the fault (`dco-conv:
 row's 15 points take 10.7 CPU-minutes alone on an idle machine, past the plan's 10
 (`budget:coarse_overlap`).
 
+## Noise, jitter and supply sensitivity
+
+Three benches work at the code nearest 500 MHz, which each finds with run500's search at its own corner.
+
+| Bench | Corners | Method | Prints |
+|---|---|---|---|
+| jitter (`python -m monodel.bench.jitter`) | tt, ss, ff | trnoise sources sized from .noise, then a noisy and a noiseless transient side by side: 20 periods to settle, 160 timed on OUT's rising edges | `period_jitter_ps` (RMS of the periods about their mean), `floor_jitter_ps`, `periods`, `sample_ps`, `step_ps`, `code`, `f_mhz` |
+| pnoise (`python -m monodel.bench.pnoise`) | tt | impulse sensitivity of each ring net from short noiseless transients, with the .noise densities | `pn_1mhz_dbc` and its white part, and the sensitivity figures |
+| supply (`benches/supply.sp`, from `templates/bench/supply.sp.j2`) | tt | the code at 1.14, 1.2 and 1.26 V, each from a stopped state, 10 periods timed after 3 | `sens_pct_per_pct`, `f_low_mhz`, `f_nom_mhz`, `f_high_mhz`, `code` |
+
+`monodel.noise` sizes the sources. It finds the DC operating point of the block at the code with EN high.
+A ring has no stable DC point, so this is its balanced point, where every stage sits at its switching
+point. Each transistor is then copied alone into a deck at its own terminal voltages, and .noise gives its
+drain current density from 1 kHz to 10 GHz. A fit of white + k / f^alpha to each density sets one trnoise
+current source across the device's channel in a copy of the netlist. The copy's first line names the
+sample time, the seed and the corner. The white amplitude is sqrt(S / (2 T)) for a sample time T, and the
+1/f amplitude follows Kasdin's sequence, whose density is 2 A^2 T / (2 pi f T)^alpha. .noise does not run
+with KLU, so the noise decks select the sparse solver.
+
+The jitter bench fails when the noiseless run's jitter (the numerical floor) is not under a tenth of the
+noisy figure, when fewer than 150 periods are timed, or when a run or a reader fails. Sources at zero
+amplitude still break the time step at every sample, so the floor run keeps the noisy run's time grid.
+The seed is signoff's, so two runs print the same figure.
+
+You can run them alone:
+
+    signoff sim signoff/dco.toml jitter --corner tt,ss,ff
+    signoff sim signoff/dco.toml pnoise --corner tt
+    signoff sim signoff/dco.toml supply --corner tt
+
+`python -m monodel.noise --check-stage RUN` checks the sources on one static stage, an inverter with its
+input tied to its output (`tests/cases/noise_stage.spice`, 20 fF load), at tt. The output density of a
+transient with the sources, by Welch's method, must match .noise within 1 dB from 300 MHz to 1 GHz, where the output is white.
+`tests/test_noise.py` runs it, and runs it again on a copy patched by
+`tests/faults/noise/double_source.patch`, which doubles one source, and that copy must fail.
+
+The report "Noise and jitter" (`reports/noise_jitter.md`) holds the figures, the sample-time check and the
+comparisons of the phase noise.
+
 ## Layout
 
 `monodel layout` runs `monodel/layout/draw.py` in KLayout. Devices are the kit's PCells, one finger each,
