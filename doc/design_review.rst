@@ -1103,3 +1103,70 @@ with the sweep of ``make signoff`` on the working tree of commit 4ec1731.
      - The test names the slow stage as the tables do (``@heavy:slow``); the tables' names are unique
        in a family, which ``tests/test_char.py::test_every_family_has_fitted_and_held_back_stages`` holds.
      - ``tests/test_char.py::test_rows_of_a_table_are_reused_only_for_a_deck_whose_stages_it_holds``.
+
+Noise, jitter and supply sensitivity
+------------------------------------
+
+These rows follow the budget finding Q7 of the fourth review and the cases met while the noise benches
+were built. Each names the run that measured it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q7
+     - CI misses 60 minutes on 2 cores: from the 109 CPU-minutes measured at 72805f5, adding carries,
+       coarse_overlap, jitter, pnoise and supply gives about 190 CPU-minutes, about 95 minutes on 2 cores.
+     - medium
+     - The 2-core figure is read with ``.ci/run`` on a clean clone pinned to two cores (``taskset -c
+       0,1``) and written down; no corner, sample or code is dropped. TWO_CORE_FIGURE
+     - ``reports/bench_cost.md``, "Two cores". Open: ``budget:measured``.
+   * - N1
+     - .noise stops with "Noise simulation is not (yet) supported with 'option KLU'", and signoff's header
+       selects KLU, so every noise deck failed.
+     - high
+     - The noise decks add ``.option sparse`` after the header; the transients keep KLU.
+     - ``tests/test_noise.py::test_static_stage_matches_noise_analysis`` (its header selects KLU).
+   * - N2
+     - In the static stage check over 100 MHz to 1 GHz the transient read 0.13 to 0.75 dB under .noise over
+       five seeds, because the 1/f part (corners near 14 and 26 MHz) still weighs 10 to 20 % there and one
+       realisation of its Kasdin sequence scatters; a 4 us record of a lone 1/f source read 0.82 to 0.98
+       of the formula's density between 10 MHz and 10 GHz.
+     - medium
+     - The check compares 300 MHz to 1 GHz, where the stage's output is white: -0.08 to +0.13 dB over
+       seeds 1 to 4 and +0.07 dB at the check's seed 23. The 1/f amplitude keeps the formula; its
+       scatter is a known miss of the report "Noise and jitter".
+     - ``tests/test_noise.py`` (the stage check, and the doubled-source copy that must fail it).
+   * - N3
+     - A floor run that left its sources out would not keep the noisy run's time grid, which trnoise breaks
+       at every sample, so its floor would not be the noisy run's.
+     - medium
+     - The floor run writes every source at zero amplitude; ngspice still breaks the step at every sample
+       (25005 time points in 100 ns at a 20 ps sample, as with a source of 1e-15 A, against 10008 without).
+     - ``monodel/bench/jitter.py`` (``FLOOR_SCALE``); the floor figures of the jitter row in the report
+       "Noise and jitter".
+   * - N4
+     - The trnoise breakpoints cost about four times the time points of a plain run: the jitter bench took
+       11.4 CPU-minutes at tt at a 10 ps sample time (162 thousand time points for 366 ns), against the
+       plan's 6 for three corners.
+     - medium
+     - The sample time is 20 ps at a 10 ps maximum step, checked at tt against 5 ps over 300 periods
+       (0.755 against 0.713 ps, within the two figures' statistical spread of about 6 %). The bench is
+       still over the plan's figure; the report "Bench cost" gives it.
+     - The sample-time table of the report "Noise and jitter". Open: ``budget:noise_benches``.
+   * - N5
+     - At a 50 ps sample time the jitter bench failed at ff in ``.ci/run`` on a clean clone of 305e417: the
+       noiseless run's periods wandered from 1998.90 to 1999.13 ps, a floor of 0.1005 ps against a noisy
+       0.5696 ps. The period lies near 40 sample times, so the edges slide slowly across the breakpoint
+       grid and the step error beats with it. At tt and ss the floor was 0.0135 and 0.0151 ps.
+     - high
+     - Back to a 20 ps sample time, where the floors at tt, ss and ff were 0.0026, 0.0013 and 0.0061 ps
+       (``signoff sim`` and the sample-time study on the working tree of 86396e0). The bench's floor bar
+       caught it, which is its purpose.
+     - ``tests/test_jitter.py::test_floor_just_under_a_tenth_passes_and_just_past_fails``; the jitter row of
+       every ``signoff run``.

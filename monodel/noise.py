@@ -33,7 +33,7 @@ STAGE_BAND_HZ = (3e8, 1e9)
 STAGE_TOLERANCE_DB = 1.0
 STAGE_SAMPLE_S = 10e-12
 STAGE_STOP_S = 1e-6
-STAGE_SEED = 23
+STAGE_SEED = "pid 1"
 
 
 class NoiseError(ValueError):
@@ -107,7 +107,11 @@ def read_devices(text, cell):
 
 
 def noisy_copy(text, cell, sources, sample_s, seed, note, scale=1.0):
-    """Return the netlist with one trnoise current source across each device's channel."""
+    """Return the netlist with one trnoise current source across each device's channel.
+
+    seed names the noise sequence: ngspice draws trnoise from a pool it fills from its process id, so a
+    run as process 1 of its own pid namespace always draws the same one, which the copy calls "pid 1".
+    """
     by_name = {s.device.name: s for s in sources}
     out = [f"* Noise copy of {cell}, written by monodel.noise: trnoise sample time "
            f"{sample_s * 1e12:g} ps, seed {seed}, {note}, amplitudes times {scale:g}"]
@@ -398,10 +402,9 @@ def check_stage(run_dir, stage=STAGE):
     noisy.write_text(noisy_copy(text, "stage", sources, STAGE_SAMPLE_S, STAGE_SEED, "static stage at tt"))
     (folder / "run.sp").write_text("\n".join([
         "* stage output noise by a transient with trnoise sources", header, f".include {noisy}", *drive,
-        "xdut A A VDD VSS stage", ".control", f"set rndseed={STAGE_SEED}",
-        f"tran {STAGE_SAMPLE_S:g} {STAGE_STOP_S:g} 0 {STAGE_SAMPLE_S:g}", "wrdata out.txt v(A)",
-        ".endc", ".end"]) + "\n")
-    spice.simulate(folder)
+        "xdut A A VDD VSS stage", ".control", f"tran {STAGE_SAMPLE_S:g} {STAGE_STOP_S:g} 0 {STAGE_SAMPLE_S:g}",
+        "wrdata out.txt v(A)", ".endc", ".end"]) + "\n")
+    spice.simulate(folder, own_pid=True)
     t, v = read_wrdata(folder / "out.txt", 1)
     settle = t >= 20e-9
     f_tr, s_tr = psd(t[settle], v[settle], STAGE_SAMPLE_S)

@@ -22,9 +22,20 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder):
-    """Run the deck run.sp in a folder; return its log, or fail on an exit code or an error line."""
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+def simulate(folder, own_pid=False):
+    """Run the deck run.sp in a folder; return its log, or fail on an exit code or an error line.
+
+    ngspice fills the Gaussian pool of its trnoise sources from its process id, and .option seed reseeds
+    only its uniform streams, so a noisy deck repeats only when ngspice runs as process 1 of a pid
+    namespace of its own (own_pid).
+    """
+    command = ["ngspice", "-b", "run.sp"]
+    if own_pid:
+        command = ["unshare", "--pid", "--fork", *command]
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as err:
+        raise RunError(f"{folder.name}: {command[0]} did not start: {err}") from err
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:

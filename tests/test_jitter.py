@@ -51,7 +51,7 @@ def test_garbled_record_fails():
 
 
 def result(noisy_ps, floor_ps):
-    return {"code": 281, "f_mhz": 500.0, "periods": 160, "sample_ps": 50, "step_ps": 10, "period_jitter_ps": noisy_ps,
+    return {"code": 281, "f_mhz": 500.0, "periods": 160, "sample_ps": 20, "step_ps": 10, "period_jitter_ps": noisy_ps,
             "floor_jitter_ps": floor_ps}
 
 

@@ -1,6 +1,7 @@
 """Noise sources: netlist and .noise readers, the fit, the trnoise amplitudes and the static stage check."""
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-from monodel import noise
+from monodel import noise, spice
 from tests.conftest import CASES, ROOT
 
 FAULT = ROOT / "tests" / "faults" / "noise" / "double_source.patch"
@@ -201,3 +202,17 @@ def test_doubled_source_fails_the_stage_check(tmp_path):
     print(result.stdout + result.stderr)
     assert result.returncode == 1
     assert "FAIL" in result.stdout
+
+
+def test_a_noisy_deck_repeats_as_process_one_of_its_own_namespace(tmp_path):
+    deck = "\n".join(["* trnoise repeat", "i1 0 a trnoise(1u 10p 0 0)", "r1 a 0 1", ".control", "tran 10p 1n",
+                      "print v(a)[50]", ".endc", ".end"]) + "\n"
+    values = []
+    for k in range(2):
+        folder = tmp_path / f"run{k}"
+        folder.mkdir()
+        (folder / "run.sp").write_text(deck)
+        log = spice.simulate(folder, own_pid=True)
+        values.append(re.search(r"v\(a\)\[50\] = (\S+)", log).group(1))
+    print("trnoise sample 50 of two runs:", values)
+    assert values[0] == values[1]

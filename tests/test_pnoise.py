@@ -278,3 +278,32 @@ def test_figures_missing_from_a_log_fail(tmp_path):
         pnoise.read_figures(log, ("code", "pn_white_1mhz_dbc"))
     with pytest.raises(pnoise.PnoiseError):
         pnoise.read_figures(tmp_path / "absent.log", ("code",))
+
+
+def test_inner_nodes_of_the_stacks():
+    groups, _ = pnoise.assign(DEVICES, PORTS, ring=("a", "b"))
+    assert pnoise.inner_nodes(groups, PORTS, ring=("a", "b")) == {"m": "a"}
+
+
+def test_device_sum_by_hand_with_each_source_across_its_channel():
+    # X1 from a to VDD: g = -h(a) = -3, -1, 1, -1 (x 1e12): mean square 3e24, mean -1e12; white 1e-23 and
+    # flicker 1e-23 at 1 MHz give 30 and 10 over (2 pi 1e6)^2 = 3.94784e13
+    # X2 from a to m: g = h(m) - h(a) = -2, 0, 2, 0: mean square 2e24, mean 0; white 1e-23 gives 20
+    h = {"a": np.array([3e12, 1e12, -1e12, 1e12]), "m": np.array([1e12] * 4)}
+    sources = [Source(DEVICES[0], 1e-23, 1e-17, 1.0), Source(DEVICES[1], 1e-23, 1e-17, 1.0)]
+    parts = pnoise.device_contributions(sources, h, np.array(QUARTERS), 1e6)
+    print(parts)
+    assert parts["X1"] == pytest.approx((30 / 3.94784e13, 10 / 3.94784e13), rel=1e-5)
+    assert parts["X2"] == pytest.approx((20 / 3.94784e13, 0.0), rel=1e-5, abs=1e-30)
+
+
+def test_isf_samples_move_onto_the_grid_over_the_period():
+    values = pnoise.on_phases([1.0, 3.0], [0.25, 0.75], np.array([0.0, 0.5, 0.125]))
+    print(values)
+    assert values == pytest.approx([2.0, 2.0, 1.5])
+
+
+def test_study_reads_a_record_already_run(tmp_path):
+    t = np.arange(0, 3.9e-9, 10e-12)
+    np.savetxt(tmp_path / "probe.txt", np.column_stack([t, 0.6 + 0.6 * np.sin(2 * np.pi * t / 2e-9 + 0.1)]))
+    assert len(pnoise.record(tmp_path, "* never run\n", 0.6, reuse=True)) == 1

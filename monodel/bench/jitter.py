@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 SEARCH = ROOT / "benches" / "run500.sp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
-SAMPLE_S = 50e-12
+SAMPLE_S = 20e-12
 STEP_S = 10e-12
 SETTLE_PERIODS = 20
 PERIODS = 160
@@ -25,6 +25,8 @@ FLOOR_RATIO = 0.1
 # Zero sources still break the time step at every sample, so the floor run keeps the noisy run's grid
 FLOOR_SCALE = 0.0
 WORKERS = 4
+# Noise sequence: ngspice's trnoise pool as filled by process 1 of a pid namespace of its own
+SEED = "pid 1"
 
 
 class JitterError(ValueError):
@@ -113,15 +115,15 @@ def nearest_code(run_dir, header, netlist):
     return int(found["code"]), found["f_mhz"]
 
 
-def transient_deck(title, header, netlist, cell, ports, sources, seed, stop_s, step_s=STEP_S):
+def transient_deck(title, header, netlist, cell, ports, sources, stop_s, step_s=STEP_S):
     """Return a deck that runs the ring from a stopped state and records OUT."""
     lines = [f"* {title}", header.rstrip(), f".include {netlist}", *sources,
-             f"xdut {' '.join(ports)} {cell}", "cload OUT 0 10f", ".control", f"set rndseed={seed}",
+             f"xdut {' '.join(ports)} {cell}", "cload OUT 0 10f", ".control",
              f"tran {step_s:g} {stop_s:g} 0 {step_s:g}", "wrdata out.txt v(OUT)", "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(run_dir, header, netlist, cell, vdd, seed, corner, sample_s=SAMPLE_S, measured=PERIODS):
+def run(run_dir, header, netlist, cell, vdd, corner, sample_s=SAMPLE_S, measured=PERIODS):
     """Return the bench's figures at one corner."""
     run_dir = Path(run_dir)
     text = Path(netlist).read_text()
@@ -148,11 +150,11 @@ def run(run_dir, header, netlist, cell, vdd, seed, corner, sample_s=SAMPLE_S, me
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spice.spiceinit())
         copy = folder / f"{cell}_noise.spice"
-        copy.write_text(noise.noisy_copy(text, cell, sources, sample_s, seed, f"corner {corner}",
+        copy.write_text(noise.noisy_copy(text, cell, sources, sample_s, SEED, f"corner {corner}",
                                          scale=cases[name]))
         (folder / "run.sp").write_text(transient_deck(f"jitter: {name} ring at code {code}", header, copy, cell,
-                                                      ports, pins, seed, stop_s, min(STEP_S, sample_s)))
-        spice.simulate(folder)
+                                                      ports, pins, stop_s, min(STEP_S, sample_s)))
+        spice.simulate(folder, own_pid=True)
         t, v = noise.read_wrdata(folder / "out.txt", 1)
         return periods(t, v, vdd / 2, SETTLE_PERIODS, measured)
 
@@ -187,9 +189,8 @@ def main(argv=None):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
         corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-        result = run(run_dir, header, netlist, args.cell, vdd, seed, corner, args.sample_ps * 1e-12, args.periods)
+        result = run(run_dir, header, netlist, args.cell, vdd, corner, args.sample_ps * 1e-12, args.periods)
         lines = judge(result)
     except (KeyError, ValueError, OSError, spice.RunError) as err:
         print(f"jitter: failed: {err}", file=sys.stderr)

@@ -37,10 +37,11 @@ STUDY_RECORD_S = 1.9e-6
 STUDY_SAMPLE_S = 50e-12
 STUDY_SETTLE_PERIODS = 20
 STUDY_SEGMENT = 512
-STUDY_BAND_HZ = (0.5e6, 2e6)
+STUDY_BAND_HZ = (0.5e6, 10e6)
 STUDY_SEED = 11
 DC_CURRENT_A = 1e-6
 DC_PERIODS = 8
+QUIET_RATIO = 0.01
 
 
 class PnoiseError(ValueError):
@@ -510,8 +511,10 @@ def welch_phase_noise(records, segment=STUDY_SEGMENT):
         deviations = np.diff(x)
         if len(deviations) < segment:
             raise PnoiseError(f"a record of {len(deviations)} periods, fewer than a segment of {segment}")
+        # Leave each segment's mean in: the deviations have none over the record, and taking it out of a
+        # Hann segment drops the first bin by 0.9 dB
         f, density = welch(deviations, fs=1 / period, window="hann", nperseg=segment, noverlap=segment // 2,
-                           detrend="constant")
+                           detrend=False)
         spectra.append(density)
         counts.append(1 + (len(deviations) - segment) // (segment // 2))
         periods.append(period)
@@ -545,29 +548,87 @@ def read_figures(path, names):
         raise PnoiseError(f"{path}: {err}") from err
 
 
-def study(out, header, netlist, cell, vdd, isf_log, jitter_log, records=STUDY_RECORDS, record_s=STUDY_RECORD_S,
-          segment=STUDY_SEGMENT):
-    """Return the ISF figure beside a long noisy transient by Welch's method and the jitter bench's white FM."""
-    out, netlist = Path(out).resolve(), Path(netlist).resolve()
+def inner_nodes(groups, ports, ring=RING):
+    """Return {inner node: ring net} of the stacks: a drain or source of a ring net's device on no ring net or port."""
+    outside = {p.lower() for p in ports} | {"0"} | {n.lower() for n in ring}
+    out = {}
+    for net, members in groups.items():
+        for d in members:
+            for node in (base(d.drain), base(d.source)):
+                if node not in outside:
+                    out[node] = net
+    return out
+
+
+def on_phases(values, phase, grid):
+    """Return ISF samples taken at phases, interpolated over one period onto the grid."""
+    return np.interp(grid, np.asarray(phase, float), np.asarray(values, float), period=1.0)
+
+
+def device_contributions(sources, h, grid, f):
+    """Return {device: (white, flicker)} parts of S_phi(f) in rad^2/Hz, each source across its own channel.
+
+    h maps a net to its ISF samples on the grid of phases; a node of no such net (a rail, a port, a quiet inner
+    node) has none. A channel current from drain to source moves charge from the drain's net to the source's,
+    so its ISF is h(source) - h(drain).
+    """
+    w = 2 * math.pi * f
+    zero = np.zeros(len(grid))
+    out = {}
+    for source in sources:
+        d = source.device
+        g = h.get(base(d.source), zero) - h.get(base(d.drain), zero)
+        mean, square = isf_moments(g, grid)
+        out[d.name] = (square * source.white / w ** 2, mean ** 2 * source.flicker / f ** source.alpha / w ** 2)
+    return out
+
+
+def record(folder, deck, level, reuse):
+    """Return the probe's rising edges of a run, from the record already in its folder when reuse is set."""
+    if reuse and (folder / "probe.txt").exists():
+        return read_edges(folder / "probe.txt", level)
+    return transient(folder, deck, level)
+
+
+def study(out, isf_run, jitter_log, cell="dco_conv", vdd=1.2, records=STUDY_RECORDS, record_s=STUDY_RECORD_S,
+          segment=STUDY_SEGMENT, reuse=False):
+    """Return the pnoise run's figure beside the ISF of every device, a long noisy transient by Welch's method and
+    the jitter bench's white FM."""
+    out, isf_run = Path(out).resolve(), Path(isf_run).resolve()
+    header = (isf_run / "header.spice").read_text()
+    netlist = isf_run / "cells.spice"
     text = netlist.read_text()
     ports, devices = noise.read_devices(text, cell)
     nc, nf = jitter.code_pins(ports)
+    groups, _ = assign(devices, ports)
     pieces = {net: injection_piece(devices, net) for net in RING}
     isf_names = ("code", "f_mhz", "pn_1mhz_dbc", "pn_white_1mhz_dbc", *(f"isf_mean_{net}_rad_per_fc" for net in RING))
-    found = read_figures(isf_log, isf_names)
+    found = read_figures(isf_run / "command.log", isf_names)
     measured = read_figures(jitter_log, ("period_jitter_ps", "f_mhz"))
     code = int(found["code"])
     stimulus = jitter.drive(code, nc, nf, vdd, f"pwl 0 0 0.2n 0 0.3n {vdd}")
     static = jitter.drive(code, nc, nf, vdd, vdd)
     guess = 1e-6 / found["f_mhz"]
+    level = vdd / 2
 
     print(f"pnoise: sizing the sources at code {code}", flush=True)
     sources = noise.size(out / "sources", header, netlist, cell, static, parallel=WORKERS)
+    loudest = max(s.white for s in sources)
+    loud = {s.device.name for s in sources if s.white > QUIET_RATIO * loudest}
+    inner = sorted(node for node in inner_nodes(groups, ports)
+                   if any(d.name in loud and node in (base(d.drain), base(d.source)) for d in devices))
+
+    # Inject on the ring's nets and the loud inner nodes at the pnoise run's phases
+    placed = read_edges(isf_run / "place" / "probe.txt", level)
+    sched = schedule(placed, float(np.mean(np.diff(placed[-PLACEMENT_PERIODS:]))))
+    targets = {**pieces, **{node: node for node in inner}}
+    probe = pieces[PROBE]
 
     # Noisy records, and the ring with a small DC current into each net
     stop = 0.3e-9 + STUDY_SETTLE_PERIODS * guess + record_s
     dc_stop = 0.3e-9 + (SETTLE_PERIODS + DC_PERIODS + 1) * guess
-    cases = [("noisy", k) for k in range(records)] + [(net, sign) for net in RING for sign in (1, -1)]
+    cases = ([("noisy", k) for k in range(records)] + [("isf", name) for name in ["reference", *targets]]
+             + [(net, sign) for net in RING for sign in (1, -1)])
 
     def one(case):
         name, k = case
@@ -578,29 +639,51 @@ def study(out, header, netlist, cell, vdd, isf_log, jitter_log, records=STUDY_RE
             copy.write_text(noise.noisy_copy(text, cell, sources, STUDY_SAMPLE_S, STUDY_SEED + k, f"record {k}"))
             deck = ring_deck(f"pnoise: noisy record {k} at code {code}", header, copy, cell, ports, stimulus, [],
                              "v(OUT)", stop, STEP_S, seed=STUDY_SEED + k)
-            return transient(folder, deck, vdd / 2)[STUDY_SETTLE_PERIODS:]
+            return record(folder, deck, level, reuse)[STUDY_SETTLE_PERIODS:]
+        if name == "isf":
+            q = 0.0 if k == "reference" else CHARGE_C
+            deck = isf_deck(f"pnoise: {q * 1e15:g} fC of alternate signs on {targets.get(k, probe)}", header,
+                            netlist, cell, ports, stimulus, probe, targets.get(k, probe), sched.times,
+                            [sign * q for sign in sched.signs], sched.stop, STEP_S)
+            return record(out / f"isf_{k}", deck, level, reuse)
         deck = ring_deck(f"pnoise: {k * DC_CURRENT_A * 1e6:g} uA into {name} at code {code}", header, netlist, cell,
                          ports, stimulus, [f"idc 0 xdut.{pieces[name]} dc {k * DC_CURRENT_A:g}"],
-                         f"v(xdut.{pieces[PROBE]})", dc_stop, STEP_S)
-        edges = transient(out / f"dc_{name}_{'up' if k > 0 else 'down'}", deck, vdd / 2)
+                         f"v(xdut.{probe})", dc_stop, STEP_S)
+        edges = record(out / f"dc_{name}_{'up' if k > 0 else 'down'}", deck, level, reuse)
         if len(edges) < SETTLE_PERIODS + DC_PERIODS:
             raise PnoiseError(f"{len(edges)} rising edges with a DC current into {name}")
         return (edges[-1] - edges[-1 - DC_PERIODS]) / DC_PERIODS
 
-    print(f"pnoise: {records} noisy records of {record_s * 1e6:g} us (trnoise every {STUDY_SAMPLE_S * 1e12:g} ps) "
-          f"and {2 * len(RING)} DC runs, {WORKERS} at a time", flush=True)
+    print(f"pnoise: {records} noisy records of {record_s * 1e6:g} us (trnoise every {STUDY_SAMPLE_S * 1e12:g} ps), "
+          f"{len(targets) + 1} ISF runs ({len(inner)} on inner nodes) and {2 * len(RING)} DC runs, "
+          f"{WORKERS} at a time", flush=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         results = dict(zip(cases, pool.map(one, cases)))
 
+    # ISF of every device
+    reference = results[("isf", "reference")]
+    period = float(np.mean(np.diff(reference[sched.edges[0]:sched.edges[-1] + 3])))
+    grid = np.array(sched.phases)
+    h = {}
+    for name in targets:
+        dt, phase = shifts(reference, results[("isf", name)], sched, period)
+        h[name] = on_phases(isf(dt, period, [sign * CHARGE_C for sign in sched.signs]), phase, grid)
+    parts = device_contributions(sources, h, grid, OFFSET_HZ)
+    device_white = sum(w for w, _ in parts.values())
+    device_total = device_white + sum(k for _, k in parts.values())
+
+    # Welch's method on the noisy records
     edges = [results[("noisy", k)] for k in range(records)]
-    f, level, segments, period = welch_phase_noise(edges, segment)
-    write_spectrum(out / "welch.csv", f, level)
+    f, spectrum, segments, period = welch_phase_noise(edges, segment)
+    write_spectrum(out / "welch.csv", f, spectrum)
     nearest = int(np.argmin(np.abs(f - OFFSET_HZ)))
     own_jitter = float(np.std(np.concatenate([np.diff(e) for e in edges]), ddof=1))
     result = {"code": code, "isf_pn_1mhz_dbc": found["pn_1mhz_dbc"],
               "isf_pn_white_1mhz_dbc": found["pn_white_1mhz_dbc"],
-              "welch_pn_1mhz_dbc": 10 * math.log10(level[nearest]), "welch_bin_mhz": f[nearest] * 1e-6,
-              "welch_pn_band_1mhz_dbc": band_dbc(f, level, STUDY_BAND_HZ), "welch_segments": segments,
+              "device_isf_pn_1mhz_dbc": dbc(device_total), "device_isf_pn_white_1mhz_dbc": dbc(device_white),
+              "device_isf_inner_nodes": len(inner),
+              "welch_pn_1mhz_dbc": 10 * math.log10(spectrum[nearest]), "welch_bin_mhz": f[nearest] * 1e-6,
+              "welch_pn_band_1mhz_dbc": band_dbc(f, spectrum, STUDY_BAND_HZ), "welch_segments": segments,
               "welch_resolution_mhz": 1e-6 / (segment * period),
               "welch_periods": sum(len(e) - 1 for e in edges), "welch_period_jitter_ps": own_jitter * 1e12,
               "welch_fm_pn_1mhz_dbc": white_fm_dbc(own_jitter, 1 / period),
@@ -634,15 +717,14 @@ def main(argv=None):
     parser.add_argument("--record-us", type=float, default=STUDY_RECORD_S * 1e6, help="length of each record")
     parser.add_argument("--segment", type=int, default=STUDY_SEGMENT, help="periods in one Welch segment")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the study's runs")
+    parser.add_argument("--reuse", action="store_true", help="read the study's records already in OUT, if any")
     args = parser.parse_args(argv)
     if args.study:
         if not args.isf_run or not args.jitter_log:
             parser.error("--study needs --isf-run and --jitter-log")
         try:
-            folder = Path(args.isf_run)
-            result = study(args.study, (folder / "header.spice").read_text(), folder / "cells.spice", args.cell,
-                           args.vdd, folder / "command.log", args.jitter_log, args.records, args.record_us * 1e-6,
-                           args.segment)
+            result = study(args.study, args.isf_run, args.jitter_log, args.cell, args.vdd, args.records,
+                           args.record_us * 1e-6, args.segment, args.reuse)
             result["cpu_s"] = cpu_seconds()
         except (ValueError, OSError, spice.RunError) as err:
             print(f"pnoise: failed: {err}", file=sys.stderr)

@@ -421,7 +421,7 @@ Three benches work at the code nearest 500 MHz, which each finds with run500's s
 
 | Bench | Corners | Method | Prints |
 |---|---|---|---|
-| jitter (`python -m monodel.bench.jitter`) | tt, ss, ff | trnoise sources sized from .noise, then a noisy and a noiseless transient side by side: 20 periods to settle, 160 timed on OUT's rising edges | `period_jitter_ps` (RMS of the periods about their mean), `floor_jitter_ps`, `periods`, `sample_ps`, `step_ps`, `code`, `f_mhz` |
+| jitter (`python -m monodel.bench.jitter`) | tt, ss, ff | trnoise sources sized from .noise, sampled every 20 ps, then a noisy and a noiseless transient side by side at a 10 ps step: 20 periods to settle, 160 timed on OUT's rising edges | `period_jitter_ps` (RMS of the periods about their mean), `floor_jitter_ps`, `periods`, `sample_ps`, `step_ps`, `code`, `f_mhz` |
 | pnoise (`python -m monodel.bench.pnoise`) | tt | impulse sensitivity of each ring net from short noiseless transients, with the .noise densities | `pn_1mhz_dbc` and its white part, and the sensitivity figures |
 | supply (`benches/supply.sp`, from `templates/bench/supply.sp.j2`) | tt | the code at 1.14, 1.2 and 1.26 V, each from a stopped state, 10 periods timed after 3 | `sens_pct_per_pct`, `f_low_mhz`, `f_nom_mhz`, `f_high_mhz`, `code` |
 
@@ -437,7 +437,9 @@ with KLU, so the noise decks select the sparse solver.
 The jitter bench fails when the noiseless run's jitter (the numerical floor) is not under a tenth of the
 noisy figure, when fewer than 150 periods are timed, or when a run or a reader fails. Sources at zero
 amplitude still break the time step at every sample, so the floor run keeps the noisy run's time grid.
-The seed is signoff's, so two runs print the same figure.
+ngspice fills the pool that trnoise draws from with its process id, and `.option seed` reseeds only its
+uniform streams. Each noisy run is therefore ngspice as process 1 of a pid namespace of its own
+(`unshare --pid --fork`), so two runs print the same figure.
 
 You can run them alone:
 
@@ -447,7 +449,8 @@ You can run them alone:
 
 `python -m monodel.noise --check-stage RUN` checks the sources on one static stage, an inverter with its
 input tied to its output (`tests/cases/noise_stage.spice`, 20 fF load), at tt. The output density of a
-transient with the sources, by Welch's method, must match .noise within 1 dB from 300 MHz to 1 GHz, where the output is white.
+transient with the sources, by Welch's method, must match .noise within 1 dB from 300 MHz to 1 GHz, where
+the output is white.
 `tests/test_noise.py` runs it, and runs it again on a copy patched by
 `tests/faults/noise/double_source.patch`, which doubles one source, and that copy must fail.
 
