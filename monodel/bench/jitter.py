@@ -10,11 +10,10 @@ from pathlib import Path
 import numpy as np
 
 from monodel import noise, spice
-from monodel.bench import sweep_run
+from monodel.bench import methods, sweep_run
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SEARCH = ROOT / "benches" / "run500.sp"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 SAMPLE_S = 20e-12
 STEP_S = 10e-12
@@ -92,17 +91,17 @@ def drive(code, nc, nf, vdd, enable):
 
 def figures(log, names):
     """Return {name: value} of the figures in a log; fail on a missing or garbled one."""
-    found = {}
-    for name, text in FIGURE.findall(log):
-        if name in names:
-            try:
-                found[name] = float(text)
-            except ValueError as err:
-                raise JitterError(f"{name} = {text} is not a number") from err
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise JitterError(f"the search printed no {', '.join(missing)}")
-    return found
+    try:
+        return methods.parse_figures(log, names, "the search")
+    except methods.MethodsError as err:
+        raise JitterError(str(err)) from err
+
+
+def signoff_inputs():
+    """Return (run folder, header text, netlist, supply, corner) of a command bench from signoff's environment."""
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
+            os.environ.get("SIGNOFF_CORNER", "unnamed"))
 
 
 def nearest_code(run_dir, header, netlist):
@@ -185,11 +184,7 @@ def main(argv=None):
     try:
         if args.periods < MIN_PERIODS:
             raise JitterError(f"{args.periods} periods, fewer than {MIN_PERIODS}")
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        run_dir, header, netlist, vdd, corner = signoff_inputs()
         result = run(run_dir, header, netlist, args.cell, vdd, corner, args.sample_ps * 1e-12, args.periods)
         lines = judge(result)
     except (KeyError, ValueError, OSError, spice.RunError) as err:

@@ -27,18 +27,23 @@ def figures(log, names):
         text = Path(log).read_text(errors="replace")
     except OSError as err:
         raise MethodsError(f"{log}: {err}") from err
+    return parse_figures(text, names, log)
+
+
+def parse_figures(text, names, where):
+    """Return {name: value} of the named figures in a bench's output; fail on a missing, repeated or garbled one."""
     found = {}
     for name, value in FIGURE.findall(text):
         if name in names:
             if name in found:
-                raise MethodsError(f"{log}: {name} printed twice")
+                raise MethodsError(f"{where}: {name} printed twice")
             try:
                 found[name] = float(value)
             except ValueError as err:
-                raise MethodsError(f"{log}: {name} = {value} is not a number") from err
+                raise MethodsError(f"{where}: {name} = {value} is not a number") from err
     missing = [n for n in names if n not in found]
     if missing:
-        raise MethodsError(f"{log}: no {', '.join(missing)}")
+        raise MethodsError(f"{where}: no {', '.join(missing)}")
     return found
 
 

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -735,10 +734,7 @@ def main(argv=None):
     try:
         if args.phases < 4:
             raise PnoiseError(f"{args.phases} phases, fewer than 4")
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        run_dir, header, netlist, vdd, _ = jitter.signoff_inputs()
         result = run(run_dir, header, netlist, args.cell, vdd, args.step_ps * 1e-12, args.phases,
                      args.charge_fc * 1e-15)
         result["cpu_s"] = cpu_seconds()
