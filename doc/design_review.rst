@@ -1124,7 +1124,10 @@ were built. Each names the run that measured it.
        coarse_overlap, jitter, pnoise and supply gives about 190 CPU-minutes, about 95 minutes on 2 cores.
      - medium
      - The 2-core figure is read with ``.ci/run`` on a clean clone pinned to two cores (``taskset -c
-       0,1``) and written down; no corner, sample or code is dropped. TWO_CORE_FIGURE
+       0,1``) and written down; no corner, sample or code is dropped. ``.ci/run`` on a clean clone of
+       commit 5fb8f32 pinned so, on an otherwise idle 8-core machine, took 88.0 minutes of wall time
+       (``make test`` 87.5), past the 60-minute limit and inside CI's 120. It holds the jitter, pnoise and
+       supply benches; the carries bench is not built yet.
      - ``reports/bench_cost.md``, "Two cores". Open: ``budget:measured``.
    * - N1
      - .noise stops with "Noise simulation is not (yet) supported with 'option KLU'", and signoff's header
@@ -1134,12 +1137,12 @@ were built. Each names the run that measured it.
      - ``tests/test_noise.py::test_static_stage_matches_noise_analysis`` (its header selects KLU).
    * - N2
      - In the static stage check over 100 MHz to 1 GHz the transient read 0.13 to 0.75 dB under .noise over
-       five seeds, because the 1/f part (corners near 14 and 26 MHz) still weighs 10 to 20 % there and one
+       five runs, because the 1/f part (corners near 14 and 26 MHz) still weighs 10 to 20 % there and one
        realisation of its Kasdin sequence scatters; a 4 us record of a lone 1/f source read 0.82 to 0.98
        of the formula's density between 10 MHz and 10 GHz.
      - medium
-     - The check compares 300 MHz to 1 GHz, where the stage's output is white: -0.08 to +0.13 dB over
-       seeds 1 to 4 and +0.07 dB at the check's seed 23. The 1/f amplitude keeps the formula; its
+     - The check compares 300 MHz to 1 GHz, where the stage's output is white: -0.33 to +0.13 dB over
+       eight runs and +0.02 dB with ngspice as process 1 (N6). The 1/f amplitude keeps the formula; its
        scatter is a known miss of the report "Noise and jitter".
      - ``tests/test_noise.py`` (the stage check, and the doubled-source copy that must fail it).
    * - N3
@@ -1170,3 +1173,13 @@ were built. Each names the run that measured it.
        caught it, which is its purpose.
      - ``tests/test_jitter.py::test_floor_just_under_a_tenth_passes_and_just_past_fails``; the jitter row of
        every ``signoff run``.
+   * - N6
+     - Two runs of the same noisy deck gave different figures (the stage check read +0.07, -0.14, -0.06 and
+       -0.33 dB with one seed), though every deck set its seed. ngspice fills the pool that trnoise draws
+       from with its process id, and neither ``.option seed``, ``set rndseed`` nor ``setseed`` made a small
+       trnoise deck repeat.
+     - high
+     - Every noisy run is ngspice as process 1 of a pid namespace of its own (``unshare --pid --fork``), so
+       a run repeats its figure exactly (the stage check reads +0.02 dB every time). The copy's header
+       names its sequence "pid 1". A machine that refuses the namespace fails the run.
+     - ``tests/test_noise.py::test_a_noisy_deck_repeats_as_process_one_of_its_own_namespace``.

@@ -447,6 +447,20 @@ You can run them alone:
     signoff sim signoff/dco.toml pnoise --corner tt
     signoff sim signoff/dco.toml supply --corner tt
 
+`.ci/run` on a clean clone of commit 5fb8f32, pinned to two cores, measured on the extracted netlist:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| code | (4,25) | (12,24) | (0,39) | |
+| period_jitter_ps | 0.725 | 0.963 | 0.602 | at most 2 |
+| floor_jitter_ps | 0.0034 | 0.0011 | 0.0087 | under a tenth of the noisy figure |
+| pn_1mhz_dbc | -102.38 | | | at most -90 (stretch) |
+| sens_pct_per_pct | 1.899 | | | at most 1.0 (stretch, missed) |
+
+At tt the figure of merit at 1 MHz is -162.6 dBc/Hz, with run500's 198.5 uA at 1.2 V. `make methods`
+turns the pnoise bench's white phase noise into a period jitter (white FM, L(f) = f0^3 sigma^2 / f^2) and
+compares it with the jitter bench at tt, within 30 %: 0.630 ps against 0.725 ps (-13.2 %) in the same run.
+
 `python -m monodel.noise --check-stage RUN` checks the sources on one static stage, an inverter with its
 input tied to its output (`tests/cases/noise_stage.spice`, 20 fF load), at tt. The output density of a
 transient with the sources, by Welch's method, must match .noise within 1 dB from 300 MHz to 1 GHz, where

@@ -4,12 +4,12 @@
 
 The sweep holds each of the 1024 codes for two periods on the extracted netlist, with KLU at a 10 ps
 maximum step, in eight slices of one ngspice thread each. Each figure is the CPU time (user and
-system) of a corner's slices, as the sweep command reads it from the OS, from .ci/run on a clean clone of commit 1bc6895, 8 cores, with nothing else running and pytest beside signoff as make test runs them.
+system) of a corner's slices, as the sweep command reads it from the OS, from .ci/run on a clean clone of commit 5fb8f32 pinned to two cores (taskset -c 0,1), with nothing else running.
 
 | Run | tt | ss | ff | Three corners | Plan's budget |
 |---|---|---|---|---|---|
-| sweep | 14.9 | 20.3 | 11.5 | 46.7 | 41 (measured) |
-| msb_quarter fault | 14.4 | 18.9 | 10.7 | 44.1 | 41 (measured) |
+| sweep | 17.1 | 24.4 | 13.9 | 55.5 | 41 (measured) |
+| msb_quarter fault | 14.8 | 22.3 | 12.5 | 49.5 | 41 (measured) |
 
 All figures are CPU-minutes.
 
@@ -21,21 +21,28 @@ runs share the cores with the sweep's slices and pytest, so they read higher tha
 
 | Run | tt | ss | ff | Three corners | Plan's budget |
 |---|---|---|---|---|---|
-| coarse_overlap | 9.1 | 6.1 | 2.8 | 18.0 | at most 10 |
-| coarse_gap fault | 3.5 | 4.2 | 2.4 | 10.0 | none in the plan |
+| coarse_overlap | 3.5 | 4.2 | 2.7 | 10.4 | at most 10 |
+| coarse_gap fault | 13.7 | 12.2 | 2.8 | 28.7 | none in the plan |
 
-`make test` took 20.4 minutes of wall time in that run.
+`make test` took 87.5 minutes of wall time in that run.
 
 ## The other benches
 
 Each figure is the CPU time of one `signoff sim` of the bench at one corner on the extracted netlist,
 the simulation and one extraction of the layout together, read from the OS one run at a time,
-from signoff sim at commit 1bc6895, one run at a time on an otherwise idle machine.
+from signoff sim at commit 88e0901 with uncommitted changes.
 
 | Bench | tt | ss | ff | Three corners | Plan's budget |
 |---|---|---|---|---|---|
 | stop | 0.1 | 0.1 | 0.1 | 0.3 |  |
-| run500 | 0.7 | 1.4 | 0.7 | 2.9 |  |
-| enable | 0.7 | 1.5 | 0.7 | 3.0 |  |
+| run500 | 0.8 | 1.7 | 0.7 | 3.2 |  |
+| enable | 0.8 | 1.7 | 0.8 | 3.3 |  |
+| supply | 1.0 | not run | not run | 1.0 |  |
+| jitter | 7.0 | 8.3 | 7.9 | 23.2 | 6 |
+| pnoise | 2.8 | not run | not run | 2.8 | 3 |
 
-They take 6.1 CPU-minutes in all, against the plan's 3 for run500, enable and supply.
+They take 33.8 CPU-minutes in all. run500, enable, supply take 7.5 CPU-minutes against the plan's 3. jitter takes 23.2 CPU-minutes against the plan's 6. pnoise takes 2.8 CPU-minutes against the plan's 3.
+
+## Two cores
+
+`.ci/run` took 88.0 minutes of wall time on two cores, from .ci/run on a clean clone of commit 5fb8f32 pinned to cores 0 and 1 (taskset -c 0,1) on an otherwise idle 8-core machine.

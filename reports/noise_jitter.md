@@ -10,19 +10,21 @@ the .noise densities, and the supply bench runs the same code at three supplies.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| code | CODE_TT | CODE_SS | CODE_FF | |
-| period_jitter_ps | JIT_TT | JIT_SS | JIT_FF | at most 2 |
-| floor_jitter_ps | FLOOR_TT | FLOOR_SS | FLOOR_FF | under a tenth of the noisy figure |
-| pn_1mhz_dbc | PN_TT | | | at most -90 (stretch) |
-| sens_pct_per_pct | SENS_TT | | | at most 1.0 (stretch) |
+| code | (4,25) | (12,24) | (0,39) | |
+| period_jitter_ps | 0.725 | 0.963 | 0.602 | at most 2 |
+| floor_jitter_ps | 0.0034 | 0.0011 | 0.0087 | under a tenth of the noisy figure |
+| pn_1mhz_dbc | -102.38 | | | at most -90 (stretch) |
+| sens_pct_per_pct | 1.899 | | | at most 1.0 (stretch) |
 
-These figures come from RESULT_RUN. Each jitter figure is the RMS deviation of 162 periods of OUT about
-their mean, after 20 periods to settle, with a 20 ps trnoise sample time at a 10 ps maximum step. A period
-count of 162 leaves each figure a statistical spread of about 6 %.
+These figures come from `.ci/run` on a clean clone of commit 5fb8f32 pinned to two cores (`taskset -c
+0,1`). Each jitter figure is the RMS deviation of 162 periods of OUT about their mean, after 20 periods to
+settle, with a 20 ps trnoise sample time at a 10 ps maximum step. A period count of 162 leaves each figure
+a statistical spread of about 6 %. Each noisy run is ngspice as process 1 of its own pid namespace, because
+ngspice fills its trnoise pool from its process id, so a run repeats its figure exactly.
 
 The jitter row is met at every corner with about half the limit to spare. Supply sensitivity misses its
-stretch limit: the frequency moves 1.9 % for each 1 % of supply at tt, because the coarse stages run with
-1 um switches and long input devices whose drive falls steeply with gate overdrive.
+stretch limit: the frequency moves 1.9 % for each 1 % of supply at tt (451.78, 499.64 and 546.66 MHz at
+1.14, 1.2 and 1.26 V). Which stages set it was not traced.
 
 ## Sources against .noise
 
@@ -33,13 +35,14 @@ compared with .noise of the same stage from 300 MHz to 1 GHz, where the output i
 
 | Case | .noise | Transient | Difference | Verdict |
 |---|---|---|---|---|
-| the generator, seed 23 | -164.97 dB | -164.90 dB | +0.07 dB | pass (at most 1 dB) |
-| the same at seeds 1 to 4 | -164.97 dB | | -0.08 to +0.13 dB | pass |
-| a copy patched by `tests/faults/noise/double_source.patch` | -164.97 dB | -160.41 dB | +4.56 dB | fail, as it must |
+| the generator, ngspice as process 1 | -164.97 dB | -164.95 dB | +0.02 dB | pass (at most 1 dB) |
+| the generator, eight runs at other process ids | -164.97 dB | | -0.33 to +0.13 dB | pass |
+| a copy patched by `tests/faults/noise/double_source.patch`, process 1 | -164.97 dB | -160.36 dB | +4.61 dB | fail, as it must |
 
 The densities are in V^2/Hz at the stage's output. Doubling the PMOS source's amplitude quadruples its
-6.05e-24 A^2/Hz against the NMOS's 3.62e-24, which predicts +4.59 dB. These runs used `monodel.noise` at
-commit 305e417.
+6.05e-24 A^2/Hz against the NMOS's 3.62e-24, which predicts +4.59 dB. The first and last rows used
+`monodel.noise` at commit 88e0901, the eight others the same check at commit 305e417, before the runs
+were given a pid namespace of their own.
 
 ## Sample time
 
@@ -98,21 +101,37 @@ the bench is somewhat optimistic. The ISF of each device's own inner node closes
 1 MHz bin rests on 8 Welch segments (about 1.5 dB of spread), so the band figure is the steadier one.
 
 `make methods` compares the period jitter from the bench's white phase noise with the jitter bench at tt
-in the same run, within 30 %. In the runs of the study it gave 0.630 ps against 0.714 ps (-11.8 %).
+in the same run, within 30 %. In `.ci/run` on a clean clone of 5fb8f32 (two cores) it gave 0.630 ps from
+-103.06 dBc/Hz against the jitter bench's 0.725 ps (-13.2 %), and in the runs of the study 0.630 against
+0.714 ps (-11.8 %).
+
+## Cost
+
+`signoff sim` one bench at a time on an otherwise idle machine (commit 88e0901, report "Bench cost"):
+
+| Bench | CPU-minutes | Plan's figure |
+|---|---|---|
+| jitter, three corners | 23.2 (7.0, 8.3 and 7.9) | 6 |
+| pnoise, tt | 2.8 | 3 |
+| supply, tt | 1.0 | 3 with run500 and enable, which take 6.5 |
+
+The jitter bench is four times its figure. trnoise breaks the time step at every sample, which costs about
+four time points a sample, and the floor run repeats the noisy run on the same grid. A 50 ps sample
+halves neither, and failed the floor bar at ff. The row `budget:noise_benches` holds this open.
 
 ## Against the usual estimate
 
 | Figure | This block at tt | The white-noise estimate for a ring |
 |---|---|---|
 | L(1 MHz) | -102.4 dBc/Hz | about -104 dBc/Hz |
-| period jitter | JIT_TT ps | about 0.5 ps |
-| power | POWER_TT uW (run500's idd at 1.2 V) | about 240 uW |
-| figure of merit, L - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) | FOM_TT dBc/Hz | about -164.2 dBc/Hz |
+| period jitter | 0.725 ps | about 0.5 ps |
+| power | 238 uW (run500's 198.5 uA at 1.2 V) | about 240 uW |
+| figure of merit, L - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) | -162.6 dBc/Hz | about -164.2 dBc/Hz |
 
 The estimate is for a ring of equal inverters ("Phase Noise and Jitter in CMOS Ring Oscillators"). The
-block lies 1.6 dB from it in phase noise and about 1.5 times in period jitter, which the slow edges of the
-coarse cells explain: s1 and s2 take 500 to 900 ps from 20 to 80 % at ss, and an edge that slow is
-exposed to noise for longer. The sources are also held at their switching-point density for the whole
+block lies 1.6 dB from it in phase noise and 1.45 times in period jitter. The ISF table points to the
+coarse cells: s1 and s2, whose edges are the ring's slowest (500 to 900 ps from 20 to 80 % at ss), set
+most of the phase noise, and a slow edge is exposed to noise for longer. The sources are also held at their switching-point density for the whole
 period, which overstates the noise of a device while it is off or at the rail.
 
 ## Known misses
