@@ -116,8 +116,8 @@ in the same run, within 30 %. In `.ci/run` on a clean clone of 5fb8f32 (two core
 | supply, tt | 1.0 | 3 with run500 and enable, which take 6.5 |
 
 The jitter bench is four times its figure. trnoise breaks the time step at every sample, which costs about
-four time points a sample, and the floor run repeats the noisy run on the same grid. A 50 ps sample
-halves neither, and failed the floor bar at ff. The row `budget:noise_benches` holds this open.
+four time points a sample, and the floor run repeats the noisy run on the same grid. A 50 ps sample took
+about 40 % less time but failed the floor bar at ff. The row `budget:noise_benches` holds this open.
 
 ## Against the usual estimate
 
