@@ -439,7 +439,8 @@ noisy figure, when fewer than 150 periods are timed, or when a run or a reader f
 amplitude still break the time step at every sample, so the floor run keeps the noisy run's time grid.
 ngspice fills the pool that trnoise draws from with its process id, and `.option seed` reseeds only its
 uniform streams. Each noisy run is therefore ngspice as process 1 of a pid namespace of its own
-(`unshare --pid --fork`), so two runs print the same figure.
+(`unshare --pid --fork`), so two runs on the same extracted netlist print the same figure. A new
+extraction orders the devices differently and draws another sequence.
 
 You can run them alone:
 

@@ -20,7 +20,9 @@ These figures come from `.ci/run` on a clean clone of commit 5fb8f32 pinned to t
 0,1`). Each jitter figure is the RMS deviation of 162 periods of OUT about their mean, after 20 periods to
 settle, with a 20 ps trnoise sample time at a 10 ps maximum step. A period count of 162 leaves each figure
 a statistical spread of about 6 %. Each noisy run is ngspice as process 1 of its own pid namespace, because
-ngspice fills its trnoise pool from its process id, so a run repeats its figure exactly.
+ngspice fills its trnoise pool from its process id, so a run on the same extracted netlist repeats its
+figure exactly. A new extraction orders the devices differently: tt read 0.712 ps in `.ci/run` on a clean
+clone of 6905ec5.
 
 The jitter row is met at every corner with about half the limit to spare. Supply sensitivity misses its
 stretch limit: the frequency moves 1.9 % for each 1 % of supply at tt (451.78, 499.64 and 546.66 MHz at
