@@ -19,12 +19,16 @@ export OMP_NUM_THREADS := 1
 .PHONY: dco size mismatch precheck test venv render layout cosim build views symmetry checks klayout-lvs layout-faults probe-steps sweep-resolution unit-study pytest signoff methods pnoise-study cost characterise fit verify accuracy accuracy-report table2 idsat clean
 
 # Main job: the design sized from its target over every characterised point (the committed models and
-# mismatch table), built, every code predicted from its extracted layout, and every row's margin beside the
-# last signoff run's
+# mismatch table) with its rounds against ngspice, then the signed design built, every code predicted from
+# its extracted layout, and every row's margin beside the last signoff run's
 TARGET ?= specs/$(TOP).toml
+# First trial of the search: the hand-sized 5 + 6 variant
+SIZE_START ?= designs/$(TOP)_5_6.toml
+SIZE_ARGS := $(TARGET) --start $(SIZE_START) --run $(BUILD)/size/rounds --trials-log $(BUILD)/size/trials.jsonl \
+	--report $(BUILD)/size/rounds.md
 dco: venv
 	@mkdir -p $(BUILD)/size
-	$(PY) -m monodel size $(TARGET) --start $(DESIGN) --trials-log $(BUILD)/size/trials.jsonl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel size $(SIZE_ARGS)
 	$(MAKE) --no-print-directory build
 	$(PY) -m monodel verify $(DESIGN) --build $(BUILD) --points --margins $(BUILD)/signoff/dco-$(RING)
 	@echo "dco: $(TOP) built under $(BUILD)/"
@@ -32,10 +36,10 @@ dco: venv
 	@echo "dco: rows not met or not built yet (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
 
-# Sizing alone, into the design file (CPU-minutes; make dco runs it)
+# Sizing alone, with its rounds, into the target's design file (CPU-minutes; make dco runs it)
 size: venv
 	@mkdir -p $(BUILD)/size
-	$(PY) -m monodel size $(TARGET) --start $(DESIGN) --trials-log $(BUILD)/size/trials.jsonl
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" $(PY) -m monodel size $(SIZE_ARGS)
 
 # Mismatch of unit branch stacks and input devices at tt into data/mismatch, then its Pelgrom hand check
 # (about 4.5 CPU-minutes on 8 workers; not in make test)

@@ -7,6 +7,8 @@ from pathlib import Path
 from monodel import kits
 
 ORDERS = ("switch_out", "switch_rail")
+# Code bits a design may have, coarse and fine together (1024 or 2048 codes)
+BIT_COUNTS = (10, 11)
 
 
 class DesignError(ValueError):
@@ -246,8 +248,8 @@ def parse(data, path):
         raise DesignError(f"{path}: {err.args[0]}") from err
     if ring != "conv":
         raise DesignError(f"{path}: ring {ring!r} is not built yet; only 'conv' is")
-    if nc + nf not in (9, 10) or nc < 1 or nf < 1:
-        raise DesignError(f"{path}: nc + nf must be 9 or 10, not {nc} + {nf}")
+    if nc + nf not in BIT_COUNTS or nc < 1 or nf < 1:
+        raise DesignError(f"{path}: {nc} + {nf} = {nc + nf} code bits; nc + nf must be 10 or 11")
     for key in ("coarse", "fine", "and2", "buffer"):
         if key not in data:
             raise DesignError(f"{path}: missing table [{key}]")

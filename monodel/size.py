@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -35,6 +36,8 @@ SCALES = {"fmin": 10.0, "fmax": 10.0, "overlap": 5.0, "fine_step": 0.5, "carries
 UNITS = {"fmin": "MHz", "fmax": "MHz", "overlap": "MHz", "fine_step": "MHz", "carries": "ps", "supply_current": "uA",
          "area": "um2", "devices": "devices"}
 BANKS = ("coarse", "fine")
+# Trimmed weights start at bit 2 (weight 4); bits 0 and 1 are single narrow fingers
+TRIM_FROM = 2
 BANK_KEYS = ("order", "fixed_l", "fixed_wn", "fixed_ratio", "unit_l", "unit_wn", "unit_ratio", "two_fingers_from")
 MARGIN_KEYS = ("fmin_pct", "fmax_pct", "overlap_mhz", "fine_step_pct", "carry_ratio", "sigma_ratio", "resolution_ps",
                "resolutions", "sigmas", "idd_pct", "area_pct")
@@ -72,6 +75,16 @@ def load_target(path):
         raise SizeError(f"{path}: trials must be a positive count and seed an integer")
     if target["ring"] != "conv":
         raise SizeError(f"{path}: ring {target['ring']!r} is not built yet; only 'conv' is")
+    choices = data["choices"]
+    for nc in choices["nc"]:
+        for nf in choices["nf"]:
+            if not (isinstance(nc, int) and isinstance(nf, int)) or nc + nf not in design_mod.BIT_COUNTS:
+                raise SizeError(f"{path}: the bit split {nc} + {nf} gives {nc + nf} code bits; "
+                                f"nc + nf must be 10 or 11")
+    for bank in BANKS:
+        trim = choices[bank].get("trim")
+        if trim is not None and not (len(trim) == 2 and 0.5 <= trim[0] <= trim[1] <= 1.5):
+            raise SizeError(f"{path}: [choices.{bank}] trim must be [low, high] within 0.5 to 1.5, not {trim}")
     data["path"] = str(path)
     return data
 
@@ -97,9 +110,14 @@ def suggest(trial, target):
                 params[name] = values[0]
             else:
                 params[name] = trial.suggest_float(name, values[0], values[1], step=GRID_UM)
-    low, high = choices["fine"]["trim"]
-    for bit in range(2, params["nf"]):
-        params[f"fine.trim{bit}"] = trial.suggest_float(f"fine.trim{bit}", low, high, step=0.01)
+    bits = {"coarse": params["nc"], "fine": params["nf"]}
+    for bank in BANKS:
+        if "trim" not in choices[bank]:
+            continue
+        low, high = choices[bank]["trim"]
+        for bit in range(TRIM_FROM, bits[bank]):
+            name = f"{bank}.trim{bit}"
+            params[name] = trial.suggest_float(name, low, high, step=0.01) if low != high else low
     return params
 
 
@@ -117,8 +135,16 @@ def params_of(data, target):
         for key, value in values.items():
             if table[key][0] != table[key][-1] or key in ("order", "fixed_l", "unit_l", "two_fingers_from"):
                 params[f"{bank}.{key}"] = value
-    for bit in range(2, data["design"]["nf"]):
-        params[f"fine.trim{bit}"] = data["fine"].get("trim", [1.0] * data["design"]["nf"])[bit]
+    bits = {"coarse": data["design"]["nc"], "fine": data["design"]["nf"]}
+    for bank in BANKS:
+        if "trim" not in target["choices"][bank]:
+            continue
+        trim = data[bank].get("trim", [1.0] * bits[bank])
+        low, high = target["choices"][bank]["trim"]
+        if any(not low <= trim[bit] <= high for bit in range(TRIM_FROM, bits[bank])):
+            return None
+        for bit in range(TRIM_FROM, bits[bank]):
+            params[f"{bank}.trim{bit}"] = trim[bit]
     return params
 
 
@@ -138,8 +164,10 @@ def tables(params, target):
             "unit": {"wp": snap(unit_wn * get("unit_ratio")), "wn": unit_wn, "l": l, "lsw": lsw},
             "two_fingers_from": get("two_fingers_from"),
         }
-    bits = params["nf"]
-    out["fine"]["trim"] = [1.0, 1.0] + [round(params.get(f"fine.trim{b}", 1.0), 2) for b in range(2, bits)]
+    for bank, bits in (("coarse", params["nc"]), ("fine", params["nf"])):
+        if any(f"{bank}.trim{b}" in params for b in range(TRIM_FROM, bits)):
+            out[bank]["trim"] = [1.0] * TRIM_FROM + [round(params.get(f"{bank}.trim{b}", 1.0), 2)
+                                                     for b in range(TRIM_FROM, bits)]
     out["and2"] = dict(target["and2"])
     out["buffer"] = [dict(b) for b in target["buffer"]]
     return out
@@ -496,10 +524,12 @@ def check_jobs(d, margin, model_at, wire, window=WINDOW_MHZ):
     return jobs
 
 
-def simulated_margins(d, jobs, freqs, carries, target):
+def simulated_margins(d, jobs, freqs, carries, target, sigmas=None):
     """Return each checked constraint's margin in ngspice against its limit, with no model error taken off.
 
-    freqs holds {(point, code): MHz}; carries the sizer's steps with their sigma at the mismatch point.
+    freqs holds {(point, code): MHz}; carries the sizer's steps with their model sigma at the mismatch
+    point. sigmas maps a step to its sampled sigma in ps; every other step takes the model's sigma times
+    the largest ratio of sampled to model sigma, or the target's sigma_ratio where nothing was sampled.
     """
     rows, m = limits.load(), target["margins"]
     top = (1 << d.nf) - 1
@@ -528,15 +558,124 @@ def simulated_margins(d, jobs, freqs, carries, target):
     if "carries" in jobs:
         point = jobs["carries"][0]
         floor = m["resolutions"] * m["resolution_ps"]
+        sigma = carry_sigmas(carries, sigmas or {}, m["sigma_ratio"])
         out["carries"] = min(1e6 / f(point, c["step"][0]) - 1e6 / f(point, c["step"][1])
-                             - m["sigmas"] * m["sigma_ratio"] * c["sigma_ps"] - floor for c in carries)
+                             - m["sigmas"] * sigma[c["step"]] - floor for c in carries)
     return out
 
 
-def check(target, design_path, run_dir, workers, log=print):
-    """Simulate a design's schematic at the codes each constraint binds at; return (predicted, simulated) margins."""
-    from monodel import mismatch
+def carry_sigmas(carries, sampled, default_ratio):
+    """Return each step's sigma in ps: sampled where it was, else the model's times the largest sampled ratio."""
+    ratios = [sampled[c["step"]] / c["sigma_ps"] for c in carries if c["step"] in sampled and c["sigma_ps"] > 0]
+    ratio = max(ratios) if ratios else default_ratio
+    return {c["step"]: sampled.get(c["step"], c["sigma_ps"] * ratio) for c in carries}
 
+
+def binding_carries(d, carries, target):
+    """Return the steps whose sigma the check samples: the least coarse and fine carry in sigmas of the model.
+
+    With five coarse bits the carries (15,0) to (16,0) and (15,top) to (16,top) join them, because the
+    fifth bit's carry is the weakest under mismatch.
+    """
+    m = target["margins"]
+    floor = m["resolutions"] * m["resolution_ps"]
+    in_sigmas = lambda c: (c["decrease_ps"] / m["carry_ratio"] - floor) / max(c["sigma_ps"], 1e-9)
+    chosen = []
+    for coarse in (True, False):
+        group = {c["step"]: c for c in carries if (c["step"][0][0] != c["step"][1][0]) == coarse}
+        if group:
+            chosen.append(worst(group, in_sigmas))
+    if d.nc == 5:
+        top = (1 << d.nf) - 1
+        chosen += [((15, 0), (16, 0)), ((15, top), (16, top))]
+    return list(dict.fromkeys(chosen))
+
+
+# Shifts from the check's schematic to the candidate's extracted netlist are read at the specification's corners
+SHIFT_CORNERS = (("tt", 27.0, 1.2), ("ss", 125.0, 1.14), ("ff", -40.0, 1.26))
+
+
+def shift_codes(d, jobs, freqs, sampled_steps):
+    """Return the codes where each figure binds in the check: the ends, the least overlap, the largest fine step
+    and the sampled carries."""
+    top, last = (1 << d.nf) - 1, (1 << d.nc) - 1
+    f = lambda point, code: freqs[(point, code)]
+    point = jobs["overlap"][0]
+    step = min(range(last), key=lambda c: (f(point, (c, top)) - f(point, (c + 1, 0)), c))
+    out = {"fmin": [(0, 0)], "fmax": [(last, top)], "overlap": [(step, top), (step + 1, 0)]}
+    if "fine_step" in jobs:
+        point, codes = jobs["fine_step"]
+        held = set(codes)
+        pairs = [(c, k) for c, k in codes if (c, k + 1) in held
+                 and any(WINDOW_MHZ[0] <= f(point, x) <= WINDOW_MHZ[1] for x in ((c, k), (c, k + 1)))]
+        if pairs:
+            c, k = max(pairs, key=lambda ck: (abs(f(point, (ck[0], ck[1] + 1)) - f(point, ck)), ck))
+            out["fine_step"] = [(c, k), (c, k + 1)]
+    out["carries"] = sorted({code for step in sampled_steps for code in step})
+    return out
+
+
+def figure_of(name, codes, table):
+    """Return a figure from one corner's frequencies: a frequency, an overlap or step in MHz, a least decrease in ps."""
+    f = lambda code: table[code]
+    if name in ("fmin", "fmax"):
+        return f(codes[0])
+    if name == "overlap":
+        return f(codes[0]) - f(codes[1])
+    if name == "fine_step":
+        return abs(f(codes[1]) - f(codes[0]))
+    if name == "carries":
+        pairs = list(zip(codes[0::2], codes[1::2]))
+        return min(1e6 / f(a) - 1e6 / f(b) for a, b in pairs)
+    raise SizeError(f"no figure {name!r}")
+
+
+# Sense of each margin against its figure: +1 where a larger figure is a larger margin
+SENSE = {"fmin": -1, "fmax": 1, "overlap": 1, "fine_step": -1, "carries": 1}
+
+
+def shifts(codes, schematic, extracted):
+    """Return each figure's worst change of margin from the check's schematic to the extracted netlist.
+
+    schematic and extracted map a corner's name to {(c, f): MHz}. fmin and fmax shift in % of the
+    frequency, the others in their own unit; the worst is the corner where the margin falls most.
+    """
+    out = {}
+    for name, group in codes.items():
+        if not group:
+            continue
+        moves = {}
+        for corner in schematic:
+            a = figure_of(name, group, schematic[corner])
+            b = figure_of(name, group, extracted[corner])
+            moves[corner] = SENSE[name] * ((b / a - 1) * 100 if name in ("fmin", "fmax") else b - a)
+        at = worst(moves, lambda v: v)
+        out[name] = (moves[at], at)
+    return out
+
+
+def apply_shifts(simulated, shift, freqs_at_limit):
+    """Return simulated margins less each figure's worst shift (where it shrinks the margin)."""
+    out = dict(simulated)
+    for name, (move, _) in shift.items():
+        if name not in out or move >= 0:
+            continue
+        out[name] += move / 100 * freqs_at_limit[name] if name in ("fmin", "fmax") else move
+    return out
+
+
+def check(target, design_path, run_dir, workers, log=print, layout=True, samples=None):
+    """Check a design in ngspice where each constraint binds; return its record.
+
+    The check draws and extracts the design, runs its schematic with the layout's diffusion and wiring at
+    the binding codes, samples the sigma of the binding carries over mismatch, and reads each figure's
+    shift from that schematic to the extracted netlist at tt, ss and ff. The record holds predicted,
+    simulated (with the shifts taken off), schematic (without them), shifts, sigmas, cpu_minutes and codes.
+    """
+    from monodel import mismatch
+    from monodel.bench import candidate, carry_sigma
+
+    run_dir = Path(run_dir)
     data = tomllib.loads(Path(design_path).read_text())
     d = design_mod.load(design_path)
     evaluate = Evaluator(target, workers)
@@ -546,7 +685,13 @@ def check(target, design_path, run_dir, workers, log=print):
         evaluate.close()
     if error:
         raise SizeError(f"{design_path}: the model can't judge it: {error}")
+    before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.time()
+    terms, netlist = None, None
     wire = wiring.estimated(d)
+    if layout:
+        netlist = candidate.draw_and_extract(design_path, run_dir / "layout", log=log)
+        terms = candidate.layout_terms(d, Path(netlist).read_text())
+        wire = terms["wire"]
     models = {process: fit.load(process, evaluate.models) for process in {p["process"] for p in _POINTS}}
     model_at = lambda name: fit.point(models, *point_of(name))
     jobs = check_jobs(d, margin, model_at, wire)
@@ -558,27 +703,172 @@ def check(target, design_path, run_dir, workers, log=print):
         merged.setdefault(point, set()).update(codes)
     total = sum(len(codes) for codes in merged.values())
     log(f"check: {total} codes at {len(merged)} points on {workers} workers")
-    before, start = resource.getrusage(resource.RUSAGE_CHILDREN), time.time()
-    found = precheck.frequencies(d, [(*point_of(p), sorted(codes)) for p, codes in merged.items()], run_dir,
-                                 workers, log=log)
+    found = precheck.frequencies(d, [(*point_of(p), sorted(codes)) for p, codes in merged.items()],
+                                 run_dir / "schematic", workers, log=log, layout=terms)
+    freqs = {(f"{process} {temp:g} C {vdd:g} V", code): mhz for (process, temp, vdd, code), mhz in found.items()}
+
+    # Sample the binding carries over mismatch
+    sampled_steps = binding_carries(d, carries, target)
+    samples = samples or target["target"].get("carry_samples", carry_sigma.SAMPLES)
+    sampled = carry_sigma.sampled(d, sampled_steps, run_dir / "sigma", samples=samples, workers=workers,
+                                  wire=wire, layout=terms, log=log)
+    sigmas = {step: v["sigma_ps"] for step, v in sampled.items()}
+    schematic = simulated_margins(d, jobs, freqs, carries, target, sigmas)
+
+    # Read each figure's shift to the extracted netlist at tt, ss and ff
+    shift, codes = {}, shift_codes(d, jobs, freqs, sampled_steps)
+    if layout:
+        every = sorted({code for group in codes.values() for code in group})
+        corner_jobs = [(process, temp, vdd, every) for process, temp, vdd in SHIFT_CORNERS]
+        on_schematic = precheck.frequencies(d, corner_jobs, run_dir / "shift_schematic", workers, log=log,
+                                            layout=terms)
+        on_layout = candidate.extracted_frequencies(d, netlist, corner_jobs, run_dir / "shift_extracted", workers,
+                                                    log=log)
+        by_corner = lambda table: {process: {code: table[(process, temp, vdd, code)] for code in every}
+                                   for process, temp, vdd in SHIFT_CORNERS}
+        shift = shifts(codes, by_corner(on_schematic), by_corner(on_layout))
+    at_limit = {"fmin": limits.load()["fmin"]["max"], "fmax": limits.load()["fmax"]["min"]}
+    simulated = apply_shifts(schematic, shift, at_limit)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log(f"check: cpu_minutes = {cpu / 60:.1f}, wall_minutes = {(time.time() - start) / 60:.1f}")
-    freqs = {}
-    for (process, temp, vdd, code), mhz in found.items():
-        freqs[(f"{process} {temp:g} C {vdd:g} V", code)] = mhz
-    return margin, simulated_margins(d, jobs, freqs, carries, target)
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    log(f"check: cpu_minutes = {cpu:.1f}, wall_minutes = {(time.time() - start) / 60:.1f}")
+    model_sigma = {c["step"]: c["sigma_ps"] for c in carries}
+    return {"predicted": margin, "schematic": schematic, "simulated": simulated, "shifts": shift,
+            "sigmas": {step: (sampled[step]["sigma_ps"], model_sigma.get(step), sampled[step]["decrease_ps"])
+                       for step in sampled},
+            "jobs": jobs, "freqs": freqs, "cpu_minutes": cpu, "design": d, "netlist": netlist, "wire": wire,
+            "layout": terms}
+
+
+# Rounds of search and check before the sizer gives up
+ROUNDS = 3
+# Codes a checked point gives to the fit when a round falls short
+CORRECTION_CODES = 12
+# Keys that a round after the first holds at the checked design's values
+DISCRETE = ("nc", "nf", *(f"{bank}.{key}" for bank in BANKS for key in ("order", "fixed_l", "unit_l",
+                                                                         "two_fingers_from")))
+
+
+def short_rows(simulated):
+    """Return the constraints whose simulated margin is under 0, in name order."""
+    return sorted(name for name, value in simulated.items() if not value >= 0)
+
+
+def run_rounds(search_round, check_round, correct, rounds=ROUNDS, log=print):
+    """Search, check and correct until a checked design meets every row, at most `rounds` times.
+
+    search_round(k) returns the chosen trial's record (with "tables") or None when no trial met the
+    model; check_round(k, chosen) returns the check's record (with "simulated"); correct(k, chosen,
+    checked) changes what the next search uses. Return (accepted or None, records, the rows still short).
+    """
+    records = []
+    missed = []
+    for k in range(1, rounds + 1):
+        log(f"size: round {k} of {rounds}: search")
+        chosen = search_round(k)
+        if chosen is None:
+            records.append({"round": k, "chosen": None, "check": None, "short": ["model"]})
+            log(f"size: round {k}: no trial met every constraint on the model")
+            return None, records, missed or ["model"]
+        log(f"size: round {k}: check of trial {chosen.get('trial')}")
+        checked = check_round(k, chosen)
+        missed = short_rows(checked["simulated"])
+        records.append({"round": k, "chosen": chosen, "check": checked, "short": missed})
+        if not missed:
+            log(f"size: round {k}: every simulated margin is met")
+            return chosen, records, []
+        log(f"size: round {k}: short in ngspice: {', '.join(missed)}")
+        if k < rounds:
+            correct(k, chosen, checked)
+    return None, records, missed
+
+
+def held_choices(target, params):
+    """Return a copy of the target whose discrete choices are held at one trial's values."""
+    import copy
+
+    out = copy.deepcopy(target)
+    choices = out["choices"]
+    for key in DISCRETE:
+        if key not in params:
+            continue
+        if "." in key:
+            bank, name = key.split(".")
+            value = params[key]
+            choices[bank][name] = [choices[bank][name][value]] if name == "unit_l" else [value]
+        else:
+            choices[key] = [params[key]]
+    return out
+
+
+def rounds_lines(records, name, units=UNITS):
+    """Return the Markdown table of every round's predicted, schematic and simulated margins."""
+    lines = [f"| Round | Trial | Constraint | Predicted | Schematic | Shift | Simulated | Unit |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in records:
+        if r["check"] is None:
+            lines.append(f"| {r['round']} | none | every | no trial met the model | | | | |")
+            continue
+        c = r["check"]
+        for row in c["simulated"]:
+            move = c["shifts"].get(row)
+            shift = f"{move[0]:+.3f}{' %' if row in ('fmin', 'fmax') else ''} ({move[1]})" if move else ""
+            lines.append(f"| {r['round']} | {r['chosen'].get('trial')} | {row} | {c['predicted'][row][0]:+.3f} | "
+                         f"{c['schematic'][row]:+.3f} | {shift} | {c['simulated'][row]:+.3f} | {units[row]} |")
+    lines += ["", "| Round | Carry | Sampled sigma (ps) | Model sigma (ps) | Mean decrease (ps) |", "|---|---|---|---|---|"]
+    for r in records:
+        for step, (sampled, model, decrease) in ((r["check"] or {}).get("sigmas") or {}).items():
+            model_text = f"{model:.3f}" if model is not None else "n/a"
+            lines.append(f"| {r['round']} | {step[0]} to {step[1]} | {sampled:.3f} | {model_text} | {decrease:.2f} |")
+    return lines
 
 
 def fmt(value):
     return f"{value:.6g}"
 
 
-def design_text(data, target, trial, command, margin):
-    """Return a design file for a chosen trial, with a header naming its generator."""
+def commit_name(root=ROOT):
+    """Return the commit the sizer ran at, marked where the working tree differs from it."""
+    import subprocess
+
+    def git(*args):
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True)
+
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        raise SizeError(f"no commit to name: {head.stderr.strip() or 'git rev-parse failed'}")
+    dirty = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    return head.stdout.strip() + (" (working tree changed)" if dirty else "")
+
+
+GENERATED = re.compile(r"^# Generated by `monodel size` \(monodel/size\.py\) from target (\S+), seed (-?\d+), "
+                       r"(\d+) trials, at commit ([0-9a-f]+(?: \(working tree changed\))?)\.$", re.M)
+
+
+def generated_by(path):
+    """Return (target, seed, trials, commit) of a design file written by the sizer; fail on any other file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SizeError(f"{path}: {err}") from err
+    head = "\n".join(line for line in text.splitlines()[:6] if line.startswith("#"))
+    if "hand-sized" in head.lower():
+        raise SizeError(f"{path}: a hand-sized design, not written by monodel size")
+    m = GENERATED.search(head)
+    if not m:
+        raise SizeError(f"{path}: no line naming monodel size, its target, seed, trials and commit")
+    return m.group(1), int(m.group(2)), int(m.group(3)), m.group(4)
+
+
+def design_text(data, target, trial, command, margin, commit, trials=None, round_number=1):
+    """Return a design file for a chosen trial, with a header naming its generator, target, seed and commit."""
     t = target["target"]
-    lines = [f"# {t['name']}: sized by `{command}` (monodel/size.py); do not edit.",
-             f"# Trial {trial} of {t['trials']}, seed {t['seed']}; reports/sizing.md gives each constraint's margin.",
+    trials = trials or t["trials"]
+    lines = [f"# {t['name']}: sized design; do not edit.",
+             f"# Generated by `monodel size` (monodel/size.py) from target {target['path']}, seed {t['seed']}, "
+             f"{trials} trials, at commit {commit}.",
+             f"# Command `{command}`; trial {trial} of round {round_number}. reports/sizing.md gives each round's "
+             "predicted and simulated margins.",
              "", "[design]"]
     for key in ("name", "ring", "kit"):
         lines.append(f'{key} = "{data["design"][key]}"')
@@ -609,6 +899,40 @@ def margin_lines(margin):
             for name, (value, where) in ((n, margin[n]) for n in SCALES)]
 
 
+def check_lines(checked):
+    """Return the check's printed lines: each row's predicted, schematic and simulated margin, shifts and sigmas."""
+    out = []
+    for name, value in checked["simulated"].items():
+        predicted = checked["predicted"][name]
+        move = checked["shifts"].get(name)
+        shift = f", shift {move[0]:+.3f}{' %' if name in ('fmin', 'fmax') else ''} at {move[1]}" if move else ""
+        out.append(f"check: {name:15s} predicted margin {predicted[0]:+10.3f}, schematic {checked['schematic'][name]:+10.3f}"
+                   f"{shift}, simulated {value:+10.3f} {UNITS[name]} at {predicted[1]}")
+    for step, (sampled, model, decrease) in checked["sigmas"].items():
+        model_text = f"{model:.3f} ps" if model is not None else "n/a"
+        out.append(f"check: carry {step[0]} to {step[1]}: decrease {decrease:.2f} ps, sampled sigma {sampled:.3f} ps, "
+                   f"model sigma {model_text}, margin {decrease - 4.5 * sampled:+.2f} ps before the resolution floor")
+    return out
+
+
+def correction_codes(checked, per_point=CORRECTION_CODES):
+    """Return {point: codes} whose stages join the fit: each short row's binding codes first, then codes spread
+    over what the check ran at that point, at most per_point a point."""
+    jobs, freqs = checked["jobs"], checked["freqs"]
+    out = {}
+    for name in short_rows(checked["simulated"]) or list(jobs):
+        if name not in jobs:
+            continue
+        point, codes = jobs[name]
+        chosen = out.setdefault(point, [])
+        ran = sorted(code for code in codes if (point, code) in freqs)
+        spread = [ran[round(k * (len(ran) - 1) / max(1, per_point - 1))] for k in range(min(per_point, len(ran)))]
+        for code in spread:
+            if code not in chosen and len(chosen) < per_point:
+                chosen.append(code)
+    return out
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="monodel size", description="Size a ring over every characterised point")
     parser.add_argument("target", help="target file, e.g. specs/dco_conv.toml")
@@ -618,26 +942,34 @@ def main(argv=None):
     parser.add_argument("--trials-log", default=None, help="JSON lines of every trial's choices and margins")
     parser.add_argument("--start", default=None, help="design file whose sizes are the first trial")
     parser.add_argument("--check", default=None, metavar="DESIGN",
-                        help="simulate a design's schematic where each constraint binds, and search nothing")
-    parser.add_argument("--run", default="build/size/check", help="run folder of the check")
+                        help="check a design in ngspice where each constraint binds, and search nothing")
+    parser.add_argument("--no-layout", action="store_true",
+                        help="check the schematic with estimated wiring, without drawing the design")
+    parser.add_argument("--rounds", type=int, default=ROUNDS, help="rounds of search and check, at most 3")
+    parser.add_argument("--run", default="build/size/check", help="run folder of the check and the rounds")
+    parser.add_argument("--report", default=None, help="Markdown file for the rounds' margins")
     args = parser.parse_args(argv)
     try:
         target = load_target(args.target)
+        if not 1 <= args.rounds <= ROUNDS:
+            raise SizeError(f"--rounds {args.rounds}: the sizer runs 1 to {ROUNDS} rounds")
     except SizeError as err:
         print(f"monodel size: {err}", file=sys.stderr)
         return 2
+    failures = (SizeError, design_mod.DesignError, delay.ModelError, precheck.PrecheckError, ValueError, OSError,
+                RuntimeError)
     if args.check:
         try:
-            predicted, simulated = check(target, args.check, args.run, args.workers)
-        except (SizeError, design_mod.DesignError, delay.ModelError, ValueError) as err:
+            checked = check(target, args.check, args.run, args.workers, layout=not args.no_layout)
+        except failures as err:
             print(f"monodel size: check failed: {err}", file=sys.stderr)
             return 1
-        for name in simulated:
-            print(f"check: {name:15s} predicted margin {predicted[name][0]:+10.3f}, simulated {simulated[name]:+10.3f} "
-                  f"{UNITS[name]} at {predicted[name][1]}")
-        short = [name for name, value in simulated.items() if value < 0]
+        for line in check_lines(checked):
+            print(line)
+        short = short_rows(checked["simulated"])
         print(f"check: {'short: ' + ', '.join(short) if short else 'every simulated margin is met'}")
         return 1 if short else 0
+
     trials = args.trials or target["target"]["trials"]
     start = None
     if args.start:
@@ -649,40 +981,109 @@ def main(argv=None):
         if start is None:
             print(f"monodel size: {args.start} lies off the target's choices", file=sys.stderr)
             return 2
+    try:
+        commit = commit_name()
+    except SizeError as err:
+        print(f"monodel size: {err}", file=sys.stderr)
+        return 2
     command = f"monodel size {args.target}" + (f" --trials {trials}" if args.trials else "") + \
         (f" --start {args.start}" if args.start else "")
-    print(f"size: {target['target']['name']} from {args.target}: {trials} trials, seed {target['target']['seed']}, "
-          f"{args.workers} workers")
-    evaluate = Evaluator(target, args.workers)
-    print(f"size: {len(evaluate.names)} characterised points; carries at {evaluate.names[evaluate.mismatch_index]}")
+    out = Path(args.out or target["target"]["design"])
+    run = Path(args.run)
+    print(f"size: {target['target']['name']} from {args.target}: {trials} trials a round, seed "
+          f"{target['target']['seed']}, up to {args.rounds} rounds, {args.workers} workers, at commit {commit}")
+    state = {"target": target, "start": start}
+    cpu = {}
+
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def search_round(k):
+        t = state["target"]
+        begin = time.process_time() + children()
+        evaluate = Evaluator(t, args.workers)
+        try:
+            study, chosen = search(t, evaluate, trials, start=state["start"])
+        finally:
+            evaluate.close()
+        cpu[(k, "search")] = time.process_time() + children() - begin
+        if args.trials_log:
+            write_trials(study, f"{args.trials_log}.round{k}")
+        if chosen is None:
+            best, missed = unmet(study)
+            print(f"size: round {k}: no trial met every constraint; the best margin of each over all trials:")
+            for name, (value, where) in sorted(best.items()):
+                print(f"size: {name:15s} best margin {value:+10.3f} at {where}")
+            nearest = min((x for x in study.trials if x.user_attrs.get("margins")), key=lambda x: x.value, default=None)
+            if nearest is not None:
+                print(f"size: nearest to every constraint at once, trial {nearest.number}:")
+                for line in margin_lines({key: tuple(v) for key, v in nearest.user_attrs["margins"].items()}):
+                    print(line)
+            return None
+        margin = {key: tuple(v) for key, v in chosen.user_attrs["margins"].items()}
+        print(f"size: round {k}: chose trial {chosen.number}: worst supply current {chosen.value:.1f} uA at "
+              f"{t['target']['target_mhz']:g} MHz")
+        for line in margin_lines(margin):
+            print(line)
+        path = run / f"round{k}" / "candidate.toml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(design_text(chosen.user_attrs["tables"], t, chosen.number, command, margin, commit, trials, k))
+        return {"trial": chosen.number, "tables": chosen.user_attrs["tables"], "margin": margin, "path": path,
+                "params": dict(chosen.params), "value": chosen.value}
+
+    def check_round(k, chosen):
+        begin = children()
+        checked = check(state["target"], chosen["path"], run / f"round{k}" / "check", args.workers)
+        cpu[(k, "check")] = children() - begin
+        for line in check_lines(checked):
+            print(line)
+        return checked
+
+    def correct(k, chosen, checked):
+        from monodel.model import ring_rows
+
+        begin = time.process_time() + children()
+        t = state["target"]
+        d = checked["design"]
+        rows = []
+        for point, codes in correction_codes(checked).items():
+            print(f"size: round {k}: stages of {len(codes)} codes at {point} join the fit")
+            rows += ring_rows.ring_rows(d, point_of(point), codes, run / f"round{k}" / "stages" / point.replace(" ", "_"),
+                                        workers=args.workers, wire=checked["wire"], log=print)
+        models = run / f"round{k}" / "models"
+        ring_rows.refit(t["target"]["models"], ROOT / "data" / "char", rows, models, workers=args.workers, log=print)
+        nxt = held_choices(t, chosen["params"])
+        nxt["target"]["models"] = str(models.resolve())
+        ratios = [sampled / model for sampled, model, _ in checked["sigmas"].values() if model]
+        if ratios:
+            nxt["margins"]["sigma_ratio"] = round(max(ratios), 3)
+        start_params = dict(chosen["params"])
+        for bank in BANKS:
+            if f"{bank}.unit_l" in start_params:
+                start_params[f"{bank}.unit_l"] = 0
+        state["target"], state["start"] = nxt, start_params
+        cpu[(k, "correct")] = time.process_time() + children() - begin
+        print(f"size: round {k}: refitted {len({r['process'] for r in rows})} processes into {models}; "
+              f"sigma ratio {nxt['margins']['sigma_ratio']:g}")
+
     try:
-        study, chosen = search(target, evaluate, trials, start=start)
-    except (SizeError, delay.ModelError) as err:
+        accepted, records, missed = run_rounds(search_round, check_round, correct, args.rounds)
+    except failures as err:
         print(f"monodel size: {err}", file=sys.stderr)
         return 1
-    finally:
-        evaluate.close()
-    if args.trials_log:
-        write_trials(study, args.trials_log)
-    if chosen is None:
-        best, missed = unmet(study)
-        print("size: no trial met every constraint; the best margin of each over all trials:")
-        for name, (value, where) in sorted(best.items()):
-            print(f"size: {name:15s} best margin {value:+10.3f} at {where}")
-        nearest = min((t for t in study.trials if t.user_attrs.get("margins")), key=lambda t: t.value, default=None)
-        if nearest is not None:
-            print(f"size: nearest to every constraint at once, trial {nearest.number}:")
-            for line in margin_lines({k: tuple(v) for k, v in nearest.user_attrs["margins"].items()}):
-                print(line)
-        print(f"size: FAILED: no trial met {', '.join(missed) if missed else 'every constraint at once'}")
+    for (k, part), seconds in sorted(cpu.items()):
+        print(f"size: round {k} {part}: cpu_minutes = {seconds / 60:.1f}")
+    print(f"size: cpu_minutes = {sum(cpu.values()) / 60:.1f}")
+    if args.report:
+        Path(args.report).write_text("\n".join([f"<!-- Written by `{command}` (monodel/size.py) at commit {commit}. -->",
+                                                "", *rounds_lines(records, target["target"]["name"]), ""]))
+    row = f"size:{target['target']['name']}"
+    if accepted is None:
+        print(f"size: FAILED after {len(records)} rounds: {', '.join(missed)} short (pending row {row})")
         return 1
-    margin = {k: tuple(v) for k, v in chosen.user_attrs["margins"].items()}
-    print(f"size: chose trial {chosen.number}: worst supply current {chosen.value:.1f} uA at "
-          f"{target['target']['target_mhz']:g} MHz")
-    for line in margin_lines(margin):
-        print(line)
-    out = Path(args.out or target["target"]["design"])
-    out.write_text(design_text(chosen.user_attrs["tables"], target, chosen.number, command, margin))
+    out.write_text(design_text(accepted["tables"], state["target"], accepted["trial"], command, accepted["margin"],
+                               commit, trials, len(records)))
     build(tomllib.loads(out.read_text()), out)
     print(f"size: wrote {out}")
     return 0

@@ -71,9 +71,40 @@ def test_two_fingers_exactly_at_the_finger_limit_load():
     assert d.fine.branches[5].fingers == 2
 
 
-def test_nine_bits_load():
-    d = design_mod.load(CASES / "design_bits_nine.toml")
-    assert d.nc + d.nf == 9
+def test_nine_bits_are_refused():
+    """Nine code bits (4 + 5) loaded while the format took 9 or 10 bits; it now takes 10 or 11, so the case fails."""
+    with pytest.raises(design_mod.DesignError) as err:
+        design_mod.load(CASES / "design_bits_nine.toml")
+    print(err.value)
+    assert "4 + 5 = 9 code bits; nc + nf must be 10 or 11" in str(err.value)
+
+
+@pytest.mark.parametrize("path,nc,nf", [
+    (CASES / "design_bits_ten.toml", 5, 5),
+    (DESIGN, 4, 6),
+    (CASES / "design_bits_eleven.toml", 5, 6),
+    (DESIGN.parent / "dco_conv_5_6.toml", 5, 6),
+])
+def test_ten_and_eleven_bits_load(path, nc, nf):
+    d = design_mod.load(path)
+    print(f"loaded {path.name}: {d.nc} + {d.nf} = {d.nc + d.nf} code bits")
+    assert (d.nc, d.nf) == (nc, nf)
+    assert d.nc + d.nf in design_mod.BIT_COUNTS
+    assert [b.bit for b in d.coarse.branches] == list(range(nc))
+    assert [b.bit for b in d.fine.branches] == list(range(nf))
+    assert d.code_pins[0] == f"C{nc - 1}" and d.code_pins[nc] == f"CB{nc - 1}"
+    assert len(d.code_pins) == 2 * (nc + nf)
+
+
+@pytest.mark.parametrize("case,sizes", [
+    ("design_bits_under.toml", "4 + 4 = 8"),
+    ("design_bits_past.toml", "5 + 7 = 12"),
+])
+def test_counts_under_and_past_are_refused(case, sizes):
+    print(f"loading {case}")
+    with pytest.raises(design_mod.DesignError) as err:
+        design_mod.load(CASES / case)
+    assert f"{sizes} code bits; nc + nf must be 10 or 11" in str(err.value)
 
 
 @pytest.mark.parametrize("case,words", [
@@ -84,8 +115,6 @@ def test_nine_bits_load():
     ("design_trim_past.toml", "trim needs 6 factors"),
     ("design_width_under.toml", "under the kit's minimum"),
     ("design_length_off_grid.toml", "off the kit's grid"),
-    ("design_bits_past.toml", "must be 9 or 10"),
-    ("design_bits_under.toml", "must be 9 or 10"),
     ("design_missing_order.toml", "missing key 'order'"),
     ("design_garbled.toml", ""),
     ("design_ring_unbuilt.toml", "not built yet"),

@@ -82,6 +82,21 @@ def test_code_pins_refuse_a_missing_complement_and_drive_a_code_out_of_range():
         jitter.drive(1024, 4, 6, 1.2, 1.2)
 
 
+def test_code_pins_and_drive_at_5_and_6_bits():
+    ports = PORTS[:3] + ["C4"] + PORTS[3:7] + ["CB4"] + PORTS[7:]
+    assert jitter.code_pins(ports) == (5, 6)
+    # 1049 = 16 * 64 + 25: C4 high alone, F4, F3 and F0 high
+    lines = jitter.drive(1049, 5, 6, 1.2, 1.2)
+    print("\n".join(lines))
+    assert "vc4 C4 0 1.2" in lines and "vcb4 CB4 0 0" in lines
+    assert all(f"vc{k} C{k} 0 0" in lines and f"vcb{k} CB{k} 0 1.2" in lines for k in range(4))
+    assert "vf4 F4 0 1.2" in lines and "vf3 F3 0 1.2" in lines and "vf0 F0 0 1.2" in lines
+    assert len(lines) == 3 + 2 * 11
+    assert "vc4 C4 0 1.2" in jitter.drive(2047, 5, 6, 1.2, 1.2)
+    with pytest.raises(jitter.JitterError, match="outside 5 \\+ 6 bits"):
+        jitter.drive(2048, 5, 6, 1.2, 1.2)
+
+
 def test_search_figures_missing_or_garbled_fail():
     assert jitter.figures("code = 281\nf_mhz = 499.7\n", ("code", "f_mhz")) == {"code": 281, "f_mhz": 499.7}
     with pytest.raises(jitter.JitterError, match="no f_mhz"):

@@ -132,7 +132,8 @@ def test_no_step_in_the_window_prints_no_figure(runs, case):
     assert reasons
 
 
-@pytest.mark.parametrize("path, nf", [(DESIGN, 6), (CASES / "design_bits_nine.toml", 5)])
+@pytest.mark.parametrize("path, nf", [(DESIGN, 6), (CASES / "design_bits_ten.toml", 5),
+                                      (CASES / "design_bits_eleven.toml", 6)])
 def test_bench_times_both_ends_of_every_coarse_step(path, nf):
     design = design_module.load(path)
     text = render.bench(design, "overlap")

@@ -29,6 +29,33 @@ def test_the_code_set_of_monotonic_mismatch_has_192_codes_at_4_and_6_bits():
     assert len(codes) == 192
 
 
+def test_the_code_set_at_5_and_6_bits_has_384_codes_and_the_carries_into_c4():
+    pairs = steps.carry_steps(5, 6)
+    codes = {code for pair in pairs for code in pair}
+    print(f"carry steps at 5 + 6: {len(pairs)} steps over {len(codes)} codes")
+    # 31 coarse steps at fine 0 and 63, and 5 fine carries at each of 32 coarse codes
+    assert len(pairs) == 2 * 31 + 32 * 5
+    assert len(codes) == 384
+    assert ((15, 0), (16, 0)) in pairs and ((15, 63), (16, 63)) in pairs and ((30, 63), (31, 63)) in pairs
+    assert ((31, 31), (31, 32)) in pairs
+    assert max(code for code in codes) == (31, 63)
+
+
+def test_a_table_at_5_and_6_bits_is_checked_and_compared():
+    freqs = {(c, f): 300.0 + 12.0 * c + 2.0 * f for c in range(32) for f in range(64)}
+    e = steps.compare(freqs, dict(freqs), 5, 6)
+    print(steps.summary(e))
+    assert all(e["met"].values())
+    assert len(e["fine_range"]) == 32 and len(e["overlap"]) == 31
+    assert e["steps"] == 32 * 63 + 31 * 64
+    assert e["carries"][((15, 0), (16, 0))][1] == pytest.approx(1e6 / 480.0 - 1e6 / 492.0)
+    with pytest.raises(steps.StepError, match="not a code of a 4\\+6 bit ring"):
+        steps.check_table(freqs, 4, 6, "sweep")
+    del freqs[(31, 63)]
+    with pytest.raises(steps.StepError, match=r"no frequency at code \(31, 63\)"):
+        steps.check_table(freqs, 5, 6, "sweep")
+
+
 def test_a_model_equal_to_the_sweep_meets_every_target():
     e = steps.compare(table(), table(), NC, NF)
     assert all(e["met"].values())

@@ -243,6 +243,35 @@ def test_slice_ends_at_its_last_code(tmp_path):
     assert [(p.c, p.f) for p in kept] == codes()[:5]
 
 
+def test_five_coarse_bits_read_c4_as_coarse_16(tmp_path):
+    # Slice (15,62) to (16,1) of a 5 + 6 ring, across the carry into C4
+    order = [(15, 62), (15, 63), (16, 0), (16, 1)]
+    ps = [1010.0, 1009.0, 1040.0, 1039.0]
+    plan = [(order[0], ps[0] + 50.0)] * 2
+    for code, period in zip(order, ps):
+        plan += [(code, period + 30.0), (code, period)]
+    path = tmp_path / "sweep.txt"
+    path.write_text(record(plan, nc=5, nf=6))
+    rec = sweep.read(path)
+    assert (rec.nc, rec.nf) == (5, 6)
+    assert sweep.code_at(rec, len(rec.time) - 1, VDD) == (16, 1)
+    kept = sweep.keep(sweep.periods(rec, VDD), rec.nc, rec.nf, 15 * 64 + 62, last=16 * 64 + 1)
+    print("kept:", [(p.c, p.f, round(p.period_ps, 4)) for p in kept])
+    assert [(p.c, p.f) for p in kept] == order
+    assert [p.period_ps for p in kept] == pytest.approx(ps, abs=1e-4)
+
+
+def test_five_coarse_bits_name_their_codes_and_steps():
+    assert sweep._name(16 * 64 + 1, 6) == "(16,1)"
+    table = {(c, f): 2000.0 - 10 * c - 0.5 * f for c in range(32) for f in range(64)}
+    table[(16, 0)] = table[(15, 0)] + 0.01
+    values, reversing = sweep.figures(kept_from(table), 5, 6)
+    print("reversing:", reversing)
+    assert [(a, b) for a, b, _ in reversing] == [((15, 0), (16, 0))]
+    assert values["min_step_ps"][1] == "from (15,0) to (16,0)"
+    assert values["reversals"][1].startswith(f"of {32 * 63 + 31 * 64} steps")
+
+
 def test_pin_off_its_rails_fails(tmp_path):
     plan = plan_of([2000.0 - i for i in range(8)])
     with pytest.raises(sweep.SweepError, match="code \\(0,3\\) has no settled period: code pins are off their rails"):
