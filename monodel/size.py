@@ -654,13 +654,18 @@ def shifts(codes, schematic, extracted):
     return out
 
 
-def apply_shifts(simulated, shift, freqs_at_limit):
-    """Return simulated margins less each figure's worst shift (where it shrinks the margin)."""
-    out = dict(simulated)
+def apply_shifts(schematic, shift, rows):
+    """Return the check's margins with each figure's worst shift to the extracted netlist made part of them.
+
+    A shift counts in either sense, at the corner where it is least; fmin and fmax move by their share of
+    the schematic's frequency at the binding code.
+    """
+    out = dict(schematic)
+    frequency = {"fmin": rows["fmin"]["max"] - schematic.get("fmin", 0.0),
+                 "fmax": rows["fmax"]["min"] + schematic.get("fmax", 0.0)}
     for name, (move, _) in shift.items():
-        if name not in out or move >= 0:
-            continue
-        out[name] += move / 100 * freqs_at_limit[name] if name in ("fmin", "fmax") else move
+        if name in out:
+            out[name] += move / 100 * frequency[name] if name in frequency else move
     return out
 
 
@@ -727,8 +732,7 @@ def check(target, design_path, run_dir, workers, log=print, layout=True, samples
         by_corner = lambda table: {process: {code: table[(process, temp, vdd, code)] for code in every}
                                    for process, temp, vdd in SHIFT_CORNERS}
         shift = shifts(codes, by_corner(on_schematic), by_corner(on_layout))
-    at_limit = {"fmin": limits.load()["fmin"]["max"], "fmax": limits.load()["fmax"]["min"]}
-    simulated = apply_shifts(schematic, shift, at_limit)
+    simulated = apply_shifts(schematic, shift, limits.load())
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     log(f"check: cpu_minutes = {cpu:.1f}, wall_minutes = {(time.time() - start) / 60:.1f}")
@@ -744,9 +748,18 @@ def check(target, design_path, run_dir, workers, log=print, layout=True, samples
 ROUNDS = 3
 # Codes a checked point gives to the fit when a round falls short
 CORRECTION_CODES = 12
+# Times each ring stage enters the refit: at 1 the refit closed a third of the period error at tt on the
+# hand-sized design, at 16 about two thirds, on codes held out of it too (monodel.model.ring_rows)
+RING_WEIGHT = 16
 # Keys that a round after the first holds at the checked design's values
 DISCRETE = ("nc", "nf", *(f"{bank}.{key}" for bank in BANKS for key in ("order", "fixed_l", "unit_l",
                                                                          "two_fingers_from")))
+
+
+def models_dir(target):
+    """Return a target's model folder as an absolute path."""
+    path = Path(target["target"]["models"])
+    return path if path.is_absolute() else ROOT / path
 
 
 def short_rows(simulated):
@@ -813,7 +826,8 @@ def rounds_lines(records, name, units=UNITS):
         for row in c["simulated"]:
             move = c["shifts"].get(row)
             shift = f"{move[0]:+.3f}{' %' if row in ('fmin', 'fmax') else ''} ({move[1]})" if move else ""
-            lines.append(f"| {r['round']} | {r['chosen'].get('trial')} | {row} | {c['predicted'][row][0]:+.3f} | "
+            trial = f"{r['chosen'].get('trial')}{'' if r['chosen'].get('feasible', True) else ' (nearest)'}"
+            lines.append(f"| {r['round']} | {trial} | {row} | {c['predicted'][row][0]:+.3f} | "
                          f"{c['schematic'][row]:+.3f} | {shift} | {c['simulated'][row]:+.3f} | {units[row]} |")
     lines += ["", "| Round | Carry | Sampled sigma (ps) | Model sigma (ps) | Mean decrease (ps) |", "|---|---|---|---|---|"]
     for r in records:
@@ -1010,27 +1024,29 @@ def main(argv=None):
         cpu[(k, "search")] = time.process_time() + children() - begin
         if args.trials_log:
             write_trials(study, f"{args.trials_log}.round{k}")
-        if chosen is None:
+        feasible = chosen is not None
+        if not feasible:
             best, missed = unmet(study)
-            print(f"size: round {k}: no trial met every constraint; the best margin of each over all trials:")
+            print(f"size: round {k}: no trial met every constraint on the model; the best margin of each over all trials:")
             for name, (value, where) in sorted(best.items()):
                 print(f"size: {name:15s} best margin {value:+10.3f} at {where}")
-            nearest = min((x for x in study.trials if x.user_attrs.get("margins")), key=lambda x: x.value, default=None)
-            if nearest is not None:
-                print(f"size: nearest to every constraint at once, trial {nearest.number}:")
-                for line in margin_lines({key: tuple(v) for key, v in nearest.user_attrs["margins"].items()}):
-                    print(line)
-            return None
+            # Check the trial nearest to every constraint, because the model's margins can be wrong either way
+            chosen = min((x for x in study.trials if x.user_attrs.get("margins") and not x.user_attrs.get("error")),
+                         key=lambda x: x.value, default=None)
+            if chosen is None:
+                return None
+            print(f"size: round {k}: checks trial {chosen.number}, the nearest to every constraint at once")
         margin = {key: tuple(v) for key, v in chosen.user_attrs["margins"].items()}
-        print(f"size: round {k}: chose trial {chosen.number}: worst supply current {chosen.value:.1f} uA at "
-              f"{t['target']['target_mhz']:g} MHz")
+        if feasible:
+            print(f"size: round {k}: chose trial {chosen.number}: worst supply current {chosen.value:.1f} uA at "
+                  f"{t['target']['target_mhz']:g} MHz")
         for line in margin_lines(margin):
             print(line)
         path = run / f"round{k}" / "candidate.toml"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(design_text(chosen.user_attrs["tables"], t, chosen.number, command, margin, commit, trials, k))
         return {"trial": chosen.number, "tables": chosen.user_attrs["tables"], "margin": margin, "path": path,
-                "params": dict(chosen.params), "value": chosen.value}
+                "params": dict(chosen.params), "value": chosen.value, "feasible": feasible}
 
     def check_round(k, chosen):
         begin = children()
@@ -1050,9 +1066,11 @@ def main(argv=None):
         for point, codes in correction_codes(checked).items():
             print(f"size: round {k}: stages of {len(codes)} codes at {point} join the fit")
             rows += ring_rows.ring_rows(d, point_of(point), codes, run / f"round{k}" / "stages" / point.replace(" ", "_"),
-                                        workers=args.workers, wire=checked["wire"], log=print)
+                                        workers=args.workers, wire=checked["wire"], log=print,
+                                        models_dir=models_dir(t), layout=checked["layout"])
         models = run / f"round{k}" / "models"
-        ring_rows.refit(t["target"]["models"], ROOT / "data" / "char", rows, models, workers=args.workers, log=print)
+        ring_rows.refit(models_dir(t), ROOT / "data" / "char", rows, models, workers=args.workers, log=print,
+                        weight=RING_WEIGHT)
         nxt = held_choices(t, chosen["params"])
         nxt["target"]["models"] = str(models.resolve())
         ratios = [sampled / model for sampled, model, _ in checked["sigmas"].values() if model]

@@ -150,12 +150,15 @@ def test_a_shift_takes_the_corner_where_the_margin_falls_most_in_either_order():
         assert shift["fmin"] == (pytest.approx(-100 * 10 / 480), "ff")
 
 
-def test_a_shift_lowers_a_margin_and_a_gain_is_not_taken():
-    simulated = {"fmin": 30.0, "overlap": 3.0, "fine_step": 0.5}
-    shift = {"fmin": (-2.0, "ff"), "overlap": (-1.0, "tt"), "fine_step": (0.3, "ss")}
-    out = size.apply_shifts(simulated, shift, {"fmin": 500.0})
+def test_the_worst_shift_is_part_of_the_margin_in_either_sense():
+    rows = {"fmin": {"max": 500.0}, "fmax": {"min": 500.0}}
+    schematic = {"fmin": -40.0, "fmax": 60.0, "overlap": 3.0, "fine_step": -0.2}
+    shift = {"fmin": (7.0, "ss"), "fmax": (-10.0, "ff"), "overlap": (-1.0, "tt"), "fine_step": (0.3, "ss")}
+    out = size.apply_shifts(schematic, shift, rows)
     print(f"shifted: {out}")
-    assert out == {"fmin": pytest.approx(20.0), "overlap": pytest.approx(2.0), "fine_step": 0.5}
+    # fmin's schematic frequency is 540 MHz and fmax's 560 MHz
+    assert out == {"fmin": pytest.approx(-40.0 + 37.8), "fmax": pytest.approx(60.0 - 56.0),
+                   "overlap": pytest.approx(2.0), "fine_step": pytest.approx(0.1)}
 
 
 def test_a_fine_step_that_grows_on_the_layout_is_a_loss():

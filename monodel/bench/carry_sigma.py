@@ -59,14 +59,14 @@ def check_steps(d, steps):
     return out
 
 
-def deck(d, codes, seed, wire=None, where="sample"):
+def deck(d, codes, seed, wire=None, where="sample", layout=None):
     """Return a deck that runs the codes in turn on one mismatch draw of the schematic with estimated wiring.
 
     ngspice draws the kit's agauss parameters once, when it reads the netlist, so every code of the deck
     sees the same devices; a code may be given twice.
     """
     try:
-        text = precheck.deck(d, PROCESS, TEMP_C, VDD, codes, wire)
+        text = precheck.deck(d, PROCESS, TEMP_C, VDD, codes, wire, layout=layout)
     except precheck.PrecheckError as err:
         raise CarrySigmaError(f"{where}: {err}") from err
     nominal = d.kit.corner_include(PROCESS)
@@ -75,7 +75,8 @@ def deck(d, codes, seed, wire=None, where="sample"):
     if lines.count(nominal) != 1:
         raise CarrySigmaError(f"{where}: the precheck deck has no single line {nominal!r}")
     lines[lines.index(nominal)] = f"{sampled}\n.option seed={seed}"
-    lines[0] = (f"* carry_sigma: {d.name} schematic with estimated wiring at {PROCESS}, {TEMP_C:g} C, {VDD:.2f} V, "
+    what = "schematic with estimated wiring" if layout is None else "schematic with the layout's diffusion and wiring"
+    lines[0] = (f"* carry_sigma: {d.name} {what} at {PROCESS}, {TEMP_C:g} C, {VDD:.2f} V, "
                 f"{mismatch.SECTION} seed {seed}, {len(codes)} code runs")
     return "\n".join(lines) + "\n"
 
@@ -115,10 +116,10 @@ def read(log, where, codes):
     return out
 
 
-def run_sample(d, codes, folder, seed, wire=None, where="sample"):
+def run_sample(d, codes, folder, seed, wire=None, where="sample", layout=None):
     """Simulate one mismatch draw at the codes in its own folder; return each code run's period in ps."""
     folder = Path(folder)
-    text = deck(d, codes, seed, wire, where)
+    text = deck(d, codes, seed, wire, where, layout)
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spice.spiceinit())
@@ -150,18 +151,20 @@ def _children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def sampled(d, steps, run_dir, samples=SAMPLES, seed=SEED, workers=1, wire=None, log=print):
+def sampled(d, steps, run_dir, samples=SAMPLES, seed=SEED, workers=1, wire=None, log=print, layout=None):
     """Return {step: {"decrease_ps", "sigma_ps", "samples", "values"}} of the schematic under the kit's mismatch.
 
     Sample k is one deck under run_dir/sample_k, seeded seed + k, that runs every code of the steps on
     the same draw; the decrease of each step is taken within each sample. Samples run side by side on
     at most workers, one ngspice thread each. A sample that fails or prints no figure fails the call.
+    With layout terms (candidate.layout_terms) the schematic carries the layout's diffusion and wiring.
     """
     steps = check_steps(d, steps)
     if isinstance(samples, bool) or not isinstance(samples, int) or samples < 2:
         raise CarrySigmaError(f"samples {samples!r} must be a count of at least 2")
     codes = list(dict.fromkeys(code for step in steps for code in step))
-    wire = wiring.estimated(d) if wire is None else wire
+    if layout is None:
+        wire = wiring.estimated(d) if wire is None else wire
     run_dir = Path(run_dir).resolve()
     log(f"carry_sigma: {d.name}, {len(steps)} steps, {len(codes)} codes, {samples} samples from seed {seed} "
         f"on {workers} workers")
@@ -170,7 +173,7 @@ def sampled(d, steps, run_dir, samples=SAMPLES, seed=SEED, workers=1, wire=None,
     def work(k):
         where = f"sample {k} (seed {seed + k})"
         try:
-            periods = run_sample(d, codes, run_dir / f"sample_{k:03d}", seed + k, wire, where)
+            periods = run_sample(d, codes, run_dir / f"sample_{k:03d}", seed + k, wire, where, layout)
         except CarrySigmaError as err:
             log(f"carry_sigma: {where} failed")
             return err

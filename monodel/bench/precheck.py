@@ -143,9 +143,66 @@ def _code_lines(d, code, vdd):
     return out
 
 
-def deck(d, process, temp_c, vdd, codes, wire=None):
-    """Return the deck of one corner point and its codes: the schematic with wiring on the ring nets."""
-    wire = wiring.estimated(d) if wire is None else wire
+def with_layout(text, layout):
+    """Return a rendered netlist with each kit device's diffusion from the layout terms, and pre_layout=0.
+
+    layout["diffusion"] maps (subcircuit, instance) to {"as", "ad", "ps", "pd"} in m2 and m. The kit's
+    models add their own overlap estimate when pre_layout is 1, so it is set to 0 as on the extracted devices.
+    """
+    try:
+        diffusion = {(cell.lower(), name.lower()): terms for (cell, name), terms in layout["diffusion"].items()}
+    except (KeyError, TypeError, AttributeError, ValueError) as err:
+        raise PrecheckError(f"layout terms without a diffusion table ({err!r})") from None
+    own = {line.split()[1].lower() for line in text.splitlines() if line.lower().startswith(".subckt ")}
+    out, cell, used = [], None, set()
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            cell = words[1].lower()
+        elif head == ".ends":
+            cell = None
+        elif cell and head.startswith("x"):
+            positional = [w for w in words[1:] if "=" not in w]
+            if positional and positional[-1].lower() not in own:
+                key = (cell, head)
+                if key not in diffusion:
+                    raise PrecheckError(f"device {head} of {cell} has no diffusion in the layout terms")
+                try:
+                    area = {k: float(diffusion[key][k]) for k in ("as", "ad", "ps", "pd")}
+                except (KeyError, TypeError, ValueError) as err:
+                    raise PrecheckError(f"device {head} of {cell}: unread diffusion ({err!r})") from None
+                if not all(math.isfinite(v) and v >= 0 for v in area.values()):
+                    raise PrecheckError(f"device {head} of {cell}: diffusion {area} is not a set of sizes")
+                used.add(key)
+                line = re.sub(r"\s+(as|ad|ps|pd|pre_layout)=\S+", "", line, flags=re.I)
+                line += (f" as={_number(area['as'] * 1e12)}p ad={_number(area['ad'] * 1e12)}p"
+                         f" ps={_number(area['ps'] * 1e6)}u pd={_number(area['pd'] * 1e6)}u pre_layout=0")
+        out.append(line)
+    unused = sorted(set(diffusion) - used)
+    if unused:
+        raise PrecheckError(f"layout terms name device {unused[0][1]} of {unused[0][0]}, which the netlist lacks")
+    return "\n".join(out) + "\n"
+
+
+def layout_wire(layout, wire=None):
+    """Return the ring nets' wiring of layout terms; fail on a missing net or on another wiring given beside it."""
+    try:
+        found = {net: float(layout["wire"][net]) for net in wiring.RING_NETS}
+    except (KeyError, TypeError, ValueError) as err:
+        raise PrecheckError(f"layout terms without wiring on every ring net ({err!r})") from None
+    if not all(math.isfinite(v) and v >= 0 for v in found.values()):
+        raise PrecheckError(f"layout wiring {found} is not a set of capacitances")
+    if wire is not None and any(abs(float(wire[net]) - found[net]) > 1e-9 for net in wiring.RING_NETS):
+        raise PrecheckError("a wiring was given beside layout terms that hold another")
+    return found
+
+
+def bench(d, process, temp_c, vdd, codes, what, circuit, wire=None):
+    """Return a deck of one corner point and its codes around a circuit text that defines d.name.
+
+    what names the circuit in the title line; wire, when given, puts {net: fF} on the ring nets.
+    """
     try:
         lib = d.kit.corner_include(process)
     except KeyError:
@@ -153,8 +210,7 @@ def deck(d, process, temp_c, vdd, codes, wire=None):
     except RuntimeError as err:
         raise PrecheckError(str(err)) from err
     pins = [p for p in d.ports if p.startswith(("C", "F"))]
-    out = [f"* precheck: {d.name} schematic with estimated wiring at {process}, {_number(temp_c)} C, {vdd:.2f} V, "
-           f"{len(codes)} codes",
+    out = [f"* precheck: {d.name} {what} at {process}, {_number(temp_c)} C, {vdd:.2f} V, {len(codes)} codes",
            lib,
            f".temp {_number(temp_c)}",
            ".options klu",
@@ -164,18 +220,35 @@ def deck(d, process, temp_c, vdd, codes, wire=None):
            f"ven EN 0 pwl 0 0 0.2n 0 0.3n {_number(vdd)}",
            *(f"v{pin.lower()} {pin} 0 0" for pin in pins),
            "",
-           render.netlist(d).rstrip(),
+           circuit.rstrip(),
            "",
            f"xdut {' '.join(d.ports)} {d.name}",
-           f"cload OUT 0 {_number(OUT_LOAD_FF)}f",
-           "",
-           "* Wiring on the ring nets"]
-    out += [f"cw{k} xdut.{net} 0 {_number(wire[net])}f" for k, net in enumerate(wiring.RING_NETS)]
+           f"cload OUT 0 {_number(OUT_LOAD_FF)}f"]
+    if wire is not None:
+        out += ["", "* Wiring on the ring nets"]
+        out += [f"cw{k} xdut.{net} 0 {_number(wire[net])}f" for k, net in enumerate(wiring.RING_NETS)]
     out += ["", ".control"]
     for code in codes:
         out += _code_lines(d, code, vdd)
     out += ["", "rusage time", ".endc", ".end"]
     return "\n".join(out) + "\n"
+
+
+def deck(d, process, temp_c, vdd, codes, wire=None, layout=None):
+    """Return the deck of one corner point and its codes: the schematic with wiring on the ring nets.
+
+    With layout terms (candidate.layout_terms), every device carries its extracted diffusion and the ring
+    nets their extracted wiring; without, the wiring is wire or the estimate and the devices have no diffusion.
+    """
+    if layout is not None:
+        wire = layout_wire(layout, wire)
+        circuit = with_layout(render.netlist(d), layout)
+        what = "schematic with the layout's diffusion and wiring"
+    else:
+        wire = wiring.estimated(d) if wire is None else wire
+        circuit = render.netlist(d)
+        what = "schematic with estimated wiring"
+    return bench(d, process, temp_c, vdd, codes, what, circuit, wire)
 
 
 def read(log, name, codes):
@@ -223,17 +296,27 @@ def _run(folder, text, name, codes):
     return read(log, name, codes)
 
 
-def frequencies(d, jobs, run_dir, workers=1, log=print):
+def frequencies(d, jobs, run_dir, workers=1, log=print, layout=None):
     """Return {(process, temp, vdd, (c, f)): f_mhz} of a design's schematic with its estimated wiring.
 
     jobs holds (process, temp_c, vdd, [(c, f), ...]); every deck runs in its own folder under run_dir,
-    at most workers side by side with one ngspice thread each.
+    at most workers side by side with one ngspice thread each. With layout terms the schematic carries
+    the layout's diffusion and wiring instead (see deck).
     """
+    wire = wiring.estimated(d) if layout is None else None
+
+    def make(process, temp_c, vdd, codes):
+        return deck(d, process, temp_c, vdd, codes, wire, layout)
+
+    return run_decks(d, jobs, run_dir, workers, log, make)
+
+
+def run_decks(d, jobs, run_dir, workers, log, make):
+    """Run the checked jobs in decks from make(process, temp_c, vdd, codes); return the frequencies table."""
     checked = [check_job(d, job) for job in jobs]
     decks = chunks(checked, workers)
-    wire = wiring.estimated(d)
     run_dir = Path(run_dir).resolve()
-    texts = [deck(d, process, temp_c, vdd, codes, wire) for _, process, temp_c, vdd, codes in decks]
+    texts = [make(process, temp_c, vdd, codes) for _, process, temp_c, vdd, codes in decks]
     log(f"precheck: {d.name}, {sum(len(c) for *_, c in decks)} codes at {len(checked)} points in {len(decks)} decks "
         f"on {workers} workers")
 
