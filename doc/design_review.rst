@@ -878,8 +878,9 @@ Fourth review
 
 The fourth review ("Findings at the fourth review") read the model, the verify verb and the prediction
 row at commit 72805f5. Rows Q9 and Q11 are the part that the characterisation repaired; Q4, Q5, Q6, Q8 and
-Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to the sizer stay open under
-``size:precheck_rounds``.
+Q10 came with the model's repair. The parts of Q5, Q9 and Q10 that belong to the sizer were built with its
+rounds (section "Fifth review: the sizer's rounds and the eleventh bit"); the sizing itself stays open
+under ``size:dco_conv``.
 
 .. list-table::
    :header-rows: 1
@@ -898,8 +899,9 @@ Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to
      - The specification's three corners are characterised and fitted at 0 and 60 C too (tt at 1.2 V, ss
        at 1.14 V, ff at 1.26 V; 51 points in all), and ``monodel fit`` refuses a table without them. The
        check of every fine step of each coarse code reaching 490 to 510 MHz belongs to the sizer.
-     - ``tests/test_fit.py::test_a_missing_extra_point_fails``; the committed tables and models. Open:
-       ``size:precheck_rounds`` for the pre-layout check.
+     - ``tests/test_fit.py::test_a_missing_extra_point_fails``; the committed tables and models. The check
+       of the rounds runs every fine step of those coarse codes (``make size`` at d87847a). Open:
+       ``size:dco_conv``.
    * - Q11
      - No strong stage was characterised behind a slow edge, yet the fine stage sits behind s2, whose edges
        take 58 to 1422 ps from 20 to 80 % of their swing (stages bench below); dco_conv's fine inverter
@@ -939,7 +941,8 @@ Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to
        with its code, and every coarse code's fine range and overlap and every carry), and the accuracy
        report keeps them, so the sizer can take its margins from them. The pre-layout check at the
        binding codes and its three rounds are the sizer's.
-     - ``reports/prediction_accuracy.md``, "Step figures". Open: ``size:precheck_rounds``.
+     - ``reports/prediction_accuracy.md``, "Step figures"; the rounds of ``make size`` at d87847a
+       (``reports/sizing.md``, "Rounds"). Open: ``size:dco_conv``.
    * - Q6
      - ``monodel/char.py`` and ``monodel/bench/lumped.py`` imported the ngspice runner from the sweep
        command, and ``monodel/model/wiring.py`` the netlist reader from ``monodel/bench/lumped.py``, so char,
@@ -968,7 +971,8 @@ Q10 came with the model's repair, and the parts of Q5, Q9 and Q10 that belong to
        rise 0.81 at (0,0) and 1.03 at (15,63) on the new form), the figures the sizer's correction must fit.
        The correction loop, the search within the checked design's choices and the three rounds are the
        sizer's.
-     - ``reports/prediction_accuracy.md``, "Stage edges at eight codes". Open: ``size:precheck_rounds``.
+     - ``reports/prediction_accuracy.md``, "Stage edges at eight codes";
+       ``tests/test_ring_rows.py`` and the rounds of ``make size`` at d87847a. Open: ``size:dco_conv``.
 
 Characterisation of what the ring presents
 ------------------------------------------
@@ -1183,3 +1187,143 @@ were built. Each names the run that measured it.
        a run repeats its figure exactly (the stage check reads +0.02 dB every time). The copy's header
        names its sequence "pid 1". A machine that refuses the namespace fails the run.
      - ``tests/test_noise.py::test_a_noisy_deck_repeats_as_process_one_of_its_own_namespace``.
+
+Fifth review: the sizer's rounds and the eleventh bit
+-----------------------------------------------------
+
+These rows follow the findings Q12 to Q21 of the fifth review ("Findings at the fifth review") and the
+cases met while the rounds were built. Q15, Q17 and Q19 belong to the sign-off of the chosen block and
+Q18 to the carries bench, so their pending rows hold them open. Unless a row names another run, the
+figures come from ``make size`` at commit d87847a (``reports/sizing.md``, "Rounds").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q12
+     - Ten bits leave the conventional ring no room: on the extracted hand-sized block the ff overlap of
+       coarse step 0 is -12.4 to -17.1 MHz, and closing it takes the ss fine step to about 2.9 MHz.
+     - high
+     - The design format, parser, templates, register, benches and model take nc + nf of 10 or 11, and
+       ``specs/dco_conv.toml`` offers 4 + 6 and 5 + 6. A design of 9 or 12 bits is refused, naming the
+       count. The hand-sized 5 + 6 variant is ``designs/dco_conv_5_6.toml``, the first trial of
+       ``make size``.
+     - ``tests/test_design.py`` (8, 9, 10, 11 and 12 bits), ``tests/test_size_rounds.py::
+       test_the_target_takes_ten_or_eleven_bits``, ``tests/test_dco_ctrl.py`` at 4 + 6 and 5 + 6,
+       ``tests/test_render.py`` at 5 + 6. Open: ``size:dco_conv``.
+   * - Q13
+     - The fine stage behind the enable gate raised the ratio of fine range to coarse step 0 by 1.1 to 1.2
+       only, and narrowed the coarse range.
+     - low
+     - None: the fine bits stay on stage 3 as in the reference's Fig. 3, because the eleventh bit gains a
+       factor of 2.
+     - The review's schematic runs; nothing in CI.
+   * - Q14
+     - The carry margin stacked 4.5 sigma, the unit table's DC sigma and a factor of 1.8 measured at one
+       carry of one design.
+     - high
+     - The check samples the schematic with the layout's diffusion and wiring over 30 fixed-seed mismatch
+       draws at the least coarse and fine carry (in sigmas of the model) and, at 5 + 6, at (15,0) to
+       (16,0) and (15,63) to (16,63) (``monodel.bench.carry_sigma``). The check's carries margin uses
+       the sampled sigma, the other steps the model's sigma times the largest sampled ratio, and the next
+       round's search takes that ratio in place of 1.8.
+     - ``tests/test_carry_sigma.py`` (sampled sigma 4.23 ps against the root sum's 5.48 ps at (15,0) to
+       (16,0) of the 5 + 6 variant, bound 0.6 to 1.6 fixed before the run), ``tests/test_size_rounds.py``
+       (carry sigmas in both orders).
+   * - Q15
+     - At 5 + 6 the sweep, its fault and the carries bench take about 440 CPU-minutes at a 10 ps step.
+     - medium
+     - The 20 ps step with its resolution gate comes with the sign-off of the chosen block (plan, "Order
+       of work", step 12).
+     - Open: ``budget:step_20ps``.
+   * - Q16
+     - The hand-sized design's header said it was "in the format that monodel size will write", so a check
+       for those words passed it.
+     - high
+     - The sizer's header says that ``monodel size`` generated the file and names target, seed, trial count
+       and commit; ``size.generated_by`` reads that line and refuses a header that says hand-sized.
+     - ``tests/test_size_rounds.py`` (the header, both hand-sized designs refused, a garbled line refused).
+   * - Q17
+     - CI at 11 bits runs 50 to 60 minutes on 8 cores, not 34, because faults run as one job each.
+     - high
+     - The eleventh bit lands in CI only when a timed 70 ns code on the candidate's extracted netlist and
+       the two phases show CI inside 45 minutes on 8 cores (``monodel.bench.ci_estimate``,
+       ``monodel.bench.code_cost``).
+     - ``tests/test_ci_estimate.py`` (a ratio just past the bar fails), ``tests/test_code_cost.py``. Open:
+       ``budget:eleven_bits``.
+   * - Q18
+     - The carries bench can't keep the sweep's rate with a counting register.
+     - medium
+     - A list mode of the register comes with the carries bench.
+     - Open: ``dco:spec:monotonic_mismatch``.
+   * - Q19
+     - The 20 ps gate was circular and its study fixed at 4 + 6.
+     - medium
+     - Every step figure of the slice at 20 ps within 0.1 ps of a 2 ps reference, slices from nc and nf;
+       not built.
+     - Open: ``budget:step_20ps``.
+   * - Q20
+     - At the 0.6/0.3 um coarse unit at L 0.13 um the carry (15,f) to (16,f) is about 3.3 sigma.
+     - high
+     - Coarse trims (0.85 to 1.0 for weights 4 and up) and the longer coarse units among the target's
+       choices; the check samples (15,0) to (16,0) and (15,63) to (16,63) at 5 + 6 and prints their margin.
+     - ``tests/test_size_rounds.py::test_the_binding_carries_are_the_least_in_sigmas_in_either_order``;
+       the check's carry lines in ``reports/sizing.md``.
+   * - Q21
+     - The check's diffusion and wiring came from the 4 + 6 layout.
+     - high
+     - The check draws and extracts the candidate (``monodel.bench.candidate``, seconds) and runs its
+       schematic with each device's extracted diffusion and the ring nets' extracted wiring; each figure's
+       shift from that schematic to the extracted netlist at tt, ss and ff is part of the margin.
+     - ``tests/test_candidate.py``, ``tests/test_size_rounds.py`` (shifts in both orders).
+   * - S1
+     - With the extracted diffusion (pre_layout=0) and the ring nets' extracted wiring, the check's
+       schematic runs 7 to 10 % fast against the extracted netlist of the same layout, where the
+       estimated-wiring schematic ran 9 to 12 % slow (5 + 6 variant, ``python -m monodel.bench.candidate``
+       at the working tree of 59da4fe). The inner nodes' wiring and the distributed resistance are left out.
+     - medium
+     - The shift to the extracted netlist at the worst of tt, ss and ff is part of every margin, in either
+       sense. Lumping every net's extracted capacitance, as ``monodel.bench.lumped`` does, is not built.
+     - ``tests/test_size_rounds.py`` (shifts); the shift table of ``reports/sizing.md``, "Rounds".
+   * - S2
+     - ``monodel verify --build DIR`` extracted the layout under the project's ``build/gds`` whatever DIR
+       said, because ``signoff/dco.toml`` fixes the layout's path; a 5 + 6 draw elsewhere failed with
+       "port C4 has no label" on the 4 + 6 layout.
+     - high
+     - A build outside the project's gets an extraction configuration of its own
+       (``verify.extract_config``).
+     - ``tests/test_verify.py::test_a_build_outside_the_project_is_extracted_from_its_own_layout``.
+   * - S3
+     - No trial of any round met every constraint on the model, so the rounds as planned would have
+       stopped before any check.
+     - medium
+     - A round checks the trial nearest to every constraint when none is feasible, and accepts on ngspice
+       alone. The record marks such a trial "nearest".
+     - ``tests/test_size_rounds.py``; ``make size`` at d87847a.
+   * - S4
+     - A refit with each ring stage weighted once closed about a third of the period error at the fitted
+       codes (tt, hand-sized design); the fixed inverter families are not refitted, so s3 at (0,0) stays
+       at 182 against 273 ps.
+     - medium
+     - Ring stages weigh 16 in the rounds (about two thirds closed, also on held-out codes). The fixed
+       inverters: none yet, listed in ``reports/sizing.md``, "Known misses".
+     - ``tests/test_ring_rows.py``. Open: ``size:dco_conv``.
+   * - S5
+     - The check's fine_step runs the coarse codes that the model puts near 500 MHz, one either side; in
+       round 2 the schematic put 500 MHz further off and the row read no figure.
+     - medium
+     - None yet: a row with no figure counts as short, so no design passes on it. Listed in
+       ``reports/sizing.md``, "Known misses".
+     - ``make size`` at d87847a, round 2. Open: ``size:dco_conv``.
+   * - S6
+     - At the fine carries of the fastest coarse codes the sampled sigma was up to 3.3 times the model's
+       (0.383 against 0.116 ps at (31,7) to (31,8)), while at the coarse carries it was 1.5 to 1.8 times.
+       One factor for every step then over-asks the coarse carries or under-asks the fine ones.
+     - medium
+     - The next round takes the largest sampled ratio, which errs on the safe side for every step.
+     - ``reports/sizing.md``, "Sampled carry sigmas". Open: ``size:dco_conv``.

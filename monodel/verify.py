@@ -19,8 +19,49 @@ class VerifyError(RuntimeError):
     """An extraction, prediction or run that can't be read."""
 
 
+CONFIG = ROOT / "signoff" / "dco.toml"
+LIMITS = ROOT / "signoff" / "dco.limits.toml"
+
+
+def extract_config(d, build):
+    """Write the sign-off configuration that extracts the layout under build; return its path.
+
+    signoff/dco.toml reads the layout from build/gds under the project, so a layout drawn elsewhere
+    gets a configuration of its own, with the same cells, schematics and parasitics.
+    """
+    build = Path(build).resolve()
+    path = build / "extract.toml"
+    path.write_text("\n".join([
+        f"# Extraction of {d.name} as drawn under {build}",
+        f'include = "{LIMITS}"',
+        'name = "dco-$variant"',
+        "",
+        "[vars]",
+        f'variant = "{d.ring}"',
+        f'top = "{d.name}"',
+        f'schematics = "{build / "cells"}"',
+        "",
+        "[library]",
+        'cells = ["$top"]',
+        f'layout = "{build / "gds"}/{{cell}}.gds"',
+        'schematic = "$schematics/{cell}.spice"',
+        f'lef = ["{build / "lef"}/{{cell}}.lef"]',
+        'parasitics = "rc"',
+        "",
+        "[spice]",
+        'options = "klu"',
+        ""]))
+    return path
+
+
 def extract(d, build, config):
-    """Extract the layout just built with signoff extract; return the netlist's path."""
+    """Extract the layout just built with signoff extract; return the netlist's path.
+
+    The sign-off configuration reads the project's build/gds, so a build elsewhere is extracted with a
+    configuration of its own (extract_config) rather than the layout under build/.
+    """
+    if Path(config).resolve() == CONFIG and Path(build).resolve() != ROOT / "build":
+        config = extract_config(d, build)
     gds = Path(build) / "gds" / f"{d.name}.gds"
     schematic = Path(build) / "cells" / f"{d.name}.spice"
     for path, step in ((gds, "layout"), (schematic, "render")):

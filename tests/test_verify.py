@@ -1,7 +1,10 @@
 """The verify verb: predicted tables, their comparison with the sweep, and the sweep's prediction figure."""
 
+from pathlib import Path
+
 import pytest
 
+from monodel import design as design_mod
 from monodel import limits, verify
 from monodel.bench import sweep, sweep_run
 from monodel.model import predict
@@ -264,3 +267,23 @@ def test_a_garbled_values_table_of_the_run_fails(tmp_path):
         verify.run_values(tmp_path)
     (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfmin,tt,466.1,MHz,layout\n")
     assert verify.run_values(tmp_path) == {"fmin": [("tt", 466.1)]}
+
+
+def test_a_build_outside_the_project_is_extracted_from_its_own_layout(tmp_path, monkeypatch):
+    d = design_mod.load(verify.ROOT / "designs" / "dco_conv_5_6.toml")
+    for sub, name in (("gds", f"{d.name}.gds"), ("cells", f"{d.name}.spice")):
+        (tmp_path / sub).mkdir()
+        (tmp_path / sub / name).write_text("stand-in\n")
+    seen = []
+
+    def run(cmd, **kwargs):
+        seen.append(cmd)
+        raise OSError("stopped after the command was seen")
+
+    monkeypatch.setattr(verify.subprocess, "run", run)
+    with pytest.raises(OSError):
+        verify.extract(d, tmp_path, verify.CONFIG)
+    config = Path(seen[0][2])
+    print(f"extract: {' '.join(seen[0][:3])}")
+    assert config == tmp_path.resolve() / "extract.toml"
+    assert f'layout = "{tmp_path.resolve() / "gds"}/{{cell}}.gds"' in config.read_text()

@@ -15,7 +15,6 @@ from monodel.bench import precheck
 from monodel.model import wiring
 
 ROOT = render.ROOT
-LIMITS = ROOT / "signoff" / "dco.limits.toml"
 DIFFUSION = ("as", "ad", "ps", "pd")
 
 
@@ -27,37 +26,6 @@ def cpu_seconds():
     """Return the CPU seconds of every finished child process so far."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return used.ru_utime + used.ru_stime
-
-
-def extract_config(d, build):
-    """Write the sign-off configuration that extracts the layout under build; return its path.
-
-    signoff/dco.toml reads the layout from build/gds under the project, so a candidate drawn elsewhere
-    gets a configuration of its own, with the same cells, schematics and parasitics.
-    """
-    build = Path(build).resolve()
-    path = build / "extract.toml"
-    path.write_text("\n".join([
-        f"# Extraction of {d.name} as drawn under {build}",
-        f'include = "{LIMITS}"',
-        'name = "dco-$variant"',
-        "",
-        "[vars]",
-        f'variant = "{d.ring}"',
-        f'top = "{d.name}"',
-        f'schematics = "{build / "cells"}"',
-        "",
-        "[library]",
-        'cells = ["$top"]',
-        f'layout = "{build / "gds"}/{{cell}}.gds"',
-        'schematic = "$schematics/{cell}.spice"',
-        f'lef = ["{build / "lef"}/{{cell}}.lef"]',
-        'parasitics = "rc"',
-        "",
-        "[spice]",
-        'options = "klu"',
-        ""]))
-    return path
 
 
 def _step(name, cmd, log):
@@ -79,11 +47,10 @@ def draw_and_extract(design_path, build_dir, log=print):
     _step("render", [sys.executable, "-m", "monodel", "render", source, "--build", build], log)
     _step("layout", [sys.executable, "-m", "monodel", "layout", source, "--build", build], log)
 
-    # Extract as monodel verify does, with a configuration that reads this build's layout
-    config = extract_config(d, build)
+    # Extract as monodel verify does; a build outside the project's gets a configuration that reads its layout
     before = cpu_seconds()
     try:
-        path = verify.extract(d, build, config)
+        path = verify.extract(d, build, verify.CONFIG)
     except (verify.VerifyError, OSError) as err:
         raise CandidateError(f"extract failed: {err}") from err
     log(f"candidate: extract done, cpu_s = {cpu_seconds() - before:.1f}, wrote {path}")

@@ -331,12 +331,12 @@ that meets every constraint before it lowers the supply current.
 
 | Choice | Range in `specs/dco_conv.toml` |
 |---|---|
-| Bits | 4 coarse and 6 fine |
+| Bits | 4 or 5 coarse and 6 fine (10 or 11 code bits) |
 | Stack order of each bank | switch at the rail or at the output |
 | Fixed inverter of each bank | L of 0.13 to 0.6 um, NMOS width on a 0.05 um grid, P to N ratio 1 to 2 |
 | Branch unit of each bank | one of the six characterised (L, switch L) pairs, NMOS width, P to N ratio |
 | Fingers | the bit from which a branch is two fingers, at most 4.8 um each |
-| Fine trims | weights 4 to 32, 0.85 to 1.0 |
+| Trims | coarse weights 4 and up and fine weights 4 to 32, 0.85 to 1.0 |
 
 | Constraint | Where | Met on the model when |
 |---|---|---|
@@ -344,7 +344,7 @@ that meets every constraint before it lowers the supply current.
 | fmax | every point | the fastest code lies at least 1.3 % over 500 MHz |
 | overlap | every coarse step at every point | f(c,63) - f(c+1,0) is at least 2.5 MHz |
 | fine_step | every point, the coarse codes whose range meets 490 to 510 MHz | no fine step with an end there is over 1.54 MHz |
-| carries | the monotonic_mismatch code set at tt, 27 C, 1.2 V | the decrease over 1.35 is at least 4.5 times 1.8 sigma plus 0.29 ps |
+| carries | the monotonic_mismatch code set at tt, 27 C, 1.2 V | the decrease over 1.35 is at least 4.5 times 1.8 sigma plus 0.29 ps (after round 1, the sampled ratio in place of 1.8) |
 | supply_current | every point, the coarse end nearest 500 MHz | the C V f estimate at 500 MHz is at most 302 uA |
 | area | estimate from the device columns | at most 5000 um2 |
 | devices | the schematic | at most 110 transistors |
@@ -356,20 +356,47 @@ period's sensitivity to each branch's drive, rise and fall apart, times the driv
 devices from the mismatch table. A coarse branch counts in both coarse cells. That sigma came out 1.74
 times low against the probe bench over 30 mismatch samples at one major carry, hence the factor 1.8.
 
-The sizer writes the design file with a header that names its command, and prints every constraint's
-margin with its point. When no trial meets every constraint it writes nothing, prints the best margin of
-each constraint over all trials and the margins of the trial nearest to meeting them all, names the
-constraints that no trial met and exits with 1. `--trials-log FILE` keeps every trial's choices and
-margins, and `--start DESIGN` makes a design file the first trial. `--check DESIGN` searches nothing: it
-simulates the design's schematic, with the estimated wiring, at the codes where each constraint binds and
-at the point where the model puts its least margin, and prints each constraint's predicted and simulated
-margin (about 16 CPU-minutes for dco_conv).
+### Rounds against ngspice
 
-No trial meets the committed target (400 trials, seed 16, 24.7 CPU-minutes on 8 workers at commit
-21efc23). No trial meets the carries, and the trial nearest to every constraint misses the overlap at ff
-125 C by 8.5 MHz and the fine step at ss 60 C by 1.1 MHz. `designs/dco_conv.toml` therefore stays
-hand-sized. The three recorded attempts and why they fail are in `reports/dco_conv_attempts.md`, "Sizer
-over every characterised point", and the sizer's checks against second methods in `reports/sizing.md`.
+`make size` runs `monodel size specs/dco_conv.toml --start designs/dco_conv_5_6.toml` in up to three
+rounds. Each round searches (400 trials, seed 16) and checks the chosen trial in ngspice. Where no trial
+meets every constraint on the model, the round checks the trial nearest to all of them, because the
+model's margins can be wrong either way. The check does this:
+
+1. It draws and extracts the candidate (`monodel.bench.candidate`, seconds) and runs its schematic with
+   each device's extracted diffusion and the ring nets' extracted wiring, at the codes where each
+   constraint binds and at the point where the model puts its least margin.
+2. It samples the least coarse and fine carry (in sigmas of the model), and at 5 + 6 bits the carries
+   (15,0) to (16,0) and (15,63) to (16,63), over 30 fixed-seed mismatch draws of that schematic at tt
+   (`monodel.bench.carry_sigma`). The carries margin uses the sampled sigma; the other steps take the
+   model's sigma times the largest sampled ratio.
+3. It runs the binding codes on the schematic and on the extracted netlist at tt, ss and ff, and makes
+   each figure's shift at its worst corner part of the margin.
+
+A round accepts the design when every simulated margin is at least 0. Otherwise each short row's stage
+edges at up to 12 checked codes a point join the fit as characterised stages (`monodel.model.ring_rows`,
+each ring stage weighted 16 times), the next search holds the checked design's bits, stack orders and
+lengths, and it takes the sampled sigma ratio in place of the target's 1.8. After three rounds the sizer
+fails and names the rows that are still short; the row `size:dco_conv` holds them.
+
+An accepted design is written to the target's design file, `designs/dco_conv_sized.toml`, with a header
+that says `monodel size` generated it and names the target, seed, trial count and commit. CI signs the
+hand-sized `designs/dco_conv.toml` (4 + 6 bits) until a sized block of either ring is laid out and signed.
+`monodel size TARGET --check DESIGN` runs the check of one design and searches nothing; `--no-layout`
+checks the schematic with estimated wiring instead. `--report FILE` writes every round's margins as a
+Markdown table.
+
+`make size` at commit d87847a ran three rounds in 323.5 CPU-minutes (60 minutes on 8 workers) and failed
+with the overlap (-4.7 MHz at tt coarse step 0) and the carries (-2.6 ps) short in ngspice after round 3.
+No trial of any round met every constraint on the model, so each round checked the nearest one, and
+`designs/dco_conv_sized.toml` was not written. `reports/sizing.md`, "Rounds", gives every round's
+predicted and simulated margins, the shifts and the sampled sigmas, and `reports/dco_conv_attempts.md`,
+"Rounds against ngspice at 5 + 6 bits", the analysis.
+
+`python -m monodel.bench.code_cost` times one code for 70 ns at tt on a candidate's extracted netlist
+beside the signed block, and `python -m monodel.bench.ci_estimate` turns the ratio into CI minutes by
+signoff's two phases. The eleventh bit lands in CI only when that estimate is inside 45 minutes on
+8 cores (`budget:eleven_bits`).
 
 `make mismatch` (`python -m monodel.mismatch`) writes `data/mismatch/unit_tt.csv`: 200 mismatch samples
 (`mos_tt_mismatch`, 27 C, 1.2 V, fixed seeds) of one finger of every branch stack (n and p, both orders, the
@@ -382,9 +409,9 @@ Pelgrom estimate from the kit's mismatch parameters.
 `make precheck` simulates the design's schematic, with the estimated wiring on s0 to s3, at codes (0,0)
 and (15,63) at tt, and prints each code's `f_mhz`. Each code runs from a stopped ring and is timed from
 the 3rd to the 5th rise of s3. `python -m monodel.bench.precheck DESIGN --point ss,-40,1.14 --codes 0,0
-7,31` runs other codes and points. A code costs about 1.6 CPU-seconds at tt. The schematic runs up to 12 %
-slower than the extracted layout, because its devices carry full drain and source areas. `monodel size
---check` runs it; the correction rounds are not built (`size:precheck_rounds`).
+7,31` runs other codes and points. A code costs about 1.6 CPU-seconds at tt. With estimated wiring and no
+diffusion the schematic runs 9 to 12 % slower than the extracted layout; with the layout's diffusion and
+ring wiring it runs 7 to 10 % faster, because the inner nodes' wiring is left out.
 
 ## Coarse overlap
 

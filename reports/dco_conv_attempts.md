@@ -186,5 +186,46 @@ constraints keep 0.13 um units, and no trial holds both.
 ### What would close it
 
 - A smaller model error on the fine step and the slow codes (`model:step_targets`), which is what the
-  pre-layout check's rounds are for (`size:precheck_rounds`).
+  pre-layout check's rounds are for (built since; section "Rounds against ngspice at 5 + 6 bits").
 - A wider characterised fine inverter, whose PMOS the model holds to 10 um.
+
+## Rounds against ngspice at 5 + 6 bits
+
+`make size` at commit d87847a ran the sizer's three rounds on `specs/dco_conv.toml` (4 + 6 or 5 + 6
+bits, coarse trims, 400 trials a round, seed 16), with the hand-sized 5 + 6 variant
+`designs/dco_conv_5_6.toml` as the first trial. The three rounds are the three recorded attempts of the
+rounds; `reports/sizing.md`, "Rounds", gives every margin, shift and sampled sigma.
+
+| Round | What the search used | Trial checked | Short in ngspice |
+|---|---|---|---|
+| 1 | the committed models, sigma factor 1.8, every choice | 389 (5 + 6) | fmax -43.1 MHz, carries -5.16 ps |
+| 2 | tt and ss 125 C refitted with 52 ring stages, sigma factor 3.31, round 1's bits, orders and lengths | 379 | fmax -16.1, overlap -5.0, fine_step (no figure), carries -3.38 |
+| 3 | tt, ss 60 C and sf -40 C refitted with 100 more, sigma factor 1.99 | 278 | overlap -4.7 MHz, carries -2.56 ps |
+
+### Why the rounds stop short
+
+- No trial of any round met every constraint on the model. Each round checked the trial nearest to all of
+  them, so every design checked was one the model already called short, and the rounds could only move the
+  model, not the search's wall.
+- The checked designs missed less with each round (fmax from -43.1 to +0.6 MHz), but the last one still
+  missed the overlap at tt coarse step 0 by 4.7 MHz. Rounds 2 and 3 held round 1's discrete choices
+  (coarse units at L 0.35 um with 0.35 um switches, fine units at L 0.45 um); whether other lengths overlap
+  better at 5 + 6 was not searched after round 1.
+- The carries miss at the fine carries of the fastest coarse codes. There a fine step is about 1 ps, and
+  its sigma is 0.15 to 0.38 ps, so 4.5 sigma and four resolutions (0.29 ps) ask for 1 to 2 ps. The fine
+  step near 500 MHz bounds the fine range from above at the slow points, and the fine range falls with
+  the coarse code, so the fastest coarse codes get the smallest fine steps. At (31,7) to (31,8) the sampled
+  sigma was 3.3 times the model's, and the sigma factor of the next round then held the whole fine bank
+  to it.
+- No trial of rounds 2 and 3 met the supply current on the model (best margins -88.5 and -73.3 uA), because
+  the strong fine inverter that keeps the overlap costs current at the fast points. The check does not simulate
+  the supply current; run500 measures it on the signed block only.
+
+### What would close it
+
+- A search that meets the model first: the rounds assume a feasible trial, and here the model's margins
+  (9.6 % on fmin, 23 % on the fine step) rule out the region where the checked designs land.
+- Fine carries judged per coarse code against the sampled sigma of that code, instead of one factor for
+  every fine carry.
+- The reduced ring, whose coarse unit can be made smaller than the fine range, so that every coarse step
+  overlaps without an eleventh bit (plan, "Rings").

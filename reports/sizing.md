@@ -1,14 +1,109 @@
 # Sizing of dco_conv
 
 `monodel size` sizes the conventional ring from the per-branch delay model at all 51 characterised points
-(README, "Sizing"). It holds eight constraints, each with a margin equal to the model's measured error on
-that figure, and minimises the worst supply current at 500 MHz. On the committed target no trial meets
-every constraint, so the sizer writes no design and `designs/dco_conv.toml` stays hand-sized. This report
-gives the run, the margins that the search reached, and the checks of the sizer's own estimates against
-a second method. `reports/dco_conv_attempts.md`, "Sizer over every characterised point", records the
-three attempts and why they fail.
+(README, "Sizing"), then checks the chosen design in ngspice and corrects the model in up to three
+rounds. On the committed target, which offers 4 + 6 and 5 + 6 bits, no round meets every row in ngspice,
+so the sizer writes no design and `designs/dco_conv.toml` stays hand-sized (`size:dco_conv`). The first
+section gives the rounds of `make size`; the later sections keep the 4 + 6 run of commit 21efc23, the
+checks of the sizer's own estimates against a second method, and the pre-layout check of the hand-sized
+design.
 
-## The run
+## Rounds
+
+`make size` at commit d87847a (`monodel size specs/dco_conv.toml --start designs/dco_conv_5_6.toml`,
+400 trials a round, seed 16, 8 workers, on an otherwise idle 8-core machine) ran three rounds and failed
+with the carries and the overlap short. No trial of any round met every constraint on the model, so each
+round checked the trial nearest to all of them, and all three were 5 + 6 designs. The generated table
+`reports/sizing_rounds.md` holds every round's margins; the figures below come from it.
+
+| Round | Trial | fmin | fmax | overlap | fine_step | carries (ps) | Short in ngspice |
+|---|---|---|---|---|---|---|---|
+| 1 | 389 | +18.8 / +24.0 | -49.8 / -43.1 | +10.7 / +7.1 | +0.00 / +0.33 | -0.26 / -5.16 | fmax, carries |
+| 2 | 379 | +1.1 / +7.6 | -9.2 / -16.1 | -6.1 / -5.0 | -0.38 / none in the window | -9.19 / -3.38 | all but fmin |
+| 3 | 278 | +4.2 / +7.4 | -6.5 / +0.6 | -8.8 / -4.7 | -0.14 / +1.18 | -3.83 / -2.56 | overlap, carries |
+
+Each cell gives the predicted margin (model less its measured error) and the simulated one (the
+schematic with the layout's diffusion and wiring, plus the shift to the extracted netlist at its worst
+corner), in MHz unless named. The simulated carries margin takes each step's sampled sigma or the model's
+sigma times the largest sampled ratio. Round 2's fine_step has no simulated step in the 490 to 510 MHz
+window, because the check runs the coarse codes that the model puts there, one either side, and the
+schematic put 500 MHz further off (see "Known misses" below).
+
+Trial 278 of round 3 has a coarse fixed inverter of 2.65/1.4 um at L 0.25 um, coarse units of
+0.35/0.3 um at L 0.35 um with 0.35 um switches, trims 0.86, 0.94 and 0.97 on weights 4, 8 and 16, a fine
+fixed inverter of 9.95/5.85 um at L 0.13 um and fine units of 0.3 um at L 0.45 um with 1 um switches.
+
+### Shifts from the check's schematic to the extracted netlist
+
+The schematic with the extracted diffusion and ring wiring runs 7 to 10 % fast against the extracted
+netlist, because the wiring of the inner nodes and the distributed resistance are left out. The shift
+at the worst of tt, ss and ff is part of each margin:
+
+| Round | fmin | fmax | overlap (MHz) | fine_step (MHz) | carries (ps) |
+|---|---|---|---|---|---|
+| 1 | +6.74 % (ss) | -8.38 % (ff) | +1.23 (ss) | +0.16 (ss) | -0.09 (ff) |
+| 2 | +7.71 % (ss) | -9.81 % (ff) | +1.84 (ss) | not read | +0.20 (ff) |
+| 3 | +8.02 % (ss) | -9.92 % (ff) | +1.82 (ss) | +0.09 (ss) | +0.38 (tt) |
+
+### Sampled carry sigmas
+
+Each carry below ran 30 mismatch draws of the schematic (seeds 2801 to 2830) at tt, 27 C, 1.2 V.
+
+| Round | Carry | Sampled sigma | Model sigma (no factor) | Ratio | Mean decrease |
+|---|---|---|---|---|---|
+| 1 | (31,7) to (31,8) | 0.383 ps | 0.116 ps | 3.31 | 0.56 ps |
+| 1 | (15,0) to (16,0) | 3.375 ps | 2.248 ps | 1.50 | 41.30 ps |
+| 1 | (15,63) to (16,63) | 3.442 ps | 2.040 ps | 1.69 | 40.15 ps |
+| 3 | (31,1) to (31,2) | 0.153 ps | 0.135 ps | 1.13 | 1.16 ps |
+| 3 | (15,0) to (16,0) | 3.433 ps | 2.060 ps | 1.67 | 42.67 ps |
+| 3 | (15,63) to (16,63) | 3.458 ps | 1.944 ps | 1.78 | 42.13 ps |
+
+The fifth coarse bit's carries (15,0) to (16,0) and (15,63) to (16,63) keep 12 sigma or more in every
+round, so the coarse trims and the L 0.35 um units answer review finding Q20. The fine carries at the
+fastest coarse codes are the weak ones: their decrease is about 1 ps, and at (31,7) to (31,8) the sampled
+sigma was 3.3 times the model's. On the hand-sized 5 + 6 variant, `tests/test_carry_sigma.py` reads
+4.23 ps at (15,0) to (16,0) against a root sum of the unit table of 5.48 ps.
+
+### CPU time
+
+| Round | Search | Check | Correction |
+|---|---|---|---|
+| 1 | 81.3 | 47.6 | 1.7 |
+| 2 | 58.3 | 36.6 | 3.5 |
+| 3 | 65.5 | 28.9 | |
+
+All figures are CPU-minutes of `make size` at d87847a, 323.5 in all and 60.0 minutes of wall time. A
+search of 400 trials at 5 + 6 bits costs two to three times the 24.7 CPU-minutes of the 4 + 6 search,
+because every trial predicts twice the coarse codes at 51 points. A check costs 29 to 48 CPU-minutes: 600
+to 1300 codes, 240 code runs of the carry samples (6.5 CPU-minutes) and the shift runs.
+
+### Cost of the candidate in CI
+
+`python -m monodel.bench.code_cost` at the working tree of d87847a, on an otherwise idle machine, timed
+70 ns of one code at tt (KLU, 10 ps, one thread) on the extracted netlist of round 3's trial 278, drawn by
+the check, and on a draw of `designs/dco_conv.toml` by `monodel.bench.candidate`:
+
+| Candidate code | CPU-s | Signed block code | CPU-s | Ratio |
+|---|---|---|---|---|
+| (8,0), 456.1 MHz | 18.88 | (4,25), 499.8 MHz | 15.41 | 1.226 |
+| (15,63), 541.6 MHz | 18.76 | (7,63), 625.2 MHz | 16.28 | 1.152 |
+
+At the larger ratio, `monodel.bench.ci_estimate` puts CI with the carries bench at 83.5 minutes on
+8 cores: a rows phase of 51.7 minutes (the sweep 136, the carries bench 205 CPU-minutes) and a faults
+phase of 28.4, which coarse_gap's overlap points run one after another set. That is past the 45-minute
+bar, so the eleventh bit does not land in CI (`budget:eleven_bits`). The hand-sized 4 + 6 block with the
+carries bench comes to 38.6 minutes by the same estimate.
+
+### Known misses
+
+- The check's fine_step codes follow the model's coarse codes near 500 MHz, one either side. With the
+  schematic 7 to 10 % fast and the model conservative, round 2's schematic put 500 MHz outside them and
+  the row read no figure (-inf), which counts as short but says nothing of the design.
+- Round corrections refit only the points of the short rows (tt, ss and sf here), and the fixed
+  inverter families are not refitted, so the error at coarse code 0 stays.
+- Every round checked a trial that the model itself rejected; the rounds accept on ngspice alone.
+
+## The 4 + 6 run of commit 21efc23
 
 | Item | Value |
 |---|---|
@@ -106,7 +201,5 @@ carries err on the safe side there.
 
 ## What is not done
 
-- The pre-layout check's rounds: `--check` compares simulated with predicted margins, but the rounds in
-  which the stages bench's edges join the fit and the search runs again are not built, and no design has
-  passed the sizer for them to start from (`size:precheck_rounds`).
-- Jitter is not a constraint yet, because `monodel.noise` is not built (`dco:spec:jitter`).
+- No round meets every row, so no sized design exists to lay out (`size:dco_conv`).
+- Jitter is not a constraint of the search; the jitter bench measures it on the signed block.
