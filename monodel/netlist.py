@@ -19,7 +19,7 @@ def value(text):
     return float(m.group(1)) * scale
 
 
-def _lines(text):
+def logical_lines(text):
     """Return the logical lines of a netlist: continuations joined, comments dropped."""
     out = []
     for raw in text.splitlines():
@@ -33,7 +33,7 @@ def _lines(text):
     return out
 
 
-def _params(words):
+def params(words):
     return {k.lower(): v for k, _, v in (w.partition("=") for w in words if "=" in w)}
 
 
@@ -44,7 +44,7 @@ def schematic(text, top):
     inst.local for an instance's inner net) and the devices as (model, w, l, gate, [drain, source]).
     """
     subckts, current = {}, None
-    for line in _lines(text):
+    for line in logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -79,7 +79,7 @@ def schematic(text, top):
             else:
                 if len(flat) != 4:
                     raise NetlistError(f"{words[0]}: a kit device needs four pins, not {len(flat)}")
-                p = _params(words)
+                p = params(words)
                 try:
                     devices.append((model, value(p["w"]), value(p["l"]), flat[1], sorted((flat[0], flat[2]))))
                 except KeyError as err:
@@ -107,7 +107,7 @@ def extracted(text):
         return x
 
     raw_devices, caps, resistors = [], [], 0
-    for line in _lines(text):
+    for line in logical_lines(text):
         words = line.split()
         kind = words[0][0].lower()
         if words[0].startswith("."):
@@ -120,7 +120,7 @@ def extracted(text):
             caps.append((words[1].lower(), words[2].lower(), value(words[3])))
         elif kind in "xm":
             positional = [w.lower() for w in words[1:] if "=" not in w]
-            p = _params(words)
+            p = params(words)
             try:
                 raw_devices.append((positional[4], value(p["w"]), value(p["l"]), positional[:4]))
             except (IndexError, KeyError) as err:

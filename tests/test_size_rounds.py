@@ -220,3 +220,23 @@ def test_the_rounds_table_lists_every_round(tmp_path):
     assert sum(1 for line in lines if line.startswith("| 1 | 3 |")) == len(ROWS)
     assert any(line.startswith("| 2 | none |") for line in lines)
     assert any("(15, 0) to (16, 0) | 5.000 | 4.000" in line for line in lines)
+
+
+# A check that can't run
+
+def test_a_check_whose_run_fails_exits_one_and_writes_no_design(tmp_path, monkeypatch):
+    from monodel.bench import precheck
+
+    def fails(*args, **kwargs):
+        raise precheck.PrecheckError("tt_27C_1.20V_0: code (0,0) printed no figure")
+
+    monkeypatch.setattr(precheck, "frequencies", fails)
+    out = tmp_path / "sized.toml"
+    code = size.main([str(TARGET), "--check", str(ROOT / "designs" / "dco_conv_5_6.toml"), "--no-layout",
+                      "--workers", "1", "--run", str(tmp_path / "check"), "--out", str(out)])
+    print(f"check exit {code}")
+    assert code == 1 and not out.exists()
+
+
+def test_more_than_three_rounds_is_refused():
+    assert size.main([str(TARGET), "--rounds", "4"]) == 2

@@ -57,24 +57,6 @@ def draw_and_extract(design_path, build_dir, log=print):
     return path
 
 
-def _logical_lines(text):
-    """Return a netlist's lines with continuations joined and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:].strip()
-        else:
-            out.append(line)
-    return out
-
-
-def _params(words):
-    return {k.lower(): v for k, _, v in (w.partition("=") for w in words if "=" in w)}
-
-
 def _nm(value):
     return round(value * 1e9)
 
@@ -85,7 +67,7 @@ def schematic_devices(text, top):
     Flat nets are lower case: a top port or inner net by its name, an instance's inner net as x1.pm0_0.
     """
     cells, current = {}, None
-    for line in _logical_lines(text):
+    for line in netlist.logical_lines(text):
         words = line.split()
         head = words[0].lower()
         if head == ".subckt":
@@ -113,7 +95,7 @@ def schematic_devices(text, top):
                     raise CandidateError(f"{cell} {name}: {len(flat)} pins for {model}'s {len(cells[model]['ports'])}")
                 expand(model, dict(zip(cells[model]["ports"], flat)), f"{path}.{name}" if path else name)
                 continue
-            p = _params(words)
+            p = netlist.params(words)
             if len(flat) != 4 or "w" not in p or "l" not in p:
                 raise CandidateError(f"{cell} {name}: a kit device needs four pins, w and l")
             out.append({"cell": cell, "name": name, "flat": f"{path}.{name}" if path else name, "model": model,
@@ -135,7 +117,7 @@ def extracted_devices(d, text, known):
         groups, _, _ = netlist.extracted(text)
     except netlist.NetlistError as err:
         raise CandidateError(f"extracted netlist: {err}") from err
-    lines = _logical_lines(text)
+    lines = netlist.logical_lines(text)
     heads = [line.split() for line in lines if line.lower().startswith(".subckt")]
     if len(heads) != 1:
         raise CandidateError(f"extracted netlist: {len(heads)} subcircuits, not 1")
@@ -164,7 +146,7 @@ def extracted_devices(d, text, known):
         if words[0][0].lower() not in "xm":
             continue
         positional = [w.lower() for w in words[1:] if "=" not in w]
-        p = _params(words)
+        p = netlist.params(words)
         try:
             pins = [names[groups[n]] for n in positional[:4]]
             out.append({"name": words[0], "model": positional[4], "w": _nm(netlist.value(p["w"])),
@@ -297,7 +279,7 @@ def extracted_frequencies(d, netlist_path, jobs, run_dir, workers=1, log=print):
         text = path.read_text()
     except OSError as err:
         raise CandidateError(f"extracted netlist: {err}") from err
-    heads = [line.split() for line in _logical_lines(text) if line.lower().startswith(".subckt")]
+    heads = [line.split() for line in netlist.logical_lines(text) if line.lower().startswith(".subckt")]
     if len(heads) != 1 or heads[0][1] != d.name or [w for w in heads[0][2:] if "=" not in w] != d.ports:
         raise CandidateError(f"{path}: holds no single subcircuit {d.name} with the ports {' '.join(d.ports)}")
     what = f"extracted netlist {path.name}"

@@ -120,21 +120,7 @@ def run_sample(d, codes, folder, seed, wire=None, where="sample", layout=None):
     """Simulate one mismatch draw at the codes in its own folder; return each code run's period in ps."""
     folder = Path(folder)
     text = deck(d, codes, seed, wire, where, layout)
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spice.spiceinit())
-        (folder / "run.sp").write_text(text)
-        (folder / "run.log").unlink(missing_ok=True)
-    except OSError as err:
-        raise CarrySigmaError(f"{where}: code {tag(codes[0])}: {err}") from err
-    try:
-        log = spice.simulate(folder)
-    except spice.RunError as err:
-        # Name the code that was running, or the first where ngspice stopped before any
-        path = folder / "run.log"
-        started = STARTED.findall(path.read_text()) if path.exists() else []
-        code = started[-1] if started else codes[0]
-        raise CarrySigmaError(f"{where}: code ({code[0]},{code[1]}): {err} (see {path})") from err
+    log = precheck.simulate_deck(folder, text, where, codes, CarrySigmaError)
     return [1e6 / mhz for mhz in read(log, where, codes)]
 
 

@@ -198,10 +198,11 @@ def layout_wire(layout, wire=None):
     return found
 
 
-def bench(d, process, temp_c, vdd, codes, what, circuit, wire=None):
+def bench(d, process, temp_c, vdd, codes, what, circuit, wire=None, code_lines=None, title="precheck"):
     """Return a deck of one corner point and its codes around a circuit text that defines d.name.
 
     what names the circuit in the title line; wire, when given, puts {net: fF} on the ring nets.
+    code_lines(code) gives each code's control lines, precheck's frequency run unless given.
     """
     try:
         lib = d.kit.corner_include(process)
@@ -210,7 +211,7 @@ def bench(d, process, temp_c, vdd, codes, what, circuit, wire=None):
     except RuntimeError as err:
         raise PrecheckError(str(err)) from err
     pins = [p for p in d.ports if p.startswith(("C", "F"))]
-    out = [f"* precheck: {d.name} {what} at {process}, {_number(temp_c)} C, {vdd:.2f} V, {len(codes)} codes",
+    out = [f"* {title}: {d.name} {what} at {process}, {_number(temp_c)} C, {vdd:.2f} V, {len(codes)} codes",
            lib,
            f".temp {_number(temp_c)}",
            ".options klu",
@@ -229,7 +230,7 @@ def bench(d, process, temp_c, vdd, codes, what, circuit, wire=None):
         out += [f"cw{k} xdut.{net} 0 {_number(wire[net])}f" for k, net in enumerate(wiring.RING_NETS)]
     out += ["", ".control"]
     for code in codes:
-        out += _code_lines(d, code, vdd)
+        out += code_lines(code) if code_lines else _code_lines(d, code, vdd)
     out += ["", "rusage time", ".endc", ".end"]
     return "\n".join(out) + "\n"
 
@@ -275,25 +276,32 @@ def read(log, name, codes):
     return found
 
 
-def _run(folder, text, name, codes):
-    """Write and simulate one deck in its own folder and read its figures."""
+def simulate_deck(folder, text, name, codes, error=PrecheckError, started=STARTED):
+    """Write and simulate one deck in its own folder; return its log.
+
+    A failure raises error, naming the code that was running (from the started pattern), or the first
+    code where ngspice stopped before any.
+    """
     try:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spice.spiceinit())
         (folder / "run.sp").write_text(text)
         (folder / "run.log").unlink(missing_ok=True)
     except OSError as err:
-        raise PrecheckError(f"{name}: code ({codes[0][0]},{codes[0][1]}): {err}") from err
+        raise error(f"{name}: code ({codes[0][0]},{codes[0][1]}): {err}") from err
     try:
-        log = spice.simulate(folder)
+        return spice.simulate(folder)
     except spice.RunError as err:
-        # Name the code that was running, or the first where ngspice stopped before any
         path = folder / "run.log"
-        started = STARTED.findall(path.read_text()) if path.exists() else []
-        c, f = started[-1] if started else codes[0]
+        found = started.findall(path.read_text()) if path.exists() else []
+        c, f = found[-1] if found else codes[0]
         reason = str(err).removeprefix(f"{folder.name}: ")
-        raise PrecheckError(f"{name}: code ({c},{f}): {reason} (see {path})") from err
-    return read(log, name, codes)
+        raise error(f"{name}: code ({c},{f}): {reason} (see {path})") from err
+
+
+def _run(folder, text, name, codes):
+    """Write and simulate one deck in its own folder and read its figures."""
+    return read(simulate_deck(folder, text, name, codes), name, codes)
 
 
 def frequencies(d, jobs, run_dir, workers=1, log=print, layout=None):

@@ -133,36 +133,12 @@ def deck(d, point, codes, periods, wire, layout=None):
     With layout terms (candidate.layout_terms) every device carries the layout's diffusion.
     """
     process, temp_c, vdd = point
+    circuit = render.netlist(d) if layout is None else _with_layout(d, layout)
     try:
-        lib = d.kit.corner_include(process)
-    except KeyError:
-        raise RingRowsError(f"process {process!r} is not one of {', '.join(d.kit.CORNER_SECTIONS)}") from None
-    except RuntimeError as err:
+        return precheck.bench(d, process, temp_c, vdd, codes, "schematic with wiring", circuit, wire,
+                              code_lines=lambda code: _code_lines(d, code, vdd, periods[code]), title="ring_rows")
+    except precheck.PrecheckError as err:
         raise RingRowsError(str(err)) from err
-    pins = [p for p in d.ports if p.startswith(("C", "F"))]
-    out = [f"* ring_rows: {d.name} schematic with wiring at {process}, {_number(temp_c)} C, {vdd:.2f} V, "
-           f"{len(codes)} codes",
-           lib,
-           f".temp {_number(temp_c)}",
-           ".options klu",
-           "",
-           f"vdd VDD 0 {_number(vdd)}",
-           "vss VSS 0 0",
-           f"ven EN 0 pwl 0 0 0.2n 0 0.3n {_number(vdd)}",
-           *(f"v{pin.lower()} {pin} 0 0" for pin in pins),
-           "",
-           (render.netlist(d) if layout is None else _with_layout(d, layout)).rstrip(),
-           "",
-           f"xdut {' '.join(d.ports)} {d.name}",
-           f"cload OUT 0 {_number(precheck.OUT_LOAD_FF)}f",
-           "",
-           "* Wiring on the ring nets"]
-    out += [f"cw{k} xdut.{net} 0 {_number(wire[net])}f" for k, net in enumerate(wiring.RING_NETS)]
-    out += ["", ".control"]
-    for code in codes:
-        out += _code_lines(d, code, vdd, periods[code])
-    out += ["", "rusage time", ".endc", ".end"]
-    return "\n".join(out) + "\n"
 
 
 def read(log, name, codes):
@@ -299,21 +275,7 @@ def check_row(row):
 
 def _run(folder, text, name, codes):
     """Write and simulate one deck in its own folder and read its figures."""
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(spice.spiceinit())
-        (folder / "run.sp").write_text(text)
-        (folder / "run.log").unlink(missing_ok=True)
-    except OSError as err:
-        raise RingRowsError(f"{name}: code ({codes[0][0]},{codes[0][1]}): {err}") from err
-    try:
-        log = spice.simulate(folder)
-    except spice.RunError as err:
-        path = folder / "run.log"
-        started = STARTED.findall(path.read_text()) if path.exists() else []
-        c, f = started[-1] if started else codes[0]
-        reason = str(err).removeprefix(f"{folder.name}: ")
-        raise RingRowsError(f"{name}: code ({c},{f}): {reason} (see {path})") from err
+    log = precheck.simulate_deck(folder, text, name, codes, RingRowsError, STARTED)
     return read(log, name, codes), doubled(log)
 
 
