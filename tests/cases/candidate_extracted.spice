@@ -1,5 +1,5 @@
 * dco_conv, extracted by Magic
-* Test case: the extraction of designs/dco_conv.toml (4 + 6) by signoff extract, trimmed by hand. The device
+* Test case: the extraction of designs/dco_conv.toml (4 + 6) by signoff extract, cut down. The device
 * lines are as extracted; each net's resistor mesh is cut down to resistors that join its device pins, and
 * its capacitors to one to VSS of the same total on s0 to s3 (wiring.extracted reads the same figures).
 .subckt dco_conv VDD VSS EN C3 C2 C1 C0 CB3 CB2 CB1 CB0 F5 F4 F3 F2 F1 F0 FB5 FB4 FB3 FB2 FB1 FB0 OUT
