@@ -11,7 +11,7 @@ design.
 ## Rounds
 
 `make size` at commit d87847a (`monodel size specs/dco_conv.toml --start designs/dco_conv_5_6.toml`,
-400 trials a round, seed 16, 8 workers, on an otherwise idle 8-core machine) ran three rounds and failed
+400 trials a round, seed 16, 8 workers, on an 8-core machine that also ran short pytest and smoke runs on one core) ran three rounds and failed
 with the carries and the overlap short. No trial of any round met every constraint on the model, so each
 round checked the trial nearest to all of them, and all three were 5 + 6 designs. The generated table
 `reports/sizing_rounds.md` holds every round's margins; the figures below come from it.
