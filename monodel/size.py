@@ -749,7 +749,7 @@ ROUNDS = 3
 # Codes a checked point gives to the fit when a round falls short
 CORRECTION_CODES = 12
 # Times each ring stage enters the refit: at 1 the refit closed a third of the period error at tt on the
-# hand-sized design, at 16 about two thirds, on codes held out of it too (monodel.model.ring_rows)
+# hand-sized design, at 16 about two thirds, on codes held out of it too (monodel.bench.ring_rows)
 RING_WEIGHT = 16
 # Keys that a round after the first holds at the checked design's values
 DISCRETE = ("nc", "nf", *(f"{bank}.{key}" for bank in BANKS for key in ("order", "fixed_l", "unit_l",
@@ -1057,7 +1057,7 @@ def main(argv=None):
         return checked
 
     def correct(k, chosen, checked):
-        from monodel.model import ring_rows
+        from monodel.bench import ring_rows
 
         begin = time.process_time() + children()
         t = state["target"]

@@ -8,7 +8,8 @@ import pytest
 
 from tests.conftest import CASES
 from monodel import char
-from monodel.model import delay, fit, ring, ring_rows, wiring
+from monodel.bench import ring_rows
+from monodel.model import delay, fit, ring, wiring
 
 POINT = ("tt", 27.0, 1.2)
 CODES = [(0, 0), (15, 63)]

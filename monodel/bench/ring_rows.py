@@ -13,7 +13,7 @@ from monodel.bench import precheck
 from monodel.kits import ihp_sg13g2 as kit
 from monodel.model import delay, fit, ring, wiring
 
-GENERATOR = "monodel.model.ring_rows"
+GENERATOR = "monodel.bench.ring_rows"
 DRIVE = "ring"
 LOAD = "ring"
 STEP = "10p"
@@ -441,7 +441,7 @@ def refit(models_dir, char_dir, rows, out_dir, workers=1, log=print, weight=1):
                              f"(each weighing {weight}) "
                              f"of {by_point[key][0]['config'].split(':')[0]} at {_codes_text(by_point[key])} "
                              f"and the rows of {_shown(char.table_path(process, char_dir))}")
-        doc["generator"] = (f"Written by `{GENERATOR}.refit` (monodel/model/ring_rows.py) from {_shown(source)}; "
+        doc["generator"] = (f"Written by `{GENERATOR}.refit` (monodel/bench/ring_rows.py) from {_shown(source)}; "
                             + "; ".join(notes) + "; the other points unchanged; do not edit.")
         target.write_text(json.dumps(doc, indent=1, sort_keys=False) + "\n")
         written.append(target)

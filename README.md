@@ -374,7 +374,7 @@ model's margins can be wrong either way. The check does this:
    each figure's shift at its worst corner part of the margin.
 
 A round accepts the design when every simulated margin is at least 0. Otherwise each short row's stage
-edges at up to 12 checked codes a point join the fit as characterised stages (`monodel.model.ring_rows`,
+edges at up to 12 checked codes a point join the fit as characterised stages (`monodel.bench.ring_rows`,
 each ring stage weighted 16 times), the next search holds the checked design's bits, stack orders and
 lengths, and it takes the sampled sigma ratio in place of the target's 1.8. After three rounds the sizer
 fails and names the rows that are still short; the row `size:dco_conv` holds them.
