@@ -105,14 +105,7 @@ def read(log, where, codes):
         figure = found[0]
         if (int(figure.group(1)), int(figure.group(2))) != code:
             raise CarrySigmaError(f"{where}: code {tag(code)}: the figure is of ({figure.group(1)},{figure.group(2)})")
-        text = figure.group(3).strip()
-        try:
-            value = float(text)
-        except ValueError:
-            raise CarrySigmaError(f"{where}: code {tag(code)}: garbled figure {text!r}") from None
-        if not (math.isfinite(value) and value > 0):
-            raise CarrySigmaError(f"{where}: code {tag(code)}: figure {text!r} is not a positive frequency")
-        out.append(value)
+        out.append(precheck.frequency(figure.group(3).strip(), f"{where}: code {tag(code)}", CarrySigmaError))
     return out
 
 

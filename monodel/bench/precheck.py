@@ -252,6 +252,17 @@ def deck(d, process, temp_c, vdd, codes, wire=None, layout=None):
     return bench(d, process, temp_c, vdd, codes, what, circuit, wire)
 
 
+def frequency(text, where, error=PrecheckError):
+    """Return a printed figure as a frequency in MHz; fail naming where on a garbled or non-positive one."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise error(f"{where}: garbled figure {text!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise error(f"{where}: figure {text!r} is not a positive frequency")
+    return value
+
+
 def read(log, name, codes):
     """Return {(c, f): f_mhz} of a deck's log; fail naming the deck and the code on a missing or bad figure."""
     found = {}
@@ -262,13 +273,7 @@ def read(log, name, codes):
             raise PrecheckError(f"{name}: code ({code[0]},{code[1]}) has a figure but is not run by the deck")
         if code in found:
             raise PrecheckError(f"{name}: code ({code[0]},{code[1]}) has two figures")
-        try:
-            value = float(text)
-        except ValueError:
-            raise PrecheckError(f"{name}: code ({code[0]},{code[1]}): garbled figure {text!r}") from None
-        if not (math.isfinite(value) and value > 0):
-            raise PrecheckError(f"{name}: code ({code[0]},{code[1]}): figure {text!r} is not a positive frequency")
-        found[code] = value
+        found[code] = frequency(text, f"{name}: code ({code[0]},{code[1]})")
     for c, f in codes:
         if (c, f) not in found:
             why = re.search(rf"^precheck: code \({c},{f}\): (.*)$", log, re.M)
