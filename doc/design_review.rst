@@ -146,8 +146,10 @@ First review
      - high
      - The specification holds ss at 1.14 V and ff at 1.26 V; the sweep runs once at ss and ff at 0 and
        60 C.
-     - The corners of ``signoff/dco.limits.toml`` (the spec item "corners" of ``signoff run``). Open:
-       ``reports:crossings``.
+     - The corners of ``signoff/dco.limits.toml`` (the spec item "corners" of ``signoff run``). The sweep
+       between the corners fails fine_step at ss 1.14 V at -40 and 27 C (2.39 and 2.09 MHz) and nearest
+       at ff 1.26 V at -20 and 50 C (6.98 and 1.07 MHz), ``signoff sim`` at commit 11330a7. Open:
+       ``reports:crossings``, ``dco:spec:coarse_overlap``.
    * - S2
      - The budget did not hold at 1024 codes.
      - medium
@@ -840,6 +842,8 @@ came with the sizer, the mismatch table and the coarse_overlap row.
        -40 and 27 C puts 500 MHz in that gap. The overlap bench finds the hand-sized design -12.42,
        -15.34 and -17.06 MHz short at ff at -40, 0 and 27 C (step 0), and -6.73 and -10.73 MHz at 60 and
        125 C (step 1), while tt and ss hold at least 9.27 MHz (``signoff sim`` at commit 22a7292).
+       Where a gap holds 500 MHz the nearest row fails as well: the sweep puts the nearest code 6.98 MHz
+       from 500 MHz at ff -20 C and 1.07 MHz at ff 50 C (``signoff sim`` at commit 11330a7).
      - high
      - The row coarse_overlap holds the least overlap of the coarse steps with an end within 10 % of
        500 MHz at each corner at -40, 0, 27, 60 and 125 C; the planted fault coarse_gap must fail it. The

@@ -125,6 +125,14 @@ folder.
 | reversals | 0 | 0 | 0 | 0 |
 | min_step_ps | 1.118, (15,61) to (15,62) | 1.628, (15,62) to (15,63) | 0.685, (15,59) to (15,60) | at least 0.5 (stretch) |
 
+The table holds at the three corners only. At ss 1.14 V the fine step grows as the temperature falls,
+and the fine_step row fails at 27 C (2.09 MHz, (10,31) to (10,32)) and at -40 C (2.39 MHz, (8,31) to
+(8,32)), both at the fine carry 31 to 32. At ff 1.26 V the nearest row fails at -20 and 50 C (see
+"Coarse overlap"). Both ss figures come from `signoff sim signoff/dco.toml sweep --corner ss --at
+temp=-40,27` at commit 11330a7, and the probe bench agrees within 0.02 MHz on each step. Away from the
+corners the sweep's prediction figure is compared with the corner's own predicted table, so it means
+nothing there. The crossings and the ss and ff sweeps at 0 and 60 C are not run yet (`reports:crossings`).
+
 The sweep also prints the largest first-period error, the first period after a code change against the
 kept one. `make test` at commit bd92e2f, which ran each corner as one slice, found it at -36.6 ps at tt,
 (8,0), +33.8 ps at ss, (0,32), and -34.0 ps at ff, (4,0). It is what a loop that changes the code sees in
@@ -436,6 +444,15 @@ three periods, and the row then fails. You can run it alone:
 
 The hand-sized design misses the row at ff at every temperature (`dco:spec:coarse_overlap`). At ff -40 C
 step 0 leaves a gap from 510.2 to 522.7 MHz, so the nearest row still passes there while this row fails.
+At other ff temperatures a gap holds 500 MHz and the nearest row fails as well. The sweep at ff 1.26 V
+puts the nearest code 6.98 MHz from 500 MHz at -20 C, between (0,63) at 492.99 MHz and (1,0) at
+506.98 MHz, and 1.07 MHz at 50 C, between (1,63) at 495.05 MHz and (2,0) at 501.07 MHz, against the
+row's 1 MHz. The miss at 50 C (0.27 ps of period) is smaller than the 0.88 ps by which a 10 ps step
+moved an absolute period in the report "Sweep resolution", so (2,0) was run again on a copy of the probe
+bench at a 2 ps step, which read 501.05 MHz. The sweep ran at commit 11330a7:
+
+    signoff sim signoff/dco.toml sweep --corner ff --at temp=-20,50
+
 The planted fault coarse_gap (`tests/faults/coarse_gap.patch`) draws the coarse branches at twice their
 width and the fine branches at the narrowest finger, and gave -28.2 to -100.0 MHz at all 15 points.
 While the row fails without the fault, signoff can't judge the fault (`dco-conv:faults:coarse_gap`). The

@@ -178,7 +178,8 @@ against the sweep's 465.9 MHz at ff), because the schematic's devices carry full
 so it flatters fmin and understates fmax. Two findings hold beyond that.
 
 - The hand-sized design's fine step at ss -40 C 1.14 V is 2.72 MHz on the schematic, past the 2 MHz of
-  the fine_step row, a point that the locked corners don't sample (`reports:crossings`).
+  the fine_step row, a point that the locked corners don't sample (`reports:crossings`). The sweep on
+  the extracted block gives 2.39 MHz there, at (8,31) to (8,32) (`signoff sim` at commit 11330a7).
 - The carries fall short on the schematic too (-1.30 ps against 4.5 times 1.8 sigma), though by less
   than the model says (-8.50 ps), because the model's carry decreases are low.
 
