@@ -147,8 +147,8 @@ First review
      - The specification holds ss at 1.14 V and ff at 1.26 V; the sweep runs once at ss and ff at 0 and
        60 C.
      - The corners of ``signoff/dco.limits.toml`` (the spec item "corners" of ``signoff run``). The sweep
-       between the corners fails fine_step at ss 1.14 V at -40 and 27 C (2.39 and 2.09 MHz) and nearest
-       at ff 1.26 V at -20 and 50 C (6.98 and 1.07 MHz), ``signoff sim`` at commit 11330a7. Open:
+       between the corners fails fine_step at ss 1.14 V at -40 and 27 C (2.39 and 2.09 MHz, ``signoff
+       sim`` at commit 11330a7) and nearest at ff 1.26 V at -20 and 50 C (row Q1). Open:
        ``reports:crossings``, ``dco:spec:coarse_overlap``.
    * - S2
      - The budget did not hold at 1024 codes.
